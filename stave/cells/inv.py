@@ -1,0 +1,31 @@
+from .. import tech
+from .row import RowCell
+
+
+class Inv(RowCell):
+    """Y = !A. Sources on the even columns, Y on the odd ones."""
+
+    inputs = ("A",)
+
+    def stacks(self):
+        return self.gap_stacks(("A", ""), ("A", ""))
+
+    def wire(self):
+        columns = range(len(self.n.slots))
+        sources = [index for index in columns if index % 2 == 0]
+        drains = [index for index in columns if index % 2 == 1]
+        self.supply_straps(sources, sources)
+
+        # Y: one strap per drain column, joined across the gap
+        for index in drains:
+            self.vertical(self.col(index), self.n_strap(index)[0], self.p_strap(index)[1])
+        if len(drains) > 1:
+            half = tech.Cnt_a / 2
+            self.m1(self.col(drains[0]) - half, self.yc - half, self.col(drains[-1]) + half, self.yc + half)
+        first = drains[0]
+        y1, y2 = self.n_strap(first)[0], self.p_strap(first)[1]
+        self.pin("Y", self.col(first) - tech.Cnt_a / 2, y1, self.col(first) + tech.Cnt_a / 2, y2)
+
+        # A: every gate on one poly bar, contacted over the first source column
+        self.poly(self.col(0) - 0.15, self.gate(len(self.n.gate_names) - 1)[1])
+        self.input_pad("A", self.col(0))

@@ -1,0 +1,68 @@
+from .. import tech
+from .row import RowCell
+
+
+class Nand2(RowCell):
+    """Y = !(A & B). The fingers of each input stand side by side (A..A B..B), so each input has one poly bar."""
+
+    inputs = ("A", "B")
+    default_w_p = 1.10
+
+    def stacks(self):
+        f = self.f
+        if f == 1:
+            return self.gap_stacks(("A,B", "csc"), ("A,B", "ccc"))
+        if f % 2:
+            raise ValueError(f"f is {f}; Nand2 is drawn for f = 1 and for even f up to {tech.fingers_max // 2}")
+        if f > tech.fingers_max // 2:
+            raise ValueError(f"f is {f}; Nand2 takes at most {tech.fingers_max // 2} fingers per input ({tech.fingers_max} gates)")
+        # nMOS: series node, low VSS contacts under the A bar, high Y contacts over the B bar
+        n = "".join("c" if self.series_node(i) else ("b" if i < f else "t") for i in range(2 * f + 1))
+        p = "".join("t" if self.drain(i) is False and 0 < i < 2 * f else "c" for i in range(2 * f + 1))
+        return self.gap_stacks(("A,B", n), ("A,B", p))
+
+    def series_node(self, index):
+        return (index - self.f) % 2 == 0
+
+    def drain(self, index):
+        """True where a pMOS column is Y, False where it is VDD."""
+        return (index - self.f) % 2 == 1
+
+    def wire(self):
+        half = tech.Cnt_a / 2
+        if self.f == 1:
+            # VSS at column 0, the series node at 1, Y at 2; pMOS VDD Y VDD
+            self.supply_straps([0], [0, 2])
+            bottom = self.n_strap(2)[0]
+            self.m1(self.col(1) - half, bottom, self.col(2) + half, bottom + 0.26)
+            self.pin("Y", self.col(1) - half, bottom, self.col(1) + half, self.p_strap(1)[1])
+            self.poly(self.col(0) - 0.15, self.gate(0)[1])
+            self.input_pad("A", self.col(0))
+            self.poly(self.gate(1)[0], self.col(2) + 0.15)
+            self.input_pad("B", self.col(2))
+            return
+
+        f, last = self.f, 2 * self.f
+        columns = range(last + 1)
+        self.supply_straps([i for i in columns if i < f and not self.series_node(i)],
+                           [i for i in columns if not self.drain(i)])
+
+        # series node: a high bar over the VSS columns, a low bar under the Y columns
+        top, low = self.n_strap(0)[1], self.n_strap(0)[0]
+        self.m1(self.col(0) - half, top - tech.Cnt_a, self.col(f) + half, top)
+        self.m1(self.col(f) - half, low, self.col(last) + half, low + tech.Cnt_a)
+
+        # Y: pMOS drains joined under the inner VDD contacts; each nMOS drain crosses the gap
+        p_low = self.p_strap(1)[0]
+        self.m1(self.col(1) - half, p_low, self.col(last - 1) + half, p_low + 0.26)
+        crossings = [i for i in columns if i > f and not self.series_node(i)]
+        for index in crossings[1:]:
+            self.vertical(self.col(index), self.n_strap(index)[0], self.p_strap(index)[1])
+        first = crossings[0]
+        self.pin("Y", self.col(first) - half, self.n_strap(first)[0], self.col(first) + half, self.p_strap(first)[1])
+
+        # A contacted past gate 0, B past the last gate
+        self.poly(self.col(0) - 0.15, self.gate(f - 1)[1])
+        self.input_pad("A", self.col(0))
+        self.poly(self.gate(f)[0], self.col(last) + 0.15)
+        self.input_pad("B", self.col(last))

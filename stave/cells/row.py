@@ -1,0 +1,137 @@
+import klayout.db as db
+
+from .. import draw, tech
+from ..pcell import Checked
+from ..primitives import Stack
+
+LIBRARY = "STAVE"
+
+
+class RowCell(Checked):
+    """A 3.78 um row cell: taps and rails, wells and implants, one nMOS and one pMOS stack, pins."""
+
+    inputs = ("A",)
+    default_w_n = 0.90
+    default_w_p = 1.24
+
+    def __init__(self):
+        super().__init__()
+        self.param("f", self.TypeInt, "Fingers per input", default=1)
+        self.param("w_n", self.TypeDouble, "nMOS finger width (um)", default=self.default_w_n)
+        self.param("w_p", self.TypeDouble, "pMOS finger width (um)", default=self.default_w_p)
+
+    def display_text_impl(self):
+        return f"{type(self).__name__}(f={self.f})"
+
+    # GEOMETRY
+    def stacks(self):
+        """The nMOS and pMOS Stack of this cell; a subclass gives the gate order and contact pattern."""
+        raise NotImplementedError
+
+    def sites(self):
+        return tech.sites_for(len(self.inputs) * self.f)
+
+    def frame(self):
+        for name in ("w_n", "w_p"):
+            low, high = tech.contacted_width_min, tech.width_max[name[-1]]
+            value = getattr(self, name)
+            if not low - 1e-9 <= value <= high + 1e-9:
+                raise ValueError(f"{name} is {value} um; it must be {low} to {high} um in the row")
+        n, p = self.stacks()
+        self.width = tech.snap(self.sites() * tech.site)
+        if max(n.width, p.width) + tech.Act_b > self.width + 1e-9:
+            raise ValueError(f"f is {self.f}; {len(n.gate_names)} gates do not fit {self.sites()} sites")
+        self.n, self.p = n, p
+        self.x0 = tech.snap((self.width - n.width) / 2)
+        self.yn = tech.n_bottom
+        self.yp = tech.snap(tech.p_top - p.w)
+        self.n_top = tech.snap(self.yn + n.w)
+        # Poly contacts sit midway in the gap, Cnt.e clear of both Activ rows.
+        self.yc = tech.snap((self.n_top + self.yp) / 2)
+        self.pad_bottom = tech.snap(self.yn + max(n.strap(i)[1] for i in range(len(n.slots)) if n.slots[i]) + tech.M1_b)
+        self.pad_top = tech.snap(self.yp + min(p.strap(i)[0] for i in range(len(p.slots)) if p.slots[i]) - tech.M1_b)
+
+    def col(self, index):
+        return tech.snap(self.x0 + self.n.column(index))
+
+    def gate(self, index):
+        left, right = self.n.gate(index)
+        return tech.snap(self.x0 + left), tech.snap(self.x0 + right)
+
+    def n_strap(self, index):
+        bottom, top = self.n.strap(index)
+        return tech.snap(self.yn + bottom), tech.snap(self.yn + top)
+
+    def p_strap(self, index):
+        bottom, top = self.p.strap(index)
+        return tech.snap(self.yp + bottom), tech.snap(self.yp + top)
+
+    # DRAWING
+    def place(self, pcell, params, x, y):
+        variant = self.layout.create_cell(pcell, LIBRARY, params)
+        if variant is None:
+            raise RuntimeError(f"library {LIBRARY} has no PCell {pcell}")
+        self.cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(db.DVector(x, y))))
+
+    def place_stack(self, stack, y):
+        params = {"type": stack.type, "w": stack.w, "l": stack.l, "gates": ",".join(stack.names),
+                  "contacts": stack.contacts, "f": stack.f, "ext_bottom": stack.ext_bottom, "ext_top": stack.ext_top}
+        self.place("MosStack", params, self.x0, y)
+
+    def draw_frame(self):
+        self.place("Tap", {"type": "substrate", "width": self.width}, 0, 0)
+        self.place("Tap", {"type": "well", "width": self.width}, 0, tech.row_height)
+        self.place_stack(self.n, self.yn)
+        self.place_stack(self.p, self.yp)
+        top = tech.row_height + tech.tap_width / 2 + tech.NW_e
+        draw.box(self.cell, tech.NWell, -tech.nwell_overhang, tech.nwell_bottom, self.width + tech.nwell_overhang, top)
+        draw.box(self.cell, tech.pSD, -tech.psd_overhang, tech.psd_p_bottom, self.width + tech.psd_overhang, tech.psd_p_top)
+        draw.box(self.cell, tech.prBoundary, 0, 0, self.width, tech.row_height)
+        self.pin("VSS", 0, -tech.rail_width / 2, self.width, tech.rail_width / 2)
+        self.pin("VDD", 0, tech.row_height - tech.rail_width / 2, self.width, tech.row_height + tech.rail_width / 2)
+
+    def m1(self, x1, y1, x2, y2):
+        draw.box(self.cell, tech.Metal1, x1, y1, x2, y2)
+
+    def vertical(self, x, y1, y2, width=tech.Cnt_a):
+        self.m1(x - width / 2, y1, x + width / 2, y2)
+
+    def pin(self, name, x1, y1, x2, y2):
+        draw.box(self.cell, tech.Metal1, x1, y1, x2, y2)
+        draw.box(self.cell, tech.Metal1_pin, x1, y1, x2, y2)
+        draw.label(self.cell, name, (x1 + x2) / 2, (y1 + y2) / 2)
+
+    def supply_straps(self, n_columns, p_columns):
+        """Source columns strapped to the VSS and VDD rails."""
+        for index in n_columns:
+            self.vertical(self.col(index), 0, self.n_strap(index)[1])
+        for index in p_columns:
+            self.vertical(self.col(index), self.p_strap(index)[0], tech.row_height)
+
+    def poly(self, x1, x2):
+        """A GatPoly bar across the gap at the contact height."""
+        half = tech.Cnt_a / 2 + tech.Cnt_d
+        draw.box(self.cell, tech.GatPoly, x1, self.yc - half, x2, self.yc + half)
+
+    def input_pad(self, name, x, x1=None, x2=None):
+        """Poly contact at x in the gap, with its Metal1 pin; x1 and x2 bound the Metal1 where a neighbour is close."""
+        draw.contact(self.cell, x, self.yc)
+        half = 0.15
+        self.pin(name, x - half if x1 is None else x1, self.pad_bottom, x + half if x2 is None else x2, self.pad_top)
+
+    def geometry(self):
+        self.frame()
+
+    def draw(self):
+        self.draw_frame()
+        self.wire()
+
+    def wire(self):
+        raise NotImplementedError
+
+    def gap_stacks(self, n_params, p_params):
+        """Stacks whose gates meet across the gap between the nMOS and pMOS rows."""
+        gap = tech.snap(tech.p_top - self.w_p - (tech.n_bottom + self.w_n))
+        n = Stack("n", self.w_n, gates=n_params[0], contacts=n_params[1], f=self.f, ext_top=gap)
+        p = Stack("p", self.w_p, gates=p_params[0], contacts=p_params[1], f=self.f)
+        return n, p

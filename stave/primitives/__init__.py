@@ -1,0 +1,2 @@
+from .mos import MosStack, Stack
+from .tap import Tap, TapStrip

@@ -1,0 +1,52 @@
+from .. import draw, tech
+from ..pcell import Checked
+
+
+class TapStrip:
+    """A substrate or well tap under a rail, centred on y = 0, from x = 0 to width."""
+
+    def __init__(self, type="substrate", width=tech.site):
+        self.type, self.width = type, width
+        if type not in ("substrate", "well"):
+            raise ValueError(f"type is {type!r}; it must be 'substrate' or 'well'")
+        if not tech.site - 1e-9 <= width <= 100 * tech.site + 1e-9 or abs(width / tech.site - round(width / tech.site)) > 1e-6:
+            raise ValueError(f"width is {width} um; it must be 1 to 100 sites of {tech.site} um")
+
+    def contacts(self):
+        """One contact in the middle of every site."""
+        return [tech.snap((index + 0.5) * tech.site) for index in range(round(self.width / tech.site))]
+
+
+def draw_tap(cell, strip, y0=0.0):
+    half = tech.tap_width / 2
+    draw.box(cell, tech.Activ, 0, y0 - half, strip.width, y0 + half)
+    for x in strip.contacts():
+        draw.contact(cell, x, y0)
+    rail = tech.rail_width / 2
+    draw.box(cell, tech.Metal1, 0, y0 - rail, strip.width, y0 + rail)
+    # The well tap gets no implant layer: Activ without pSD is N+ in this kit.
+    if strip.type == "substrate":
+        draw.box(cell, tech.pSD, -tech.psd_overhang, y0 - tech.tap_psd_half,
+                 strip.width + tech.psd_overhang, y0 + tech.tap_psd_half)
+    else:
+        enclosure = half + tech.NW_e
+        draw.box(cell, tech.NWell, -tech.nwell_overhang, y0 - enclosure, strip.width + tech.nwell_overhang, y0 + enclosure)
+
+
+class Tap(Checked):
+    """A ptap1 (substrate) or ntap1 (well) strip with its Metal1 rail."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("type", self.TypeString, "Tap type", default="substrate",
+                   choices=[["substrate (ptap1)", "substrate"], ["well (ntap1)", "well"]])
+        self.param("width", self.TypeDouble, "Width (um)", default=tech.site)
+
+    def display_text_impl(self):
+        return f"Tap({self.type} {self.width})"
+
+    def geometry(self):
+        return TapStrip(self.type, self.width)
+
+    def draw(self):
+        draw_tap(self.cell, self.geometry())
