@@ -1,0 +1,7 @@
+// stave_nand2_1: Y = ~(A&B).
+`timescale 1ns/1ps
+module stave_nand2_1 (Y, A, B);
+  output Y;
+  input A, B;
+  assign Y = ~(A&B);
+endmodule
