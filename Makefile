@@ -4,6 +4,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/stave.toml
 
+# Runs a recipe and prints its wall time.
+timed = @begin=$$(date +%s); $(2); echo "=== $(1): $$(( $$(date +%s) - begin )) s"
+
 .PHONY: all check test gds lef signoff clean
 
 all: signoff
@@ -11,21 +14,20 @@ all: signoff
 check: test signoff
 
 $(VENV)/ready: requirements.txt
-	$(PYTHON_BASE) -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(call timed,venv,$(PYTHON_BASE) -m venv $(VENV) && $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt)
 	touch $@
 
 gds: $(VENV)/ready
-	$(PYTHON) -m stave.build --out build/gds
+	$(call timed,gds,$(PYTHON) -m stave.build --out build/gds)
 
 lef: gds
-	$(PYTHON) -m stave.lef --gds build/gds --out build/lef/stave.lef
+	$(call timed,lef,$(PYTHON) -m stave.lef --gds build/gds --out build/lef/stave.lef)
 
-test: $(VENV)/ready
-	$(PYTHON) -m pytest -q tests
+test: gds
+	$(call timed,pytest,$(PYTHON) -m pytest -q tests)
 
 signoff: gds lef
-	signoff run $(CONFIG)
+	$(call timed,signoff,signoff run $(CONFIG))
 
 clean:
 	rm -rf build
