@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, and a second review of the plan added four cases. Each finding has a test or a run, or the step of the build order that will bring one. Runs named here are the CI run of ``make check`` on a clean clone.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - OAI22 output fed straight into the Ling spine; 0x22 + 0x02 gives a wrong sum
+     - high
+     - stave_inv_1 after each OAI22, off the carry path, and a signal table for every sum bit
+     - step 5: Icarus check over all 2^17 vectors and the fault ling_sum_wrong_bit (pending rows library:study:ling_icarus, library:fault:ling_sum_wrong_bit)
+   * - R2
+     - new row cells break the routed check from step 5 on
+     - high
+     - each step that adds a row cell adds it to the routed block in the same landing
+     - step 4 onwards: ``signoff run`` whole in CI (routed is pending until step 4)
+   * - R3
+     - spec rows and fault rows added to locked files later
+     - high
+     - every bench, spec row and planned fault is in the locked limits and pending list from the start
+     - the lock check of every ``signoff run``; CI's run passes it, and signoff/pending was only narrowed (the stave:logic row left it)
+   * - R4
+     - benches never ran at the slow corner
+     - high
+     - a plain row beside each sampled row, tau bounded at 150 to 450 ps
+     - step 6: plain filter rows at slow_1p08V_125C (pending row stave:spec:filter_*)
+   * - R5
+     - upset bench passes when the strike flips nothing
+     - high
+     - tmr_struck, strikes in the hold phase holding 0 and 1, and the fault tmr_weak_strike
+     - step 6: tmr_struck and the fault (pending rows stave:spec:tmr_*, library:fault:tmr_weak_strike); see also case S4
+   * - R6
+     - KLayout-PEX study vanishes with CI green
+     - high
+     - the study is part of ``make check`` and fails on a missing interpreter or a failed extraction
+     - step 7 (pending row library:study:klayout_pex)
+   * - R7
+     - abutment lays only 500 junctions
+     - high
+     - no check of our own; STAVE, section Sign-off, states the count
+     - ``signoff run`` abutment in CI lays all 115 junctions of the five cells (2N^2 + 13N with N = 5); the section Sign-off of STAVE gives the count and the sampling from 13 cells on
+   * - R8
+     - MC report cannot list every miss from report.json
+     - medium
+     - scripts/mc_report.py reads values.csv
+     - step 6 (pending row library:study:voter_monte_carlo and the other Monte Carlo studies)
+   * - R9
+     - sizing rule does not fit complex and sequential cells
+     - medium
+     - the rule is tested on single-strip gates only; other cells get width targets
+     - pytest ``test_inverter_width_follows_the_rule`` (f = 1 to 8), ``test_nand2_width_follows_the_rule``, ``test_aoi21_width_follows_the_rule``, ``test_fifteen_gates_leave_exactly_act_b_to_the_neighbour``, ``test_no_cell_is_wider_than_its_kit_counterpart``
+   * - R10
+     - PCell width limit admits devices that break DRC
+     - medium
+     - lower bound max(Act_a, Cnt_a + 2 Cnt_c) = 0.30 um from stave/tech.py
+     - pytest ``test_a_value_past_its_limit_is_refused_and_nothing_is_written`` (w = 0.29 um) and ``test_narrowest_devices_pass_the_kit_drc_deck`` (w = 0.30 um through the kit's run_drc.py)
+   * - R11
+     - two planted faults repeat the heaviest work
+     - medium
+     - ``make char`` and ``make lib`` are separate, filter_short_delay aims at the plain row
+     - steps 2 and 6 (pending rows library:fault:char_swap_edges, library:fault:filter_short_delay)
+   * - R12
+     - CI budget has no room left
+     - medium
+     - 53-minute budget on two cores, each line measured at its step and printed by CI
+     - CI prints the time of each stage; on two cores the whole of this step took 40 s (STAVE, section Sign-off)
+
+Second review
+-------------
+
+The second review read the plan and the specification without simulating. All four cases concern cells and benches of step 6, which are not built yet, so each is carried as a rule in Cells, section Planned cells, and stays on signoff/pending until its part passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Case
+     - Rule
+     - Status
+   * - S1
+     - Shared clock inverters in the TMR flip-flop let one strike load D into all three copies
+     - each copy has its own clock inverters and no shared node before the voter; the upset bench strikes the clock nodes too
+     - not built yet; pending rows library:cell:stave_tmrdff_1, library:study:tmr_upset
+   * - S2
+     - setup, hold and pulse width judged at the voted Q hide a copy that missed the data
+     - a trial passes only when all three internal outputs have captured
+     - not built yet; pending rows library:cell:stave_tmrdff_1, stave:arcs
+   * - S3
+     - unequal rise and fall delays in the filter let a short low-going pulse reach Y
+     - reject and pass pulses in both polarities, tau for both edges of both stages
+     - not built yet; pending rows library:cell:stave_dvfilt_1, stave:spec:filter_*
+   * - S4
+     - tmr_struck counts the swing during the strike, so a recovered latch passes
+     - the swing is the settled change before the next clock edge
+     - not built yet; pending rows library:study:tmr_upset, stave:spec:tmr_*
