@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 
 from . import tech
@@ -21,12 +23,14 @@ def label(cell, text, x, y):
 def contact_slots(bottom, top):
     """Centres of the contacts that fit between bottom and top (Activ or GatPoly), Cnt.c and Cnt.b apart."""
     room = top - bottom - 2 * tech.Cnt_c
-    pitch = tech.Cnt_a + tech.Cnt_b
-    count = int((room - tech.Cnt_a) / pitch + 1e-6) + 1
     if room < tech.Cnt_a - 1e-9:
         return []
-    middle = (bottom + top) / 2
-    return [tech.snap(middle + (index - (count - 1) / 2) * pitch) for index in range(count)]
+    pitch = tech.Cnt_a + tech.Cnt_b
+    count = int((room - tech.Cnt_a) / pitch + 1e-6) + 1
+    # The spare room is split on the grid, rounding down, so the pitch stays exact.
+    spare = room - tech.Cnt_a - (count - 1) * pitch
+    first = bottom + tech.Cnt_c + tech.Cnt_a / 2 + math.floor(round(spare / 2 / tech.grid, 6)) * tech.grid
+    return [tech.snap(first + index * pitch) for index in range(count)]
 
 
 def contact(cell, x, y):

@@ -31,8 +31,49 @@ def rects(region):
     return sorted(boxes, key=lambda box: (box.bottom, box.left))
 
 
+def number(value, digits):
+    return f"{value:.{digits}f}".rstrip("0").rstrip(".")
+
+
 def um(value, dbu):
-    return f"{value * dbu:.3f}".rstrip("0").rstrip(".")
+    return number(value * dbu, 3)
+
+
+def um2(value, dbu):
+    return number(value * dbu * dbu, 4)
+
+
+def antenna(layout, top):
+    """Gate and diffusion area on the net of a Metal1 point, traced through Cont, GatPoly and the diffusion."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    activ = l2n.make_polygon_layer(layout.layer(*tech.Activ), "activ")
+    poly = l2n.make_polygon_layer(layout.layer(*tech.GatPoly), "poly")
+    cont = l2n.make_polygon_layer(layout.layer(*tech.Cont), "cont")
+    metal = l2n.make_polygon_layer(layout.layer(*tech.Metal1), "metal")
+
+    # Cut the diffusion at the gates, so that a series node without a contact stays off the pin's net.
+    gate = activ & poly
+    diffusion = activ - poly
+    l2n.register(gate, "gate")
+    l2n.register(diffusion, "diffusion")
+
+    for layer in (metal, cont, poly, gate, diffusion):
+        l2n.connect(layer)
+    l2n.connect(metal, cont)
+    l2n.connect(cont, poly)
+    l2n.connect(cont, diffusion)
+    l2n.connect(poly, gate)
+    l2n.extract_netlist()
+
+    def areas(points):
+        nets = {}
+        for point in points:
+            net = l2n.probe_net(metal, point)
+            if net is not None:
+                nets[net.cluster_id] = net
+        return [sum(l2n.shapes_of_net(net, layer, True).area() for net in nets.values()) for layer in (gate, diffusion)]
+
+    return areas
 
 
 def macro(gds, cell, order):
@@ -55,6 +96,7 @@ def macro(gds, cell, order):
 
     lines = [f"MACRO {cell}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell} 0 0 ;",
              f"  SIZE {um(outline.width(), dbu)} BY {um(outline.height(), dbu)} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
+    areas = antenna(layout, top)
     used = db.Region()
     for name in order:
         net = db.Region()
@@ -63,9 +105,22 @@ def macro(gds, cell, order):
         if net.is_empty():
             raise ValueError(f"{cell}: label {name} is not on Metal1")
         used += net
-        lines += [f"  PIN {name}", f"    DIRECTION {DIRECTION.get(name, 'INPUT')} ;", f"    USE {USE.get(name, 'SIGNAL')} ;"]
+        direction = DIRECTION.get(name, "INPUT")
+        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {USE.get(name, 'SIGNAL')} ;"]
         if name in USE:
             lines.append("    SHAPE ABUTMENT ;")
+
+        # antenna
+        gate, diffusion = areas(labels[name])
+        if direction == "INPUT":
+            if not gate:
+                raise ValueError(f"{cell}: input {name} reaches no gate through Cont and GatPoly")
+            lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {um2(gate, dbu)} LAYER Metal1 ;"]
+        if direction == "OUTPUT":
+            if not diffusion:
+                raise ValueError(f"{cell}: output {name} reaches no diffusion through Cont")
+            lines.append(f"    ANTENNADIFFAREA {um2(diffusion, dbu)} LAYER Metal1 ;")
+
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {um(b.left, dbu)} {um(b.bottom, dbu)} {um(b.right, dbu)} {um(b.top, dbu)} ;" for b in rects(net)]
         lines += ["    END", f"  END {name}"]

@@ -1,5 +1,7 @@
 """IHP SG13G2 layers, rule values and the sg13g2_stdcell row, named as the kit names them."""
 
+import math
+
 # LAYERS (GDS layer, datatype)
 Activ = (1, 0)
 GatPoly = (5, 0)
@@ -23,6 +25,7 @@ Gat_a = 0.13
 Gat_b = 0.18
 Gat_c = 0.18    # GatPoly end cap past Activ
 Gat_d = 0.07
+Gat_e = 0.09    # um2
 pSD_c = 0.18    # pSD enclosure of P+ Activ in NWell
 pSD_i = 0.30
 pSD_j = 0.30
@@ -60,6 +63,12 @@ gate_length = 0.13
 contacted_width_min = round(max(Act_a, Cnt_a + 2 * Cnt_c), 3)   # 0.30
 width_max = {"n": round(n_top_max - n_bottom, 3), "p": round(p_top - p_bottom_min, 3)}  # 0.96, 1.24
 fingers_max = 16
+ext_max = 3.0                    # gate past Activ, the most a PCell draws
+pin_width = 0.23                 # output strap, as the kit's
+pad_width = 0.32                 # input pad
+pad_height_max = 0.62
+two_rows_width = round(2 * Cnt_c + 2 * Cnt_a + Cnt_b, 3)       # 0.64, two contacts in a column
+three_rows_width = round(2 * Cnt_c + 3 * Cnt_a + 2 * Cnt_b, 3)  # 0.98
 contacted_pitch = round(gate_length + 2 * Cnt_f + Cnt_a, 3)   # 0.51
 device = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 
@@ -69,7 +78,13 @@ def snap(value):
     return round(round(value / grid) * grid, 3)
 
 
+def snap_up(value):
+    """Round up to the manufacturing grid; zero or less stays as it is."""
+    if value <= 1e-9:
+        return round(value, 6)
+    return round(math.ceil(round(value / grid, 6)) * grid, 3)
+
+
 def sites_for(gates):
     """Single-strip width in sites for n.f gates: ceil((n.f + 1) x contacted pitch / site)."""
-    import math
     return math.ceil(round((gates + 1) * contacted_pitch / site, 6))

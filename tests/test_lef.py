@@ -11,13 +11,47 @@ from stave.library import make
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def inverter(tmp_path, edit=None):
-    layout, top = make("Inv", {"f": 1}, "stave_inv_1")
+def written(tmp_path, pcell, params, name, edit=None):
+    layout, top = make(pcell, params, name)
     if edit:
         edit(layout, top)
-    path = tmp_path / "stave_inv_1.gds"
+    path = tmp_path / f"{name}.gds"
     layout.write(str(path))
     return path
+
+
+def inverter(tmp_path, edit=None):
+    return written(tmp_path, "Inv", {"f": 1}, "stave_inv_1", edit)
+
+
+def antenna(text):
+    values, pin = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            pin = words[1]
+        if words[:1] in (["ANTENNAGATEAREA"], ["ANTENNADIFFAREA"]):
+            values[pin, words[0]] = float(words[1])
+    return values
+
+
+def region(layout, top, spec):
+    return db.Region(top.begin_shapes_rec(layout.layer(*spec)))
+
+
+def erase_contacts(layout, top, keep):
+    contacts = top.shapes(layout.layer(*tech.Cont))
+    for shape in list(contacts.each()):
+        if not keep(db.Region(shape.polygon)):
+            contacts.erase(shape)
+
+
+def label_metal(layout, top, name):
+    metal = region(layout, top, tech.Metal1).merged()
+    for shape in top.shapes(layout.layer(*tech.Metal1_text)).each():
+        if shape.text_string == name:
+            return metal.interacting(db.Region(db.Box(shape.text_pos, shape.text_pos).enlarged(1, 1)))
+    raise AssertionError(f"no label {name}")
 
 
 def test_pins_follow_the_subckt_order(tmp_path):
@@ -61,6 +95,64 @@ def test_a_missing_boundary_fails(tmp_path):
         top.shapes(layout.layer(*tech.prBoundary)).clear()
     with pytest.raises(ValueError, match="no prBoundary"):
         lef.macro(inverter(tmp_path, strip), "stave_inv_1", ["Y", "A", "VDD", "VSS"])
+
+
+def test_antenna_areas_of_the_unit_inverter(tmp_path):
+    w_n, w_p, l = 0.90, 1.24, tech.gate_length
+    gate = (w_n + w_p) * l                                  # 2.14 x 0.13 = 0.2782
+    drain = tech.Cnt_f + tech.Cnt_a + tech.Cnt_c            # 0.11 + 0.16 + 0.07 = 0.34, gate edge to Activ edge
+    path = written(tmp_path, "Inv", {"f": 1, "w_n": w_n, "w_p": w_p}, "stave_inv_1")
+    values = antenna(lef.macro(path, "stave_inv_1", ["Y", "A", "VDD", "VSS"]))
+    assert values == pytest.approx({("A", "ANTENNAGATEAREA"): gate, ("Y", "ANTENNADIFFAREA"): drain * (w_n + w_p)}, abs=1e-4)
+
+
+def test_antenna_areas_of_a_two_finger_inverter(tmp_path):
+    w_n, w_p, l = 0.90, 1.24, tech.gate_length
+    gate = 2 * (w_n + w_p) * l                              # 2 x 2.14 x 0.13 = 0.5564
+    shared = 2 * tech.Cnt_f + tech.Cnt_a                    # 0.11 + 0.16 + 0.11 = 0.38, the one Y column between the gates
+    path = written(tmp_path, "Inv", {"f": 2, "w_n": w_n, "w_p": w_p}, "stave_inv_2")
+    values = antenna(lef.macro(path, "stave_inv_2", ["Y", "A", "VDD", "VSS"]))
+    assert values == pytest.approx({("A", "ANTENNAGATEAREA"): gate, ("Y", "ANTENNADIFFAREA"): shared * (w_n + w_p)}, abs=1e-4)
+
+
+def test_an_uncontacted_series_node_is_not_output_diffusion(tmp_path):
+    w_n, w_p, l = 0.90, 1.10, tech.gate_length
+    drain = tech.Cnt_f + tech.Cnt_a + tech.Cnt_c
+    shared = 2 * tech.Cnt_f + tech.Cnt_a
+
+    # nMOS VSS A n1 B Y with n1 uncontacted, pMOS VDD A Y B VDD
+    path = written(tmp_path, "Nand2", {"f": 1, "w_n": w_n, "w_p": w_p}, "stave_nand2_1")
+    values = antenna(lef.macro(path, "stave_nand2_1", ["Y", "A", "B", "VDD", "VSS"]))
+    assert values == pytest.approx({("A", "ANTENNAGATEAREA"): (w_n + w_p) * l, ("B", "ANTENNAGATEAREA"): (w_n + w_p) * l,
+                                    ("Y", "ANTENNADIFFAREA"): drain * w_n + shared * w_p}, abs=1e-4)
+
+
+def test_an_input_without_its_poly_contact_fails(tmp_path):
+    def cut(layout, top):
+        activ = region(layout, top, tech.Activ)
+        erase_contacts(layout, top, lambda contact: not contact.interacting(activ).is_empty())
+    with pytest.raises(ValueError, match="stave_inv_1: input A reaches no gate"):
+        lef.macro(inverter(tmp_path, cut), "stave_inv_1", ["Y", "A", "VDD", "VSS"])
+
+
+def test_an_input_label_on_the_output_fails(tmp_path):
+    def move(layout, top):
+        texts = top.shapes(layout.layer(*tech.Metal1_text))
+        y = next(shape.text_pos for shape in texts.each() if shape.text_string == "Y")
+        for shape in list(texts.each()):
+            if shape.text_string == "A":
+                texts.erase(shape)
+        texts.insert(db.Text("A", db.Trans(db.Vector(y.x, y.y))))
+    with pytest.raises(ValueError, match="stave_inv_1: input A reaches no gate"):
+        lef.macro(inverter(tmp_path, move), "stave_inv_1", ["Y", "A", "VDD", "VSS"])
+
+
+def test_an_output_without_its_drain_contacts_fails(tmp_path):
+    def cut(layout, top):
+        output = label_metal(layout, top, "Y")
+        erase_contacts(layout, top, lambda contact: contact.interacting(output).is_empty())
+    with pytest.raises(ValueError, match="stave_inv_1: output Y reaches no diffusion"):
+        lef.macro(inverter(tmp_path, cut), "stave_inv_1", ["Y", "A", "VDD", "VSS"])
 
 
 def test_a_missing_gds_fails(tmp_path):

@@ -91,7 +91,7 @@ def test_a_value_past_its_limit_is_refused_and_nothing_is_written(tmp_path, pcel
 
 @pytest.mark.parametrize("pcell, params", [
     ("MosStack", {"f": 1}), ("MosStack", {"f": 16}), ("MosStack", {"w": 0.30}), ("MosStack", {"type": "n", "w": 0.96}),
-    ("MosStack", {"type": "p", "w": 1.24}), ("Tap", {"width": 0.48}), ("Inv", {"f": 16}), ("Nand2", {"f": 8}),
+    ("MosStack", {"type": "p", "w": 1.24}), ("Tap", {"width": 0.96}), ("Inv", {"f": 16}), ("Nand2", {"f": 8}),
 ])
 def test_a_value_at_its_limit_is_drawn(tmp_path, pcell, params):
     path = tmp_path / "good.gds"

@@ -10,9 +10,16 @@ class Aoi21(RowCell):
 
     inputs = ("A1", "A2", "B")
 
+    def fingers(self):
+        return [1]
+
+    def ranges(self):
+        # The pMOS inner node passes under the VDD contact, and Y under the inner node, so the pMOS needs three contact rows.
+        ranges = super().ranges()
+        ranges["w_p"] = (tech.three_rows_width, ranges["w_p"][1])
+        return ranges
+
     def stacks(self):
-        if self.f != 1:
-            raise ValueError(f"f is {self.f}; Aoi21 is drawn for f = 1 only")
         names = ",".join(GATES)
         return self.gap_stacks((names, "ccsc"), (names, "cutc"))
 
@@ -24,16 +31,20 @@ class Aoi21(RowCell):
         n_bar = self.p_strap(1)[0]
         self.m1(self.col(1) - half, n_bar, self.col(3) + half, n_bar + tech.Cnt_a)
 
+        # A1 is contacted as far right as Gat.b to the A2 gate allows, and Y stands M1.b left of its pad
+        contact = tech.snap(self.gate(2)[0] - tech.Gat_b - tech.Cnt_a / 2 - tech.Cnt_d)
+        pad = tech.snap(contact - tech.Cnt_a / 2)
+        y_left = tech.snap(pad - tech.M1_b - tech.pin_width)
+
         # Y: nMOS column 1 up through the gap, then across to pMOS column 0 under the n contacts
         jog = self.p_strap(0)[0]
         self.m1(self.col(0) - half, jog, self.col(1) + half, jog + tech.Cnt_a)
-        self.pin("Y", self.col(1) - half, self.n_strap(1)[0], self.col(1) + half, jog + tech.Cnt_a)
+        self.pin("Y", *self.output(self.col(1), self.n_strap(1)[0], jog + tech.Cnt_a, left=y_left))
 
-        # gate 0 contacted over column 0, gate 1 just right of its own edge, gate 2 over column 3
+        # B contacted over column 0, A1 between Y and A2, A2 over column 3
         self.poly(self.col(0) - 0.15, self.gate(0)[1])
         self.input_pad(GATES[0], self.col(0))
-        left = self.gate(1)[0]
-        self.poly(left, left + 0.30)
-        self.input_pad(GATES[1], left + 0.15, left + 0.07, left + 0.37)
+        self.poly(self.gate(1)[0], contact + tech.Cnt_a / 2 + tech.Cnt_d)
+        self.input_pad(GATES[1], contact, pad)
         self.poly(self.gate(2)[0], self.col(3) + 0.15)
         self.input_pad(GATES[2], self.col(3))

@@ -17,14 +17,13 @@ class Inv(RowCell):
         self.supply_straps(sources, sources)
 
         # Y: one strap per drain column, joined across the gap
-        for index in drains:
-            self.vertical(self.col(index), self.n_strap(index)[0], self.p_strap(index)[1])
+        straps = [self.output(self.col(index), self.n_strap(index)[0], self.p_strap(index)[1]) for index in drains]
+        for strap in straps[1:]:
+            self.m1(*strap)
         if len(drains) > 1:
             half = tech.Cnt_a / 2
-            self.m1(self.col(drains[0]) - half, self.yc - half, self.col(drains[-1]) + half, self.yc + half)
-        first = drains[0]
-        y1, y2 = self.n_strap(first)[0], self.p_strap(first)[1]
-        self.pin("Y", self.col(first) - tech.Cnt_a / 2, y1, self.col(first) + tech.Cnt_a / 2, y2)
+            self.m1(straps[0][0], self.yc - half, straps[-1][2], self.yc + half)
+        self.pin("Y", *straps[0])
 
         # A: every gate on one poly bar, contacted over the first source column
         self.poly(self.col(0) - 0.15, self.gate(len(self.n.gate_names) - 1)[1])

@@ -8,14 +8,21 @@ class Nand2(RowCell):
     inputs = ("A", "B")
     default_w_p = 1.10
 
+    def fingers(self):
+        # An odd f above 1 would put Y across the series-node bar in Metal1.
+        return [1] + list(range(2, tech.fingers_max // 2 + 1, 2))
+
+    def ranges(self):
+        ranges = super().ranges()
+        if self.f == 1:
+            return ranges
+        # The split columns need a free contact row for the bar of the other net.
+        return {name: (tech.two_rows_width, high) for name, (low, high) in ranges.items()}
+
     def stacks(self):
         f = self.f
         if f == 1:
             return self.gap_stacks(("A,B", "csc"), ("A,B", "ccc"))
-        if f % 2:
-            raise ValueError(f"f is {f}; Nand2 is drawn for f = 1 and for even f up to {tech.fingers_max // 2}")
-        if f > tech.fingers_max // 2:
-            raise ValueError(f"f is {f}; Nand2 takes at most {tech.fingers_max // 2} fingers per input ({tech.fingers_max} gates)")
         # nMOS: series node, low VSS contacts under the A bar, high Y contacts over the B bar
         n = "".join("c" if self.series_node(i) else ("b" if i < f else "t") for i in range(2 * f + 1))
         p = "".join("t" if self.drain(i) is False and 0 < i < 2 * f else "c" for i in range(2 * f + 1))
@@ -34,8 +41,8 @@ class Nand2(RowCell):
             # VSS at column 0, the series node at 1, Y at 2; pMOS VDD Y VDD
             self.supply_straps([0], [0, 2])
             bottom = self.n_strap(2)[0]
-            self.m1(self.col(1) - half, bottom, self.col(2) + half, bottom + 0.26)
-            self.pin("Y", self.col(1) - half, bottom, self.col(1) + half, self.p_strap(1)[1])
+            self.m1(self.col(1) - half, bottom, self.col(2) + half, bottom + tech.Cnt_a)
+            self.pin("Y", *self.output(self.col(1), bottom, self.p_strap(1)[1]))
             self.poly(self.col(0) - 0.15, self.gate(0)[1])
             self.input_pad("A", self.col(0))
             self.poly(self.gate(1)[0], self.col(2) + 0.15)
@@ -54,12 +61,12 @@ class Nand2(RowCell):
 
         # Y: pMOS drains joined under the inner VDD contacts; each nMOS drain crosses the gap
         p_low = self.p_strap(1)[0]
-        self.m1(self.col(1) - half, p_low, self.col(last - 1) + half, p_low + 0.26)
-        crossings = [i for i in columns if i > f and not self.series_node(i)]
-        for index in crossings[1:]:
-            self.vertical(self.col(index), self.n_strap(index)[0], self.p_strap(index)[1])
-        first = crossings[0]
-        self.pin("Y", self.col(first) - half, self.n_strap(first)[0], self.col(first) + half, self.p_strap(first)[1])
+        self.m1(self.col(1) - half, p_low, self.col(last - 1) + half, p_low + tech.Cnt_a)
+        crossings = [self.output(self.col(i), self.n_strap(i)[0], self.p_strap(i)[1])
+                     for i in columns if i > f and not self.series_node(i)]
+        for strap in crossings[1:]:
+            self.m1(*strap)
+        self.pin("Y", *crossings[0])
 
         # A contacted past gate 0, B past the last gate
         self.poly(self.col(0) - 0.15, self.gate(f - 1)[1])

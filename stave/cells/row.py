@@ -7,6 +7,16 @@ from ..primitives import Stack
 LIBRARY = "STAVE"
 
 
+def describe(values):
+    """A short English list of whole numbers: '1 to 16', '1, 2, 4, 6 and 8'."""
+    values = list(values)
+    if values == list(range(values[0], values[-1] + 1)) and len(values) > 2:
+        return f"{values[0]} to {values[-1]}"
+    if len(values) == 1:
+        return str(values[0])
+    return ", ".join(str(value) for value in values[:-1]) + f" and {values[-1]}"
+
+
 class RowCell(Checked):
     """A 3.78 um row cell: taps and rails, wells and implants, one nMOS and one pMOS stack, pins."""
 
@@ -31,12 +41,24 @@ class RowCell(Checked):
     def sites(self):
         return tech.sites_for(len(self.inputs) * self.f)
 
+    def ranges(self):
+        """Finger widths that this cell draws, in um, at its f."""
+        return {"w_n": (tech.contacted_width_min, tech.width_max["n"]), "w_p": (tech.contacted_width_min, tech.width_max["p"])}
+
+    def fingers(self):
+        """The f that this cell draws."""
+        return range(1, tech.fingers_max + 1)
+
     def frame(self):
-        for name in ("w_n", "w_p"):
-            low, high = tech.contacted_width_min, tech.width_max[name[-1]]
+        allowed = self.fingers()
+        if self.f not in allowed:
+            raise ValueError(f"f is {self.f}; {type(self).__name__} is drawn for f = {describe(allowed)}")
+        for name, (low, high) in self.ranges().items():
             value = getattr(self, name)
             if not low - 1e-9 <= value <= high + 1e-9:
-                raise ValueError(f"{name} is {value} um; it must be {low} to {high} um in the row")
+                raise ValueError(f"{name} is {value} um; {type(self).__name__} at f = {self.f} draws {low} to {high} um")
+            if abs(tech.snap(value) - value) > 1e-9:
+                raise ValueError(f"{name} is {value} um; it must lie on the {tech.grid} um grid")
         n, p = self.stacks()
         self.width = tech.snap(self.sites() * tech.site)
         if max(n.width, p.width) + tech.Act_b > self.width + 1e-9:
@@ -48,8 +70,6 @@ class RowCell(Checked):
         self.n_top = tech.snap(self.yn + n.w)
         # Poly contacts sit midway in the gap, Cnt.e clear of both Activ rows.
         self.yc = tech.snap((self.n_top + self.yp) / 2)
-        self.pad_bottom = tech.snap(self.yn + max(n.strap(i)[1] for i in range(len(n.slots)) if n.slots[i]) + tech.M1_b)
-        self.pad_top = tech.snap(self.yp + min(p.strap(i)[0] for i in range(len(p.slots)) if p.slots[i]) - tech.M1_b)
 
     def col(self, index):
         return tech.snap(self.x0 + self.n.column(index))
@@ -113,11 +133,38 @@ class RowCell(Checked):
         half = tech.Cnt_a / 2 + tech.Cnt_d
         draw.box(self.cell, tech.GatPoly, x1, self.yc - half, x2, self.yc + half)
 
-    def input_pad(self, name, x, x1=None, x2=None):
-        """Poly contact at x in the gap, with its Metal1 pin; x1 and x2 bound the Metal1 where a neighbour is close."""
+    def input_pad(self, name, x, x1=None):
+        """Poly contact at x in the gap, with its Metal1 pin; x1 moves the pin's left edge where a neighbour is close."""
         draw.contact(self.cell, x, self.yc)
-        half = 0.15
-        self.pin(name, x - half if x1 is None else x1, self.pad_bottom, x + half if x2 is None else x2, self.pad_top)
+        x1 = tech.snap(x - tech.pad_width / 2 if x1 is None else x1)
+        x2 = tech.snap(x1 + tech.pad_width)
+        y1, y2 = self.pad_span(x1, x2)
+        self.pin(name, x1, y1, x2, y2)
+
+    def pad_span(self, x1, x2):
+        """Bottom and top of a pad from x1 to x2: M1.b clear of the straps beside it, at most pad_height_max tall."""
+        bottom = self.yc - tech.pad_height_max / 2
+        top = self.yc + tech.pad_height_max / 2
+        half = tech.Cnt_a / 2
+        for stack, strap in ((self.n, self.n_strap), (self.p, self.p_strap)):
+            for index, slots in enumerate(stack.slots):
+                x = self.col(index)
+                if not slots or x + half <= x1 - tech.M1_b + 1e-9 or x - half >= x2 + tech.M1_b - 1e-9:
+                    continue
+                low, high = strap(index)
+                if high <= self.yc:
+                    bottom = max(bottom, high + tech.M1_b)
+                else:
+                    top = min(top, low - tech.M1_b)
+        bottom, top = tech.snap(bottom), tech.snap(top)
+        if bottom > self.yc - half - 1e-9 or top < self.yc + half + 1e-9:
+            raise ValueError(f"w_n is {self.w_n} um and w_p is {self.w_p} um; they leave no room for the {type(self).__name__} input pads")
+        return bottom, top
+
+    def output(self, x, y1, y2, left=None):
+        """A vertical output strap, pin_width wide, centred on x unless its left edge is given."""
+        x1 = tech.snap(x - tech.pin_width / 2 if left is None else left)
+        return x1, y1, tech.snap(x1 + tech.pin_width), y2
 
     def geometry(self):
         self.frame()

@@ -14,6 +14,14 @@ class Stack:
         self.contacts = contacts
         self.ext_bottom, self.ext_top = ext_bottom, ext_top
         self.check()
+
+        # A lone gate grows towards the middle of the row until it meets Gat.e.
+        short = tech.snap_up(tech.Gat_e / l - w - ext_bottom - ext_top)
+        if short > 0:
+            if type == "n":
+                self.ext_top = tech.snap(ext_top + short)
+            else:
+                self.ext_bottom = tech.snap(ext_bottom + short)
         self.gate_names = [name for name in self.names for _ in range(f)]
         self.pitch = tech.snap(l + 2 * tech.Cnt_f + tech.Cnt_a)
         self.edge = tech.Cnt_a / 2 + tech.Cnt_c
@@ -40,14 +48,24 @@ class Stack:
         if self.contacts and (len(self.contacts) != columns or set(self.contacts) - set(TIERS)):
             raise ValueError(f"contacts is {self.contacts!r}; it must give {columns} of the letters {TIERS}, one per diffusion column")
         for name, value in (("ext_bottom", self.ext_bottom), ("ext_top", self.ext_top)):
-            if value < tech.Gat_c - 1e-9:
-                raise ValueError(f"{name} is {value} um; the gate must pass the Activ by at least Gat.c ({tech.Gat_c} um)")
+            if not tech.Gat_c - 1e-9 <= value <= tech.ext_max + 1e-9:
+                raise ValueError(f"{name} is {value} um; the gate must pass the Activ by {tech.Gat_c} (Gat.c) to {tech.ext_max} um")
 
     def _tier(self, char, slots):
         chosen = {"c": slots, "s": [], "u": slots[1:], "d": slots[:-1], "t": slots[-1:], "b": slots[:1]}[char]
         if char != "s" and not chosen:
-            raise ValueError(f"contacts is {self.contacts!r}; tier {char!r} leaves no contact at w = {self.w} um")
+            raise ValueError(f"contacts is {self.contacts!r}; {char!r} needs two contact rows, so w must be at least "
+                             f"{tech.two_rows_width} um (w is {self.w} um)")
         return chosen
+
+    def grows_up(self, index):
+        """Which way a strap short of M1.d grows: away from a split column's free end, else towards the gap."""
+        char = self.pattern[index]
+        if char in "tu":
+            return True
+        if char in "bd":
+            return False
+        return self.type == "n"
 
     def column(self, index):
         return tech.snap(self.edge + index * self.pitch)
@@ -66,7 +84,14 @@ class Stack:
         if not slots:
             return None
         half = tech.Cnt_a / 2 + tech.M1_c1
-        return tech.snap(min(slots) - half), tech.snap(max(slots) + half)
+        bottom, top = tech.snap(min(slots) - half), tech.snap(max(slots) + half)
+        short = tech.snap_up(tech.M1_d / tech.Cnt_a - (top - bottom))
+        if short > 0:
+            if self.grows_up(index):
+                top = tech.snap(top + short)
+            else:
+                bottom = tech.snap(bottom - short)
+        return bottom, top
 
 
 def draw_stack(cell, stack, x0=0.0, y0=0.0):

@@ -5,12 +5,16 @@ from ..pcell import Checked
 class TapStrip:
     """A substrate or well tap under a rail, centred on y = 0, from x = 0 to width."""
 
-    def __init__(self, type="substrate", width=tech.site):
+    def __init__(self, type="substrate", width=2 * tech.site):
         self.type, self.width = type, width
         if type not in ("substrate", "well"):
             raise ValueError(f"type is {type!r}; it must be 'substrate' or 'well'")
-        if not tech.site - 1e-9 <= width <= 100 * tech.site + 1e-9 or abs(width / tech.site - round(width / tech.site)) > 1e-6:
-            raise ValueError(f"width is {width} um; it must be 1 to 100 sites of {tech.site} um")
+        # One site of substrate tap leaves its pSD short of pSD.k.
+        low = 2 if type == "substrate" else 1
+        sites = width / tech.site
+        if not low - 1e-6 <= sites <= 100 + 1e-6 or abs(sites - round(sites)) > 1e-6:
+            raise ValueError(f"width is {width} um; a {type} tap is {low} to 100 sites of {tech.site} um "
+                             f"({low * tech.site:g} to {100 * tech.site:g} um)")
 
     def contacts(self):
         """One contact in the middle of every site."""
@@ -40,7 +44,7 @@ class Tap(Checked):
         super().__init__()
         self.param("type", self.TypeString, "Tap type", default="substrate",
                    choices=[["substrate (ptap1)", "substrate"], ["well (ntap1)", "well"]])
-        self.param("width", self.TypeDouble, "Width (um)", default=tech.site)
+        self.param("width", self.TypeDouble, "Width (um)", default=2 * tech.site)
 
     def display_text_impl(self):
         return f"Tap({self.type} {self.width})"

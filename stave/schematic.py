@@ -1,0 +1,67 @@
+"""SPICE schematics written from PCell parameters alone, for signing off variants against their layout."""
+
+from . import tech
+from .primitives.mos import Stack
+
+
+def um(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+def device(name, drain, gate, source, body, type, w, l, fingers=1):
+    return f"X{name} {drain} {gate} {source} {body} {tech.device[type]} w={um(w)} l={um(l)} ng={fingers}"
+
+
+# ROW CELLS
+def inv(f, w_n, w_p):
+    return ["Y A VDD VSS",
+            device("N0", "Y", "A", "VSS", "VSS", "n", f * w_n, tech.gate_length, f),
+            device("P0", "Y", "A", "VDD", "VDD", "p", f * w_p, tech.gate_length, f)]
+
+
+def nand2(f, w_n, w_p):
+    return ["Y A B VDD VSS",
+            device("N0", "n1", "A", "VSS", "VSS", "n", f * w_n, tech.gate_length, f),
+            device("N1", "Y", "B", "n1", "VSS", "n", f * w_n, tech.gate_length, f),
+            device("P0", "Y", "A", "VDD", "VDD", "p", f * w_p, tech.gate_length, f),
+            device("P1", "Y", "B", "VDD", "VDD", "p", f * w_p, tech.gate_length, f)]
+
+
+def aoi21(f, w_n, w_p):
+    return ["Y A1 A2 B VDD VSS",
+            device("N0", "Y", "A1", "n1", "VSS", "n", f * w_n, tech.gate_length, f),
+            device("N1", "n1", "A2", "VSS", "VSS", "n", f * w_n, tech.gate_length, f),
+            device("N2", "Y", "B", "VSS", "VSS", "n", f * w_n, tech.gate_length, f),
+            device("P0", "n2", "A1", "VDD", "VDD", "p", f * w_p, tech.gate_length, f),
+            device("P1", "n2", "A2", "VDD", "VDD", "p", f * w_p, tech.gate_length, f),
+            device("P2", "Y", "B", "n2", "VDD", "p", f * w_p, tech.gate_length, f)]
+
+
+# PRIMITIVES IN A TIE
+def mos_stack(type="n", w=0.90, l=tech.gate_length, gates="A", contacts="", f=1, **_):
+    """One device per finger. A contacted column is port C<i>; a shared column and every gate stay inside."""
+    stack = Stack(type, w, l, gates, contacts, f)
+    body = "VSS" if type == "n" else "VDD"
+    nets = [f"C{index}" if slots else f"S{index}" for index, slots in enumerate(stack.slots)]
+    ports = [net for net in nets if net.startswith("C")] + [body]
+    lines = [" ".join(ports)]
+    for index in range(len(stack.gate_names)):
+        lines.append(device(f"M{index}", nets[index], f"G{index}", nets[index + 1], body, type, w, l))
+    return lines
+
+
+def tap(type="substrate", **_):
+    return ["VSS" if type == "substrate" else "VDD"]
+
+
+WRITERS = {"Inv": inv, "Nand2": nand2, "Aoi21": aoi21, "MosStack": mos_stack, "Tap": tap}
+
+
+def subckt(pcell, params, name):
+    """The .subckt of a PCell variant, from its parameters and the PCell's declared defaults."""
+    from .library import declaration
+    values = {decl.name: decl.default for decl in declaration(pcell).get_parameters()}
+    values.update(params)
+    lines = WRITERS[pcell](**values)
+    header, devices = lines[0], lines[1:]
+    return "\n".join([f"* {name}: {pcell} {params}", f".subckt {name} {header}", *devices, ".ends", ""])

@@ -1,0 +1,105 @@
+import os
+import shutil
+import signal
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+VENV = Path(sys.prefix)
+
+# Pass -o with the running venv's marker, so that make never reinstalls into that venv from a copy.
+RUNNING_VENV = ["-o", f"{VENV}/ready", f"VENV={VENV}"]
+
+
+def project(tmp_path):
+    def ignore(folder, names):
+        skipped = {"__pycache__", ".pytest_cache"}
+        if Path(folder) == ROOT:
+            skipped |= {".git", ".venv", "build"}
+        return [name for name in names if name in skipped]
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT, copy, ignore=ignore)
+    return copy
+
+
+def make(copy, *arguments, timeout=120, **variables):
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    environment.update(variables)
+
+    # Run make in its own session and kill the whole group on a time-out, because a recipe's children
+    # would otherwise hold the pipe open and communicate() would wait for them.
+    process = subprocess.Popen(["make", *arguments], cwd=copy, env=environment, text=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True)
+    try:
+        output, _ = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+        pytest.fail(f"make {' '.join(arguments)} ran past {timeout} s")
+    return process.returncode, output
+
+
+# HARNESS
+def test_a_sound_copy_builds_gds_and_lef_afresh(tmp_path):
+    copy = project(tmp_path)
+    (copy / "build/gds").mkdir(parents=True)
+    (copy / "build/gds/stale.gds").write_text("stale")
+
+    status, output = make(copy, *RUNNING_VENV, "gds", "lef")
+    assert status == 0, output
+    assert not (copy / "build/gds/stale.gds").exists()
+    assert (copy / "build/lef/stave.lef").read_text().endswith("END LIBRARY\n")
+
+
+# FAILING STEPS
+def test_a_failing_test_fails_make_test(tmp_path):
+    copy = project(tmp_path)
+    for path in (copy / "tests").iterdir():
+        if path.is_dir():
+            shutil.rmtree(path)
+        elif path.name != "conftest.py":
+            path.unlink()
+    (copy / "tests/test_planted.py").write_text("def test_planted_failure():\n    assert False\n")
+
+    status, output = make(copy, *RUNNING_VENV, "test")
+    assert status != 0, output
+    assert "1 failed" in output
+
+
+def test_a_failing_lef_step_removes_the_old_lef_and_skips_signoff(tmp_path):
+    copy = project(tmp_path)
+    schematic = copy / "cells/inv/stave_inv_1.spice"
+    schematic.write_text(schematic.read_text().replace(".subckt stave_inv_1 Y A VDD VSS", ".subckt stave_inv_1 Y A VDD"))
+    (copy / "build/lef").mkdir(parents=True)
+    (copy / "build/lef/stave.lef").write_text("stale")
+
+    status, output = make(copy, *RUNNING_VENV)
+    assert status != 0, output
+    assert "differ from the ports" in output
+    assert not (copy / "build/lef/stave.lef").exists()
+    assert "=== signoff" not in output
+    assert not (copy / "build/signoff").exists()
+
+
+def test_a_signoff_fail_fails_make(tmp_path):
+    copy = project(tmp_path)
+    (tmp_path / "pdk").mkdir()
+
+    status, output = make(copy, *RUNNING_VENV, "signoff", PDK_ROOT=str(tmp_path / "pdk"))
+    assert status != 0, output
+    assert "SIGNOFF FAIL" in output
+
+
+def test_a_failed_install_leaves_no_ready_marker(tmp_path):
+    copy = project(tmp_path)
+    (copy / "requirements.txt").write_text("klayout=!=0.30\n")
+    venv = tmp_path / "venv"
+
+    # PIP_NO_INDEX keeps a pip that got past the garbled line from asking a registry.
+    status, output = make(copy, f"VENV={venv}", "gds", PIP_NO_INDEX="1")
+    assert status != 0, output
+    assert "Invalid requirement" in output
+    assert not (venv / "ready").exists()

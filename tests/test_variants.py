@@ -1,0 +1,135 @@
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from stave import schematic, tech, variants
+from stave.library import CELLS, make, write
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def devices(text):
+    """Device lines of a .subckt as sorted tuples, instance names left out."""
+    found = []
+    for line in text.splitlines():
+        if line[:1].upper() == "X":
+            words = line.split()
+            found.append(tuple(words[1:]))
+    return sorted(found)
+
+
+# CONFIGURATION
+def test_the_committed_configuration_is_the_generated_one():
+    assert (ROOT / "signoff/variants.toml").read_text() == variants.config()
+
+
+def test_every_pcell_has_variants_at_both_ends_of_f():
+    for pcell in ("MosStack", "Tap", "Inv", "Nand2", "Aoi21"):
+        assert any(name for name, (kind, _) in variants.VARIANTS.items() if kind == pcell), pcell
+    inverters = [params["f"] for kind, params in variants.VARIANTS.values() if kind == "Inv"]
+    assert 1 in inverters and tech.fingers_max in inverters and any(f % 2 and f > 1 for f in inverters)
+
+
+def test_every_contact_letter_is_signed_off():
+    letters = set("".join(params.get("contacts", "") for kind, params in variants.VARIANTS.values() if kind == "MosStack"))
+    assert letters == set("csudtb")
+
+
+# SCHEMATICS FROM PARAMETERS
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_generated_schematic_equals_the_committed_one(cell):
+    pcell, params = CELLS[cell]
+    committed = next((ROOT / "cells").glob(f"*/{cell}.spice")).read_text()
+    generated = schematic.subckt(pcell, params, cell)
+    assert re.search(rf"^\.subckt {cell} (.*)$", committed, re.M).group(1) == generated.splitlines()[1].split(maxsplit=2)[2]
+    assert devices(committed) == devices(generated)
+
+
+def test_a_stack_schematic_names_each_contacted_column():
+    text = schematic.subckt("MosStack", {"type": "p", "w": 0.64, "gates": "A,B", "f": 1, "contacts": "csb"}, "stack")
+    assert text.splitlines()[1] == ".subckt stack C0 C2 VDD"
+    assert devices(text) == [("C0", "G0", "S1", "VDD", "sg13_lv_pmos", "w=0.64u", "l=0.13u", "ng=1"),
+                             ("S1", "G1", "C2", "VDD", "sg13_lv_pmos", "w=0.64u", "l=0.13u", "ng=1")]
+
+
+def test_a_nand2_schematic_scales_with_f():
+    text = schematic.subckt("Nand2", {"f": 4, "w_n": 0.80, "w_p": 0.94}, "nand")
+    assert ("n1", "A", "VSS", "VSS", "sg13_lv_nmos", "w=3.2u", "l=0.13u", "ng=4") in devices(text)
+    assert ("Y", "B", "VDD", "VDD", "sg13_lv_pmos", "w=3.76u", "l=0.13u", "ng=4") in devices(text)
+
+
+# RANGES AS DRAWN
+REFUSED = [
+    ("Nand2", {"f": 2, "w_n": 0.55, "w_p": 0.77}, "w_n"),
+    ("Nand2", {"f": 2, "w_n": 0.30, "w_p": 0.30}, "w_n"),
+    ("Nand2", {"f": 8, "w_n": 0.96, "w_p": 0.635}, "w_p"),
+    ("Nand2", {"f": 2, "w_n": 0.635, "w_p": 1.10}, "w_n"),
+    ("Aoi21", {"f": 1, "w_n": 0.90, "w_p": 0.64}, "w_p"),
+    ("Aoi21", {"f": 1, "w_p": 0.975}, "w_p"),
+    ("Aoi21", {"f": 1, "w_p": 0.30}, "w_p"),
+    ("Inv", {"w_n": 0.301}, "w_n"),
+    ("Tap", {"type": "substrate", "width": 0.48}, "width"),
+    ("MosStack", {"w": 0.635, "contacts": "uc"}, "contacts"),
+    ("MosStack", {"w": 0.635, "contacts": "cd"}, "contacts"),
+    ("MosStack", {"ext_top": 3.005}, "ext_top"),
+]
+
+
+@pytest.mark.parametrize("pcell, params, name", REFUSED)
+def test_a_value_past_the_drawn_range_is_refused_by_its_own_name(tmp_path, pcell, params, name):
+    with pytest.raises(ValueError, match=rf"^{name}\b"):
+        write(pcell, params, tmp_path / "bad.gds", "bad")
+    assert not (tmp_path / "bad.gds").exists()
+
+
+@pytest.mark.parametrize("pcell, params", [
+    ("Nand2", {"f": 2, "w_n": 0.64, "w_p": 0.64}), ("Aoi21", {"f": 1, "w_p": 0.98}), ("Tap", {"type": "well", "width": 0.48}),
+    ("MosStack", {"w": 0.64, "contacts": "ud"}), ("MosStack", {"ext_top": 3.0}),
+])
+def test_a_value_at_the_drawn_limit_is_drawn(tmp_path, pcell, params):
+    write(pcell, params, tmp_path / "good.gds", "good")
+    assert (tmp_path / "good.gds").stat().st_size > 0
+
+
+# MINIMUM AREAS IN A BARE STACK
+def areas(pcell, params, spec):
+    layout, top = make(pcell, params)
+    region = db.Region(top.begin_shapes_rec(layout.layer(*spec))).merged()
+    return [polygon.area() * layout.dbu ** 2 for polygon in region.each()]
+
+
+@pytest.mark.parametrize("contacts", ["tb", "cc", "ud"])
+def test_every_strap_of_a_bare_stack_meets_the_metal1_area(contacts):
+    found = areas("MosStack", {"w": 0.30 if "u" not in contacts else 0.64, "contacts": contacts}, tech.Metal1)
+    assert len(found) == 2 and min(found) >= tech.M1_d - 1e-9
+
+
+@pytest.mark.parametrize("type", ["n", "p"])
+def test_a_narrow_gate_grows_to_the_poly_area(type):
+    found = areas("MosStack", {"type": type, "w": 0.30, "f": 3}, tech.GatPoly)
+    assert len(found) == 3 and min(found) >= tech.Gat_e - 1e-9
+
+
+# PINS FOR THE ROUTER
+def pins(pcell, params):
+    layout, top = make(pcell, params)
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*tech.Metal1_pin)))
+    found = {}
+    for shape in top.shapes(layout.layer(*tech.Metal1_text)).each():
+        point = db.Region(db.Box(shape.text_pos, shape.text_pos).enlarged(1, 1))
+        boxes = [polygon.bbox() for polygon in metal.interacting(point).each()]
+        found[shape.text_string] = [(box.width() * layout.dbu, box.height() * layout.dbu) for box in boxes]
+    return found
+
+
+@pytest.mark.parametrize("name", sorted(name for name in variants.VARIANTS if not variants.tied(name)))
+def test_pins_are_at_least_as_wide_as_the_kit(name):
+    pcell, params = variants.VARIANTS[name]
+    for pin, boxes in pins(pcell, params).items():
+        width, height = max(boxes)
+        if pin == "Y":
+            assert width >= tech.pin_width - 1e-9, (pin, boxes)
+        elif pin not in ("VDD", "VSS"):
+            assert width >= 0.315 - 1e-9 and height >= 0.33 - 1e-9, (pin, boxes)
