@@ -24,7 +24,7 @@ Built cells
      - nMOS 0.90, pMOS 1.24
      - 5
 
-Ports are ordered Y, inputs, VDD, VSS in the schematic and in the LEF.
+Ports are ordered Y, inputs, VDD, VSS in the schematic and in the LEF. Each cell is a fixed instance of its PCell, and the ranges that each PCell draws are given in STAVE, section PCells in KLayout. Output straps are 0.23 um wide and input pads 0.32 um wide, as on the kit's cells.
 
 Planned cells
 -------------

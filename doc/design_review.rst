@@ -64,7 +64,7 @@ First review
      - PCell width limit admits devices that break DRC
      - medium
      - lower bound max(Act_a, Cnt_a + 2 Cnt_c) = 0.30 um from stave/tech.py
-     - pytest ``test_a_value_past_its_limit_is_refused_and_nothing_is_written`` (w = 0.29 um) and ``test_narrowest_devices_pass_the_kit_drc_deck`` (w = 0.30 um through the kit's run_drc.py)
+     - pytest ``test_a_value_past_its_limit_is_refused_and_nothing_is_written`` (w = 0.29 um) and ``test_narrowest_devices_pass_the_kit_drc_deck`` (w = 0.30 um through the kit's run_drc.py); ``make variants`` signs off drc and lvs of every PCell at w = 0.30 um and at the other ends of its ranges
    * - R11
      - two planted faults repeat the heaviest work
      - medium

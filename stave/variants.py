@@ -11,10 +11,12 @@ from .schematic import subckt
 
 # PCELL VARIANTS
 # Both ends and the middle of every range, f at 1, odd and at its maximum, and every contact letter.
+# The odd_grid ones leave an odd number of grid steps of spare room in a contact column.
 VARIANTS = {
     "v_inv_f1_n030_p030": ("Inv", {"f": 1, "w_n": 0.30, "w_p": 0.30}),
     "v_inv_f1_n063_p077": ("Inv", {"f": 1, "w_n": 0.63, "w_p": 0.77}),
     "v_inv_f1_n096_p124": ("Inv", {"f": 1, "w_n": 0.96, "w_p": 1.24}),
+    "v_inv_f3_odd_grid": ("Inv", {"f": 3, "w_n": 0.905, "w_p": 1.185}),
     "v_inv_f7_n063_p077": ("Inv", {"f": 7, "w_n": 0.63, "w_p": 0.77}),
     "v_inv_f15_n090_p124": ("Inv", {"f": 15, "w_n": 0.90, "w_p": 1.24}),
     "v_inv_f16_n030_p030": ("Inv", {"f": 16, "w_n": 0.30, "w_p": 0.30}),
@@ -23,14 +25,18 @@ VARIANTS = {
     "v_nand2_f1_n063_p077": ("Nand2", {"f": 1, "w_n": 0.63, "w_p": 0.77}),
     "v_nand2_f1_n096_p124": ("Nand2", {"f": 1, "w_n": 0.96, "w_p": 1.24}),
     "v_nand2_f2_n064_p064": ("Nand2", {"f": 2, "w_n": 0.64, "w_p": 0.64}),
+    "v_nand2_f2_n090_p064": ("Nand2", {"f": 2, "w_n": 0.90, "w_p": 0.64}),
+    "v_nand2_f2_odd_grid": ("Nand2", {"f": 2, "w_n": 0.645, "w_p": 0.985}),
     "v_nand2_f4_n080_p094": ("Nand2", {"f": 4, "w_n": 0.80, "w_p": 0.94}),
     "v_nand2_f8_n096_p124": ("Nand2", {"f": 8, "w_n": 0.96, "w_p": 1.24}),
     "v_aoi21_f1_n030_p098": ("Aoi21", {"f": 1, "w_n": 0.30, "w_p": 0.98}),
     "v_aoi21_f1_n063_p111": ("Aoi21", {"f": 1, "w_n": 0.63, "w_p": 1.11}),
     "v_aoi21_f1_n096_p124": ("Aoi21", {"f": 1, "w_n": 0.96, "w_p": 1.24}),
+    "v_aoi21_f1_odd_grid": ("Aoi21", {"f": 1, "w_n": 0.455, "w_p": 0.985}),
     "v_mos_n_w030_f1": ("MosStack", {"type": "n", "w": 0.30, "f": 1}),
     "v_mos_n_w063_f3_ab": ("MosStack", {"type": "n", "w": 0.63, "gates": "A,B", "f": 3, "contacts": "ctbsbtc"}),
     "v_mos_n_w064_cudtbs": ("MosStack", {"type": "n", "w": 0.64, "f": 5, "contacts": "cudtbs"}),
+    "v_mos_n_odd_grid": ("MosStack", {"type": "n", "w": 0.955, "l": 0.135, "f": 3, "contacts": "ctbu"}),
     "v_mos_n_w096_f16": ("MosStack", {"type": "n", "w": 0.96, "f": 16}),
     "v_mos_n_w050_l100": ("MosStack", {"type": "n", "w": 0.50, "l": 1.0, "f": 2, "ext_bottom": 0.50, "ext_top": 3.0}),
     "v_mos_p_w030_f3": ("MosStack", {"type": "p", "w": 0.30, "f": 3, "contacts": "tbsc"}),

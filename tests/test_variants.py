@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from stave import schematic, tech, variants
+from stave import draw, schematic, tech, variants
 from stave.library import CELLS, make, write
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -133,3 +133,17 @@ def test_pins_are_at_least_as_wide_as_the_kit(name):
             assert width >= tech.pin_width - 1e-9, (pin, boxes)
         elif pin not in ("VDD", "VSS"):
             assert width >= 0.315 - 1e-9 and height >= 0.33 - 1e-9, (pin, boxes)
+
+
+# CONTACT ROWS
+@pytest.mark.parametrize("type", ["n", "p"])
+def test_contacts_keep_their_pitch_and_enclosure_at_every_width(type):
+    steps = round((tech.width_max[type] - tech.contacted_width_min) / tech.grid)
+    for step in range(steps + 1):
+        w = tech.snap(tech.contacted_width_min + step * tech.grid)
+        slots = draw.contact_slots(0, w)
+        assert slots, w
+        assert slots[0] - tech.Cnt_a / 2 >= tech.Cnt_c - 1e-9 and w - slots[-1] - tech.Cnt_a / 2 >= tech.Cnt_c - 1e-9, w
+        assert all(abs(b - a - tech.Cnt_a - tech.Cnt_b) < 1e-9 for a, b in zip(slots, slots[1:])), (w, slots)
+        assert (len(slots) >= 2) == (w >= tech.two_rows_width - 1e-9), w
+        assert (len(slots) >= 3) == (w >= tech.three_rows_width - 1e-9), w
