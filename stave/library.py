@@ -38,9 +38,18 @@ def declaration(name):
     return decl
 
 
+def check(pcell, params):
+    """Raise ValueError, naming the parameter, for a value that the PCell would not draw.
+
+    layout.create_cell() does not raise for such a value: it leaves an empty cell with the error as a text.
+    A script calls this before it.
+    """
+    declaration(pcell).check(params)
+
+
 def make(pcell, params, name=None):
     """A layout holding one flat cell of the PCell, after its parameters are checked."""
-    declaration(pcell).check(params)
+    check(pcell, params)
     layout = db.Layout()
     layout.dbu = 0.001
     variant = layout.create_cell(pcell, LIBRARY, params)

@@ -27,8 +27,8 @@ class RowCell(Checked):
     def __init__(self):
         super().__init__()
         self.param("f", self.TypeInt, "Fingers per input", default=1)
-        self.param("w_n", self.TypeDouble, "nMOS finger width (um)", default=self.default_w_n)
-        self.param("w_p", self.TypeDouble, "pMOS finger width (um)", default=self.default_w_p)
+        self.param("w_n", self.TypeDouble, "nMOS finger width", default=self.default_w_n, unit="um")
+        self.param("w_p", self.TypeDouble, "pMOS finger width", default=self.default_w_p, unit="um")
 
     def display_text_impl(self):
         return f"{type(self).__name__}(f={self.f})"

@@ -119,13 +119,13 @@ class MosStack(Checked):
     def __init__(self):
         super().__init__()
         self.param("type", self.TypeString, "Device type (n or p)", default="n", choices=[["nMOS", "n"], ["pMOS", "p"]])
-        self.param("w", self.TypeDouble, "Finger width (um)", default=0.90)
-        self.param("l", self.TypeDouble, "Gate length (um)", default=tech.gate_length)
+        self.param("w", self.TypeDouble, "Finger width", default=0.90, unit="um")
+        self.param("l", self.TypeDouble, "Gate length", default=tech.gate_length, unit="um")
         self.param("gates", self.TypeString, "Gate names, comma separated", default="A")
         self.param("contacts", self.TypeString, "Contacts per column (c s u d t b)", default="")
         self.param("f", self.TypeInt, "Fingers per gate", default=1)
-        self.param("ext_bottom", self.TypeDouble, "Gate past Activ, bottom (um)", default=tech.Gat_c)
-        self.param("ext_top", self.TypeDouble, "Gate past Activ, top (um)", default=tech.Gat_c)
+        self.param("ext_bottom", self.TypeDouble, "Gate past Activ, bottom", default=tech.Gat_c, unit="um")
+        self.param("ext_top", self.TypeDouble, "Gate past Activ, top", default=tech.Gat_c, unit="um")
 
     def display_text_impl(self):
         return f"MosStack({self.type} w={self.w} f={self.f} {self.gates})"

@@ -44,7 +44,7 @@ class Tap(Checked):
         super().__init__()
         self.param("type", self.TypeString, "Tap type", default="substrate",
                    choices=[["substrate (ptap1)", "substrate"], ["well (ntap1)", "well"]])
-        self.param("width", self.TypeDouble, "Width (um)", default=2 * tech.site)
+        self.param("width", self.TypeDouble, "Width", default=2 * tech.site, unit="um")
 
     def display_text_impl(self):
         return f"Tap({self.type} {self.width})"

@@ -12,25 +12,41 @@ STAVE is an open cell library for IHP SG13G2 aimed at radiation-tolerant datapat
 | stave_nand2_2 | Y = !(A & B) | 6 | sg13g2_nand2_2 | 6 |
 | stave_aoi21_1 | Y = !((A1 & A2) \| B) | 5 | sg13g2_a21oi_1 | 5 |
 
-The unit inverter uses Wn = 0.90 um and Wp = 1.24 um. NAND2 keeps the inverter's nMOS and trims its parallel pMOS to 1.10 um. AOI21 keeps 0.90 um and 1.24 um, because both of its networks have two devices in series. Each cell family has a folder in cells/ with its SPICE schematic and Verilog model, and its PCell in stave/cells/. The LEF is generated from the layout and committed as lef/stave.lef. Liberty comes with the characteriser in the next step of the build order, and the MAJ3 voter, the flip-flops, the Ling cells and the filter follow it. The document Cells (doc/ folder) describes every planned cell, including the rules that the unbuilt ones must follow.
+The unit inverter uses Wn = 0.90 um and Wp = 1.24 um. NAND2 keeps the inverter's nMOS and trims its parallel pMOS to 1.10 um. AOI21 keeps 0.90 um and 1.24 um, because both of its networks have two devices in series. Each cell family has a folder in cells/ with its SPICE schematic and Verilog model, and its PCell in stave/cells/. The LEF is generated from the layout and committed as lef/stave.lef. The cells have no Liberty yet, so their Verilog models are functional only. The document Cells (doc/ folder) describes every planned cell, including the rules that the unbuilt ones must follow.
+
+## Prerequisites
+
+- Debian's `python3`, `python3-venv`, `make` and `rsync` (.ci/run installs them).
+- The `signoff` command on PATH, with the tools that it drives (KLayout, Magic, Netgen, ngspice).
+- `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`. The tests read the kit's DRC deck and rule values from it.
+- The KLayout application, for placing the PCells in its editor. Batch work needs only the `klayout` package, which the Makefile installs into `.venv`.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make` | makes the Python environment (.venv from requirements.txt) where it is missing, writes build/gds and build/lef, and runs `signoff run signoff/stave.toml` |
-| `make check` | runs pytest and then the same chain; CI calls this |
+| `make check` | runs pytest, signs off the PCell variants (`make variants`), and then runs the same chain as `make`; CI calls this |
 | `make gds`, `make lef` | the flat GDS of each library cell, and the LEF from it |
+| `make variants` | writes the variants of every PCell to build/variants and runs the drawn checks of `signoff run signoff/variants.toml` on them |
 
-The environment is made from `/usr/bin/python3` (set `PYTHON_BASE` to use another interpreter). The packages come from PyPI as named in requirements.txt: `klayout` and `pytest`. Every package that the plan names for this step is served, so no substitute is used.
+Every step starts from an empty output, and a failing step stops make with a non-zero status. Each step ends with a line `=== STEP: N s` that gives its wall time, so the verdict of a sign-off is the line just above that of its step. The environment is made from `/usr/bin/python3` (set `PYTHON_BASE` to use another interpreter), with `klayout` and `pytest` from PyPI as pinned in requirements.txt.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Today a whole run ends `SIGNOFF OPEN`: drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults pass for all five cells, and liberty, arcs, routed and the specification rows stay open under the rows of signoff/pending, which CI prints. No release is cut while that list holds a row.
+The project needs the machine's `signoff` command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Today a whole run of the library ends `SIGNOFF OPEN`: drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults pass for all five cells, and liberty, arcs, routed and the specification rows stay open under the rows of signoff/pending, which CI prints. No release is cut while that list holds a row.
 
-The abutment check lays every pair of row cells in every flip with three kit cells. With N row cells there are 2N^2 + 13N junctions, 115 for the five cells today, so CI lays all of them. From 13 cells on the count passes 500, and CI then lays a fixed sample of 500 (signoff's seed 0) while a release run lays up to 5,000.
+The PCells are signed off at more points than the five library cells use. signoff/variants.toml lists 35 variants, written by `python -m stave.variants` with schematics generated from the PCell parameters: both ends and the middle of every width range, f at 1, at an odd value and at its maximum, widths that leave an odd number of grid steps in a contact column, and every contact letter of MosStack. A bare MosStack has no tie, so it cannot pass the kit's latch-up rules: signoff's drc on a bare nMOS and a bare pMOS stack (w = 0.90 um, f = 2) reported LU.b and LU.a. Each stack variant is therefore signed off in a fixture that adds the tie, a substrate tap under an nMOS stack or an NWell and a well tap over a pMOS stack. Every contacted column of a stack is a port, and its gates are left unconnected in both the layout and the schematic. A Tap is itself a tie, and its variants are signed off bare, with a label on the rail. The variants have no Liberty and no routed block, so `make variants` runs only the drawn checks (`--only drc,abutment,lvs,pex,lef,original`), which ends `SIGNOFF PARTIAL` when they pass and `SIGNOFF FAIL` otherwise.
+
+The abutment check lays every pair of row cells in every flip with three kit cells. With N row cells there are 2N^2 + 13N junctions, 115 for the five library cells today, so CI lays all of them. From 13 cells on the count passes 500, and CI then lays a fixed sample of 500 (signoff's seed 0) while a release run lays up to 5,000. The 20 row-cell variants give 1,060 junctions, of which CI lays a fixed sample of 500 (seed 0).
 
 One CI run on a clean clone, limited to two cores with `taskset -c 0,1`, took 40 s: installs 2 s, virtual environment 4 s, pytest 11 s, GDS and LEF 2 s, `signoff run` 21 s.
+
+## LEF
+
+lef/stave.lef is written by `python -m stave.lef` from the GDS. Each pin lists its Metal1 shapes in the .subckt order, inputs carry `ANTENNAGATEAREA` and outputs `ANTENNADIFFAREA`, both traced from the layout (the gate area that an input's poly reaches, and the contacted diffusion on an output's net). Every macro names `SITE CoreSite`, which the kit defines in its cell LEF, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, and not in its technology LEF. A block of STAVE cells alone is floorplanned with the technology LEF, the kit's cell LEF and lef/stave.lef read in that order.
+
+Output straps are 0.23 um wide and input pads 0.32 um wide and at least 0.33 um tall, as on the kit's cells.
 
 ## PCells in KLayout
 
@@ -38,17 +54,31 @@ The library STAVE registers MosStack, Tap, Inv, Nand2 and Aoi21. To place them i
 
     klayout -e -rm klayout/stave_library.py
 
-and pick the STAVE library in the library browser. In a script, `from stave.library import library; library()` registers it, and `layout.create_cell("Nand2", "STAVE", {"f": 2})` makes a variant.
+and pick the STAVE library in the library browser. A script that imports `stave` runs from the project's root with the root on its path, for example `PYTHONPATH=. .venv/bin/python my_script.py`. `from stave.library import library; library()` registers the library, and `make("Nand2", {"f": 2})` in `stave.library` returns a layout with one flat cell of that variant.
 
-| PCell | Parameters | Range |
+In a script, call `stave.library.check(pcell, params)` before `layout.create_cell(pcell, "STAVE", params)`. It raises ValueError naming the parameter for an unknown name, a wrong type or a value out of range, and `make()` and `write()` call it themselves. `layout.create_cell` does not raise. It prints an ERROR line, drops an unknown name without a word, and for a bad value returns an empty cell with no name that holds the error message as a text, and `layout.write` then writes a GDS that KLayout cannot read back. In the editor (KLayout 0.30.8, run under Xvfb and seen in screenshots), a bad value typed on a PCell's parameter page is shown in red above the fields and the instance keeps its last good values. The Instance tool then places the cell with those last good values. A cell that a script made with a bad value is drawn as the error message and traceback in black text at its origin.
+
+| PCell | Parameter | Range as drawn |
 |---|---|---|
-| MosStack | type, w, l, gates, contacts, f, ext_bottom, ext_top | type n or p; w 0.30 um (max(Act.a, Cnt.a + 2 Cnt.c)) to 0.96 um (n) or 1.24 um (p); l 0.13 to 1.0 um; f 1 to 16; one contact letter per diffusion column |
-| Tap | type, width | substrate (ptap1, with pSD) or well (ntap1); 1 to 100 sites |
-| Inv | f, w_n, w_p | f 1 to 16 |
-| Nand2 | f, w_n, w_p | f 1, or even up to 8 |
-| Aoi21 | f, w_n, w_p | f 1 |
+| MosStack | type | n (sg13_lv_nmos) or p (sg13_lv_pmos) |
+| | w | 0.30 um (max(Act.a, Cnt.a + 2 Cnt.c)) to 0.96 um (n) or 1.24 um (p), on the 0.005 um grid |
+| | l | 0.13 to 1.0 um, on the grid |
+| | gates | input names, comma separated, each given f gates side by side |
+| | contacts | one letter per diffusion column, or empty for all `c`; `u` and `d` need two contact rows (w of 0.64 um or more) |
+| | f | 1 to 16 |
+| | ext_bottom, ext_top | 0.18 um (Gat.c) to 3.0 um |
+| Tap | type | substrate (ptap1, with pSD) or well (ntap1) |
+| | width | in um, a whole number of 0.48 um sites: 2 to 100 sites (0.96 to 48 um) for a substrate tap, 1 to 100 (0.48 to 48 um) for a well tap |
+| Inv | f | 1 to 16 |
+| | w_n, w_p | 0.30 to 0.96 um, 0.30 to 1.24 um |
+| Nand2 | f | 1, 2, 4, 6 or 8 |
+| | w_n, w_p | at f = 1: 0.30 to 0.96 um, 0.30 to 1.24 um; at even f: 0.64 to 0.96 um, 0.64 to 1.24 um |
+| Aoi21 | f | 1 |
+| | w_n, w_p | 0.30 to 0.96 um, 0.98 to 1.24 um |
 
-The contact letters of MosStack are `c` (every contact that fits), `s` (shared diffusion, no contact), `u` (all but the lowest), `d` (all but the highest), `t` (the top one) and `b` (the bottom one). A split column lets a Metal1 bar of another net pass over it inside the diffusion, which is how the multi-finger NAND2 and the AOI21 join their inner nodes without Metal2. A value out of range raises ValueError naming the parameter, before any GDS is written. Odd finger counts above 1 for NAND2 and more than one finger for AOI21 are not drawn yet, because their output would have to cross an inner-node bar in Metal1.
+The contact letters of MosStack are `c` (every contact that fits), `s` (shared diffusion, no contact), `u` (all but the lowest), `d` (all but the highest), `t` (the top one) and `b` (the bottom one). A split column lets a Metal1 bar of another net pass over it inside the diffusion, which is how the multi-finger NAND2 and the AOI21 join their inner nodes without Metal2. A strap that holds a single contact is lengthened to the Metal1 minimum area (M1.d), away from the free end of a split column and otherwise towards the middle of the row, and a gate shorter than the GatPoly minimum area (Gat.e) is lengthened the same way. In a cell, the wiring covers both.
+
+The ranges are narrower than the row allows where a split column needs a free contact row. A NAND2 with even f passes its series-node bars beside one-contact columns in both networks, so both widths need two contact rows. The AOI21 pMOS passes its inner node under the VDD contact and Y under the inner node, so it needs three (0.98 um). Odd f above 1 for NAND2 and more than one finger for AOI21 are not drawn, because their output would have to cross an inner-node bar in Metal1. A value out of range raises ValueError that names the cell's own parameter, before any GDS is written.
 
 ## Layout
 
@@ -65,4 +95,4 @@ A single-strip cell is ceil((n.f + 1) x 0.51 / 0.48) sites wide, and its diffusi
 
 ## Tests
 
-pytest checks the widths against the sizing rule (INV for f = 1 to 8 and at f = 15, NAND2 for f = 1, 2, 4, 6 and 8, AOI21 at f = 1), every PCell parameter just past its limit, the narrowest contacted devices through the kit's DRC deck (run_drc.py without the density rules), the library against build/gds by XOR, the LEF writer on garbled inputs, and the rule values in stave/tech.py against the kit's rule file. Our own test inputs are in tests/cases/, and the planted faults in tests/faults/.
+pytest checks the widths against the sizing rule (INV for f = 1 to 8 and at f = 15, NAND2 for f = 1, 2, 4, 6 and 8, AOI21 at f = 1), every PCell parameter just past its limit and at it, the contact rows at every width on the grid, the narrowest contacted devices through the kit's DRC deck (run_drc.py without the density rules), the library against build/gds by XOR, the schematics generated from parameters against the committed ones, the pin sizes of every row-cell variant, the antenna areas of stave_inv_1 and stave_inv_2 against a hand calculation, the LEF writer on garbled inputs, the rule values in stave/tech.py against the kit's rule file, and make itself, run in a copy of the project with one step made to fail. Our own test inputs are in tests/cases/, and the planted faults in tests/faults/.
