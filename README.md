@@ -38,6 +38,8 @@ The project needs the machine's `signoff` command. Its last line is the verdict,
 
 The PCells are signed off at more points than the five library cells use. signoff/variants.toml lists 35 variants, written by `python -m stave.variants` with schematics generated from the PCell parameters: both ends and the middle of every width range, f at 1, at an odd value and at its maximum, widths that leave an odd number of grid steps in a contact column, and every contact letter of MosStack. A bare MosStack has no tie, so it cannot pass the kit's latch-up rules: signoff's drc on a bare nMOS and a bare pMOS stack (w = 0.90 um, f = 2) reported LU.b and LU.a. Each stack variant is therefore signed off in a fixture that adds the tie, a substrate tap under an nMOS stack or an NWell and a well tap over a pMOS stack. Every contacted column of a stack is a port, and its gates are left unconnected in both the layout and the schematic. A Tap is itself a tie, and its variants are signed off bare, with a label on the rail. The variants have no Liberty and no routed block, so `make variants` runs only the drawn checks (`--only drc,abutment,lvs,pex,lef,original`), which ends `SIGNOFF PARTIAL` when they pass and `SIGNOFF FAIL` otherwise.
 
+signoff's faults check plants two faults in a copy of the project. aoi21_swap_a1_b exchanges two gates of the AOI21 and must fail lvs of stave_aoi21_1. nand2_tall_drain_bar draws the pMOS drain bar of a multi-finger NAND2 0.26 um tall, which breaks M1.b only at two contact rows, so the library cells stay clean and `make variants` must end `SIGNOFF FAIL variants`.
+
 The abutment check lays every pair of row cells in every flip with three kit cells. With N row cells there are 2N^2 + 13N junctions, 115 for the five library cells today, so CI lays all of them. From 13 cells on the count passes 500, and CI then lays a fixed sample of 500 (signoff's seed 0) while a release run lays up to 5,000. The 20 row-cell variants give 1,060 junctions, of which CI lays a fixed sample of 500 (seed 0).
 
 One CI run on a clean clone, limited to two cores with `taskset -c 0,1`, took 40 s: installs 2 s, virtual environment 4 s, pytest 11 s, GDS and LEF 2 s, `signoff run` 21 s.
