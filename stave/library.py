@@ -38,6 +38,13 @@ def declaration(name):
     return decl
 
 
+def values(pcell, params):
+    """Every parameter of the PCell: its defaults, overridden by params."""
+    found = {decl.name: decl.default for decl in declaration(pcell).get_parameters()}
+    found.update(params)
+    return found
+
+
 def check(pcell, params):
     """Raise ValueError, naming the parameter, for a value that the PCell would not draw.
 
@@ -55,10 +62,16 @@ def make(pcell, params, name=None):
     variant = layout.create_cell(pcell, LIBRARY, params)
     top = layout.create_cell(name or pcell)
     top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
+    flatten(layout, top)
+    top.name = name or pcell
+    return layout, top
+
+
+def flatten(layout, top):
+    """Flatten top and drop every other cell, the PCell variants among them."""
     top.flatten(True)
     for index in [cell.cell_index() for cell in layout.each_cell() if cell.cell_index() != top.cell_index()]:
         layout.delete_cell(index)
-    return layout, top
 
 
 def write(pcell, params, path, name):

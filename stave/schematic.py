@@ -1,6 +1,7 @@
 """SPICE schematics written from PCell parameters alone, for signing off variants against their layout."""
 
 from . import tech
+from .library import values
 from .primitives.mos import Stack
 
 
@@ -59,9 +60,6 @@ WRITERS = {"Inv": inv, "Nand2": nand2, "Aoi21": aoi21, "MosStack": mos_stack, "T
 
 def subckt(pcell, params, name):
     """The .subckt of a PCell variant, from its parameters and the PCell's declared defaults."""
-    from .library import declaration
-    values = {decl.name: decl.default for decl in declaration(pcell).get_parameters()}
-    values.update(params)
-    lines = WRITERS[pcell](**values)
+    lines = WRITERS[pcell](**values(pcell, params))
     header, devices = lines[0], lines[1:]
     return "\n".join([f"* {name}: {pcell} {params}", f".subckt {name} {header}", *devices, ".ends", ""])

@@ -5,7 +5,8 @@ from pathlib import Path
 import klayout.db as db
 
 from . import draw, lef, tech
-from .library import LIBRARY, declaration, make
+from .cells.row import place
+from .library import check, flatten, make, values
 from .primitives.mos import Stack
 from .schematic import subckt
 
@@ -57,9 +58,8 @@ TIE_GAP = 0.70      # tap centre to the nearest Activ edge of the stack, room fo
 # FIXTURES
 def tied_stack(params, name):
     """A MosStack on a tap of its body: substrate tap below an nMOS, NWell and well tap above a pMOS."""
-    full = {decl.name: decl.default for decl in declaration("MosStack").get_parameters()}
-    full.update(params)
-    declaration("MosStack").check(params)
+    check("MosStack", params)
+    full = values("MosStack", params)
     stack = Stack(full["type"], full["w"], full["l"], full["gates"], full["contacts"], full["f"],
                   full["ext_bottom"], full["ext_top"])
     width = tech.site * max(2, math.ceil((stack.width + 2 * TIE_MARGIN) / tech.site - 1e-9))
@@ -89,17 +89,6 @@ def tied_tap(params, name):
     layout, top = make("Tap", params, name)
     draw.label(top, "VSS" if params.get("type", "substrate") == "substrate" else "VDD", params["width"] / 2, 0)
     return layout, top
-
-
-def place(cell, pcell, params, x, y):
-    variant = cell.layout().create_cell(pcell, LIBRARY, params)
-    cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(db.DVector(x, y))))
-
-
-def flatten(layout, top):
-    top.flatten(True)
-    for index in [cell.cell_index() for cell in layout.each_cell() if cell.cell_index() != top.cell_index()]:
-        layout.delete_cell(index)
 
 
 def layout_of(name):

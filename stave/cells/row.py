@@ -7,6 +7,14 @@ from ..primitives import Stack
 LIBRARY = "STAVE"
 
 
+def place(cell, pcell, params, x, y):
+    """An instance of a STAVE PCell variant in cell, at x, y in um."""
+    variant = cell.layout().create_cell(pcell, LIBRARY, params)
+    if variant is None:
+        raise RuntimeError(f"library {LIBRARY} has no PCell {pcell}")
+    cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(db.DVector(x, y))))
+
+
 def describe(values):
     """A short English list of whole numbers: '1 to 16', '1, 2, 4, 6 and 8'."""
     values = list(values)
@@ -88,10 +96,7 @@ class RowCell(Checked):
 
     # DRAWING
     def place(self, pcell, params, x, y):
-        variant = self.layout.create_cell(pcell, LIBRARY, params)
-        if variant is None:
-            raise RuntimeError(f"library {LIBRARY} has no PCell {pcell}")
-        self.cell.insert(db.DCellInstArray(variant.cell_index(), db.DTrans(db.DVector(x, y))))
+        place(self.cell, pcell, params, x, y)
 
     def place_stack(self, stack, y):
         params = {"type": stack.type, "w": stack.w, "l": stack.l, "gates": ",".join(stack.names),

@@ -42,7 +42,7 @@ signoff's faults check plants two faults in a copy of the project. aoi21_swap_a1
 
 The abutment check lays every pair of row cells in every flip with three kit cells. With N row cells there are 2N^2 + 13N junctions, 115 for the five library cells today, so CI lays all of them. From 13 cells on the count passes 500, and CI then lays a fixed sample of 500 (signoff's seed 0) while a release run lays up to 5,000. The 20 row-cell variants give 1,060 junctions, of which CI lays a fixed sample of 500 (seed 0).
 
-One CI run on a clean clone, limited to two cores with `taskset -c 0,1`, took 40 s: installs 2 s, virtual environment 4 s, pytest 11 s, GDS and LEF 2 s, `signoff run` 21 s.
+One CI run of .ci/run on a clean clone, limited to two cores with `taskset -c 0,1`, took 154 s: installs 2 s, virtual environment 4 s, GDS and LEF under 1 s each, pytest 29 s, `make variants` 31 s and `signoff run` 88 s, of which the two planted faults took 70 s.
 
 ## LEF
 
