@@ -46,7 +46,7 @@ One CI run of .ci/run on a clean clone, limited to two cores with `taskset -c 0,
 
 ## LEF
 
-lef/stave.lef is written by `python -m stave.lef` from the GDS. Each pin lists its Metal1 shapes in the .subckt order, inputs carry `ANTENNAGATEAREA` and outputs `ANTENNADIFFAREA`, both traced from the layout (the gate area that an input's poly reaches, and the contacted diffusion on an output's net). Every macro names `SITE CoreSite`, which the kit defines in its cell LEF, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, and not in its technology LEF. A block of STAVE cells alone is floorplanned with the technology LEF, the kit's cell LEF and lef/stave.lef read in that order.
+lef/stave.lef is written by `python -m stave.lef` from the GDS. Each pin lists its Metal1 shapes in the .subckt order, inputs carry `ANTENNAGATEAREA` and outputs `ANTENNADIFFAREA`, both traced from the layout (the gate area that an input's poly reaches, and the contacted diffusion on an output's net). Every macro names `SITE CoreSite`, which the kit defines in its cell LEF, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, and not in its technology LEF. A block of STAVE cells alone is floorplanned with the technology LEF, the kit's cell LEF and lef/stave.lef read in that order: OpenROAD's initialize_floorplan then makes CoreSite rows, while without the kit's cell LEF it reports the site unknown (ODB-0186).
 
 Output straps are 0.23 um wide and input pads 0.32 um wide and at least 0.33 um tall, as on the kit's cells.
 
