@@ -50,9 +50,12 @@ class Checked(db.PCellDeclarationHelper):
             raise ValueError(f"{', '.join(unknown)}: no such parameter of {type(self).__name__} (it has {', '.join(names)})")
         self.check_values([params.get(decl.name, decl.default) for decl in self.get_parameters()])
 
-    def check_values(self, values):
+    def check_types(self, values):
         for decl, value in zip(self.get_parameters(), values):
             check_type(decl, value)
+
+    def check_values(self, values):
+        self.check_types(values)
 
         # ranges, from the geometry
         self._start()
@@ -68,7 +71,6 @@ class Checked(db.PCellDeclarationHelper):
         self.check_values(list(self._param_values))
 
     def produce_impl(self):
-        for decl, value in zip(self.get_parameters(), self._param_values):
-            check_type(decl, value)
+        self.check_types(self._param_values)
         self.geometry()
         self.draw()

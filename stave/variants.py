@@ -59,9 +59,7 @@ TIE_GAP = 0.70      # tap centre to the nearest Activ edge of the stack, room fo
 def tied_stack(params, name):
     """A MosStack on a tap of its body: substrate tap below an nMOS, NWell and well tap above a pMOS."""
     check("MosStack", params)
-    full = values("MosStack", params)
-    stack = Stack(full["type"], full["w"], full["l"], full["gates"], full["contacts"], full["f"],
-                  full["ext_bottom"], full["ext_top"])
+    stack = Stack(**values("MosStack", params))
     width = tech.site * max(2, math.ceil((stack.width + 2 * TIE_MARGIN) / tech.site - 1e-9))
     x0 = tech.snap((width - stack.width) / 2)
     layout = db.Layout()
@@ -86,8 +84,9 @@ def tied_stack(params, name):
 
 
 def tied_tap(params, name):
+    full = values("Tap", params)
     layout, top = make("Tap", params, name)
-    draw.label(top, "VSS" if params.get("type", "substrate") == "substrate" else "VDD", params["width"] / 2, 0)
+    draw.label(top, "VSS" if full["type"] == "substrate" else "VDD", full["width"] / 2, 0)
     return layout, top
 
 
