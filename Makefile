@@ -5,11 +5,12 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/stave.toml
 VARIANTS := signoff/variants.toml
 DRAWN := drc,abutment,lvs,pex,lef,original
+JOBS ?= $(shell nproc)
 
 # Runs a recipe, prints its wall time and exits with the recipe's status.
 timed = @begin=$$(date +%s); status=0; $(2) || status=$$?; echo "=== $(1): $$(( $$(date +%s) - begin )) s"; exit $$status
 
-.PHONY: all check test gds lef signoff variants clean
+.PHONY: all check test gds lef extract char lib report signoff variants clean
 
 all: signoff
 
@@ -31,7 +32,25 @@ lef: gds
 test: gds
 	$(call timed,pytest,$(PYTHON) -m pytest -q tests)
 
-signoff: gds lef
+# Characterisation runs on the netlists that signoff extracts, ours and the kit's counterparts alike.
+extract: gds
+	rm -rf build/extracted
+	$(call timed,extract,signoff extract $(CONFIG) -j $(JOBS) --out build/extract --to build/extracted $$($(PYTHON) -m stave.char --list))
+
+char: extract
+	$(call timed,char,$(PYTHON) -m stave.char --netlists build/extracted --out build/char --jobs $(JOBS))
+
+# The Liberty writer reads build/char alone, so it can run without a new characterisation.
+lib: $(VENV)/ready
+	rm -rf build/lib
+	$(call timed,lib,$(PYTHON) -m stave.char.liberty --char build/char --out build/lib)
+
+report: $(VENV)/ready
+	rm -rf build/crosscheck
+	$(call timed,crosscheck,$(PYTHON) -m stave.char.crosscheck --char build/char --netlists build/extracted --out build/crosscheck)
+	$(call timed,report,$(PYTHON) -m stave.char.report --char build/char --crosscheck build/crosscheck/rows.json --out reports/kit_compare.md)
+
+signoff: gds lef char lib report
 	$(call timed,signoff,signoff run $(CONFIG))
 
 # The variants have no Liberty and no block, so only the drawn checks are theirs.

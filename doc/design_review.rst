@@ -69,7 +69,7 @@ First review
      - two planted faults repeat the heaviest work
      - medium
      - ``make char`` and ``make lib`` are separate, filter_short_delay aims at the plain row
-     - steps 2 and 6 (pending rows library:fault:char_swap_edges, library:fault:filter_short_delay)
+     - the fault char_swap_edges in ``signoff run``: its build is ``make lib`` alone on the kept results, and it fails the one arcs item stave_inv_1/typ_1p20V_25C/delay/A-Y/fall; filter_short_delay comes in step 6 (pending row library:fault:filter_short_delay)
    * - R12
      - CI budget has no room left
      - medium
@@ -96,7 +96,7 @@ The second review read the plan and the specification without simulating. All fo
    * - S2
      - setup, hold and pulse width judged at the voted Q hide a copy that missed the data
      - a trial passes only when all three internal outputs have captured
-     - not built yet; pending rows library:cell:stave_tmrdff_1, stave:arcs
+     - not built yet; pending row library:cell:stave_tmrdff_1
    * - S3
      - unequal rise and fall delays in the filter let a short low-going pulse reach Y
      - reject and pass pulses in both polarities, tau for both edges of both stages

@@ -88,7 +88,9 @@ def test_a_signoff_fail_fails_make(tmp_path):
     copy = project(tmp_path)
     (tmp_path / "pdk").mkdir()
 
-    status, output = make(copy, *RUNNING_VENV, "signoff", PDK_ROOT=str(tmp_path / "pdk"))
+    # -o keeps the characterisation out, so that signoff itself meets the empty kit.
+    status, output = make(copy, *RUNNING_VENV, "-o", "char", "-o", "lib", "-o", "report", "signoff",
+                          PDK_ROOT=str(tmp_path / "pdk"))
     assert status != 0, output
     assert "SIGNOFF FAIL" in output
 

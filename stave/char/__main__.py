@@ -1,0 +1,66 @@
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+
+from liberty.parser import parse_liberty
+
+from .cells import PAIRS, corners, kit_cell, kit_liberty, library_cells, own_cell
+from .run import characterise
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python -m stave.char")
+    parser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice from signoff extract")
+    parser.add_argument("--out", default="build/char")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--list", action="store_true", help="print the cells to extract and stop")
+    parser.add_argument("cells", nargs="*", help="default: the library's cells and their kit counterparts")
+    args = parser.parse_args()
+
+    names = args.cells or library_cells() + [PAIRS[name] for name in library_cells() if name in PAIRS]
+    if args.list:
+        print(" ".join(names))
+        return 0
+
+    kit = None
+    cells = []
+    for name in names:
+        netlist = os.path.join(args.netlists, f"{name}.spice")
+        if not os.path.exists(netlist):
+            print(f"{name}: no extracted netlist {netlist}", file=sys.stderr)
+            return 1
+        if name.startswith("sg13g2_"):
+            if kit is None:
+                kit = parse_liberty(kit_liberty("typ_1p20V_25C").read_text())
+            cells.append(kit_cell(name, netlist, kit))
+        else:
+            cells.append(own_cell(name, netlist))
+
+    version = subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout
+    found = [word for word in version.split() if word.startswith("ngspice-")]
+    if not found:
+        print(f"ngspice --version printed no version: {version.strip()}", file=sys.stderr)
+        return 1
+
+    summary_path = os.path.join(args.out, "run.json")
+    if os.path.exists(summary_path):
+        os.remove(summary_path)
+    begin = time.monotonic()
+    chosen = corners()
+    try:
+        count = characterise(cells, chosen, args.out, args.jobs)
+    except RuntimeError as error:
+        print(error, file=sys.stderr)
+        return 1
+    summary = {"ngspice": found[0], "cells": names, "corners": [corner.name for corner in chosen], "runs": count}
+    with open(summary_path, "w") as file:
+        json.dump(summary, file, indent=1)
+    print(f"{count} runs for {len(cells)} cells in {time.monotonic() - begin:.0f} s on {args.jobs} jobs")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,181 @@
+"""Liberty's tables for one cell and corner, from the raw results of its runs."""
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .logic import when
+
+
+@dataclass
+class Arc:
+    pin: str
+    sense: str
+    cell_rise: list
+    cell_fall: list
+    rise_transition: list
+    fall_transition: list
+    rise_power: list  # internal energy in pJ for an output rise
+    fall_power: list
+    picked: dict = field(default_factory=dict)  # edge: table of the side state kept at each point
+
+
+@dataclass
+class CellData:
+    name: str
+    kit: bool
+    corner: dict
+    area_um2: float
+    inputs: list
+    output: str
+    function: str
+    slews_ns: list
+    loads_pf: list
+    arcs: list
+    capacitance: dict  # pin: {rise, fall, rise_range, fall_range} in pF
+    leakage: list  # (state, power in pW)
+
+    @property
+    def leakage_pw(self):
+        return sum(power for _, power in self.leakage) / len(self.leakage)
+
+    def arc(self, pin):
+        for arc in self.arcs:
+            if arc.pin == pin:
+                return arc
+        raise KeyError(f"{self.name}: no arc from {pin}")
+
+
+def read_json(path, what):
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"{what}: no {path}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{what}: {path} is not JSON ({error})") from None
+
+
+def slowest(candidates):
+    """Per table point, the candidate with the greatest delay.
+
+    candidates is a list of (label, delay, transition, energy) tables of one output edge. Returns the delay,
+    transition and energy tables of the kept candidates and a table of their labels.
+    """
+    if not candidates:
+        raise ValueError("no side state to pick from")
+    rows, columns = len(candidates[0][1]), len(candidates[0][1][0])
+    picked = [[None] * columns for _ in range(rows)]
+    delay = [[0.0] * columns for _ in range(rows)]
+    transition = [[0.0] * columns for _ in range(rows)]
+    energy = [[0.0] * columns for _ in range(rows)]
+    for row in range(rows):
+        for column in range(columns):
+            label, worst, slew, joules = max(candidates, key=lambda item: item[1][row][column])
+            picked[row][column] = label
+            delay[row][column] = worst[row][column]
+            transition[row][column] = slew[row][column]
+            energy[row][column] = joules[row][column]
+    return delay, transition, energy, picked
+
+
+def leakage_table(record, where):
+    vdd = record["corner"]["vdd"]
+    found = []
+    for entry in record["states"]:
+        currents = [entry["supply_current_a"]] + [current for name, current in entry["input_currents_a"].items()
+                                                   if entry["inputs"][name]]
+        power = -sum(currents) * vdd * 1e12
+        if power <= 0:
+            raise ValueError(f"{where}: leakage in {when(entry['inputs'])} is not a supply draw ({power:.4g} pW)")
+        found.append((entry["inputs"], power))
+    return found
+
+
+def internal_energy(edge, pin, side, vdd, loads, leakage):
+    """Internal energy in pJ of one input edge, less leakage over the window.
+
+    Each edge takes half the energy drawn from VDD plus half that returned to VSS, less half the load's CV2.
+    A rise and a fall then add up to the supply energy of the cycle less the CV2 that charged the load, while
+    neither edge goes negative as it would if the internal capacitance were charged to the rising edge alone.
+    """
+    before = {**side, pin: 0 if edge["input"] == "rise" else 1}
+    after = {**side, pin: 1 if edge["input"] == "rise" else 0}
+    quiet = (leakage[key(before)] + leakage[key(after)]) / 2  # pW
+    table = []
+    for row, (drawn, returned) in enumerate(zip(edge["supply_charge"], edge["ground_charge"])):
+        values = []
+        for column, (supply, ground) in enumerate(zip(drawn, returned)):
+            energy = vdd * (ground - supply) / 2 - loads[column] * vdd * vdd / 2
+            values.append(energy - quiet * edge["window_ns"][row][column] * 1e-9)
+        table.append(values)
+    return table
+
+
+def key(state):
+    return tuple(sorted(state.items()))
+
+
+def load_cell(folder):
+    """CellData from build/char/CORNER/CELL/."""
+    try:
+        return read_cell(Path(folder))
+    except KeyError as error:
+        raise ValueError(f"{folder}: the results lack {error}, so they come from another characteriser") from None
+
+
+def read_cell(folder):
+    record = read_json(folder / "cell.json", folder.name)
+    where = f"{record['cell']} {record['corner']['name']}"
+    vdd = record["corner"]["vdd"]
+    leakage = leakage_table({**read_json(folder / "leakage/result.json", f"{where} leakage"), "corner": record["corner"]},
+                            f"{where} leakage")
+    by_state = {key(state): power for state, power in leakage}
+
+    runs = {}
+    for name in record["runs"]:
+        result = read_json(folder / name / "result.json", f"{where} {name}")
+        runs.setdefault(result["pin"], []).append((name, result))
+
+    arcs, capacitance = [], {}
+    for pin in record["inputs"]:
+        if pin not in runs:
+            raise ValueError(f"{where}: no run for {pin}")
+        senses = {result["sense"] for _, result in runs[pin]}
+        if len(senses) != 1:
+            raise ValueError(f"{where}: {pin} is not unate ({', '.join(sorted(senses))})")
+        tables, charges = {"rise": [], "fall": []}, {"rise": [], "fall": []}
+        for name, result in runs[pin]:
+            for input_edge, edge in result["edges"].items():
+                edge = {**edge, "input": input_edge, "window_ns": result["window_ns"]}
+                energy = internal_energy(edge, pin, result["side"], vdd, record["loads_pf"], by_state)
+                tables[edge["output"]].append((name, edge["delay"], edge["transition"], energy))
+                charges[input_edge] += [abs(value) / vdd for row in edge["input_charge"] for value in row]
+        rise = slowest(tables["rise"])
+        fall = slowest(tables["fall"])
+        arcs.append(Arc(pin, senses.pop(), rise[0], fall[0], rise[1], fall[1], rise[2], fall[2],
+                        {"rise": rise[3], "fall": fall[3]}))
+        capacitance[pin] = {
+            "rise": sum(charges["rise"]) / len(charges["rise"]),
+            "fall": sum(charges["fall"]) / len(charges["fall"]),
+            "rise_range": (min(charges["rise"]), max(charges["rise"])),
+            "fall_range": (min(charges["fall"]), max(charges["fall"])),
+        }
+
+    return CellData(record["cell"], record["kit"], record["corner"], record["area_um2"], record["inputs"],
+                    record["output"], record["function"], record["slews_ns"], record["loads_pf"], arcs,
+                    capacitance, leakage)
+
+
+def load_corner(folder, kit=False):
+    """Every cell characterised at one corner, ours or the kit's, in name order."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ValueError(f"no characterisation results in {folder}")
+    cells = []
+    for cell_folder in sorted(path for path in folder.iterdir() if path.is_dir()):
+        record = read_json(cell_folder / "cell.json", cell_folder.name)
+        if record["kit"] == kit:
+            cells.append(load_cell(cell_folder))
+    if not cells:
+        raise ValueError(f"no {'kit' if kit else 'library'} cell in {folder}")
+    return cells

@@ -12,12 +12,12 @@ STAVE is an open cell library for IHP SG13G2 aimed at radiation-tolerant datapat
 | stave_nand2_2 | Y = !(A & B) | 6 | sg13g2_nand2_2 | 6 |
 | stave_aoi21_1 | Y = !((A1 & A2) \| B) | 5 | sg13g2_a21oi_1 | 5 |
 
-The unit inverter uses Wn = 0.90 um and Wp = 1.24 um. NAND2 keeps the inverter's nMOS and trims its parallel pMOS to 1.10 um. AOI21 keeps 0.90 um and 1.24 um, because both of its networks have two devices in series. Each cell family has a folder in cells/ with its SPICE schematic and Verilog model, and its PCell in stave/cells/. The LEF is generated from the layout and committed as lef/stave.lef. The cells have no Liberty yet, so their Verilog models are functional only. The document Cells (doc/ folder) describes every planned cell, including the rules that the unbuilt ones must follow.
+The unit inverter uses Wn = 0.90 um and Wp = 1.24 um. NAND2 keeps the inverter's nMOS and trims its parallel pMOS to 1.10 um. AOI21 keeps 0.90 um and 1.24 um, because both of its networks have two devices in series. Each cell family has a folder in cells/ with its SPICE schematic and Verilog model, and its PCell in stave/cells/. The LEF is generated from the layout and committed as lef/stave.lef, and the Liberty of each corner is generated from ngspice runs on the extracted layout and committed as lib/stave_typ_1p20V_25C.lib and lib/stave_slow_1p08V_125C.lib. Each Verilog model has its function written by hand and its specify delays generated from the Liberty. reports/kit_compare.md sets every cell beside its kit counterpart. The document Cells (doc/ folder) describes every planned cell, including the rules that the unbuilt ones must follow.
 
 ## Prerequisites
 
 - Debian's `python3`, `python3-venv`, `make` and `rsync` (.ci/run installs them).
-- The `signoff` command on PATH, with the tools that it drives (KLayout, Magic, Netgen, ngspice).
+- The `signoff` command on PATH, with the tools that it drives (KLayout, Magic, Netgen, ngspice, OpenSTA, Yosys, Icarus Verilog). The characteriser runs the same `ngspice`.
 - `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`. The tests read the kit's DRC deck and rule values from it.
 - The KLayout application, for placing the PCells in its editor. Batch work needs only the `klayout` package, which the Makefile installs into `.venv`.
 
@@ -25,20 +25,24 @@ The unit inverter uses Wn = 0.90 um and Wp = 1.24 um. NAND2 keeps the inverter's
 
 | Command | What it does |
 |---|---|
-| `make` | makes the Python environment (.venv from requirements.txt) where it is missing, writes build/gds and build/lef, and runs `signoff run signoff/stave.toml` |
+| `make` | makes the Python environment (.venv from requirements.txt) where it is missing, writes build/gds and build/lef, characterises the cells, writes build/lib and reports/kit_compare.md, and runs `signoff run signoff/stave.toml` |
 | `make check` | runs pytest, signs off the PCell variants (`make variants`), and then runs the same chain as `make`; CI calls this |
 | `make gds`, `make lef` | the flat GDS of each library cell, and the LEF from it |
+| `make extract` | `signoff extract` of our cells and their kit counterparts into build/extracted |
+| `make char` | the ngspice runs of every cell at both corners, into build/char |
+| `make lib` | the Liberty files build/lib/stave_CORNER.lib, from build/char alone |
+| `make report` | the second simulations (build/crosscheck) and reports/kit_compare.md |
 | `make variants` | writes the variants of every PCell to build/variants and runs the drawn checks of `signoff run signoff/variants.toml` on them |
 
-Every step starts from an empty output, and a failing step stops make with a non-zero status. Each step ends with a line `=== STEP: N s` that gives its wall time, so the verdict of a sign-off is the line just above that of its step. The environment is made from `/usr/bin/python3` (set `PYTHON_BASE` to use another interpreter), with `klayout` and `pytest` from PyPI as pinned in requirements.txt.
+Every step starts from an empty output, and a failing step stops make with a non-zero status. Each step ends with a line `=== STEP: N s` that gives its wall time, so the verdict of a sign-off is the line just above that of its step. The environment is made from `/usr/bin/python3` (set `PYTHON_BASE` to use another interpreter), with `klayout`, `liberty-parser` and `pytest` from PyPI as pinned in requirements.txt. `make extract` and `make char` use every core unless `JOBS` says otherwise.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Today a whole run of the library ends `SIGNOFF OPEN`: drc, abutment, lvs, pex, lef, original, logic, rebuilt and faults pass for all five cells, and liberty, arcs, routed and the specification rows stay open under the rows of signoff/pending, which CI prints. No release is cut while that list holds a row.
+The project needs the machine's `signoff` command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Today a whole run of the library ends `SIGNOFF OPEN`: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults pass for all five cells at both corners, and routed and the specification rows stay open under the rows of signoff/pending, which CI prints. signoff judges the Liberty just written in build/lib, and its rebuilt check holds the committed lib/ to it within 1 %. No release is cut while that list holds a row.
 
 The PCells are signed off at more points than the five library cells use. signoff/variants.toml lists 35 variants, written by `python -m stave.variants` with schematics generated from the PCell parameters: both ends and the middle of every width range, f at 1, at an odd value and at its maximum, widths that leave an odd number of grid steps in a contact column, and every contact letter of MosStack. A bare MosStack has no tie, so it cannot pass the kit's latch-up rules: signoff's drc on a bare nMOS and a bare pMOS stack (w = 0.90 um, f = 2) reported LU.b and LU.a. Each stack variant is therefore signed off in a fixture that adds the tie, a substrate tap under an nMOS stack or an NWell and a well tap over a pMOS stack. Every contacted column of a stack is a port, and its gates are left unconnected in both the layout and the schematic. A Tap is itself a tie, and its variants are signed off bare, with a label on the rail. The variants have no Liberty and no routed block, so `make variants` runs only the drawn checks (`--only drc,abutment,lvs,pex,lef,original`), which ends `SIGNOFF PARTIAL` when they pass and `SIGNOFF FAIL` otherwise.
 
-signoff's faults check plants two faults in a copy of the project. aoi21_swap_a1_b exchanges two gates of the AOI21 and must fail lvs of stave_aoi21_1. nand2_tall_drain_bar draws the pMOS drain bar of a multi-finger NAND2 0.26 um tall, which breaks M1.b only at two contact rows, so the library cells stay clean and `make variants` must end `SIGNOFF FAIL variants`.
+signoff's faults check plants three faults in a copy of the project. aoi21_swap_a1_b exchanges two gates of the AOI21 and must fail lvs of stave_aoi21_1. char_swap_edges exchanges the rise and fall tables in the Liberty writer, reruns `make lib` alone on the kept results, and must fail the arcs item of the falling delay of stave_inv_1 at the typical corner. nand2_tall_drain_bar draws the pMOS drain bar of a multi-finger NAND2 0.26 um tall, which breaks M1.b only at two contact rows, so the library cells stay clean and `make variants` must end `SIGNOFF FAIL variants`.
 
 The abutment check lays every pair of row cells in every flip with three kit cells. With N row cells there are 2N^2 + 13N junctions, 115 for the five library cells today, so CI lays all of them. From 13 cells on the count passes 500, and CI then lays a fixed sample of 500 (signoff's seed 0) while a release run lays up to 5,000. The 20 row-cell variants give 1,060 junctions, of which CI lays a fixed sample of 500 (seed 0).
 
