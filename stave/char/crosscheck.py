@@ -52,13 +52,8 @@ def stage(cell, name, node_in, node_out):
 
 def chain(cell, corner):
     """Deck of a ramp into a chain of the cell; echoes the rise and fall delays of stage MEASURED."""
-    lines = [f"* {cell.name} FO4 chain at {corner.name}"]
-    lines += corner.models()
+    lines = deck.preamble(cell, corner, f"{cell.name} FO4 chain at {corner.name}")
     lines += [
-        f".temp {corner.temp}",
-        f'.include "{cell.netlist.name}"',
-        f"vvdd vdd 0 {corner.vdd}",
-        "vvss vss 0 0",
         f"vin n0 0 pulse(0 {corner.vdd} {START_NS}n {RAMP_NS}n {RAMP_NS}n {WIDTH_NS}n {4 * WIDTH_NS}n)",
     ]
 

@@ -31,18 +31,21 @@ def point(slew_ns, load_pf):
     return ramp, settle, step
 
 
-def header(cell, corner, title):
-    lines = [f"* {title}"]
-    lines += corner.models()
-    lines += [
+def preamble(cell, corner, title):
+    """Title, corner models, temperature, the cell's netlist and the supplies."""
+    return [
+        f"* {title}",
+        *corner.models(),
         f".temp {corner.temp}",
         f".param vdd={corner.vdd}",
         f'.include "{cell.netlist.name}"',
-        f"xdut {' '.join(port.lower() for port in cell.ports)} {cell.name}",
         f"vvdd vdd 0 {corner.vdd}",
         "vvss vss 0 0",
     ]
-    return lines
+
+
+def header(cell, corner, title):
+    return preamble(cell, corner, title) + [f"xdut {' '.join(port.lower() for port in cell.ports)} {cell.name}"]
 
 
 def numbers(name, values):

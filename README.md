@@ -12,7 +12,7 @@ STAVE is an open cell library for IHP SG13G2 aimed at radiation-tolerant datapat
 | stave_nand2_2 | Y = !(A & B) | 6 | sg13g2_nand2_2 | 6 |
 | stave_aoi21_1 | Y = !((A1 & A2) \| B) | 5 | sg13g2_a21oi_1 | 5 |
 
-The unit inverter uses Wn = 0.90 um and Wp = 1.24 um. NAND2 keeps the inverter's nMOS and trims its parallel pMOS to 1.10 um. AOI21 keeps 0.90 um and 1.24 um, because both of its networks have two devices in series. Each cell family has a folder in cells/ with its SPICE schematic and Verilog model, and its PCell in stave/cells/. The LEF is generated from the layout and committed as lef/stave.lef, and the Liberty of each corner is generated from ngspice runs on the extracted layout and committed as lib/stave_typ_1p20V_25C.lib and lib/stave_slow_1p08V_125C.lib. Each Verilog model has its function written by hand and its specify delays generated from the Liberty. reports/kit_compare.md sets every cell beside its kit counterpart. The document Cells (doc/ folder) describes every planned cell, including the rules that the unbuilt ones must follow.
+The unit inverter uses Wn = 0.90 um and Wp = 1.24 um. NAND2 keeps the inverter's nMOS and trims its parallel pMOS to 1.10 um. AOI21 keeps 0.90 um and 1.24 um, because both of its networks have two devices in series. Each cell family has a folder in cells/ with its SPICE schematic and Verilog model, and its PCell in stave/cells/. The LEF is generated from the layout and committed as lef/stave.lef, and the Liberty of each corner is generated from ngspice runs on the extracted layout and committed as lib/stave_typ_1p20V_25C.lib and lib/stave_slow_1p08V_125C.lib. Each Verilog model states its function directly, and its specify delays are generated from the Liberty. reports/kit_compare.md sets every cell beside its kit counterpart. The document Cells (doc/ folder) describes every planned cell, including the rules that the unbuilt ones must follow.
 
 ## Prerequisites
 
@@ -46,7 +46,30 @@ signoff's faults check plants three faults in a copy of the project. aoi21_swap_
 
 The abutment check lays every pair of row cells in every flip with three kit cells. With N row cells there are 2N^2 + 13N junctions, 115 for the five library cells today, so CI lays all of them. From 13 cells on the count passes 500, and CI then lays a fixed sample of 500 (signoff's seed 0) while a release run lays up to 5,000. The 20 row-cell variants give 1,060 junctions, of which CI lays a fixed sample of 500 (seed 0).
 
-One CI run of .ci/run on a clean clone, limited to two cores with `taskset -c 0,1`, took 154 s: installs 2 s, virtual environment 4 s, GDS and LEF under 1 s each, pytest 29 s, `make variants` 31 s and `signoff run` 88 s, of which the two planted faults took 70 s.
+One CI run of .ci/run on a clean clone, limited to two cores with `taskset -c 0,1`, took 334 s: installs 4 s, virtual environment 14 s, GDS and LEF 1 s, pytest 30 s, `make variants` 32 s, `signoff extract` 3 s, characterisation 140 s, Liberty 1 s, second simulations 13 s, report 2 s and `signoff run` 94 s, of which the three planted faults took 71 s.
+
+## Characterisation
+
+`python -m stave.char` characterises every cell on the netlist that `signoff extract` writes from its layout, which is the netlist that signoff simulates again. The schematic is never characterised, because the extracted devices carry pre_layout=0 and run about 12 % faster. For each cell, corner and input, and for each state of the other inputs that lets that input through, one deck is written into build/char/CORNER/CELL/RUN/ beside a copy of the netlist and of the kit's .spiceinit. One ngspice process with one thread sweeps the whole table in a `.control` loop, with a rising and a falling input edge at each point. A process pool spreads the runs over the cores, and no deck reads HOME. A run that exits non-zero, a failed measure, a missing point or a word that is not a finite number stops the characterisation with the cell, corner and run named, and no result is kept for that cell.
+
+| Item | Value |
+|---|---|
+| Corners | typ_1p20V_25C (tt, 1.20 V, 25 C) and slow_1p08V_125C (ss, 1.08 V, 125 C, res and cap wcs), with the kit's corner libraries as signoff loads them |
+| Table | the kit's axes, input slews 0.0186 to 2.5074 ns by loads 0.001 to 0.3 pF, 7 by 7 |
+| Input | a straight ramp whose 20 % to 80 % time is the table's slew |
+| Delay, slew | 50 % to 50 %, and 20 % to 80 % of the output |
+| Window | each edge has its ramp plus 0.2 ns + 6 (0.02 ns + 8 ns/pF x load) to settle, and its output must end within 2 % of the rail |
+| Time step | at most 1/20 of the shorter of the ramp and the expected output slew, between 1 ps and 50 ps |
+| Side states | at each table point the state with the greatest delay is kept, so the timing groups carry no `when` |
+| Pin capacitance | the input source's charge over VDD on both edges at every point; the mean is written, with the range |
+| Leakage | an operating point for every input state, counting the power of VDD and of every input held at VDD; the cell value is the mean |
+| Internal energy | for each edge, half the energy drawn from VDD plus half that returned to VSS, less half the load's CV2 and less leakage over the window, so a rise and a fall add up to the cycle's supply energy less the load's CV2 |
+
+`python -m stave.char.liberty` writes build/lib/stave_CORNER.lib from build/char alone. It refuses a table of the wrong shape, a value that is not finite, a transition of zero or less, a pin capacitance outside 0 to 0.1 pF, a leakage of zero or less and a missing arc, and it reads each file back with liberty-parser before keeping it. The committed lib/ files are copies of build/lib. `python cells/specify.py --liberty lib/stave_typ_1p20V_25C.lib` writes the specify block of every Verilog model from the typical Liberty at the second slew and the second load of the table (0.0966 ns, 0.0234 pF), and pytest checks that the committed models carry those delays.
+
+The CI run above characterised our five cells and their five kit counterparts at both corners, 64 ngspice runs, in 140 s on two cores, within the 10 minutes that the plan allows. On eight cores with six jobs the same runs took 55 s.
+
+reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our cells have the kit's area, 7 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 14 % shorter, rising delays within 4 %, and FO4 stage delays from 5 % shorter to 2 % longer. `python -m stave.char.crosscheck` simulates stave_inv_1 and sg13g2_inv_1 again in decks of its own, an FO4 chain and one run at exactly 40 ps and 10 fF, and the report is written only when each figure lies within its tolerance of the tables (4.5 % for FO4, 7.5 % for delay, 9 % for slew). The FO4 rise and fall of an inverter lie only 2 % to 9 % apart, so that check catches a factor of 2 but not in general exchanged FO4 edges. Exchanged tables are caught by the point figures, whose rise and fall differ by 11 % or more.
 
 ## LEF
 
@@ -101,4 +124,4 @@ A single-strip cell is ceil((n.f + 1) x 0.51 / 0.48) sites wide, and its diffusi
 
 ## Tests
 
-pytest checks the widths against the sizing rule (INV for f = 1 to 8 and at f = 15, NAND2 for f = 1, 2, 4, 6 and 8, AOI21 at f = 1), every PCell parameter just past its limit and at it, the contact rows at every width on the grid, the narrowest contacted devices through the kit's DRC deck (run_drc.py without the density rules), the library against build/gds by XOR, the schematics generated from parameters against the committed ones, the pin sizes of every row-cell variant, the antenna areas of stave_inv_1 and stave_inv_2 against a hand calculation, the LEF writer on garbled inputs, the rule values in stave/tech.py against the kit's rule file, and make itself, run in a copy of the project with one step made to fail. Our own test inputs are in tests/cases/, and the planted faults in tests/faults/.
+pytest checks the widths against the sizing rule (INV for f = 1 to 8 and at f = 15, NAND2 for f = 1, 2, 4, 6 and 8, AOI21 at f = 1), every PCell parameter just past its limit and at it, the contact rows at every width on the grid, the narrowest contacted devices through the kit's DRC deck (run_drc.py without the density rules), the library against build/gds by XOR, the schematics generated from parameters against the committed ones, the pin sizes of every row-cell variant, the antenna areas of stave_inv_1 and stave_inv_2 against a hand calculation, the LEF writer on garbled inputs, the rule values in stave/tech.py against the kit's rule file, make itself, run in a copy of the project with one step made to fail, the characteriser's parsing of ngspice output and its stops on a missing, short or non-numeric result (with a stand-in ngspice), the pick of the slowest side state in both orders, the energy and leakage accounting against hand calculations, the Liberty writer at each of its limits, the specify generator, and the cross-check's tolerances. Our own test inputs are in tests/cases/, and the planted faults in tests/faults/.
