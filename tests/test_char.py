@@ -94,6 +94,14 @@ def test_arc_deck_measures_the_output_edge_of_the_sense():
     assert f"while k < {POINTS}" in text
 
 
+def test_a_single_point_sweep_gives_ngspice_a_vector_to_index():
+    cell = cells.Cell("stave_inv_1", ["Y", "A", "VDD", "VSS"], ["A"], "Y", logic.Function("!A"), 5.4432,
+                      Path("stave_inv_1.spice"))
+    text, _ = deck.arc(cell, TYP, "A", {}, "negative_unate", slews=[0.04], loads=[0.01])
+    assert "while k < 1" in text
+    assert "compose loads values 1.000000e-14 1.000000e-14" in text
+
+
 # PARSING
 
 def good_line(index, vdd=1.2):

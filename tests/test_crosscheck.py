@@ -79,13 +79,15 @@ def test_matching_runs_give_a_row_per_figure(monkeypatch, inverter, tmp_path):
     fake_runs(monkeypatch, inverter, exchange=False)
     rows = crosscheck.check_cell(inverter, netlist(tmp_path), tmp_path)
     assert [row[0] for row in rows] == list(crosscheck.TOLERANCES)
-    assert all(row[3] == 0 for row in rows)
+    assert all(row[3] == 0 and row[4] is None for row in rows)
 
 
 def test_a_point_run_with_its_edges_exchanged_fails(monkeypatch, inverter, tmp_path):
     fake_runs(monkeypatch, inverter, exchange=True)
-    with pytest.raises(ValueError, match="stave_inv_1 typ_1p20V_25C cell_rise"):
-        crosscheck.check_cell(inverter, netlist(tmp_path), tmp_path)
+    failures = {row[0]: row[4] for row in crosscheck.check_cell(inverter, netlist(tmp_path), tmp_path)}
+    assert failures["cell_rise"].startswith("stave_inv_1 typ_1p20V_25C cell_rise:")
+    assert failures["cell_fall"] and failures["rise_transition"] and failures["fall_transition"]
+    assert failures["fo4_rise"] is None and failures["fo4_fall"] is None
 
 
 # CHAIN DECK AND ITS LOG

@@ -34,7 +34,7 @@ def main():
             return 1
         if name.startswith("sg13g2_"):
             if kit is None:
-                kit = parse_liberty(kit_liberty("typ_1p20V_25C").read_text())
+                kit = parse_liberty(kit_liberty(corners()[0].name).read_text())
             cells.append(kit_cell(name, netlist, kit))
         else:
             cells.append(own_cell(name, netlist))

@@ -135,20 +135,33 @@ def own_cell(name, netlist, lef=ROOT / "build/lef/stave.lef"):
     return make_cell(name, netlist, output, inputs, function, lef_area(lef, name), kit=False)
 
 
+# LIBERTY LOOKUP
+def unquoted(value):
+    return str(value).strip('"')
+
+
+def only(group, kind, name=None):
+    """The one subgroup of that kind (and name); liberty-parser's get_group asserts instead of raising."""
+    found = [entry for entry in group.get_groups(kind) if name is None or unquoted(entry.args[0]) == name]
+    if len(found) != 1:
+        raise ValueError(f"expected one {kind} {name or ''} group, found {len(found)}".replace("  ", " "))
+    return found[0]
+
+
 def kit_cell(name, netlist, liberty):
     """A kit cell, its function taken from a kit Liberty already parsed by liberty-parser."""
-    found = [group for group in liberty.get_groups("cell") if str(group.args[0]).strip('"') == name]
-    if len(found) != 1:
-        raise ValueError(f"{name}: not once in the kit's Liberty")
-    group = found[0]
+    try:
+        group = only(liberty, "cell", name)
+    except ValueError:
+        raise ValueError(f"{name}: not once in the kit's Liberty") from None
     output, inputs, function = None, [], None
     for pin in group.get_groups("pin"):
-        pin_name = str(pin.args[0]).strip('"')
-        direction = str(pin["direction"]).strip('"')
+        pin_name = unquoted(pin.args[0])
+        direction = unquoted(pin["direction"])
         if direction == "output":
             if output is not None:
                 raise ValueError(f"{name}: more than one output")
-            output, function = pin_name, Function(str(pin["function"]).strip('"'))
+            output, function = pin_name, Function(unquoted(pin["function"]))
         elif direction == "input":
             inputs.append(pin_name)
     if output is None:

@@ -1,7 +1,6 @@
 """Second simulations of the figures that the kit comparison report reads from our tables."""
 import argparse
 import json
-import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -97,24 +96,6 @@ def parse_chain(log, where):
 
 
 # RUNS
-def prepare(cell, folder, text):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(run.spiceinit(), folder / ".spiceinit")
-    shutil.copy(cell.netlist, folder / cell.netlist.name)
-    (folder / "deck.sp").write_text(text)
-    return folder
-
-
-def simulate(folder, where):
-    status, log = run.simulate(folder)
-    if status != 0:
-        raise CharError(*where, f"ngspice exited with {status}, see {folder / 'ngspice.log'}")
-    return log
-
-
 def single_arc(cell):
     arcs = cell.arcs()
     if len(arcs) != 1 or arcs[0][2] != "negative_unate":
@@ -124,29 +105,22 @@ def single_arc(cell):
 
 def fo4_chain(cell, corner, folder):
     where = (cell.name, corner.name, "FO4 chain")
-    folder = prepare(cell, folder, chain(cell, corner))
-    return parse_chain(simulate(folder, where), where)
+    folder = run.prepare(cell, folder, chain(cell, corner))
+    return parse_chain(run.simulated(folder, where), where)
 
 
 def one_point(cell, corner, folder):
-    """{output edge: (delay, transition)} in ns at POINT_SLEW_NS and POINT_LOAD_PF.
-
-    The point is swept twice, because deck.arc composes a single value into a scalar that ngspice will not
-    index. The two repeats must agree to the last digit.
-    """
+    """{output edge: (delay, transition)} in ns at POINT_SLEW_NS and POINT_LOAD_PF."""
     pin, side, sense = single_arc(cell)
     where = (cell.name, corner.name, f"{pin} at {POINT_SLEW_NS} ns, {POINT_LOAD_PF} pF")
-    slews, loads = [POINT_SLEW_NS] * 2, [POINT_LOAD_PF]
+    slews, loads = [POINT_SLEW_NS], [POINT_LOAD_PF]
     text, out_edges = deck.arc(cell, corner, pin, side, sense, slews=slews, loads=loads)
-    folder = prepare(cell, folder, text)
-    result = run.parse_arc(simulate(folder, where), where, corner.vdd, out_edges, slews=slews, loads=loads)
+    folder = run.prepare(cell, folder, text)
+    result = run.parse_arc(run.simulated(folder, where), where, corner.vdd, out_edges, slews=slews, loads=loads)
 
     found = {}
     for edge in result["edges"].values():
-        delay, transition = edge["delay"], edge["transition"]
-        if delay[0] != delay[1] or transition[0] != transition[1]:
-            raise CharError(*where, f"repeats of the point disagree: delay {delay}, transition {transition}")
-        found[edge["output"]] = (delay[0][0], transition[0][0])
+        found[edge["output"]] = (edge["delay"][0][0], edge["transition"][0][0])
     if sorted(found) != ["fall", "rise"]:
         raise CharError(*where, f"output edges {sorted(found)}, not one rise and one fall")
     return found
@@ -202,14 +176,18 @@ def pairs(data, netlist, out):
 
 
 def check_cell(data, netlist, out):
-    """Rows (figure, from tables, from second simulation, difference in %) for one cell at one corner.
+    """Rows (figure, from tables, from second simulation, difference in % or None, failure or None).
 
-    Raises ValueError naming the first figure outside its tolerance, and CharError for a run that gave no figure.
+    Every figure gets its row, so that a report shows them all; CharError for a run that gave no figure.
     """
     rows = []
     for name, table, simulated, tolerance in pairs(data, netlist, out):
-        difference = compare(f"{data.name} {data.corner['name']} {name}", table, simulated, tolerance)
-        rows.append((name, table, simulated, difference))
+        try:
+            difference, failure = compare(f"{data.name} {data.corner['name']} {name}", table, simulated, tolerance), None
+        except ValueError as error:
+            difference = 100 * (simulated - table) / table if table > 0 else None
+            failure = str(error)
+        rows.append((name, table, simulated, difference, failure))
     return rows
 
 
@@ -224,18 +202,9 @@ def task(work):
     if not netlist.exists():
         return [], f"no extracted netlist {netlist}"
     try:
-        found = pairs(tables.load_cell(Path(char) / corner / name), netlist, Path(out) / corner / name)
+        return check_cell(tables.load_cell(Path(char) / corner / name), netlist, Path(out) / corner / name), None
     except (ValueError, KeyError, CharError) as error:
         return [], f"{type(error).__name__}: {error}"
-
-    rows = []
-    for figure, table, simulated, tolerance in found:
-        try:
-            difference, failure = compare(figure, table, simulated, tolerance), None
-        except ValueError as error:
-            difference, failure = 100 * (simulated - table) / table, str(error)
-        rows.append((figure, table, simulated, difference, failure))
-    return rows, None
 
 
 def main():
@@ -260,8 +229,9 @@ def main():
                    for figure, table, simulated, difference, _ in rows]
         print(f"{name} at {corner}, one point at {POINT_SLEW_NS} ns and {POINT_LOAD_PF} pF")
         for figure, table, simulated, difference, failure in rows:
-            mark = f"FAILED, limit ±{100 * TOLERANCES[figure]:g} %" if failure else "ok"
-            print(f"  {figure:<16} {table:9.5f} ns {simulated:9.5f} ns {difference:+7.2f} %  {mark}")
+            shown = "" if difference is None else f"{difference:+7.2f} %"
+            mark = f"FAILED: {failure}" if failure else "ok"
+            print(f"  {figure:<16} {table:9.5f} ns {simulated:9.5f} ns {shown}  {mark}")
         if error:
             print(f"  FAILED {error}")
         if error or any(row[4] for row in rows):

@@ -49,6 +49,8 @@ def header(cell, corner, title):
 
 
 def numbers(name, values):
+    # ngspice will not index a vector of one value, so a lone value is repeated; the loop never reads the copy.
+    values = list(values) * 2 if len(values) == 1 else values
     return f"compose {name} values {' '.join(f'{value:.6e}' for value in values)}"
 
 

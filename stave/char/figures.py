@@ -1,6 +1,7 @@
 """Single figures read from a cell's tables: a point between the grid, FO4, energy and capacitance."""
 from bisect import bisect_right
 
+from .cells import only, unquoted
 from .tables import Arc, CellData, slowest
 
 FO4_STEPS = 20
@@ -57,24 +58,12 @@ def switching_energy(cell, arc, slew, load):
 
 # KIT LIBERTY
 
-def only(group, kind, name=None):
-    """The one subgroup of that kind (and name); liberty-parser's get_group asserts instead of raising."""
-    found = [entry for entry in group.get_groups(kind) if name is None or unquoted(entry.args[0]) == name]
-    if len(found) != 1:
-        raise ValueError(f"expected one {kind} {name or ''} group, found {len(found)}".replace("  ", " "))
-    return found[0]
-
-
 def values(group, name):
     return [list(map(float, row)) for row in only(group, name).get_array("values")]
 
 
 def index(group, name, number):
     return [float(value) for value in only(group, name).get_array(f"index_{number}").flatten()]
-
-
-def unquoted(value):
-    return str(value).strip('"')
 
 
 def condition(group):

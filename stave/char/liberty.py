@@ -7,6 +7,7 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
 
+from .cells import unquoted
 from .logic import Function, when
 from .tables import load_corner
 
@@ -258,10 +259,6 @@ def liberty_text(cells):
 
 
 # READ-BACK
-def unquoted(value):
-    return getattr(value, "value", value)
-
-
 def same(found, expected):
     return float(found) == float(number(expected))
 

@@ -121,16 +121,29 @@ def simulate(folder):
     return done.returncode, log
 
 
-def job(task):
-    """One run: write its folder, simulate, parse, and keep result.json. Returns (folder, error text or None)."""
-    kind, cell, corner, folder, extra = task
+def prepare(cell, folder, text):
+    """An empty run folder holding the deck, the netlist and the kit's .spiceinit."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(spiceinit(), folder / ".spiceinit")
     shutil.copy(cell.netlist, folder / cell.netlist.name)
+    (folder / "deck.sp").write_text(text)
+    return folder
 
+
+def simulated(folder, where):
+    """The log of a run that ngspice finished; CharError otherwise."""
+    status, log = simulate(folder)
+    if status != 0:
+        raise CharError(*where, f"ngspice exited with {status}, see {Path(folder) / 'ngspice.log'}")
+    return log
+
+
+def job(task):
+    """One run: write its folder, simulate, parse, and keep result.json. Returns (folder, error text or None)."""
+    kind, cell, corner, folder, extra = task
     if kind == "arc":
         pin, side, sense = extra
         text, out_edges = deck.arc(cell, corner, pin, side, sense)
@@ -138,12 +151,10 @@ def job(task):
     else:
         text, every = deck.leakage(cell, corner)
         where = (cell.name, corner.name, "leakage")
-    (folder / "deck.sp").write_text(text)
+    folder = prepare(cell, folder, text)
 
     try:
-        status, log = simulate(folder)
-        if status != 0:
-            raise CharError(*where, f"ngspice exited with {status}")
+        log = simulated(folder, where)
         if kind == "arc":
             result = {"pin": pin, "side": side, "sense": sense, **parse_arc(log, where, corner.vdd, out_edges)}
         else:
