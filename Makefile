@@ -10,11 +10,11 @@ JOBS ?= $(shell nproc)
 # Runs a recipe, prints its wall time and exits with the recipe's status.
 timed = @begin=$$(date +%s); status=0; $(2) || status=$$?; echo "=== $(1): $$(( $$(date +%s) - begin )) s"; exit $$status
 
-.PHONY: all check test gds lef extract char lib report signoff variants clean
+.PHONY: all check test gds lef extract char lib report signoff studies sizing variants clean
 
 all: signoff
 
-check: test variants signoff
+check: test variants signoff studies
 
 $(VENV)/ready: requirements.txt
 	rm -f $@
@@ -33,9 +33,12 @@ test: gds
 	$(call timed,pytest,$(PYTHON) -m pytest -q tests)
 
 # Characterisation runs on the netlists that signoff extracts, ours and the kit's counterparts alike.
+# The list runs yosys for the kit cells of the mapped counterparts, so it is written first and its failure stops make.
 extract: gds
-	rm -rf build/extracted
-	$(call timed,extract,signoff extract $(CONFIG) -j $(JOBS) --out build/extract --to build/extracted $$($(PYTHON) -m stave.char --list))
+	rm -rf build/extracted build/extract.list
+	mkdir -p build
+	$(PYTHON) -m stave.char --list > build/extract.list
+	$(call timed,extract,signoff extract $(CONFIG) -j $(JOBS) --out build/extract --to build/extracted $$(cat build/extract.list))
 
 char: extract
 	$(call timed,char,$(PYTHON) -m stave.char --netlists build/extracted --out build/char --jobs $(JOBS))
@@ -52,6 +55,16 @@ report: $(VENV)/ready
 
 signoff: gds lef char lib report
 	$(call timed,signoff,signoff run $(CONFIG))
+
+# Reports on the sign-off run just made: every Monte Carlo sample, and the voter's threshold from a second deck.
+studies: $(VENV)/ready
+	$(call timed,mc_report,$(PYTHON) scripts/mc_report.py)
+	$(call timed,voter_threshold,$(PYTHON) scripts/voter_threshold.py)
+
+# The widths of the Maj3 schematic against its worst delay; not part of check.
+sizing: $(VENV)/ready
+	rm -rf build/sizing
+	$(call timed,sizing,$(PYTHON) scripts/maj3_sizing.py --jobs $(JOBS))
 
 # The variants have no Liberty and no block, so only the drawn checks are theirs.
 variants: $(VENV)/ready

@@ -23,16 +23,54 @@ Built cells
      - Y = !((A1 & A2) | B)
      - nMOS 0.90, pMOS 1.24
      - 5
+   * - stave_maj3_1
+     - Y = (A & B) | (B & C) | (A & C)
+     - nMOS 0.68, pMOS 0.93
+     - 8
 
 Ports are ordered Y, inputs, VDD, VSS in the schematic and in the LEF. Each cell is a fixed instance of its PCell, and the ranges that each PCell draws are given in STAVE, section PCells in KLayout. Output straps are 0.23 um wide and input pads 0.32 um wide, as on the kit's cells.
+
+stave_maj3_1
+------------
+
+The voter is a mirror carry gate, the inverting majority stage of a full adder, followed by an output inverter. The net between the two stages is the inner node. Both networks lie in one diffusion strip each, with the gates in the order A, B, C, A, B and then the inverter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - nMOS
+     - pMOS
+   * - 0, 2
+     - n2, joined by a bar over column 1
+     - p2, joined by a bar under column 1
+   * - 1, 5
+     - VSS (bottom contact only)
+     - VDD (top contact only)
+   * - 3
+     - inner node
+     - inner node
+   * - 4
+     - n1, shared diffusion
+     - p1, shared diffusion
+   * - 6
+     - Y
+     - Y
+
+The inner node runs in bars over both strips from column 3 to column 5 and crosses the gap there, where it meets the inverter's gate contact. The two A gates and the two B gates are joined by Metal1 tracks in the gap, A along its bottom and B along its top, with the C pad between them, so the cell uses no Metal2 and has no OBS beyond its inner nets. The three tracks need 1.21 um of gap, so w_n and w_p may add up to at most 1.61 um. A pad 0.21 um tall takes a Via1 with its enclosure, so the C pad is 0.83 um long and 0.21 um tall instead of the kit's 0.32 by 0.33 um. The A and B pads reach the kit's size. The first Y column steps right across the gap to stay M1.b clear of the inverter's gate contact.
+
+C sits on the one device of its branch that touches the inner node, and it drives two gates against four for A and for B, so C is the input for a carry chain. In the committed Liberty at 40 ps input slew and 10 fF, at the typical corner, C takes 110.1 ps rising and 124.2 ps falling, and A, the slowest input, 118.5 ps and 139.9 ps. C is faster by 8.4 ps (7 %) rising and 15.7 ps (11 %) falling, and its input capacitance is 3.06 fF against 5.90 fF for A. At the slow corner C is faster than A by 14.4 ps rising and 25.1 ps falling.
+
+The cell takes 8 sites (14.5 um2), against 13 sites (23.6 um2) for the majority that yosys maps onto two sg13g2_nand2_1 and one sg13g2_o21ai_1. reports/kit_compare.md sets it beside that composite, both characterised by our decks: at the typical corner its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage and 19 % less switching energy.
+
+The plan's delay target of 100 ps at 40 ps and 10 fF is missed by 40 %. The inner node rises through two pMOS in series and carries the drains of both networks and the inverter's gate, so the first stage is loaded mostly by itself and wider devices hardly help. reports/maj3_sizing.md (``make sizing``) runs every arc of the schematic at that point for widths across the drawn range and beyond it. Every size that fits the row lies between 148 ps and 191 ps, and even 0.96 um and 1.24 um, which would need Metal2 for one of the tracks, gives 143 ps. The schematic reads 150.7 ps at the library's widths against 139.9 ps for the extracted layout. pytest keeps the target as a listed miss (``test_worst_arc_meets_the_delay_target``, expected to fail).
+
+f counts the fingers of the output inverter, from 1 to 4. The majority stage keeps one finger per input, because a second finger would double the load on the inner node as well as the drive. The cell is ceil((5 + f + 1) x 0.51 / 0.48) sites wide, 8 to 11 sites.
 
 Planned cells
 -------------
 
 The cells below are not built yet. Each stays on signoff/pending until it passes. The rules listed with the TMR flip-flop and the filter came from the second review of the plan, and they bind the design and its benches when the cell is built.
-
-stave_maj3_1 (step 3)
-   Mirror carry gate followed by an output inverter. The net between the stages is the voter's inner node.
 
 stave_dff_1 (step 3)
    Rising-edge D flip-flop, at most 21 sites.

@@ -49,17 +49,17 @@ First review
      - abutment lays only 500 junctions
      - high
      - no check of our own; STAVE, section Sign-off, states the count
-     - ``signoff run`` abutment in CI lays all 115 junctions of the five cells (2N^2 + 13N with N = 5); the section Sign-off of STAVE gives the count and the sampling from 13 cells on
+     - ``signoff run`` abutment in CI lays all 150 junctions of the six cells (2N^2 + 13N with N = 6); the section Sign-off of STAVE gives the count and the sampling from 13 cells on
    * - R8
      - MC report cannot list every miss from report.json
      - medium
      - scripts/mc_report.py reads values.csv
-     - step 6 (pending row library:study:voter_monte_carlo and the other Monte Carlo studies)
+     - pytest ``test_two_misses_are_both_listed_whatever_their_order`` (samples 17 and 142 of 200, in both orders), ``test_a_missing_values_file_fails``, ``test_a_garbled_values_file_fails``, ``test_a_missing_sample_fails``, ``test_an_unknown_row_fails`` and ``test_a_value_just_past_a_limit_is_a_miss_and_one_just_inside_is_not``; ``make studies`` in CI writes reports/monte_carlo.md from the 200 samples of voter_errors_mc and voter_threshold_mc of that run's sign-off. The filter and upset rows join it in step 6
    * - R9
      - sizing rule does not fit complex and sequential cells
      - medium
      - the rule is tested on single-strip gates only; other cells get width targets
-     - pytest ``test_inverter_width_follows_the_rule`` (f = 1 to 8), ``test_nand2_width_follows_the_rule``, ``test_aoi21_width_follows_the_rule``, ``test_fifteen_gates_leave_exactly_act_b_to_the_neighbour``, ``test_no_cell_is_wider_than_its_kit_counterpart``
+     - pytest ``test_inverter_width_follows_the_rule`` (f = 1 to 8), ``test_nand2_width_follows_the_rule``, ``test_aoi21_width_follows_the_rule``, ``test_fifteen_gates_leave_exactly_act_b_to_the_neighbour``, ``test_no_cell_is_wider_than_its_kit_counterpart`` (stave_maj3_1 at its own target of 8 sites), ``test_maj3_width_counts_its_five_gates_and_the_inverter``
    * - R10
      - PCell width limit admits devices that break DRC
      - medium

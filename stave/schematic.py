@@ -38,6 +38,24 @@ def aoi21(f, w_n, w_p):
             device("P2", "Y", "B", "n2", "VDD", "p", f * w_p, tech.gate_length, f)]
 
 
+def maj3(f, w_n, w_p):
+    """The mirror carry gate drives the inner node; the output inverter alone takes f fingers."""
+    length = tech.gate_length
+    return ["Y A B C VDD VSS",
+            device("N0", "n2", "A", "VSS", "VSS", "n", w_n, length),
+            device("N1", "n2", "B", "VSS", "VSS", "n", w_n, length),
+            device("N2", "inner", "C", "n2", "VSS", "n", w_n, length),
+            device("N3", "inner", "A", "n1", "VSS", "n", w_n, length),
+            device("N4", "n1", "B", "VSS", "VSS", "n", w_n, length),
+            device("N5", "Y", "inner", "VSS", "VSS", "n", f * w_n, length, f),
+            device("P0", "p2", "A", "VDD", "VDD", "p", w_p, length),
+            device("P1", "p2", "B", "VDD", "VDD", "p", w_p, length),
+            device("P2", "inner", "C", "p2", "VDD", "p", w_p, length),
+            device("P3", "inner", "A", "p1", "VDD", "p", w_p, length),
+            device("P4", "p1", "B", "VDD", "VDD", "p", w_p, length),
+            device("P5", "Y", "inner", "VDD", "VDD", "p", f * w_p, length, f)]
+
+
 # PRIMITIVES IN A TIE
 def mos_stack(type="n", w=0.90, l=tech.gate_length, gates="A", contacts="", f=1, **_):
     """One device per finger. A contacted column is port C<i>; a shared column and every gate stay inside."""
@@ -55,7 +73,7 @@ def tap(type="substrate", **_):
     return ["VSS" if type == "substrate" else "VDD"]
 
 
-WRITERS = {"Inv": inv, "Nand2": nand2, "Aoi21": aoi21, "MosStack": mos_stack, "Tap": tap}
+WRITERS = {"Inv": inv, "Nand2": nand2, "Aoi21": aoi21, "Maj3": maj3, "MosStack": mos_stack, "Tap": tap}
 
 
 def subckt(pcell, params, name):

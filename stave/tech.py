@@ -41,6 +41,8 @@ M1_b = 0.18
 M1_c1 = 0.05
 M1_d = 0.09     # um2
 M1_e = 0.22
+V1_a = 0.19
+V1_c = 0.01
 
 # ROW (the kit's framing, read from sg13g2_inv_1 and sg13g2_nand2_1)
 site = 0.48
@@ -67,6 +69,7 @@ ext_max = 3.0                    # gate past Activ, the most a PCell draws
 pin_width = 0.23                 # output strap, as the kit's
 pad_width = 0.32                 # input pad
 pad_height_max = 0.62
+access_height = round(V1_a + 2 * V1_c, 3)                       # 0.21, the least pad that takes a Via1
 two_rows_width = round(2 * Cnt_c + 2 * Cnt_a + Cnt_b, 3)       # 0.64, two contacts in a column
 three_rows_width = round(2 * Cnt_c + 3 * Cnt_a + 2 * Cnt_b, 3)  # 0.98
 contacted_pitch = round(gate_length + 2 * Cnt_f + Cnt_a, 3)   # 0.51

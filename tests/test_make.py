@@ -105,3 +105,13 @@ def test_a_failed_install_leaves_no_ready_marker(tmp_path):
     assert status != 0, output
     assert "Invalid requirement" in output
     assert not (venv / "ready").exists()
+
+
+def test_a_failed_cell_list_stops_the_extraction(tmp_path):
+    copy = project(tmp_path)
+
+    # Without /usr/local/bin the list cannot run yosys for the mapped counterparts.
+    status, output = make(copy, *RUNNING_VENV, "-o", "gds", "extract", PATH="/usr/bin:/bin")
+    assert status != 0, output
+    assert "yosys" in output
+    assert "=== extract" not in output

@@ -49,8 +49,14 @@ def test_fifteen_gates_leave_exactly_act_b_to_the_neighbour():
         assert box.left * layout.dbu == pytest.approx(width - box.right * layout.dbu)
 
 
+@pytest.mark.parametrize("f", [1, 2, 3, 4])
+def test_maj3_width_counts_its_five_gates_and_the_inverter(f):
+    assert outline("Maj3", {"f": f})[2] == pytest.approx(rule_sites(5 + f) * 0.48)
+
+
+# The kit has no majority cell: two nand2_1 and an o21ai_1 take 13 sites, and our target is 8.
 @pytest.mark.parametrize("cell, sites", [("stave_inv_1", 3), ("stave_inv_2", 4), ("stave_nand2_1", 4),
-                                         ("stave_nand2_2", 6), ("stave_aoi21_1", 5)])
+                                         ("stave_nand2_2", 6), ("stave_aoi21_1", 5), ("stave_maj3_1", 8)])
 def test_no_cell_is_wider_than_its_kit_counterpart(cell, sites):
     pcell, params = CELLS[cell]
     assert outline(pcell, params)[2] <= sites * 0.48 + 1e-9
@@ -77,6 +83,8 @@ LIMITS = [
     ("Nand2", {"f": 3}, "f"),
     ("Nand2", {"f": 10}, "f"),
     ("Aoi21", {"f": 2}, "f"),
+    ("Maj3", {"f": 0}, "f"),
+    ("Maj3", {"f": 5}, "f"),
     ("Inv", {"fingers": 2}, "fingers"),
 ]
 

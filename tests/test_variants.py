@@ -26,7 +26,7 @@ def test_the_committed_configuration_is_the_generated_one():
 
 
 def test_every_pcell_has_variants_at_both_ends_of_f():
-    for pcell in ("MosStack", "Tap", "Inv", "Nand2", "Aoi21"):
+    for pcell in ("MosStack", "Tap", "Inv", "Nand2", "Aoi21", "Maj3"):
         assert any(name for name, (kind, _) in variants.VARIANTS.items() if kind == pcell), pcell
     inverters = [params["f"] for kind, params in variants.VARIANTS.values() if kind == "Inv"]
     assert 1 in inverters and tech.fingers_max in inverters and any(f % 2 and f > 1 for f in inverters)
@@ -70,6 +70,13 @@ REFUSED = [
     ("Aoi21", {"f": 1, "w_p": 0.975}, "w_p"),
     ("Aoi21", {"f": 1, "w_p": 0.30}, "w_p"),
     ("Inv", {"w_n": 0.301}, "w_n"),
+    ("Maj3", {"f": 1, "w_n": 0.635, "w_p": 0.93}, "w_n"),
+    ("Maj3", {"f": 1, "w_n": 0.68, "w_p": 0.635}, "w_p"),
+    ("Maj3", {"f": 1, "w_n": 0.64, "w_p": 0.975}, "w_p"),
+    ("Maj3", {"f": 1, "w_n": 0.65, "w_p": 0.97}, "w_n and w_p"),
+    ("Maj3", {"f": 2, "w_n": 0.965, "w_p": 0.64}, "w_n"),
+    ("Maj3", {"f": 4, "w_n": 0.685, "w_p": 0.93}, "w_n and w_p"),
+    ("Maj3", {"f": 1, "w_n": 0.90, "w_p": 0.715}, "w_n and w_p"),
     ("Tap", {"type": "substrate", "width": 0.48}, "width"),
     ("MosStack", {"w": 0.635, "contacts": "uc"}, "contacts"),
     ("MosStack", {"w": 0.635, "contacts": "cd"}, "contacts"),
@@ -86,6 +93,7 @@ def test_a_value_past_the_drawn_range_is_refused_by_its_own_name(tmp_path, pcell
 
 @pytest.mark.parametrize("pcell, params", [
     ("Nand2", {"f": 2, "w_n": 0.64, "w_p": 0.64}), ("Aoi21", {"f": 1, "w_p": 0.98}), ("Tap", {"type": "well", "width": 0.48}),
+    ("Maj3", {"f": 4, "w_n": 0.64, "w_p": 0.97}), ("Maj3", {"f": 1, "w_n": 0.96, "w_p": 0.65}),
     ("MosStack", {"w": 0.64, "contacts": "ud"}), ("MosStack", {"ext_top": 3.0}),
 ])
 def test_a_value_at_the_drawn_limit_is_drawn(tmp_path, pcell, params):
@@ -124,6 +132,10 @@ def pins(pcell, params):
     return found
 
 
+# The C pad of Maj3 lies between the A and B tracks, so it has no room for the kit's height.
+BETWEEN_TRACKS = {("Maj3", "C")}
+
+
 @pytest.mark.parametrize("name", sorted(name for name in variants.VARIANTS if not variants.tied(name)))
 def test_pins_are_at_least_as_wide_as_the_kit(name):
     pcell, params = variants.VARIANTS[name]
@@ -131,6 +143,9 @@ def test_pins_are_at_least_as_wide_as_the_kit(name):
         width, height = max(boxes)
         if pin == "Y":
             assert width >= tech.pin_width - 1e-9, (pin, boxes)
+        elif (pcell, pin) in BETWEEN_TRACKS:
+            assert width >= tech.V1_a + 2 * 0.05 - 1e-9 and height >= tech.access_height - 1e-9, (pin, boxes)
+            assert width * height >= 0.315 * 0.33 - 1e-9, (pin, boxes)
         elif pin not in ("VDD", "VSS"):
             assert width >= 0.315 - 1e-9 and height >= 0.33 - 1e-9, (pin, boxes)
 

@@ -1,3 +1,4 @@
 from .aoi21 import Aoi21
 from .inv import Inv
+from .maj3 import Maj3
 from .nand2 import Nand2

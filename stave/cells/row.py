@@ -121,10 +121,11 @@ class RowCell(Checked):
     def vertical(self, x, y1, y2, width=tech.Cnt_a):
         self.m1(x - width / 2, y1, x + width / 2, y2)
 
-    def pin(self, name, x1, y1, x2, y2):
+    def pin(self, name, x1, y1, x2, y2, label=True):
         draw.box(self.cell, tech.Metal1, x1, y1, x2, y2)
         draw.box(self.cell, tech.Metal1_pin, x1, y1, x2, y2)
-        draw.label(self.cell, name, (x1 + x2) / 2, (y1 + y2) / 2)
+        if label:
+            draw.label(self.cell, name, (x1 + x2) / 2, (y1 + y2) / 2)
 
     def supply_straps(self, n_columns, p_columns):
         """Source columns strapped to the VSS and VDD rails."""

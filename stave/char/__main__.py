@@ -1,4 +1,5 @@
 import argparse
+import functools
 import json
 import os
 import subprocess
@@ -7,8 +8,14 @@ import time
 
 from liberty.parser import parse_liberty
 
-from .cells import PAIRS, corners, kit_cell, kit_liberty, library_cells, own_cell
+from .cells import MAPPED, PAIRS, corners, kit_cell, kit_liberty, library_cells, own_cell
+from .mapped import DESIGNS, MappingError, composite_cell, kit_cells
 from .run import characterise
+
+
+@functools.cache
+def kit_library():
+    return parse_liberty(kit_liberty(corners()[0].name).read_text())
 
 
 def main():
@@ -20,22 +27,37 @@ def main():
     parser.add_argument("cells", nargs="*", help="default: the library's cells and their kit counterparts")
     args = parser.parse_args()
 
-    names = args.cells or library_cells() + [PAIRS[name] for name in library_cells() if name in PAIRS]
+    counterparts = {**PAIRS, **MAPPED}
+    names = args.cells or library_cells() + [counterparts[name] for name in library_cells() if name in counterparts]
+
+    # A composite is extracted as the kit cells that yosys maps it onto.
     if args.list:
-        print(" ".join(names))
+        extracted = []
+        for name in names:
+            try:
+                extracted += kit_cells(name, kit_library()) if name in DESIGNS else [name]
+            except MappingError as error:
+                print(error, file=sys.stderr)
+                return 1
+        print(" ".join(dict.fromkeys(extracted)))
         return 0
 
-    kit = None
     cells = []
     for name in names:
+        if name in DESIGNS:
+            try:
+                os.makedirs(args.out, exist_ok=True)
+                cells.append(composite_cell(name, kit_library(), args.netlists, args.out))
+            except MappingError as error:
+                print(error, file=sys.stderr)
+                return 1
+            continue
         netlist = os.path.join(args.netlists, f"{name}.spice")
         if not os.path.exists(netlist):
             print(f"{name}: no extracted netlist {netlist}", file=sys.stderr)
             return 1
         if name.startswith("sg13g2_"):
-            if kit is None:
-                kit = parse_liberty(kit_liberty(corners()[0].name).read_text())
-            cells.append(kit_cell(name, netlist, kit))
+            cells.append(kit_cell(name, netlist, kit_library()))
         else:
             cells.append(own_cell(name, netlist))
 

@@ -19,6 +19,11 @@ PAIRS = {
     "stave_aoi21_1": "sg13g2_a21oi_1",
 }
 
+# Library cells whose counterpart is a function that yosys maps onto several kit cells
+MAPPED = {
+    "stave_maj3_1": "mapped_maj3",
+}
+
 
 def kit_folder():
     root = os.environ.get("PDK_ROOT")
@@ -148,8 +153,8 @@ def only(group, kind, name=None):
     return found[0]
 
 
-def kit_cell(name, netlist, liberty):
-    """A kit cell, its function taken from a kit Liberty already parsed by liberty-parser."""
+def liberty_pins(liberty, name):
+    """Output, inputs and function of a kit cell in a Liberty already parsed by liberty-parser."""
     try:
         group = only(liberty, "cell", name)
     except ValueError:
@@ -161,11 +166,19 @@ def kit_cell(name, netlist, liberty):
         if direction == "output":
             if output is not None:
                 raise ValueError(f"{name}: more than one output")
+            if pin["function"] is None:
+                raise ValueError(f"{name}: output {pin_name} has no function in the kit's Liberty")
             output, function = pin_name, Function(unquoted(pin["function"]))
         elif direction == "input":
             inputs.append(pin_name)
     if output is None:
         raise ValueError(f"{name}: no output pin in the kit's Liberty")
+    return output, inputs, function
+
+
+def kit_cell(name, netlist, liberty):
+    """A kit cell, its function taken from a kit Liberty already parsed by liberty-parser."""
+    output, inputs, function = liberty_pins(liberty, name)
     return make_cell(name, netlist, output, inputs, function, lef_area(kit_lef(), name), kit=True)
 
 

@@ -6,8 +6,10 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .cells import PAIRS, kit_liberty
-from .figures import at, fo4, from_liberty, pin_capacitance, switching_energy
+from .cells import MAPPED, PAIRS, kit_liberty
+from .deck import SLEWS_NS
+from .figures import FO4_STEPS, at, fo4, from_liberty, pin_capacitance, switching_energy
+from .mapped import Timed, from_summary
 from .tables import load_corner, read_json
 
 SLEW_NS = 0.04
@@ -19,9 +21,33 @@ def worst_arc(cell):
     return max(cell.arcs, key=lambda arc: at(cell, arc, "cell_rise", SLEW_NS, LOAD_PF) + at(cell, arc, "cell_fall", SLEW_NS, LOAD_PF))
 
 
+def chain(timing, sense, first):
+    """Rise and fall stage delay of a chain, each stage driven by the one before, slews at their fixed point.
+
+    timing(name, slew) reads one table of the stage at its load.
+    """
+    rise = fall = first
+    for _ in range(FO4_STEPS):
+        if sense == "negative_unate":
+            rise, fall = timing("rise_transition", fall), timing("fall_transition", rise)
+        else:
+            rise, fall = timing("rise_transition", rise), timing("fall_transition", fall)
+    if sense == "negative_unate":
+        return timing("cell_rise", fall), timing("cell_fall", rise)
+    return timing("cell_rise", rise), timing("cell_fall", fall)
+
+
+def stage_delay(cell, arc):
+    """FO4 of one input; a non-inverting stage drives the next with the same edge."""
+    if arc.sense == "negative_unate":
+        return sum(fo4(cell, arc.pin)) / 2
+    load = 4 * pin_capacitance(cell, arc.pin)
+    return sum(chain(lambda name, slew: at(cell, arc, name, slew, load), arc.sense, cell.slews_ns[0])) / 2
+
+
 def figures(cell):
     arc = worst_arc(cell)
-    stage = max(sum(fo4(cell, each.pin)) / 2 for each in cell.arcs)
+    stage = max(stage_delay(cell, each) for each in cell.arcs)
     return {
         "area_um2": cell.area_um2,
         "input_ff": max(pin_capacitance(cell, pin) for pin in cell.inputs) * 1e3,
@@ -33,6 +59,38 @@ def figures(cell):
         "leakage_pw": cell.leakage_pw,
         "energy_fj": switching_energy(cell, arc, SLEW_NS, LOAD_PF) * 1e3,
         "pin": arc.pin,
+    }
+
+
+def composite_figures(timed):
+    """The report's figures for a composite, timed through its cells' kit Liberty at the report's point."""
+    def point(pin, edge, slew=SLEW_NS, load=LOAD_PF):
+        return timed.point(pin, edge, slew, load)
+
+    def stage(pin):
+        load = 4 * timed.input_capacitance(pin)
+        names = {"cell_rise": ("rise", 0), "cell_fall": ("fall", 0), "rise_transition": ("rise", 1),
+                 "fall_transition": ("fall", 1)}
+
+        def timing(name, slew):
+            edge, column = names[name]
+            return point(pin, edge, slew, load)[column]
+        return sum(chain(timing, timed.sense(pin), SLEWS_NS[0])) / 2
+
+    inputs = timed.mapping.inputs
+    pin = max(inputs, key=lambda each: point(each, "rise")[0] + point(each, "fall")[0])
+    rise, fall = point(pin, "rise"), point(pin, "fall")
+    return {
+        "area_um2": timed.area_um2(),
+        "input_ff": max(timed.input_capacitance(each) for each in inputs) * 1e3,
+        "delay_rise_ps": rise[0] * 1e3,
+        "delay_fall_ps": fall[0] * 1e3,
+        "slew_rise_ps": rise[1] * 1e3,
+        "slew_fall_ps": fall[1] * 1e3,
+        "fo4_ps": max(stage(each) for each in inputs) * 1e3,
+        "leakage_pw": timed.leakage_pw(),
+        "energy_fj": None,
+        "pin": pin,
     }
 
 
@@ -50,6 +108,8 @@ ROWS = [
 
 
 def number(value):
+    if value is None:
+        return "n/a"
     return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
 
 
@@ -57,19 +117,46 @@ def ratio(ours, theirs):
     return f"{ours / theirs:.2f}" if theirs else "n/a"
 
 
-def corner_section(corner, ours, kit_ours, kit_own):
+def counted(mapping):
+    words = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six"}
+    parts = [f"{words.get(count, count)} {cell}" for cell, count in mapping.counts().items()]
+    return parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + " and " + parts[-1]
+
+
+def mapped_note(kit, record):
+    mapping = from_summary(record)
+    wiring = "; ".join(f"{each.name} {each.cell} ({', '.join(f'{pin}={net}' for pin, net in each.pins.items())})"
+                       for each in mapping.instances)
+    return [
+        f"The kit has no cell for {mapping.function.liberty()}, so {kit} is the function of {record['rtl']} as "
+        f"{record['yosys'].split(' (')[0]} maps it onto the cells of {Path(record['liberty']).stem}: "
+        f"{counted(mapping)}, {record['area_um2']:.4g} um2 by the kit's LEF. Its instances are {wiring}. Our characteriser ran it as "
+        "one subcircuit of the kit cells' extracted netlists, joined without wires. Its kit Liberty column is "
+        "timed through those cells' own tables, input to output, with each inner net loaded by the Liberty "
+        "capacitance of the pins it drives. The Liberty has no switching energy for the composite, because its "
+        "internal power leaves out the charge of the inner nets, so that row reads n/a.",
+        "",
+    ]
+
+
+def corner_section(corner, ours, kit_ours, kit_own, records=None):
+    records = records or {}
+    counterparts = {**PAIRS, **MAPPED}
     lines = [f"## {corner}", ""]
-    unpaired = sorted(set(ours) - set(PAIRS))
+    unpaired = sorted(set(ours) - set(counterparts))
     if unpaired:
         raise ValueError(f"{corner}: no kit counterpart named for {', '.join(unpaired)}")
-    for cell in [name for name in PAIRS if name in ours]:
-        kit = PAIRS[cell]
+    for cell in [name for name in counterparts if name in ours]:
+        kit = counterparts[cell]
         if kit not in kit_ours or kit not in kit_own:
             raise ValueError(f"{corner}: no figures for {kit}, the counterpart of {cell}")
-        left, middle, right = figures(ours[cell]), figures(kit_ours[kit]), figures(kit_own[kit])
+        own = kit_own[kit]
+        left, middle = figures(ours[cell]), figures(kit_ours[kit])
+        right = composite_figures(own) if isinstance(own, Timed) else figures(own)
+        lines += [f"### {cell} and {kit}", ""]
+        if kit in records:
+            lines += mapped_note(kit, records[kit])
         lines += [
-            f"### {cell} and {kit}",
-            "",
             f"| Figure | {cell} | {kit}, our characteriser | {kit}, kit Liberty | STAVE / kit, same characteriser |",
             "|---|---|---|---|---|",
         ]
@@ -135,9 +222,12 @@ def write(char, out, crosscheck_rows):
     for corner in run["corners"]:
         ours = {cell.name: cell for cell in load_corner(char / corner, kit=False)}
         kit_ours = {cell.name: cell for cell in load_corner(char / corner, kit=True)}
+        records = {name: read_json(char / f"{name}.json", f"mapping of {name}")
+                   for name in kit_ours if name in MAPPED.values()}
         library = parse_liberty(kit_liberty(corner).read_text())
-        kit_own = {name: from_liberty(library, name, {"name": corner}) for name in kit_ours}
-        lines += corner_section(corner, ours, kit_ours, kit_own)
+        kit_own = {name: Timed(from_summary(records[name]), library) if name in records
+                   else from_liberty(library, name, {"name": corner}) for name in kit_ours}
+        lines += corner_section(corner, ours, kit_ours, kit_own, records)
     lines += second_simulations(crosscheck)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines).rstrip() + "\n")

@@ -1,0 +1,31 @@
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from stave.char.figures import at, from_liberty
+
+ROOT = Path(__file__).resolve().parent.parent
+SLEW_NS = 0.04
+LOAD_PF = 0.01
+
+
+def delays(corner="typ_1p20V_25C"):
+    """Greatest of the rise and fall delay of each input of stave_maj3_1 at 40 ps and 10 fF, from the committed Liberty."""
+    library = parse_liberty((ROOT / f"lib/stave_{corner}.lib").read_text())
+    cell = from_liberty(library, "stave_maj3_1", {"name": corner})
+    return {arc.pin: max(at(cell, arc, "cell_rise", SLEW_NS, LOAD_PF), at(cell, arc, "cell_fall", SLEW_NS, LOAD_PF))
+            for arc in cell.arcs}
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_c_beside_the_inner_node_is_the_fast_input(corner):
+    found = delays(corner)
+    assert sorted(found) == ["A", "B", "C"]
+    assert found["C"] < min(found["A"], found["B"])
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the worst arc takes 140 ps at typ against a target of 100 ps "
+                                       "(Cells, stave_maj3_1)")
+def test_worst_arc_meets_the_delay_target():
+    assert max(delays().values()) <= 0.100

@@ -11,8 +11,9 @@ STAVE is an open cell library for IHP SG13G2 aimed at radiation-tolerant datapat
 | stave_nand2_1 | Y = !(A & B) | 4 | sg13g2_nand2_1 | 4 |
 | stave_nand2_2 | Y = !(A & B) | 6 | sg13g2_nand2_2 | 6 |
 | stave_aoi21_1 | Y = !((A1 & A2) \| B) | 5 | sg13g2_a21oi_1 | 5 |
+| stave_maj3_1 | Y = (A & B) \| (B & C) \| (A & C) | 8 | two sg13g2_nand2_1 and one sg13g2_o21ai_1, as yosys maps it | 13 |
 
-The unit inverter uses Wn = 0.90 um and Wp = 1.24 um. NAND2 keeps the inverter's nMOS and trims its parallel pMOS to 1.10 um. AOI21 keeps 0.90 um and 1.24 um, because both of its networks have two devices in series. Each cell family has a folder in cells/ with its SPICE schematic and Verilog model, and its PCell in stave/cells/. The LEF is generated from the layout and committed as lef/stave.lef, and the Liberty of each corner is generated from ngspice runs on the extracted layout and committed as lib/stave_typ_1p20V_25C.lib and lib/stave_slow_1p08V_125C.lib. Each Verilog model states its function directly, and its specify delays are generated from the Liberty. reports/kit_compare.md sets every cell beside its kit counterpart. The document Cells (doc/ folder) describes every planned cell, including the rules that the unbuilt ones must follow.
+The unit inverter uses Wn = 0.90 um and Wp = 1.24 um. NAND2 keeps the inverter's nMOS and trims its parallel pMOS to 1.10 um. AOI21 keeps 0.90 um and 1.24 um, because both of its networks have two devices in series. MAJ3, the voter, is a mirror carry gate and an output inverter at 0.68 um and 0.93 um, which leaves room in the gap for the Metal1 tracks of its repeated inputs. Each cell family has a folder in cells/ with its SPICE schematic and Verilog model, and its PCell in stave/cells/. The LEF is generated from the layout and committed as lef/stave.lef, and the Liberty of each corner is generated from ngspice runs on the extracted layout and committed as lib/stave_typ_1p20V_25C.lib and lib/stave_slow_1p08V_125C.lib. Each Verilog model states its function directly, and its specify delays are generated from the Liberty. reports/kit_compare.md sets every cell beside its kit counterpart. The document Cells (doc/ folder) describes every planned cell, including the rules that the unbuilt ones must follow.
 
 ## Prerequisites
 
@@ -26,25 +27,27 @@ The unit inverter uses Wn = 0.90 um and Wp = 1.24 um. NAND2 keeps the inverter's
 | Command | What it does |
 |---|---|
 | `make` | makes the Python environment (.venv from requirements.txt) where it is missing, writes build/gds and build/lef, characterises the cells, writes build/lib and reports/kit_compare.md, and runs `signoff run signoff/stave.toml` |
-| `make check` | runs pytest, signs off the PCell variants (`make variants`), and then runs the same chain as `make`; CI calls this |
+| `make check` | runs pytest, signs off the PCell variants (`make variants`), runs the same chain as `make`, and then `make studies`; CI calls this |
 | `make gds`, `make lef` | the flat GDS of each library cell, and the LEF from it |
 | `make extract` | `signoff extract` of our cells and their kit counterparts into build/extracted |
 | `make char` | the ngspice runs of every cell at both corners, into build/char |
 | `make lib` | the Liberty files build/lib/stave_CORNER.lib, from build/char alone |
 | `make report` | the second simulations (build/crosscheck) and reports/kit_compare.md |
 | `make variants` | writes the variants of every PCell to build/variants and runs the drawn checks of `signoff run signoff/variants.toml` on them |
+| `make studies` | after a sign-off run, reports/monte_carlo.md from its samples and reports/voter_threshold.md from a second simulation of the voter's thresholds |
+| `make sizing` | reports/maj3_sizing.md, the worst delay of the MAJ3 schematic over a set of widths; not part of `make check` |
 
 Every step starts from an empty output, and a failing step stops make with a non-zero status. Each step ends with a line `=== STEP: N s` that gives its wall time, so the verdict of a sign-off is the line just above that of its step. The environment is made from `/usr/bin/python3` (set `PYTHON_BASE` to use another interpreter), with `klayout`, `liberty-parser` and `pytest` from PyPI as pinned in requirements.txt. `make extract` and `make char` use every core unless `JOBS` says otherwise.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Today a whole run of the library ends `SIGNOFF OPEN`: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults pass for all five cells at both corners, and routed and the specification rows stay open under the rows of signoff/pending, which CI prints. signoff judges the Liberty just written in build/lib, and its rebuilt check holds the committed lib/ to it within 1 %. No release is cut while that list holds a row.
+The project needs the machine's `signoff` command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Today a whole run of the library ends `SIGNOFF OPEN`: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults pass for all six cells at both corners, the voter rows of the specification pass, and routed and the other specification rows stay open under the rows of signoff/pending, which CI prints. signoff judges the Liberty just written in build/lib, and its rebuilt check holds the committed lib/ to it within 1 %. No release is cut while that list holds a row.
 
-The PCells are signed off at more points than the five library cells use. signoff/variants.toml lists 35 variants, written by `python -m stave.variants` with schematics generated from the PCell parameters: both ends and the middle of every width range, f at 1, at an odd value and at its maximum, widths that leave an odd number of grid steps in a contact column, and every contact letter of MosStack. A bare MosStack has no tie, so it cannot pass the kit's latch-up rules: signoff's drc on a bare nMOS and a bare pMOS stack (w = 0.90 um, f = 2) reported LU.b and LU.a. Each stack variant is therefore signed off in a fixture that adds the tie, a substrate tap under an nMOS stack or an NWell and a well tap over a pMOS stack. Every contacted column of a stack is a port, and its gates are left unconnected in both the layout and the schematic. A Tap is itself a tie, and its variants are signed off bare, with a label on the rail. The variants have no Liberty and no routed block, so `make variants` runs only the drawn checks (`--only drc,abutment,lvs,pex,lef,original`), which ends `SIGNOFF PARTIAL` when they pass and `SIGNOFF FAIL` otherwise.
+The PCells are signed off at more points than the five library cells use. signoff/variants.toml lists 42 variants, written by `python -m stave.variants` with schematics generated from the PCell parameters: both ends and the middle of every width range, f at 1, at an odd value and at its maximum, widths that leave an odd number of grid steps in a contact column, and every contact letter of MosStack. A bare MosStack has no tie, so it cannot pass the kit's latch-up rules: signoff's drc on a bare nMOS and a bare pMOS stack (w = 0.90 um, f = 2) reported LU.b and LU.a. Each stack variant is therefore signed off in a fixture that adds the tie, a substrate tap under an nMOS stack or an NWell and a well tap over a pMOS stack. Every contacted column of a stack is a port, and its gates are left unconnected in both the layout and the schematic. A Tap is itself a tie, and its variants are signed off bare, with a label on the rail. The variants have no Liberty and no routed block, so `make variants` runs only the drawn checks (`--only drc,abutment,lvs,pex,lef,original`), which ends `SIGNOFF PARTIAL` when they pass and `SIGNOFF FAIL` otherwise.
 
-signoff's faults check plants three faults in a copy of the project. aoi21_swap_a1_b exchanges two gates of the AOI21 and must fail lvs of stave_aoi21_1. char_swap_edges exchanges the rise and fall tables in the Liberty writer, reruns `make lib` alone on the kept results, and must fail the arcs item of the falling delay of stave_inv_1 at the typical corner. nand2_tall_drain_bar draws the pMOS drain bar of a multi-finger NAND2 0.26 um tall, which breaks M1.b only at two contact rows, so the library cells stay clean and `make variants` must end `SIGNOFF FAIL variants`.
+signoff's faults check plants four faults in a copy of the project. aoi21_swap_a1_b exchanges two gates of the AOI21 and must fail lvs of stave_aoi21_1. maj3_cut_inner removes the Metal1 that joins the voter's inner node to its output inverter and must fail lvs of stave_maj3_1. char_swap_edges exchanges the rise and fall tables in the Liberty writer, reruns `make lib` alone on the kept results, and must fail the arcs item of the falling delay of stave_inv_1 at the typical corner. nand2_tall_drain_bar draws the pMOS drain bar of a multi-finger NAND2 0.26 um tall, which breaks M1.b only at two contact rows, so the library cells stay clean and `make variants` must end `SIGNOFF FAIL variants`.
 
-The abutment check lays every pair of row cells in every flip with three kit cells. With N row cells there are 2N^2 + 13N junctions, 115 for the five library cells today, so CI lays all of them. From 13 cells on the count passes 500, and CI then lays a fixed sample of 500 (signoff's seed 0) while a release run lays up to 5,000. The 20 row-cell variants give 1,060 junctions, of which CI lays a fixed sample of 500 (seed 0).
+The abutment check lays every pair of row cells in every flip with three kit cells. With N row cells there are 2N^2 + 13N junctions, 150 for the six library cells today, so CI lays all of them. From 13 cells on the count passes 500, and CI then lays a fixed sample of 500 (signoff's seed 0) while a release run lays up to 5,000. The 27 row-cell variants give 1,809 junctions, of which CI lays a fixed sample of 500 (seed 0).
 
 One CI run of .ci/run on a clean clone, limited to two cores with `taskset -c 0,1`, took 334 s: installs 4 s, virtual environment 14 s, GDS and LEF 1 s, pytest 30 s, `make variants` 32 s, `signoff extract` 3 s, characterisation 140 s, Liberty 1 s, second simulations 13 s, report 2 s and `signoff run` 94 s, of which the three planted faults took 71 s.
 
@@ -67,19 +70,29 @@ One CI run of .ci/run on a clean clone, limited to two cores with `taskset -c 0,
 
 `python -m stave.char.liberty` writes build/lib/stave_CORNER.lib from build/char alone. It refuses a table of the wrong shape, a value that is not finite, a transition of zero or less, a pin capacitance outside 0 to 0.1 pF, a leakage of zero or less and a missing arc, and it reads each file back with liberty-parser before keeping it. The committed lib/ files are copies of build/lib. `python cells/specify.py --liberty lib/stave_typ_1p20V_25C.lib` writes the specify block of every Verilog model from the typical Liberty at the second slew and the second load of the table (0.0966 ns, 0.0234 pF), and pytest checks that the committed models carry those delays.
 
-The CI run above characterised our five cells and their five kit counterparts at both corners, 64 ngspice runs, in 140 s on two cores, within the 10 minutes that the plan allows. On eight cores with six jobs the same runs took 55 s.
+The kit has no majority cell, so stave_maj3_1 is set beside the majority that yosys maps onto the kit's typical Liberty (stave/char/mapped.py, on the one-line RTL stave/char/maj3.v): two sg13g2_nand2_1 and one sg13g2_o21ai_1. `python -m stave.char --list` names the kit cells of that mapping, so `make extract` extracts them, and the characteriser runs them as one subcircuit of their extracted netlists, joined without wires. The mapping and the composite netlist are written beside the corner folders in build/char.
 
-reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our cells have the kit's area, 7 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 14 % shorter, rising delays within 4 %, and FO4 stage delays from 5 % shorter to 2 % longer. `python -m stave.char.crosscheck` simulates stave_inv_1 and sg13g2_inv_1 again in decks of its own, an FO4 chain and one run at exactly 40 ps and 10 fF, and the report is written only when each figure lies within its tolerance of the tables (4.5 % for FO4, 7.5 % for delay, 9 % for slew). The FO4 rise and fall of an inverter lie only 2 % to 9 % apart, so that check catches a factor of 2 but not in general exchanged FO4 edges. Exchanged tables are caught by the point figures, whose rise and fall differ by 11 % or more.
+CHAR_TIMES
+
+reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our single-stage cells have the kit's area, 7 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 14 % shorter, rising delays within 4 %, and FO4 stage delays from 5 % shorter to 2 % longer. stave_maj3_1 takes 62 % of the mapped majority's area, and its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage. It misses the plan's target of 100 ps, and the document Cells gives the reason and the sizing study behind it. `python -m stave.char.crosscheck` simulates stave_inv_1 and sg13g2_inv_1 again in decks of its own, an FO4 chain and one run at exactly 40 ps and 10 fF, and the report is written only when each figure lies within its tolerance of the tables (4.5 % for FO4, 7.5 % for delay, 9 % for slew). The FO4 rise and fall of an inverter lie only 2 % to 9 % apart, so that check catches a factor of 2 but not in general exchanged FO4 edges. Exchanged tables are caught by the point figures, whose rise and fall differ by 11 % or more.
+
+## Voter bench and Monte Carlo
+
+benches/voter.sp is the bench of the voter rows. It instantiates stave_maj3_1, which signoff supplies as the extracted netlist, with 5 fF on Y. A transient steps through the eight input vectors, 2 ns each, and reads A, B, C and Y 100 ps before the end of each. `vectors` counts the distinct vectors read, and `errors` those whose Y lies on the wrong side of VDD/2. Six DC sweeps in 1 mV steps then give the switching threshold of each input, with the other two split one low and one high, in both splits, and each is printed as `threshold_frac`, a fraction of VDD. signoff runs the plain rows at both corners and the sampled rows with 200 mismatch samples at the typical corner. In the run recorded in reports/monte_carlo.md every vector was right at both corners and in every sample, the thresholds at typ lay from 0.4936 to 0.5037, and over the samples from 0.4725 to 0.5240, 0.122 inside the limits.
+
+`make studies` runs after the sign-off. scripts/mc_report.py reads every sample from build/signoff/stave/spec/values.csv and writes reports/monte_carlo.md: for each sampled row the share of samples that met it, its margin (the worst value against the limit) and every miss with its sample number and value, together with signoff's version and verdict. A missing or garbled values.csv, a row that the limits do not name, a sample missing from 1 to the row's count and a sampled row without values that is not pending all stop it. signoff lists a value that one run prints twice only once, so a sample may hold fewer values than another. The C splits of the voter print equal thresholds on the schematic, so the report counts samples and never values.
+
+scripts/voter_threshold.py compares the six thresholds at typ with a second simulation, benches/voter_dc.sp, which bisects each one on operating points of the same extracted netlist, and writes reports/voter_threshold.md. They agree within 4e-5 of VDD against a tolerance of 2e-4. Thresholds of different inputs lie at least 2.9e-3 apart and A's two splits 1.0e-2, so an exchanged input or split of A is caught. The two splits of B, and those of C, lie less than 2e-4 apart, because the deciding device sits in the same place of the stack in both, so an exchange within those pairs is not caught.
 
 ## LEF
 
 lef/stave.lef is written by `python -m stave.lef` from the GDS. Each pin lists its Metal1 shapes in the .subckt order, inputs carry `ANTENNAGATEAREA` and outputs `ANTENNADIFFAREA`, both traced from the layout (the gate area that an input's poly reaches, and the contacted diffusion on an output's net). Every macro names `SITE CoreSite`, which the kit defines in its cell LEF, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, and not in its technology LEF. A block of STAVE cells alone is floorplanned with the technology LEF, the kit's cell LEF and lef/stave.lef read in that order: OpenROAD's initialize_floorplan then makes CoreSite rows, while without the kit's cell LEF it reports the site unknown (ODB-0186).
 
-Output straps are 0.23 um wide and input pads 0.32 um wide and at least 0.33 um tall, as on the kit's cells.
+Output straps are 0.23 um wide and input pads 0.32 um wide and at least 0.33 um tall, as on the kit's cells. The C pad of stave_maj3_1 lies between the Metal1 tracks of A and B, so it is 0.83 um long and 0.21 um tall, enough for a Via1 with its enclosure.
 
 ## PCells in KLayout
 
-The library STAVE registers MosStack, Tap, Inv, Nand2 and Aoi21. To place them in the editor, start KLayout from the project's root with
+The library STAVE registers MosStack, Tap, Inv, Nand2, Aoi21 and Maj3. To place them in the editor, start KLayout from the project's root with
 
     klayout -e -rm klayout/stave_library.py
 
@@ -104,10 +117,12 @@ In a script, call `stave.library.check(pcell, params)` before `layout.create_cel
 | | w_n, w_p | at f = 1: 0.30 to 0.96 um, 0.30 to 1.24 um; at even f: 0.64 to 0.96 um, 0.64 to 1.24 um |
 | Aoi21 | f | 1 |
 | | w_n, w_p | 0.30 to 0.96 um, 0.98 to 1.24 um |
+| Maj3 | f | 1 to 4, the fingers of the output inverter |
+| | w_n, w_p | 0.64 to 0.96 um and 0.64 to 0.97 um, adding up to at most 1.61 um |
 
 The contact letters of MosStack are `c` (every contact that fits), `s` (shared diffusion, no contact), `u` (all but the lowest), `d` (all but the highest), `t` (the top one) and `b` (the bottom one). A split column lets a Metal1 bar of another net pass over it inside the diffusion, which is how the multi-finger NAND2 and the AOI21 join their inner nodes without Metal2. A strap that holds a single contact is lengthened to the Metal1 minimum area (M1.d), away from the free end of a split column and otherwise towards the middle of the row, and a gate shorter than the GatPoly minimum area (Gat.e) is lengthened the same way. In a cell, the wiring covers both.
 
-The ranges are narrower than the row allows where a split column needs a free contact row. A NAND2 with even f passes its series-node bars beside one-contact columns in both networks, so both widths need two contact rows. The AOI21 pMOS passes its inner node under the VDD contact and Y under the inner node, so it needs three (0.98 um). Odd f above 1 for NAND2 and more than one finger for AOI21 are not drawn, because their output would have to cross an inner-node bar in Metal1. A value out of range raises ValueError that names the cell's own parameter, before any GDS is written.
+The ranges are narrower than the row allows where a split column needs a free contact row. A NAND2 with even f passes its series-node bars beside one-contact columns in both networks, so both widths need two contact rows. The AOI21 pMOS passes its inner node under the VDD contact and Y under the inner node, so it needs three (0.98 um). Odd f above 1 for NAND2 and more than one finger for AOI21 are not drawn, because their output would have to cross an inner-node bar in Metal1. MAJ3 joins its repeated A and B gates with two Metal1 tracks in the gap and puts the C pad between them, so its two widths together leave the gap 1.21 um for the three. A value out of range raises ValueError that names the cell's own parameter, before any GDS is written.
 
 ## Layout
 
@@ -124,4 +139,4 @@ A single-strip cell is ceil((n.f + 1) x 0.51 / 0.48) sites wide, and its diffusi
 
 ## Tests
 
-pytest checks the widths against the sizing rule (INV for f = 1 to 8 and at f = 15, NAND2 for f = 1, 2, 4, 6 and 8, AOI21 at f = 1), every PCell parameter just past its limit and at it, the contact rows at every width on the grid, the narrowest contacted devices through the kit's DRC deck (run_drc.py without the density rules), the library against build/gds by XOR, the schematics generated from parameters against the committed ones, the pin sizes of every row-cell variant, the antenna areas of stave_inv_1 and stave_inv_2 against a hand calculation, the LEF writer on garbled inputs, the rule values in stave/tech.py against the kit's rule file, make itself, run in a copy of the project with one step made to fail, the characteriser's parsing of ngspice output and its stops on a missing, short or non-numeric result (with a stand-in ngspice), the pick of the slowest side state in both orders, the energy and leakage accounting against hand calculations, the Liberty writer at each of its limits, the specify generator, and the cross-check's tolerances. Our own test inputs are in tests/cases/, and the planted faults in tests/faults/.
+pytest checks the widths against the sizing rule (INV for f = 1 to 8 and at f = 15, NAND2 for f = 1, 2, 4, 6 and 8, AOI21 at f = 1), every PCell parameter just past its limit and at it, the contact rows at every width on the grid, the narrowest contacted devices through the kit's DRC deck (run_drc.py without the density rules), the library against build/gds by XOR, the schematics generated from parameters against the committed ones, the pin sizes of every row-cell variant, the antenna areas of stave_inv_1 and stave_inv_2 against a hand calculation, the LEF writer on garbled inputs, the rule values in stave/tech.py against the kit's rule file, make itself, run in a copy of the project with one step made to fail, the characteriser's parsing of ngspice output and its stops on a missing, short or non-numeric result (with a stand-in ngspice), the pick of the slowest side state in both orders, the energy and leakage accounting against hand calculations, the Liberty writer at each of its limits, the specify generator, the cross-check's tolerances, the yosys mapping of the majority and its composite netlist, the Monte Carlo report and the threshold comparison at each of their limits and on missing or garbled inputs, and the fast input of stave_maj3_1 in the committed Liberty. The delay target of stave_maj3_1 is kept as a test that is expected to fail, a listed miss. Our own test inputs are in tests/cases/, and the planted faults in tests/faults/.

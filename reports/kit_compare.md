@@ -86,6 +86,24 @@ Slowest input at the report's point: A of stave_nand2_2, B of sg13g2_nand2_2 (B 
 
 Slowest input at the report's point: A2 of stave_aoi21_1, A2 of sg13g2_a21oi_1 (A2 in the kit's Liberty).
 
+### stave_maj3_1 and mapped_maj3
+
+The kit has no cell for (A&B)|(B&C)|(A&C), so mapped_maj3 is the function of stave/char/maj3.v as Yosys 0.69+post maps it onto the cells of sg13g2_stdcell_typ_1p20V_25C: two sg13g2_nand2_1 and one sg13g2_o21ai_1, 23.59 um2 by the kit's LEF. Its instances are X1 sg13g2_nand2_1 (A=A, B=C, Y=n1); X2 sg13g2_o21ai_1 (A1=A, A2=C, B1=B, Y=n2); X3 sg13g2_nand2_1 (A=n1, B=n2, Y=Y). Our characteriser ran it as one subcircuit of the kit cells' extracted netlists, joined without wires. Its kit Liberty column is timed through those cells' own tables, input to output, with each inner net loaded by the Liberty capacitance of the pins it drives. The Liberty has no switching energy for the composite, because its internal power leaves out the charge of the inner nets, so that row reads n/a.
+
+| Figure | stave_maj3_1 | mapped_maj3, our characteriser | mapped_maj3, kit Liberty | STAVE / kit, same characteriser |
+|---|---|---|---|---|
+| Area (um2) | 14.5 | 23.6 | 23.6 | 0.62 |
+| Input capacitance, largest pin (fF) | 5.9 | 5.92 | 6.32 | 1.00 |
+| Delay, output rising (ps) | 119 | 114 | 123 | 1.04 |
+| Delay, output falling (ps) | 140 | 165 | 181 | 0.85 |
+| Slew, output rising (ps) | 63.1 | 58.4 | 57 | 1.08 |
+| Slew, output falling (ps) | 51.3 | 74.9 | 71.9 | 0.69 |
+| FO4 stage delay (ps) | 200 | 216 | 243 | 0.93 |
+| Leakage, mean of input states (pW) | 184 | 291 | 316 | 0.63 |
+| Switching energy, one rise and one fall (fJ) | 15.6 | 19.2 | n/a | 0.81 |
+
+Slowest input at the report's point: A of stave_maj3_1, A of mapped_maj3 (A in the kit's Liberty).
+
 ## slow_1p08V_125C
 
 ### stave_inv_1 and sg13g2_inv_1
@@ -167,6 +185,24 @@ Slowest input at the report's point: A of stave_nand2_2, B of sg13g2_nand2_2 (B 
 | Switching energy, one rise and one fall (fJ) | 7.41 | 6.48 | 7.58 | 1.14 |
 
 Slowest input at the report's point: A2 of stave_aoi21_1, A2 of sg13g2_a21oi_1 (A2 in the kit's Liberty).
+
+### stave_maj3_1 and mapped_maj3
+
+The kit has no cell for (A&B)|(B&C)|(A&C), so mapped_maj3 is the function of stave/char/maj3.v as Yosys 0.69+post maps it onto the cells of sg13g2_stdcell_typ_1p20V_25C: two sg13g2_nand2_1 and one sg13g2_o21ai_1, 23.59 um2 by the kit's LEF. Its instances are X1 sg13g2_nand2_1 (A=A, B=C, Y=n1); X2 sg13g2_o21ai_1 (A1=A, A2=C, B1=B, Y=n2); X3 sg13g2_nand2_1 (A=n1, B=n2, Y=Y). Our characteriser ran it as one subcircuit of the kit cells' extracted netlists, joined without wires. Its kit Liberty column is timed through those cells' own tables, input to output, with each inner net loaded by the Liberty capacitance of the pins it drives. The Liberty has no switching energy for the composite, because its internal power leaves out the charge of the inner nets, so that row reads n/a.
+
+| Figure | stave_maj3_1 | mapped_maj3, our characteriser | mapped_maj3, kit Liberty | STAVE / kit, same characteriser |
+|---|---|---|---|---|
+| Area (um2) | 14.5 | 23.6 | 23.6 | 0.62 |
+| Input capacitance, largest pin (fF) | 5.7 | 5.67 | 5.92 | 1.00 |
+| Delay, output rising (ps) | 183 | 177 | 189 | 1.03 |
+| Delay, output falling (ps) | 216 | 256 | 277 | 0.84 |
+| Slew, output rising (ps) | 97.5 | 90.8 | 87.2 | 1.07 |
+| Slew, output falling (ps) | 83.4 | 123 | 116 | 0.68 |
+| FO4 stage delay (ps) | 316 | 343 | 378 | 0.92 |
+| Leakage, mean of input states (pW) | 764 | 1327 | 1341 | 0.58 |
+| Switching energy, one rise and one fall (fJ) | 12.9 | 15.4 | n/a | 0.84 |
+
+Slowest input at the report's point: A of stave_maj3_1, A of mapped_maj3 (A in the kit's Liberty).
 
 ## Second simulations
 
