@@ -19,13 +19,17 @@ class ReportError(Exception):
 
 # INPUTS
 
-def read_limits(path):
+def parsed(path, what, kind, parse, errors):
     try:
-        limits = tomllib.loads(Path(path).read_text())
+        return parse(Path(path).read_text())
     except OSError as error:
-        raise ReportError(f"{path}: cannot read the limits file ({error.strerror})")
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ReportError(f"{path}: not a TOML file ({error})")
+        raise ReportError(f"{path}: cannot read the {what} ({error.strerror})")
+    except (*errors, UnicodeDecodeError) as error:
+        raise ReportError(f"{path}: not a {kind} file ({error})")
+
+
+def read_limits(path):
+    limits = parsed(path, "limits file", "TOML", tomllib.loads, (tomllib.TOMLDecodeError,))
     corners = [corner.get("name") for corner in limits.get("corner", [])]
     rows = {}
     for index, spec in enumerate(limits.get("spec", []), 1):
@@ -54,12 +58,7 @@ def read_limits(path):
 
 
 def read_run(path):
-    try:
-        run = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise ReportError(f"{path}: cannot read the signoff report ({error.strerror})")
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise ReportError(f"{path}: not a JSON file ({error})")
+    run = parsed(path, "signoff report", "JSON", json.loads, (json.JSONDecodeError,))
     if not isinstance(run, dict):
         raise ReportError(f"{path}: not a signoff report (no object at the top)")
     for key in ("version", "name", "verdict"):

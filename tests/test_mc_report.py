@@ -219,28 +219,18 @@ def test_a_sampled_row_without_values_fails_unless_pending(tmp_path, capsys):
     assert "sampled row voter_threshold_mc has no values and is not pending" in message
 
 
-def test_a_missing_run_report_fails(tmp_path, capsys):
-    message = failure(tmp_path, capsys, lines_of_a_run(), run=tmp_path / "report.json")
-    assert "report.json: cannot read the signoff report" in message
-
-
-def test_a_garbled_run_report_fails(tmp_path, capsys):
-    run = tmp_path / "report.json"
-    run.write_text('{"version": "1.6c", "name": "stave"}')
-    message = failure(tmp_path, capsys, lines_of_a_run(), run=run)
-    assert "report.json: no verdict in the signoff report" in message
-
-
-def test_a_missing_limits_file_fails(tmp_path, capsys):
-    message = failure(tmp_path, capsys, lines_of_a_run(), limits=tmp_path / "stave.limits.toml")
-    assert "stave.limits.toml: cannot read the limits file" in message
-
-
-def test_a_garbled_limits_file_fails(tmp_path, capsys):
-    limits = tmp_path / "stave.limits.toml"
-    limits.write_text("[[spec]]\nname = \"voter_errors_mc\"\nmax = \n")
-    message = failure(tmp_path, capsys, lines_of_a_run(), limits=limits)
-    assert "stave.limits.toml: not a TOML file" in message
+@pytest.mark.parametrize("option, name, text, says", [
+    ("run", "report.json", None, "report.json: cannot read the signoff report"),
+    ("run", "report.json", '{"version": "1.6c", "name": "stave"}', "report.json: no verdict in the signoff report"),
+    ("limits", "stave.limits.toml", None, "stave.limits.toml: cannot read the limits file"),
+    ("limits", "stave.limits.toml", '[[spec]]\nname = "voter_errors_mc"\nmax = \n', "stave.limits.toml: not a TOML file"),
+])
+def test_a_missing_or_garbled_run_report_or_limits_file_fails(tmp_path, capsys, option, name, text, says):
+    path = tmp_path / name
+    if text is not None:
+        path.write_text(text)
+    message = failure(tmp_path, capsys, lines_of_a_run(), **{option: path})
+    assert says in message
 
 
 def test_the_command_line_exits_non_zero_and_writes_nothing(tmp_path):

@@ -43,13 +43,13 @@ Every step starts from an empty output, and a failing step stops make with a non
 
 The project needs the machine's `signoff` command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Today a whole run of the library ends `SIGNOFF OPEN`: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults pass for all six cells at both corners, the voter rows of the specification pass, and routed and the other specification rows stay open under the rows of signoff/pending, which CI prints. signoff judges the Liberty just written in build/lib, and its rebuilt check holds the committed lib/ to it within 1 %. No release is cut while that list holds a row.
 
-The PCells are signed off at more points than the five library cells use. signoff/variants.toml lists 42 variants, written by `python -m stave.variants` with schematics generated from the PCell parameters: both ends and the middle of every width range, f at 1, at an odd value and at its maximum, widths that leave an odd number of grid steps in a contact column, and every contact letter of MosStack. A bare MosStack has no tie, so it cannot pass the kit's latch-up rules: signoff's drc on a bare nMOS and a bare pMOS stack (w = 0.90 um, f = 2) reported LU.b and LU.a. Each stack variant is therefore signed off in a fixture that adds the tie, a substrate tap under an nMOS stack or an NWell and a well tap over a pMOS stack. Every contacted column of a stack is a port, and its gates are left unconnected in both the layout and the schematic. A Tap is itself a tie, and its variants are signed off bare, with a label on the rail. The variants have no Liberty and no routed block, so `make variants` runs only the drawn checks (`--only drc,abutment,lvs,pex,lef,original`), which ends `SIGNOFF PARTIAL` when they pass and `SIGNOFF FAIL` otherwise.
+The PCells are signed off at more points than the six library cells use. signoff/variants.toml lists 42 variants, written by `python -m stave.variants` with schematics generated from the PCell parameters: both ends and the middle of every width range, f at 1, at an odd value and at its maximum, widths that leave an odd number of grid steps in a contact column, and every contact letter of MosStack. A bare MosStack has no tie, so it cannot pass the kit's latch-up rules: signoff's drc on a bare nMOS and a bare pMOS stack (w = 0.90 um, f = 2) reported LU.b and LU.a. Each stack variant is therefore signed off in a fixture that adds the tie, a substrate tap under an nMOS stack or an NWell and a well tap over a pMOS stack. Every contacted column of a stack is a port, and its gates are left unconnected in both the layout and the schematic. A Tap is itself a tie, and its variants are signed off bare, with a label on the rail. The variants have no Liberty and no routed block, so `make variants` runs only the drawn checks (`--only drc,abutment,lvs,pex,lef,original`), which ends `SIGNOFF PARTIAL` when they pass and `SIGNOFF FAIL` otherwise.
 
 signoff's faults check plants four faults in a copy of the project. aoi21_swap_a1_b exchanges two gates of the AOI21 and must fail lvs of stave_aoi21_1. maj3_cut_inner removes the Metal1 that joins the voter's inner node to its output inverter and must fail lvs of stave_maj3_1. char_swap_edges exchanges the rise and fall tables in the Liberty writer, reruns `make lib` alone on the kept results, and must fail the arcs item of the falling delay of stave_inv_1 at the typical corner. nand2_tall_drain_bar draws the pMOS drain bar of a multi-finger NAND2 0.26 um tall, which breaks M1.b only at two contact rows, so the library cells stay clean and `make variants` must end `SIGNOFF FAIL variants`.
 
 The abutment check lays every pair of row cells in every flip with three kit cells. With N row cells there are 2N^2 + 13N junctions, 150 for the six library cells today, so CI lays all of them. From 13 cells on the count passes 500, and CI then lays a fixed sample of 500 (signoff's seed 0) while a release run lays up to 5,000. The 27 row-cell variants give 1,809 junctions, of which CI lays a fixed sample of 500 (seed 0).
 
-One CI run of .ci/run on a clean clone, limited to two cores with `taskset -c 0,1`, took 334 s: installs 4 s, virtual environment 14 s, GDS and LEF 1 s, pytest 30 s, `make variants` 32 s, `signoff extract` 3 s, characterisation 140 s, Liberty 1 s, second simulations 13 s, report 2 s and `signoff run` 94 s, of which the three planted faults took 71 s.
+One CI run of .ci/run on a clean clone, limited to two cores with `taskset -c 0,1`, took 689 s: installs 2 s, virtual environment 17 s, GDS and LEF under 1 s, pytest 43 s, `make variants` 36 s, `signoff extract` 4 s, characterisation 301 s, Liberty 1 s, second simulations 9 s, report 2 s, `signoff run` 272 s and the studies 1 s. Inside the sign-off the checks overlap: spec, with the 400 Monte Carlo runs of the voter, took 191 s and the four planted faults 80 s.
 
 ## Characterisation
 
@@ -72,13 +72,13 @@ One CI run of .ci/run on a clean clone, limited to two cores with `taskset -c 0,
 
 The kit has no majority cell, so stave_maj3_1 is set beside the majority that yosys maps onto the kit's typical Liberty (stave/char/mapped.py, on the one-line RTL stave/char/maj3.v): two sg13g2_nand2_1 and one sg13g2_o21ai_1. `python -m stave.char --list` names the kit cells of that mapping, so `make extract` extracts them, and the characteriser runs them as one subcircuit of their extracted netlists, joined without wires. The mapping and the composite netlist are written beside the corner folders in build/char.
 
-CHAR_TIMES
+The CI run recorded in the section Sign-off characterised our six cells, the five kit counterparts and the mapped majority at both corners, 92 ngspice runs, in 301 s on two cores, within the 10 minutes that the plan allows. On eight cores with eight jobs the same runs took 103 s.
 
 reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our single-stage cells have the kit's area, 7 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 14 % shorter, rising delays within 4 %, and FO4 stage delays from 5 % shorter to 2 % longer. stave_maj3_1 takes 62 % of the mapped majority's area, and its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage. It misses the plan's target of 100 ps, and the document Cells gives the reason and the sizing study behind it. `python -m stave.char.crosscheck` simulates stave_inv_1 and sg13g2_inv_1 again in decks of its own, an FO4 chain and one run at exactly 40 ps and 10 fF, and the report is written only when each figure lies within its tolerance of the tables (4.5 % for FO4, 7.5 % for delay, 9 % for slew). The FO4 rise and fall of an inverter lie only 2 % to 9 % apart, so that check catches a factor of 2 but not in general exchanged FO4 edges. Exchanged tables are caught by the point figures, whose rise and fall differ by 11 % or more.
 
 ## Voter bench and Monte Carlo
 
-benches/voter.sp is the bench of the voter rows. It instantiates stave_maj3_1, which signoff supplies as the extracted netlist, with 5 fF on Y. A transient steps through the eight input vectors, 2 ns each, and reads A, B, C and Y 100 ps before the end of each. `vectors` counts the distinct vectors read, and `errors` those whose Y lies on the wrong side of VDD/2. Six DC sweeps in 1 mV steps then give the switching threshold of each input, with the other two split one low and one high, in both splits, and each is printed as `threshold_frac`, a fraction of VDD. signoff runs the plain rows at both corners and the sampled rows with 200 mismatch samples at the typical corner. In the run recorded in reports/monte_carlo.md every vector was right at both corners and in every sample, the thresholds at typ lay from 0.4936 to 0.5037, and over the samples from 0.4725 to 0.5240, 0.122 inside the limits.
+benches/voter.sp is the bench of the voter rows. It instantiates stave_maj3_1, which signoff supplies as the extracted netlist, with 5 fF on Y. A transient steps through the eight input vectors, 2 ns each, and reads A, B, C and Y 100 ps before the end of each. `vectors` counts the distinct vectors read, and `errors` those whose Y lies on the wrong side of VDD/2. Six DC sweeps in 1 mV steps then give the switching threshold of each input, with the other two split one low and one high, in both splits, and each is printed as `threshold_frac`, a fraction of VDD. signoff runs the plain rows at both corners and the sampled rows with 200 mismatch samples at the typical corner. In the sign-off run behind reports/monte_carlo.md and reports/voter_threshold.md every vector was right at both corners and in every sample, the thresholds at typ lay from 0.4936 to 0.5037, and over the samples from 0.4725 to 0.5240, 0.122 inside the limits.
 
 `make studies` runs after the sign-off. scripts/mc_report.py reads every sample from build/signoff/stave/spec/values.csv and writes reports/monte_carlo.md: for each sampled row the share of samples that met it, its margin (the worst value against the limit) and every miss with its sample number and value, together with signoff's version and verdict. A missing or garbled values.csv, a row that the limits do not name, a sample missing from 1 to the row's count and a sampled row without values that is not pending all stop it. signoff lists a value that one run prints twice only once, so a sample may hold fewer values than another. The C splits of the voter print equal thresholds on the schematic, so the report counts samples and never values.
 
