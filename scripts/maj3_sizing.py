@@ -8,16 +8,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from stave.char import deck, run  # noqa: E402
-from stave.char.cells import corners, make_cell  # noqa: E402
-from stave.char.logic import Function  # noqa: E402
+from stave.char.cells import corners, make_cell, verilog_function  # noqa: E402
+from stave.char.report import LOAD_PF, SLEW_NS  # noqa: E402
 from stave.char.run import CharError  # noqa: E402
 from stave.cells.maj3 import Maj3  # noqa: E402
 from stave.schematic import subckt  # noqa: E402
 
-SLEW_NS = 0.04
-LOAD_PF = 0.01
 CELL = "stave_maj3_1"
-FUNCTION = "(A&B)|(B&C)|(A&C)"
 
 # (w_n, w_p, f); the last two lie past the row's room for the three input tracks
 SIZES = [
@@ -32,7 +29,8 @@ def schematic_cell(size, folder):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{CELL}.spice"
     netlist.write_text(subckt("Maj3", {"f": f, "w_n": w_n, "w_p": w_p}, CELL))
-    return make_cell(CELL, netlist, "Y", ["A", "B", "C"], Function(FUNCTION), 0.0, kit=False)
+    output, inputs, function = verilog_function(ROOT / f"cells/maj3/{CELL}.v", CELL)
+    return make_cell(CELL, netlist, output, inputs, function, 0.0, kit=False)
 
 
 def point(task):

@@ -342,3 +342,16 @@ def test_fo4_uses_four_pin_loads_and_the_other_edge_slew():
     assert rise == pytest.approx(figures.at(cell, arc, "cell_rise", fall_slew, load), rel=1e-3)
     assert fall == pytest.approx(figures.at(cell, arc, "cell_fall", rise_slew, load), rel=1e-3)
     assert 0.03 < fall < rise < 0.1
+
+
+# A stage whose slew halves its input's, so the fixed points follow by hand: non-inverting r = 0.05 + r / 2 and
+# f = 0.02 + f / 2 give 0.10 and 0.04; inverting r = 0.05 + f / 2 and f = 0.02 + r / 2 give 0.08 and 0.06.
+LINEAR_STAGE = {"rise_transition": (0.05, 0.5), "fall_transition": (0.02, 0.5), "cell_rise": (0.1, 1.0), "cell_fall": (0.2, 1.0)}
+
+
+@pytest.mark.parametrize("sense, expected", [("positive_unate", (0.20, 0.24)), ("negative_unate", (0.16, 0.28))])
+def test_a_settled_stage_is_driven_by_the_same_edge_or_the_other(sense, expected):
+    def timing(name, slew):
+        offset, gain = LINEAR_STAGE[name]
+        return offset + gain * slew
+    assert figures.settled_stage(timing, sense, 0.0186) == pytest.approx(expected, abs=1e-6)

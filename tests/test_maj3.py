@@ -4,10 +4,9 @@ import pytest
 from liberty.parser import parse_liberty
 
 from stave.char.figures import at, from_liberty
+from stave.char.report import LOAD_PF, SLEW_NS
 
 ROOT = Path(__file__).resolve().parent.parent
-SLEW_NS = 0.04
-LOAD_PF = 0.01
 
 
 def delays(corner="typ_1p20V_25C"):

@@ -34,21 +34,26 @@ def pin_capacitance(cell, pin):
     return (found["rise"] + found["fall"]) / 2
 
 
-def fo4(cell, pin):
-    """Stage delay in ns of a chain of this cell, each driving four copies of the pin, with its own slews.
+def settled_stage(timing, sense, first):
+    """Rise and fall delay in ns of a stage in a chain of its own kind, slews iterated to their fixed point.
 
-    An inverting stage is driven by the other edge of the stage before, so the rise and fall slews are
-    iterated together to their fixed point. Returns (rise delay, fall delay).
+    timing(name, slew) reads one table of the stage at its load. An inverting stage is driven by the other edge
+    of the stage before, a non-inverting one by the same edge.
     """
-    arc = cell.arc(pin)
-    if arc.sense != "negative_unate":
-        raise ValueError(f"{cell.name}: FO4 is defined here for an inverting arc, {pin} is {arc.sense}")
-    load = 4 * pin_capacitance(cell, pin)
-    rise_slew = fall_slew = cell.slews_ns[0]
+    inverting = sense == "negative_unate"
+    rise = fall = first
     for _ in range(FO4_STEPS):
-        rise_slew, fall_slew = (at(cell, arc, "rise_transition", fall_slew, load),
-                                at(cell, arc, "fall_transition", rise_slew, load))
-    return at(cell, arc, "cell_rise", fall_slew, load), at(cell, arc, "cell_fall", rise_slew, load)
+        driving_rise, driving_fall = (fall, rise) if inverting else (rise, fall)
+        rise, fall = timing("rise_transition", driving_rise), timing("fall_transition", driving_fall)
+    driving_rise, driving_fall = (fall, rise) if inverting else (rise, fall)
+    return timing("cell_rise", driving_rise), timing("cell_fall", driving_fall)
+
+
+def fo4(cell, pin):
+    """Stage delay in ns of a chain of this cell, each driving four copies of the pin. Returns (rise, fall)."""
+    arc = cell.arc(pin)
+    load = 4 * pin_capacitance(cell, pin)
+    return settled_stage(lambda name, slew: at(cell, arc, name, slew, load), arc.sense, cell.slews_ns[0])
 
 
 def switching_energy(cell, arc, slew, load):

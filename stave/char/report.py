@@ -8,7 +8,7 @@ from liberty.parser import parse_liberty
 
 from .cells import MAPPED, PAIRS, kit_liberty
 from .deck import SLEWS_NS
-from .figures import FO4_STEPS, at, fo4, from_liberty, pin_capacitance, switching_energy
+from .figures import at, fo4, from_liberty, pin_capacitance, settled_stage, switching_energy
 from .mapped import Timed, from_summary
 from .tables import load_corner, read_json
 
@@ -21,33 +21,9 @@ def worst_arc(cell):
     return max(cell.arcs, key=lambda arc: at(cell, arc, "cell_rise", SLEW_NS, LOAD_PF) + at(cell, arc, "cell_fall", SLEW_NS, LOAD_PF))
 
 
-def chain(timing, sense, first):
-    """Rise and fall stage delay of a chain, each stage driven by the one before, slews at their fixed point.
-
-    timing(name, slew) reads one table of the stage at its load.
-    """
-    rise = fall = first
-    for _ in range(FO4_STEPS):
-        if sense == "negative_unate":
-            rise, fall = timing("rise_transition", fall), timing("fall_transition", rise)
-        else:
-            rise, fall = timing("rise_transition", rise), timing("fall_transition", fall)
-    if sense == "negative_unate":
-        return timing("cell_rise", fall), timing("cell_fall", rise)
-    return timing("cell_rise", rise), timing("cell_fall", fall)
-
-
-def stage_delay(cell, arc):
-    """FO4 of one input; a non-inverting stage drives the next with the same edge."""
-    if arc.sense == "negative_unate":
-        return sum(fo4(cell, arc.pin)) / 2
-    load = 4 * pin_capacitance(cell, arc.pin)
-    return sum(chain(lambda name, slew: at(cell, arc, name, slew, load), arc.sense, cell.slews_ns[0])) / 2
-
-
 def figures(cell):
     arc = worst_arc(cell)
-    stage = max(stage_delay(cell, each) for each in cell.arcs)
+    stage = max(sum(fo4(cell, each.pin)) / 2 for each in cell.arcs)
     return {
         "area_um2": cell.area_um2,
         "input_ff": max(pin_capacitance(cell, pin) for pin in cell.inputs) * 1e3,
@@ -75,7 +51,7 @@ def composite_figures(timed):
         def timing(name, slew):
             edge, column = names[name]
             return point(pin, edge, slew, load)[column]
-        return sum(chain(timing, timed.sense(pin), SLEWS_NS[0])) / 2
+        return sum(settled_stage(timing, timed.sense(pin), SLEWS_NS[0])) / 2
 
     inputs = timed.mapping.inputs
     pin = max(inputs, key=lambda each: point(each, "rise")[0] + point(each, "fall")[0])
