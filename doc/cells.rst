@@ -63,25 +63,57 @@ C sits on the one device of its branch that touches the inner node, and it drive
 
 The cell takes 8 sites (14.5 um2), against 13 sites (23.6 um2) for the majority that yosys maps onto two sg13g2_nand2_1 and one sg13g2_o21ai_1. reports/kit_compare.md sets it beside that composite, both characterised by our decks: at the typical corner its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage and 19 % less switching energy.
 
-The plan's delay target of 100 ps at 40 ps and 10 fF is missed by 40 %. The inner node rises through two pMOS in series and carries the drains of both networks and the inverter's gate, so the first stage is loaded mostly by itself and wider devices hardly help. reports/maj3_sizing.md (``make sizing``) runs every arc of the schematic at that point for widths across the drawn range and beyond it. Every size that fits the row lies between 148 ps and 191 ps, and even 0.96 um and 1.24 um, which would need Metal2 for one of the tracks, gives 143 ps. The schematic reads 150.7 ps at the library's widths against 139.9 ps for the extracted layout. pytest keeps the target as a listed miss (``test_worst_arc_meets_the_delay_target``, expected to fail).
+The architecture's delay target of the cell, 100 ps at 40 ps and 10 fF (STAVE architecture, section Sizing and the row), is missed by 40 %. The third review of the plan put the floor of any two-stage static majority at this load near 110 ps, because the output inverter alone takes about 50 ps and a two-high first stage 57 to 62 ps, so the target stays a listed miss. The inner node rises through two pMOS in series and carries the drains of both networks and the inverter's gate, so the first stage is loaded mostly by itself and wider devices hardly help. reports/maj3_sizing.md (``make sizing``) runs every arc of the schematic at that point for widths across the drawn range and beyond it. Every size that fits the row lies between 148 ps and 191 ps, and even 0.96 um and 1.24 um, which would need Metal2 for one of the tracks, gives 143 ps. The schematic reads 150.7 ps at the library's widths against 139.9 ps for the extracted layout. The miss stands on signoff/pending as library:target:maj3_delay, and pytest keeps it as a strict xfail (``test_worst_arc_meets_the_delay_target``) whose reason names that row.
 
 f counts the fingers of the output inverter, from 1 to 4. The majority stage keeps one finger per input, because a second finger would double the load on the inner node as well as the drive. The cell is ceil((5 + f + 1) x 0.51 / 0.48) sites wide, 8 to 11 sites.
 
 Planned cells
 -------------
 
-The cells below are not built yet. Each stays on signoff/pending until it passes. The rules listed with the TMR flip-flop and the filter came from the second review of the plan, and they bind the design and its benches when the cell is built.
+The cells below are not built yet. Each stays on signoff/pending until it passes. Their targets are those of STAVE architecture, section Sizing and the row, as the third review of the plan set them. Delays are the worst arc at 40 ps and 10 fF at the typical corner, and every kit figure comes from our characteriser on the kit's extracted netlist in the same run. A landed cell that misses its target goes on signoff/pending as library:target:NAME with the figure measured and the study behind it.
 
-stave_dff_1 (step 3)
-   Rising-edge D flip-flop, at most 21 sites.
+.. list-table::
+   :header-rows: 1
 
-stave_aoi22_1, stave_oai22_1, stave_lingsum_1, stave_mux2_1, stave_xor2_1 (step 5)
-   The Ling adder's cells, each added to the routed block in the landing that brings it.
+   * - Cell (step)
+     - Width
+     - Delay
+     - Kit comparison
+   * - stave_dff_1 (3)
+     - at most 21 sites
+     - clock to Q at most 0.9 of sg13g2_dfrbpq_1's
+     - sg13g2_dfrbpq_1 with RESET_B held inactive, 27 sites; most of the width saving comes from having no reset
+   * - stave_aoi22_1 (5)
+     - 6 sites
+     - falling arcs at most 0.9 of sg13g2_a22oi_1's, the worst arc at most sg13g2_a22oi_1's
+     - sg13g2_a22oi_1, 6 sites
+   * - stave_oai22_1 (5)
+     - 6 sites
+     - the worst arc at most sg13g2_a22oi_1's, its dual with the same stack depths
+     - the yosys map (sg13g2_or2_1 and sg13g2_o21ai_1, 10 sites)
+   * - stave_lingsum_1 (5)
+     - at most 10 sites
+     - at most 0.9 of the yosys map
+     - the yosys map (sg13g2_nand2_1 and sg13g2_xnor2_1, 12 sites)
+   * - stave_mux2_1 (5)
+     - at most 9 sites
+     - at most 0.9 of sg13g2_mux2_1
+     - sg13g2_mux2_1, 10 sites
+   * - stave_xor2_1 (5)
+     - at most 8 sites
+     - at most 0.9 of sg13g2_xor2_1
+     - sg13g2_xor2_1, 8 sites
+   * - stave_tmrdff_1 (6)
+     - at most 71 sites
+     - clock to Q at most 0.85 of the sum of sg13g2_dfrbpq_1's clock to Q and the mapped majority's worst arc
+     - three sg13g2_dfrbpq_1 and the mapped majority, 94 sites
+
+Each of the Ling cells, MUX2 and XOR2 is added to the routed block in the landing that brings it. The rules listed with the TMR flip-flop and the filter came from the second review of the plan, and they bind the design and its benches when the cell is built.
 
 stave_tmrdff_1 (step 6)
    Three flip-flops that capture D at the rising edge of CLK and a MAJ3 voter on their outputs.
 
-   * Each of the three flip-flops has its own clock inverters, and the copies share no internal node before the voter. The width target of 66 sites is kept only if it can be met this way; three 21-site flip-flops and the 8-site voter take 71.
+   * Each of the three flip-flops has its own clock inverters, and the copies share no internal node before the voter. Three 21-site flip-flops and the 8-site voter take the 71 sites of the target.
    * The upset bench strikes the internal clock nodes of each copy as well as the storage nodes, and Q must hold through every strike.
    * The upset bench takes the swing of a struck flip-flop as the settled change: the output just before the next clock edge, after the strike current has ended, less its value before the strike. A strike that the latch recovers from gives no swing.
    * Setup, hold and minimum pulse width are found with a pass test that requires all three internal flip-flop outputs, probed in the extracted netlist, to have captured the right value. A trial judged at Q alone would pass when only two copies capture.

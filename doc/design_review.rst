@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, and a second review of the plan added four cases. Each finding has a test or a run, or the step of the build order that will bring one. Runs named here are the CI run of ``make check`` on a clean clone.
+The plan was reviewed once before any design work, a second review of the plan added four cases, and a third review set the delay and width target of each cell. Each finding has a test or a run, or the step of the build order that will bring one. Runs named here are the CI run of ``make check`` on a clean clone.
 
 First review
 ------------
@@ -105,3 +105,37 @@ The second review read the plan and the specification without simulating. All fo
      - tmr_struck counts the swing during the strike, so a recovered latch passes
      - the swing is the settled change before the next clock edge
      - not built yet; pending rows library:study:tmr_upset, stave:spec:tmr_*
+
+Third review
+------------
+
+The third review read the delay and width targets of STAVE architecture, section Sizing and the row, against the kit's netlists, LEF and Liberty, with ngspice runs of the kit's topologies. T1 to T4 concern cells that are not built yet, so their targets are carried in Cells, section Planned cells, and are judged in the kit comparison when each cell lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Case
+     - Target now
+     - Test or status
+   * - T1
+     - the DFF target was set against dfrbpq_1's reset arc, so it asked for parity, not a gain
+     - clock to Q at most 0.9 of dfrbpq_1's in the same run, and the comparison says that most of the width saving comes from having no reset
+     - not built yet; pending row library:cell:stave_dff_1
+   * - T2
+     - AOI22 at 0.9 of a22oi_1 cannot fit 6 sites, because its worst arc rises through two pMOS in series
+     - falling arcs at most 0.9 of a22oi_1's, the worst arc at most a22oi_1's
+     - not built yet; pending row library:cell:stave_aoi22_1
+   * - T3
+     - LINGSUM was compared with and2_1 and xor2_1, a chain that yosys does not pick
+     - at most 10 sites and 0.9 of the yosys map (nand2_1 and xnor2_1)
+     - not built yet; pending row library:cell:stave_lingsum_1
+   * - T4
+     - OAI22 at 0.8 of its yosys map was met by any single-stage OAI22
+     - the worst arc at most a22oi_1's, with the map beside it in the report
+     - not built yet; pending row library:cell:stave_oai22_1
+   * - T5
+     - the MAJ3 target of 100 ps lies below the floor of any two-stage static majority at 10 fF, and the TMR bound was not a number
+     - the MAJ3 target stays a listed miss; the TMR clock to Q is bound at 0.85 of dfrbpq_1's clock to Q plus the mapped majority's worst arc
+     - stave_maj3_1 takes 139.9 ps (committed typical Liberty, from the characterisation of the CI run in STAVE, section Sign-off) and stands on signoff/pending as library:target:maj3_delay, with reports/maj3_sizing.md as its study; pytest keeps it as the strict xfail ``test_worst_arc_meets_the_delay_target``, and ``test_every_expected_failure_of_the_project_is_a_listed_miss`` and ``test_a_listed_miss_without_its_row_fails`` fail when that row is missing; the TMR bound comes with step 6 (pending row library:cell:stave_tmrdff_1)

@@ -8,6 +8,11 @@ import tomllib
 from fnmatch import fnmatchcase
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from stave.pending import PendingError, read  # noqa: E402
+
 HEADER = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"(\S+)(?: sample (\d+))?")
 LISTED = 10
@@ -69,18 +74,9 @@ def read_run(path):
 
 def read_pending(path):
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ReportError(f"{path}: cannot read the pending list ({error.strerror})")
-    pending = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        fields = line.split(None, 1)
-        if len(fields) < 2:
-            raise ReportError(f"{path} line {number}: key {fields[0]} has no reason")
-        pending.append((fields[0], fields[1].strip()))
-    return pending
+        return read(path)
+    except PendingError as error:
+        raise ReportError(str(error))
 
 
 def read_values(path, corners, rows):

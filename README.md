@@ -74,7 +74,7 @@ The kit has no majority cell, so stave_maj3_1 is set beside the majority that yo
 
 The CI run recorded in the section Sign-off characterised our six cells, the five kit counterparts and the mapped majority at both corners, 92 ngspice runs, in 301 s on two cores, within the 10 minutes that the plan allows. On eight cores with eight jobs the same runs took 103 s.
 
-reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our single-stage cells have the kit's area, 7 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 14 % shorter, rising delays within 4 %, and FO4 stage delays from 5 % shorter to 2 % longer. stave_maj3_1 takes 62 % of the mapped majority's area, and its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage. It misses the plan's target of 100 ps, and the document Cells gives the reason and the sizing study behind it. `python -m stave.char.crosscheck` simulates stave_inv_1 and sg13g2_inv_1 again in decks of its own, an FO4 chain and one run at exactly 40 ps and 10 fF, and the report is written only when each figure lies within its tolerance of the tables (4.5 % for FO4, 7.5 % for delay, 9 % for slew). The FO4 rise and fall of an inverter lie only 2 % to 9 % apart, so that check catches a factor of 2 but not in general exchanged FO4 edges. Exchanged tables are caught by the point figures, whose rise and fall differ by 11 % or more.
+reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our single-stage cells have the kit's area, 7 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 14 % shorter, rising delays within 4 %, and FO4 stage delays from 5 % shorter to 2 % longer. stave_maj3_1 takes 62 % of the mapped majority's area, and its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage. It misses the architecture's target of 100 ps for the cell (STAVE architecture, section Sizing and the row), which no two-stage static majority reaches at 10 fF. The miss stands on signoff/pending as library:target:maj3_delay, and the document Cells gives the reason and the sizing study behind it. `python -m stave.char.crosscheck` simulates stave_inv_1 and sg13g2_inv_1 again in decks of its own, an FO4 chain and one run at exactly 40 ps and 10 fF, and the report is written only when each figure lies within its tolerance of the tables (4.5 % for FO4, 7.5 % for delay, 9 % for slew). The FO4 rise and fall of an inverter lie only 2 % to 9 % apart, so that check catches a factor of 2 but not in general exchanged FO4 edges. Exchanged tables are caught by the point figures, whose rise and fall differ by 11 % or more.
 
 ## Voter bench and Monte Carlo
 
@@ -139,4 +139,4 @@ A single-strip cell is ceil((n.f + 1) x 0.51 / 0.48) sites wide, and its diffusi
 
 ## Tests
 
-pytest checks the widths against the sizing rule (INV for f = 1 to 8 and at f = 15, NAND2 for f = 1, 2, 4, 6 and 8, AOI21 at f = 1), every PCell parameter just past its limit and at it, the contact rows at every width on the grid, the narrowest contacted devices through the kit's DRC deck (run_drc.py without the density rules), the library against build/gds by XOR, the schematics generated from parameters against the committed ones, the pin sizes of every row-cell variant, the antenna areas of stave_inv_1 and stave_inv_2 against a hand calculation, the LEF writer on garbled inputs, the rule values in stave/tech.py against the kit's rule file, make itself, run in a copy of the project with one step made to fail, the characteriser's parsing of ngspice output and its stops on a missing, short or non-numeric result (with a stand-in ngspice), the pick of the slowest side state in both orders, the energy and leakage accounting against hand calculations, the Liberty writer at each of its limits, the specify generator, the cross-check's tolerances, the yosys mapping of the majority and its composite netlist, the Monte Carlo report and the threshold comparison at each of their limits and on missing or garbled inputs, and the fast input of stave_maj3_1 in the committed Liberty. The delay target of stave_maj3_1 is kept as a test that is expected to fail, a listed miss. Our own test inputs are in tests/cases/, and the planted faults in tests/faults/.
+pytest checks the widths against the sizing rule (INV for f = 1 to 8 and at f = 15, NAND2 for f = 1, 2, 4, 6 and 8, AOI21 at f = 1), every PCell parameter just past its limit and at it, the contact rows at every width on the grid, the narrowest contacted devices through the kit's DRC deck (run_drc.py without the density rules), the library against build/gds by XOR, the schematics generated from parameters against the committed ones, the pin sizes of every row-cell variant, the antenna areas of stave_inv_1 and stave_inv_2 against a hand calculation, the LEF writer on garbled inputs, the rule values in stave/tech.py against the kit's rule file, make itself, run in a copy of the project with one step made to fail, the characteriser's parsing of ngspice output and its stops on a missing, short or non-numeric result (with a stand-in ngspice), the pick of the slowest side state in both orders, the energy and leakage accounting against hand calculations, the Liberty writer at each of its limits, the specify generator, the cross-check's tolerances, the yosys mapping of the majority and its composite netlist, the Monte Carlo report and the threshold comparison at each of their limits and on missing or garbled inputs, and the fast input of stave_maj3_1 in the committed Liberty. The delay target of stave_maj3_1 is kept as a strict xfail, a listed miss whose reason names its row library:target:maj3_delay. `python -m stave.pending`, which pytest runs on the project, fails when an xfail is not strict, names no row of signoff/pending or names one that is missing, when a library:target: row is named by no xfail, and when a test is skipped. Our own test inputs are in tests/cases/, and the planted faults in tests/faults/.
