@@ -48,7 +48,7 @@ def dotted(node):
 
 
 def markers(path):
-    """Every xfail and skip in one test file as (line, kind, arguments), arguments None where it is no call."""
+    """Every xfail and skip marker of one test file as (line, kind, call), with call None where it is not called."""
     try:
         tree = ast.parse(Path(path).read_text(), filename=str(path))
     except (OSError, UnicodeDecodeError, SyntaxError) as error:
