@@ -10,11 +10,11 @@ JOBS ?= $(shell nproc)
 # Runs a recipe, prints its wall time and exits with the recipe's status.
 timed = @begin=$$(date +%s); status=0; $(2) || status=$$?; echo "=== $(1): $$(( $$(date +%s) - begin )) s"; exit $$status
 
-.PHONY: all check test gds lef extract char lib report signoff studies sizing variants clean
+.PHONY: all check test gds lef extract char lib report block block-kit route_compare signoff studies sizing variants clean
 
 all: signoff
 
-check: test variants signoff studies
+check: test variants signoff studies route_compare
 
 $(VENV)/ready: requirements.txt
 	rm -f $@
@@ -53,7 +53,26 @@ report: $(VENV)/ready
 	$(call timed,crosscheck,$(PYTHON) -m stave.char.crosscheck --char build/char --netlists build/extracted --out build/crosscheck)
 	$(call timed,report,$(PYTHON) -m stave.char.report --char build/char --crosscheck build/crosscheck/rows.json --out reports/kit_compare.md)
 
-signoff: gds lef char lib report
+# The central block through OpenROAD-flow-scripts, each variant in its own run folder.
+# The STAVE variant's odb and GDS are the [routed] entry of signoff/stave.toml.
+ORFS = MAKEFLAGS= make --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/central/config.mk \
+	STAVE_ROOT=$(CURDIR) NUM_CORES=$(JOBS)
+block: gds
+	rm -rf build/block/stave build/block/stave.log && mkdir -p build/block
+	$(call timed,block,$(ORFS) BLOCK_VARIANT=stave WORK_HOME=$(CURDIR)/build/block/stave > build/block/stave.log 2>&1 || { tail -40 build/block/stave.log; false; })
+	$(call timed,block_check,$(PYTHON) -m stave.block check --run build/block/stave --out build/block/stave/check)
+
+block-kit: $(VENV)/ready
+	rm -rf build/block/kit build/block/kit.log && mkdir -p build/block
+	$(call timed,block_kit,$(ORFS) BLOCK_VARIANT=kit WORK_HOME=$(CURDIR)/build/block/kit > build/block/kit.log 2>&1 || { tail -40 build/block/kit.log; false; })
+
+# The kit variant and the comparison; the STAVE variant is the one that signoff judged.
+route_compare: block-kit
+	rm -rf build/route_compare
+	$(call timed,route_compare,$(PYTHON) -m stave.block compare --stave build/block/stave --kit build/block/kit \
+		--out build/route_compare --report reports/route_compare.md --jobs $(JOBS))
+
+signoff: gds lef char lib report block
 	$(call timed,signoff,signoff run $(CONFIG))
 
 # Reports on the sign-off run just made: every Monte Carlo sample, and the voter's threshold from a second deck.

@@ -65,6 +65,8 @@ The cell takes 8 sites (14.5 um2), against 13 sites (23.6 um2) for the majority 
 
 The architecture's delay target of the cell, 100 ps at 40 ps and 10 fF (STAVE architecture, section Sizing and the row), is missed by 40 %. The third review of the plan put the floor of any two-stage static majority at this load near 110 ps, because the output inverter alone takes about 50 ps and a two-high first stage 57 to 62 ps, so the target stays a listed miss. The inner node rises through two pMOS in series and carries the drains of both networks and the inverter's gate, so the first stage is loaded mostly by itself and wider devices hardly help. reports/maj3_sizing.md (``make sizing``) runs every arc of the schematic at that point for widths across the drawn range and beyond it. Every size that fits the row lies between 148 ps and 191 ps, and even 0.96 um and 1.24 um, which would need Metal2 for one of the tracks, gives 143 ps. The schematic reads 150.7 ps at the library's widths against 139.9 ps for the extracted layout. The miss stands on signoff/pending as library:target:maj3_delay, and pytest keeps it as a strict xfail (``test_worst_arc_meets_the_delay_target``) whose reason names that row.
 
+The C pad pays for the two Metal1 tracks around it. OpenROAD's pin_access finds 5.3 via access points per placement on it when it enumerates every class, against 16.1 on the fewest input of the kit cells of the yosys map (sg13g2_o21ai_1 A2), while A and B offer 45 and 33 (reports/route_compare.md, written by ``make route_compare``). This misses the architecture's aim that our pins give the router as many via access points as the kit's (STAVE architecture, section PCells), and it stands on signoff/pending as library:target:pin_access, kept by pytest as the strict xfail ``test_every_maj3_input_offers_as_many_via_access_points_as_the_inputs_of_its_kit_map``. It matters most in a carry chain, where every carry lands on C. The routed block of STAVE, section Routed block, still closed in two passes of the detailed router with 13 violations after the first, against 22 for the same block on kit cells. Moving the A track to Metal2 under an OBS, which the architecture allows for this cell, would free the gap for a full C pad.
+
 f counts the fingers of the output inverter, from 1 to 4. The majority stage keeps one finger per input, because a second finger would double the load on the inner node as well as the drive. The cell is ceil((5 + f + 1) x 0.51 / 0.48) sites wide, 8 to 11 sites.
 
 Planned cells

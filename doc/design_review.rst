@@ -24,7 +24,7 @@ First review
      - new row cells break the routed check from step 5 on
      - high
      - each step that adds a row cell adds it to the routed block in the same landing
-     - step 4 onwards: ``signoff run`` whole in CI (routed is pending until step 4)
+     - ``signoff run`` whole in CI; from step 4 its routed check passes on block/central/, which uses all six row cells, and no routed row is pending (STAVE, section Routed block)
    * - R3
      - spec rows and fault rows added to locked files later
      - high
@@ -75,6 +75,34 @@ First review
      - medium
      - 53-minute budget on two cores, each line measured at its step and printed by CI
      - CI prints the time of each stage; on two cores a whole CI run took 689 s, 272 s of it in ``signoff run`` (STAVE, section Sign-off)
+
+Notes of the first review that needed no fix of their own
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Note
+     - Plan
+     - Test or status
+   * - N1
+     - the filter's claim holds for isolated pulses only
+     - stated in the plan and in Cells, section Planned cells
+     - not built yet; pending row library:cell:stave_dvfilt_1
+   * - N2
+     - the voter's threshold sits near 0.47 to 0.50 VDD with a mismatch sigma near 0.01 VDD
+     - none needed
+     - the voter_threshold rows of ``signoff run`` and reports/monte_carlo.md (STAVE, section Voter bench and Monte Carlo)
+   * - N3
+     - ORFS's resizer could swap a STAVE cell for a kit cell of the same function
+     - every STAVE instance dont_touch, the kit's logic cells DONT_USE
+     - ``python -m stave.block check`` in ``make block`` fails on a lost, re-mastered or added logic cell (pytest ``test_an_added_kit_logic_cell_fails``, ``test_a_source_instance_with_another_cell_fails``, ``test_a_buffer_on_a_data_net_fails``, ``test_a_missing_source_instance_fails``); the routed check of ``signoff run`` passes on every row cell as drawn
+   * - N4
+     - the kit's plain schematic gives 76 to 78 ps FO4 in ngspice
+     - kit figures come from our characteriser on the kit's extracted netlists
+     - reports/kit_compare.md (STAVE, section Characterisation)
 
 Second review
 -------------

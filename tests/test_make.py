@@ -88,11 +88,20 @@ def test_a_signoff_fail_fails_make(tmp_path):
     copy = project(tmp_path)
     (tmp_path / "pdk").mkdir()
 
-    # -o keeps the characterisation out, so that signoff itself meets the empty kit.
-    status, output = make(copy, *RUNNING_VENV, "-o", "char", "-o", "lib", "-o", "report", "signoff",
+    # -o keeps the characterisation and the block out, so that signoff itself meets the empty kit.
+    status, output = make(copy, *RUNNING_VENV, "-o", "char", "-o", "lib", "-o", "report", "-o", "block", "signoff",
                           PDK_ROOT=str(tmp_path / "pdk"))
     assert status != 0, output
     assert "SIGNOFF FAIL" in output
+
+
+def test_a_failing_flow_stops_make_block_before_its_check(tmp_path):
+    copy = project(tmp_path)
+    (tmp_path / "flow").mkdir()
+
+    status, output = make(copy, *RUNNING_VENV, "-o", "gds", "block", FLOW_HOME=str(tmp_path / "flow"))
+    assert status != 0, output
+    assert "=== block:" in output and "=== block_check" not in output
 
 
 def test_a_failed_install_leaves_no_ready_marker(tmp_path):

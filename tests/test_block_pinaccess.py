@@ -1,0 +1,165 @@
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from stave.block import BlockError, pinaccess
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/block/pinaccess"
+STAVE_LEF = ROOT / "lef/stave.lef"
+
+
+def counters_text(**changed):
+    values = {"scanned instances": 112, "unique  instances": 112, "stdCellGenAp": 148, "stdCellValidPlanarAp": 0,
+              "stdCellValidViaAp": 111, "stdCellPinNoAp": 0, "stdCellPinCnt": 112, "instTermValidViaApCnt": 0}
+    values.update(changed)
+    return "[INFO DRT-0165] Start pin access.\n" + "".join(f"#{key:<21}= {value}\n" for key, value in values.items())
+
+
+# COUNTERS
+
+def test_the_counters_of_a_real_log_are_read():
+    found = pinaccess.counters((CASES / "block_pin_access.log").read_text(), "case")
+    assert found["unique instances"] == 68 and found["stdCellValidViaAp"] == 959 and found["stdCellPinCnt"] == 192
+
+
+def test_a_counter_that_is_not_a_count_fails():
+    with pytest.raises(BlockError, match="stdCellValidViaAp is not a count"):
+        pinaccess.counters(counters_text(stdCellValidViaAp="1.5e2"), "case")
+
+
+def test_a_missing_counter_fails():
+    text = "\n".join(line for line in counters_text().splitlines() if "stdCellPinNoAp" not in line)
+    with pytest.raises(BlockError, match="no pin-access counter stdCellPinNoAp"):
+        pinaccess.counters(text, "case")
+
+
+def test_a_counter_printed_twice_fails():
+    with pytest.raises(BlockError, match="printed twice"):
+        pinaccess.counters(counters_text() + "#stdCellPinCnt = 4\n", "case")
+
+
+def test_a_garbled_counter_line_fails():
+    with pytest.raises(BlockError, match="unreadable"):
+        pinaccess.counters(counters_text() + "#stdCellGenAp 148\n", "case")
+
+
+def test_a_log_without_pin_access_fails():
+    with pytest.raises(BlockError, match="no pin-access counter"):
+        pinaccess.counters("[INFO DRT-0149] Reading tech and libs.\n", "case")
+
+
+# LEF PINS
+
+def test_the_signal_pins_come_from_the_lef_in_its_order():
+    text = STAVE_LEF.read_text()
+    assert pinaccess.signal_pins(text, "stave_maj3_1", "lef") == ["Y", "A", "B", "C"]
+    assert pinaccess.signal_pins(text, "stave_inv_1", "lef") == ["Y", "A"]
+
+
+def test_a_macro_that_is_missing_fails():
+    with pytest.raises(BlockError, match="no MACRO nokit_inv_1"):
+        pinaccess.signal_pins(STAVE_LEF.read_text(), "nokit_inv_1", "lef")
+
+
+def test_a_macro_without_signal_pins_fails():
+    text = "MACRO tap\n  PIN VDD\n    USE POWER ;\n  END VDD\nEND tap\n"
+    with pytest.raises(BlockError, match="no signal pin"):
+        pinaccess.signal_pins(text, "tap", "lef")
+
+
+# LIBRARY DESIGN
+
+def test_the_copies_take_every_track_phase_in_both_orientations():
+    places = pinaccess.placements()
+    assert len(places) == 112 and len({name for name, *_ in places}) == 112
+    for orientation in pinaccess.ORIENTATIONS:
+        xs = {round(x % 0.42, 3) for _, x, _, turned in places if turned == orientation}
+        ys = {round(y % 0.48, 3) for _, _, y, turned in places if turned == orientation}
+        assert len(xs) == 7 and len(ys) == 8
+
+
+def test_the_copies_do_not_overlap():
+    widest = 13 * pinaccess.SITE
+    for _, x, y, _ in pinaccess.placements():
+        others = [(x2, y2) for _, x2, y2, _ in pinaccess.placements() if y2 == y and x2 > x]
+        assert all(x2 - x >= widest for x2, _ in others)
+
+
+def test_only_the_named_pins_are_connected():
+    text = pinaccess.library_netlist("stave_maj3_1", ["C"])
+    assert text.count("stave_maj3_1 ") == 112 and ".C(n_u0_0_C)" in text and ".A(" not in text
+
+
+def test_every_class_asks_for_more_points_than_a_pin_can_offer():
+    plain = pinaccess.library_script("top.v", ["a.lef"], "tracks.tcl")
+    every = pinaccess.library_script("top.v", ["a.lef"], "tracks.tcl", every_class=True)
+    assert "\npin_access\n" in plain and f"pin_access -min_access_points {pinaccess.EVERY_CLASS}\n" in every
+
+
+def fake_openroad(text):
+    def run(tcl, log):
+        Path(log).write_text(text)
+        return pinaccess.counters(text, log)
+    return run
+
+
+def test_a_run_where_copies_are_not_unique_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(pinaccess, "openroad", fake_openroad(counters_text(**{"unique  instances": 111})))
+    with pytest.raises(BlockError, match="111 unique"):
+        pinaccess.library_run("stave_inv_1", "A", pinaccess.lefs(STAVE_LEF), tmp_path)
+
+
+def test_a_run_with_one_pin_too_many_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(pinaccess, "openroad", fake_openroad(counters_text(stdCellPinCnt=113)))
+    with pytest.raises(BlockError, match="113 pins"):
+        pinaccess.library_run("stave_inv_1", "A", pinaccess.lefs(STAVE_LEF), tmp_path)
+
+
+def test_the_figure_is_the_count_over_the_copies(tmp_path, monkeypatch):
+    monkeypatch.setattr(pinaccess, "openroad", fake_openroad(counters_text(stdCellValidViaAp=224)))
+    assert pinaccess.library_run("stave_inv_1", "A", pinaccess.lefs(STAVE_LEF), tmp_path)["via_access_per_copy"] == 2
+
+
+def test_a_missing_openroad_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(BlockError, match="openroad is not on PATH"):
+        pinaccess.library_run("stave_inv_1", "A", pinaccess.lefs(STAVE_LEF), tmp_path)
+
+
+def test_a_missing_platform_fails(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(BlockError, match="FLOW_HOME is not set"):
+        pinaccess.lefs(STAVE_LEF)
+
+
+def test_a_failing_openroad_run_fails(tmp_path):
+    with pytest.raises(BlockError, match="no MACRO|exited with"):
+        pinaccess.library_run("nokit_inv_1", "A", pinaccess.lefs(STAVE_LEF), tmp_path)
+
+
+# REAL RUNS
+
+def test_each_pin_is_counted_alone(tmp_path):
+    lef_files = pinaccess.lefs(STAVE_LEF)
+    alone = [pinaccess.library_run("stave_inv_1", pin, lef_files, tmp_path)["stdCellValidViaAp"] for pin in ("Y", "A")]
+    both = pinaccess.library_run("stave_inv_1", ["Y", "A"], lef_files, tmp_path)["stdCellValidViaAp"]
+    assert both == sum(alone) and 0 not in alone
+
+
+MAJ3_MAP = [("sg13g2_nand2_1", "A"), ("sg13g2_nand2_1", "B"), ("sg13g2_o21ai_1", "A1"), ("sg13g2_o21ai_1", "A2"),
+            ("sg13g2_o21ai_1", "B1")]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (library:target:pin_access): input C of stave_maj3_1 lies between "
+                                       "the Metal1 of A and B and offers about a third of the via access points of "
+                                       "the fewest kit input")
+def test_every_maj3_input_offers_as_many_via_access_points_as_the_inputs_of_its_kit_map(tmp_path):
+    lef_files = pinaccess.lefs(STAVE_LEF)
+    runs = [("stave_maj3_1", pin) for pin in ("A", "B", "C")] + MAJ3_MAP
+    with ThreadPoolExecutor(2) as pool:
+        figures = list(pool.map(lambda run: pinaccess.library_run(*run, lef_files, tmp_path / run[0],
+                                                                  every_class=True)["via_access_per_copy"], runs))
+    ours, kit = figures[:3], figures[3:]
+    assert min(ours) >= min(kit)

@@ -17,7 +17,8 @@ The unit inverter uses Wn = 0.90 um and Wp = 1.24 um. NAND2 keeps the inverter's
 
 ## Prerequisites
 
-- Debian's `python3`, `python3-venv`, `make` and `rsync` (.ci/run installs them).
+- Debian's `python3`, `python3-venv`, `python3-yaml`, `make` and `rsync` (.ci/run installs them). OpenROAD-flow-scripts runs its own scripts with that `python3` unless `PYTHON_EXE` names another, and they need `yaml`.
+- OpenROAD-flow-scripts with its ihp-sg13g2 platform at `FLOW_HOME` (its `flow` folder), and `openroad`, `yosys`, `sta` and `klayout` on PATH, for the routed block.
 - The `signoff` command on PATH, with the tools that it drives (KLayout, Magic, Netgen, ngspice, OpenSTA, Yosys, Icarus Verilog). The characteriser runs the same `ngspice`.
 - `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`. The tests read the kit's DRC deck and rule values from it.
 - The KLayout application, for placing the PCells in its editor. Batch work needs only the `klayout` package, which the Makefile installs into `.venv`.
@@ -26,8 +27,8 @@ The unit inverter uses Wn = 0.90 um and Wp = 1.24 um. NAND2 keeps the inverter's
 
 | Command | What it does |
 |---|---|
-| `make` | makes the Python environment (.venv from requirements.txt) where it is missing, writes build/gds and build/lef, characterises the cells, writes build/lib and reports/kit_compare.md, and runs `signoff run signoff/stave.toml` |
-| `make check` | runs pytest, signs off the PCell variants (`make variants`), runs the same chain as `make`, and then `make studies`; CI calls this |
+| `make` | makes the Python environment (.venv from requirements.txt) where it is missing, writes build/gds and build/lef, characterises the cells, writes build/lib and reports/kit_compare.md, routes the central block, and runs `signoff run signoff/stave.toml` |
+| `make check` | runs pytest, signs off the PCell variants (`make variants`), runs the same chain as `make`, and then `make studies` and `make route_compare`; CI calls this |
 | `make gds`, `make lef` | the flat GDS of each library cell, and the LEF from it |
 | `make extract` | `signoff extract` of our cells and their kit counterparts into build/extracted |
 | `make char` | the ngspice runs of every cell at both corners, into build/char |
@@ -35,13 +36,15 @@ The unit inverter uses Wn = 0.90 um and Wp = 1.24 um. NAND2 keeps the inverter's
 | `make report` | the second simulations (build/crosscheck) and reports/kit_compare.md |
 | `make variants` | writes the variants of every PCell to build/variants and runs the drawn checks of `signoff run signoff/variants.toml` on them |
 | `make studies` | after a sign-off run, reports/monte_carlo.md from its samples and reports/voter_threshold.md from a second simulation of the voter's thresholds |
+| `make block` | routes block/central/ on STAVE cells with OpenROAD-flow-scripts in build/block/stave/ and checks its cells, routing and timing (section Routed block) |
+| `make route_compare` | routes the same block on kit cells in build/block/kit/ and writes reports/route_compare.md; needs `make block` first |
 | `make sizing` | reports/maj3_sizing.md, the worst delay of the MAJ3 schematic over a set of widths; not part of `make check` |
 
 Every step starts from an empty output, and a failing step stops make with a non-zero status. Each step ends with a line `=== STEP: N s` that gives its wall time, so the verdict of a sign-off is the line just above that of its step. The environment is made from `/usr/bin/python3` (set `PYTHON_BASE` to use another interpreter), with `klayout`, `liberty-parser` and `pytest` from PyPI as pinned in requirements.txt. `make extract` and `make char` use every core unless `JOBS` says otherwise.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Today a whole run of the library ends `SIGNOFF OPEN`: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and faults pass for all six cells at both corners, the voter rows of the specification pass, and routed and the other specification rows stay open under the rows of signoff/pending, which CI prints. signoff judges the Liberty just written in build/lib, and its rebuilt check holds the committed lib/ to it within 1 %. No release is cut while that list holds a row.
+The project needs the machine's `signoff` command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Today a whole run of the library ends `SIGNOFF OPEN`: drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, rebuilt and faults pass for all six cells at both corners, the voter rows of the specification pass, and the other specification rows stay open under the rows of signoff/pending, which CI prints. signoff judges the Liberty just written in build/lib, and its rebuilt check holds the committed lib/ to it within 1 %. No release is cut while that list holds a row.
 
 The PCells are signed off at more points than the six library cells use. signoff/variants.toml lists 42 variants, written by `python -m stave.variants` with schematics generated from the PCell parameters: both ends and the middle of every width range, f at 1, at an odd value and at its maximum, widths that leave an odd number of grid steps in a contact column, and every contact letter of MosStack. A bare MosStack has no tie, so it cannot pass the kit's latch-up rules: signoff's drc on a bare nMOS and a bare pMOS stack (w = 0.90 um, f = 2) reported LU.b and LU.a. Each stack variant is therefore signed off in a fixture that adds the tie, a substrate tap under an nMOS stack or an NWell and a well tap over a pMOS stack. Every contacted column of a stack is a port, and its gates are left unconnected in both the layout and the schematic. A Tap is itself a tie, and its variants are signed off bare, with a label on the rail. The variants have no Liberty and no routed block, so `make variants` runs only the drawn checks (`--only drc,abutment,lvs,pex,lef,original`), which ends `SIGNOFF PARTIAL` when they pass and `SIGNOFF FAIL` otherwise.
 
@@ -50,6 +53,38 @@ signoff's faults check plants four faults in a copy of the project. aoi21_swap_a
 The abutment check lays every pair of row cells in every flip with three kit cells. With N row cells there are 2N^2 + 13N junctions, 150 for the six library cells today, so CI lays all of them. From 13 cells on the count passes 500, and CI then lays a fixed sample of 500 (signoff's seed 0) while a release run lays up to 5,000. The 27 row-cell variants give 1,809 junctions, of which CI lays a fixed sample of 500 (seed 0).
 
 One CI run of .ci/run on a clean clone, limited to two cores with `taskset -c 0,1`, took 689 s: installs 2 s, virtual environment 17 s, GDS and LEF under 1 s, pytest 43 s, `make variants` 36 s, `signoff extract` 4 s, characterisation 301 s, Liberty 1 s, second simulations 9 s, report 2 s, `signoff run` 272 s and the studies 1 s. Inside the sign-off the checks overlap: spec, with the 400 Monte Carlo runs of the voter, took 191 s and the four planted faults 80 s.
+
+## Routed block
+
+block/central/ is the first routed block, a registered 4-bit ripple-carry adder written as a structural netlist (stave_central.v) that instantiates every STAVE row cell. The carries are stave_maj3_1. Each sum bit is S = P ^ C, with P = A ^ B from four NAND2 and P ^ C = !(P & C | !(P | C)) from two inverters, a NAND2, an inverter and an AOI21, and the even bits take the drive-2 INV and NAND2. The 14 registers are the kit's sg13g2_dfrbpq_1 with RESET_B tied high, because stave_dff_1 is not built yet (library:cell:stave_dff_1 on signoff/pending). `make block` places and routes it with OpenROAD-flow-scripts on the ihp-sg13g2 platform in its own run folder, build/block/stave/, and then runs `python -m stave.block check` on the result. The routed odb and GDS are the [routed] entry of signoff/stave.toml, and signoff's routed check passes on them: every row cell is used as drawn, and the block's GDS passes the kit's DRC and LVS.
+
+| Item | Value |
+|---|---|
+| Floorplan | a 60 um by 60.48 um core (16 rows) in a 100 um by 100.48 um die, which leaves room for the platform's power ring; at 50 um the platform's TopMetal1 straps do not fit (PDN-0185) |
+| Clock | 2.0 ns on clk, with 0.4 ns of input and output delay outside the block |
+| dont_touch | every instance of the netlist except the registers and the tie cells |
+| DONT_USE | every kit cell except sg13g2_buf_*, sg13g2_tiehi, sg13g2_tielo, fill and decap |
+| Other settings | DONT_BUFFER_PORTS, SKIP_ANTENNA_REPAIR, SKIP_GATE_CLONING and SKIP_PIN_SWAP; detailed-routing seed 7 |
+
+Three traps of the flow shaped these settings. global_connect skips a dont_touch instance (ODB-0383), so block/central/dont_touch.tcl joins the supply pins before it marks the instances. Clock tree synthesis reconnects every register's CLK pin and stops on a dont_touch register (ODB-0370), so the registers stay free, and DONT_USE keeps them from being resized. The tie cells stay free for repair_tie_fanout.
+
+`python -m stave.block check` fails when the final netlist has lost or re-mastered an instance of the source netlist, or holds a kit cell other than a clock buffer on the tree from clk, a tie, fill or decap cell. It fails when the detailed router's last pass left a violation, or when the router's wire length and vias disagree with our own sum over the routed DEF (vias exactly, length to the log's whole micrometre). It fails when OpenSTA, run once per corner on the routed netlist and the flow's SPEF with our Liberty and the kit's, finds negative setup or hold slack or any line in check_setup (an unconstrained endpoint, a missing clock or delay, a loop), and when a STAVE stage on the worst setup path differs by more than 3 % from our own bilinear interpolation of our Liberty at the stage's slew and load. The platform has a single RCX rule set, so both corners read the one SPEF.
+
+`make route_compare` routes the same netlist with every STAVE cell replaced by its kit counterpart (block/central/kit_map.v, with the majority as two sg13g2_nand2_1 and one sg13g2_o21ai_1) in build/block/kit/, with the same settings, floorplan and seed, and writes reports/route_compare.md. The report also gives the via access points of every pin of every STAVE cell and its kit counterpart, from OpenROAD's pin_access on 112 copies of the cell that take every phase against the Metal2 and Metal3 tracks in both orientations, once as the router runs it and once with every access class enumerated. It fails when a figure is worse on the STAVE side and the generator has no explanation for it.
+
+In the CI run recorded in section Sign-off, `make block` took BLOCK_S s on two cores, within the 8 minutes that the plan allows. The block holds 40 STAVE cells and the 14 registers, and the flow added only 3 sg13g2_buf_2 clock buffers and 14 sg13g2_tiehi. The detailed router left 13 violations after its first pass and none after its second, with 1093 um of wire and 298 vias. At 2.0 ns the worst setup slack is 1.11 ns at typ_1p20V_25C and 0.58 ns at slow_1p08V_125C, and the worst hold slack 0.25 ns and 0.16 ns. The same block on kit cells took 62 cells, 22 violations after the first pass, 1152 um of wire and 338 vias, with a setup slack of 1.02 ns and 0.44 ns. reports/route_compare.md gives every figure of both blocks and of every pin, with the reason for each one where the STAVE side is worse. By default the router stops collecting access points for a pin once it has three, so its default count mostly says how far it had to look. With every class enumerated, every STAVE input offers at least as many via access points as its kit counterpart, or 1 % fewer for stave_inv_2 A, except C of stave_maj3_1, which offers 5.3 against at least 16.1, a listed miss (library:target:pin_access, see Cells, section stave_maj3_1). The outputs of stave_inv_2, both NAND2 and stave_aoi21_1 offer fewer than the kit's, because each is a single 0.23 um strap whose bars to other drains are 0.16 um wide and cannot take a via, where the kit draws wider straps, an arm or a second strap.
+
+### Using STAVE in OpenROAD-flow-scripts
+
+A design on the ihp-sg13g2 platform takes STAVE cells with these lines in its config.mk, where STAVE is the path of this project and `make gds` has written build/gds:
+
+    export ADDITIONAL_LEFS = $(STAVE)/lef/stave.lef
+    export ADDITIONAL_TYP_LIBS = $(STAVE)/lib/stave_typ_1p20V_25C.lib
+    export ADDITIONAL_SLOW_LIBS = $(STAVE)/lib/stave_slow_1p08V_125C.lib
+    export ADDITIONAL_LIBS = $(STAVE)/lib/stave_typ_1p20V_25C.lib
+    export ADDITIONAL_GDS = $(wildcard $(STAVE)/build/gds/stave_*.gds)
+
+lef/stave.lef defines no site. Its macros name CoreSite, which the kit defines in its cell LEF (sg13g2_stdcell.lef), and the platform reads that file as SC_LEF before ADDITIONAL_LEFS, so the site is known when our macros are read. The platform builds LIB_FILES from ADDITIONAL_TYP_LIBS, not from ADDITIONAL_LIBS: with ADDITIONAL_LIBS alone, yosys stops with "Module stave_aoi21_1 ... is not part of the design". ADDITIONAL_LIBS is still worth setting, because the slang front end takes its black boxes from it. The GDS files are not committed, so `make gds` must run first. To keep the resizer from replacing a STAVE cell, mark the STAVE instances dont_touch and the kit's cells of the same functions DONT_USE, as block/central/ does.
 
 ## Characterisation
 
@@ -88,7 +123,7 @@ scripts/voter_threshold.py compares the six thresholds at typ with a second simu
 
 lef/stave.lef is written by `python -m stave.lef` from the GDS. Each pin lists its Metal1 shapes in the .subckt order, inputs carry `ANTENNAGATEAREA` and outputs `ANTENNADIFFAREA`, both traced from the layout (the gate area that an input's poly reaches, and the contacted diffusion on an output's net). Every macro names `SITE CoreSite`, which the kit defines in its cell LEF, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, and not in its technology LEF. A block of STAVE cells alone is floorplanned with the technology LEF, the kit's cell LEF and lef/stave.lef read in that order: OpenROAD's initialize_floorplan then makes CoreSite rows, while without the kit's cell LEF it reports the site unknown (ODB-0186).
 
-Output straps are 0.23 um wide and input pads 0.32 um wide and at least 0.33 um tall, as on the kit's cells. The C pad of stave_maj3_1 lies between the Metal1 tracks of A and B, so it is 0.83 um long and 0.21 um tall, enough for a Via1 with its enclosure.
+Output straps are 0.23 um wide and input pads 0.32 um wide and at least 0.33 um tall, as on the kit's cells. The C pad of stave_maj3_1 lies between the Metal1 tracks of A and B, so it is 0.83 um long and 0.21 um tall, enough for a Via1 with its enclosure. It offers about a third of the via access points of the fewest kit input it is compared with, a listed miss (library:target:pin_access, section Routed block).
 
 ## PCells in KLayout
 
@@ -139,4 +174,4 @@ A single-strip cell is ceil((n.f + 1) x 0.51 / 0.48) sites wide, and its diffusi
 
 ## Tests
 
-pytest checks the widths against the sizing rule (INV for f = 1 to 8 and at f = 15, NAND2 for f = 1, 2, 4, 6 and 8, AOI21 at f = 1), every PCell parameter just past its limit and at it, the contact rows at every width on the grid, the narrowest contacted devices through the kit's DRC deck (run_drc.py without the density rules), the library against build/gds by XOR, the schematics generated from parameters against the committed ones, the pin sizes of every row-cell variant, the antenna areas of stave_inv_1 and stave_inv_2 against a hand calculation, the LEF writer on garbled inputs, the rule values in stave/tech.py against the kit's rule file, make itself, run in a copy of the project with one step made to fail, the characteriser's parsing of ngspice output and its stops on a missing, short or non-numeric result (with a stand-in ngspice), the pick of the slowest side state in both orders, the energy and leakage accounting against hand calculations, the Liberty writer at each of its limits, the specify generator, the cross-check's tolerances, the yosys mapping of the majority and its composite netlist, the Monte Carlo report and the threshold comparison at each of their limits and on missing or garbled inputs, and the fast input of stave_maj3_1 in the committed Liberty. The delay target of stave_maj3_1 is kept as a strict xfail, a listed miss whose reason names its row library:target:maj3_delay. `python -m stave.pending`, which pytest runs on the project, fails when an xfail is not strict, names no row of signoff/pending or names one that is missing, when a library:target: row is named by no xfail, and when a test is skipped. Our own test inputs are in tests/cases/, and the planted faults in tests/faults/.
+pytest checks the widths against the sizing rule (INV for f = 1 to 8 and at f = 15, NAND2 for f = 1, 2, 4, 6 and 8, AOI21 at f = 1), every PCell parameter just past its limit and at it, the contact rows at every width on the grid, the narrowest contacted devices through the kit's DRC deck (run_drc.py without the density rules), the library against build/gds by XOR, the schematics generated from parameters against the committed ones, the pin sizes of every row-cell variant, the antenna areas of stave_inv_1 and stave_inv_2 against a hand calculation, the LEF writer on garbled inputs, the rule values in stave/tech.py against the kit's rule file, make itself, run in a copy of the project with one step made to fail, the characteriser's parsing of ngspice output and its stops on a missing, short or non-numeric result (with a stand-in ngspice), the pick of the slowest side state in both orders, the energy and leakage accounting against hand calculations, the Liberty writer at each of its limits, the specify generator, the cross-check's tolerances, the yosys mapping of the majority and its composite netlist, the Monte Carlo report and the threshold comparison at each of their limits and on missing or garbled inputs, and the fast input of stave_maj3_1 in the committed Liberty. The block's readers are tested on trimmed copies of real flow outputs and on hand-made cases: the router's log and our DEF sum at each edge of their tolerance, the DRC report, OpenSTA's reports with an unconstrained endpoint, a missing section or a garbled number, the stage check with a swapped edge and a doubled delay, the netlist audit with an added kit cell, a data buffer, a lost or re-mastered instance, pin access with a copy that is not unique, and the comparison with a worse figure that has no explanation. The delay target of stave_maj3_1 is kept as a strict xfail, a listed miss whose reason names its row library:target:maj3_delay. The via access points of the MAJ3 inputs are kept the same way, under library:target:pin_access. `python -m stave.pending`, which pytest runs on the project, fails when an xfail is not strict, names no row of signoff/pending or names one that is missing, when a library:target: row is named by no xfail, and when a test is skipped. Our own test inputs are in tests/cases/, and the planted faults in tests/faults/.
