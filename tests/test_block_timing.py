@@ -143,12 +143,10 @@ def test_missing_sdc_fails(tmp_path):
 
 
 # TABLE LOOKUP
-def test_bilinear_is_exact_on_a_bilinear_surface():
-    slews, loads = [0.1, 0.2, 0.5], [0.01, 0.03, 0.1]
-    surface = lambda s, c: 1 + 2 * s + 3 * c + 4 * s * c
-    values = [[surface(s, c) for c in loads] for s in slews]
-    for s, c in [(0.1, 0.01), (0.5, 0.1), (0.15, 0.02), (0.3, 0.07), (0.05, 0.005), (0.9, 0.2)]:
-        assert math.isclose(timing.bilinear(slews, loads, values, s, c), surface(s, c))
+def test_a_stage_outside_the_table_fails():
+    stage = timing.Stage("u_maj0", "stave_maj3_1", "A", "Y", "^", "^", 0.0966, 0.5, 0.2)
+    with pytest.raises(BlockError, match="load 0.5 lies outside the table"):
+        timing.check_stages([stage], LIBERTY)
 
 
 def test_table_point_reads_back():

@@ -9,6 +9,7 @@ from typing import NamedTuple
 from liberty.parser import parse_liberty
 
 from stave.block import BlockError
+from stave.char.figures import interpolate
 
 ROOT = Path(__file__).resolve().parents[2]
 PLATFORM = "ihp-sg13g2"
@@ -327,21 +328,6 @@ def lookup_table(table, templates, where):
     return axes[0], axes[1], values.tolist()
 
 
-def segment(axis, value):
-    """Index and fraction of value along axis; beyond either end the end segment is extended, as OpenSTA does."""
-    i = 0
-    while i < len(axis) - 2 and value > axis[i + 1]:
-        i += 1
-    return i, (value - axis[i]) / (axis[i + 1] - axis[i])
-
-
-def bilinear(slews, loads, values, slew, load):
-    i, s = segment(slews, slew)
-    j, t = segment(loads, load)
-    return ((1 - s) * (1 - t) * values[i][j] + s * (1 - t) * values[i + 1][j]
-            + (1 - s) * t * values[i][j + 1] + s * t * values[i + 1][j + 1])
-
-
 # RECALCULATION
 def stage_differences(found, liberty_path):
     """(stage, delay from our Liberty, relative difference) of every stave_* stage."""
@@ -359,7 +345,11 @@ def stage_differences(found, liberty_path):
         arc = cells[stage.cell].get((stage.input_pin, stage.output_pin, kind))
         if arc is None:
             raise BlockError(f"{where}: no {kind} table for this arc")
-        ours = bilinear(*arc, stage.input_slew_ns, stage.load_pf)
+        slews, loads, values = arc
+        try:
+            ours = interpolate(values, slews, loads, stage.input_slew_ns, stage.load_pf)
+        except ValueError as error:
+            raise BlockError(f"{where}: {error}") from None
         if not math.isfinite(ours) or ours <= 0:
             raise BlockError(f"{where}: the table gives {ours} ns")
         rows.append((stage, ours, abs(stage.delay_ns - ours) / ours))

@@ -52,7 +52,7 @@ signoff's faults check plants four faults in a copy of the project. aoi21_swap_a
 
 The abutment check lays every pair of row cells in every flip with three kit cells. With N row cells there are 2N^2 + 13N junctions, 150 for the six library cells today, so CI lays all of them. From 13 cells on the count passes 500, and CI then lays a fixed sample of 500 (signoff's seed 0) while a release run lays up to 5,000. The 27 row-cell variants give 1,809 junctions, of which CI lays a fixed sample of 500 (seed 0).
 
-One CI run of .ci/run on a clean clone, limited to two cores with `taskset -c 0,1`, took 689 s: installs 2 s, virtual environment 17 s, GDS and LEF under 1 s, pytest 43 s, `make variants` 36 s, `signoff extract` 4 s, characterisation 301 s, Liberty 1 s, second simulations 9 s, report 2 s, `signoff run` 272 s and the studies 1 s. Inside the sign-off the checks overlap: spec, with the 400 Monte Carlo runs of the voter, took 191 s and the four planted faults 80 s.
+One CI run of .ci/run on a clean clone, limited to two cores with `taskset -c 0,1`, took 1133 s: installs 3 s, virtual environment 17 s, GDS and LEF under 1 s, pytest 82 s, `make variants` 38 s, `signoff extract` 4 s, characterisation 341 s, Liberty 1 s, second simulations 11 s, report 2 s, `make block` 71 s (70 s of it in the flow), `signoff run` 308 s, the studies 1 s, the kit block 57 s and the route comparison 195 s. Inside the sign-off the checks overlap: spec, with the 400 Monte Carlo runs of the voter, took 226 s, the four planted faults 81 s and routed 35 s.
 
 ## Routed block
 
@@ -72,7 +72,7 @@ Three traps of the flow shaped these settings. global_connect skips a dont_touch
 
 `make route_compare` routes the same netlist with every STAVE cell replaced by its kit counterpart (block/central/kit_map.v, with the majority as two sg13g2_nand2_1 and one sg13g2_o21ai_1) in build/block/kit/, with the same settings, floorplan and seed, and writes reports/route_compare.md. The report also gives the via access points of every pin of every STAVE cell and its kit counterpart, from OpenROAD's pin_access on 112 copies of the cell that take every phase against the Metal2 and Metal3 tracks in both orientations, once as the router runs it and once with every access class enumerated. It fails when a figure is worse on the STAVE side and the generator has no explanation for it.
 
-In the CI run recorded in section Sign-off, `make block` took BLOCK_S s on two cores, within the 8 minutes that the plan allows. The block holds 40 STAVE cells and the 14 registers, and the flow added only 3 sg13g2_buf_2 clock buffers and 14 sg13g2_tiehi. The detailed router left 13 violations after its first pass and none after its second, with 1093 um of wire and 298 vias. At 2.0 ns the worst setup slack is 1.11 ns at typ_1p20V_25C and 0.58 ns at slow_1p08V_125C, and the worst hold slack 0.25 ns and 0.16 ns. The same block on kit cells took 62 cells, 22 violations after the first pass, 1152 um of wire and 338 vias, with a setup slack of 1.02 ns and 0.44 ns. reports/route_compare.md gives every figure of both blocks and of every pin, with the reason for each one where the STAVE side is worse. By default the router stops collecting access points for a pin once it has three, so its default count mostly says how far it had to look. With every class enumerated, every STAVE input offers at least as many via access points as its kit counterpart, or 1 % fewer for stave_inv_2 A, except C of stave_maj3_1, which offers 5.3 against at least 16.1, a listed miss (library:target:pin_access, see Cells, section stave_maj3_1). The outputs of stave_inv_2, both NAND2 and stave_aoi21_1 offer fewer than the kit's, because each is a single 0.23 um strap whose bars to other drains are 0.16 um wide and cannot take a via, where the kit draws wider straps, an arm or a second strap.
+In the CI run recorded in section Sign-off, `make block` took 70 s in the flow on two cores, within the 8 minutes that the plan allows. The block holds 40 STAVE cells and the 14 registers, and the flow added only 3 sg13g2_buf_2 clock buffers and 14 sg13g2_tiehi. The detailed router left 13 violations after its first pass and none after its second, with 1093 um of wire and 298 vias. At 2.0 ns the worst setup slack is 1.11 ns at typ_1p20V_25C and 0.58 ns at slow_1p08V_125C, and the worst hold slack 0.25 ns and 0.16 ns. The same block on kit cells took 62 cells, 22 violations after the first pass, 1152 um of wire and 338 vias, with a setup slack of 1.02 ns and 0.44 ns. reports/route_compare.md gives every figure of both blocks and of every pin, with the reason for each one where the STAVE side is worse. By default the router stops collecting access points for a pin once it has three, so its default count mostly says how far it had to look. With every class enumerated, every STAVE input offers at least as many via access points as its kit counterpart, or 1 % fewer for stave_inv_2 A, except C of stave_maj3_1, which offers 5.3 against at least 16.1, a listed miss (library:target:pin_access, see Cells, section stave_maj3_1). The outputs of stave_inv_2, both NAND2 and stave_aoi21_1 offer fewer than the kit's, because each is a single 0.23 um strap whose bars to other drains are 0.16 um wide and cannot take a via, where the kit draws wider straps, an arm or a second strap.
 
 ### Using STAVE in OpenROAD-flow-scripts
 
@@ -107,7 +107,7 @@ lef/stave.lef defines no site. Its macros name CoreSite, which the kit defines i
 
 The kit has no majority cell, so stave_maj3_1 is set beside the majority that yosys maps onto the kit's typical Liberty (stave/char/mapped.py, on the one-line RTL stave/char/maj3.v): two sg13g2_nand2_1 and one sg13g2_o21ai_1. `python -m stave.char --list` names the kit cells of that mapping, so `make extract` extracts them, and the characteriser runs them as one subcircuit of their extracted netlists, joined without wires. The mapping and the composite netlist are written beside the corner folders in build/char.
 
-The CI run recorded in the section Sign-off characterised our six cells, the five kit counterparts and the mapped majority at both corners, 92 ngspice runs, in 301 s on two cores, within the 10 minutes that the plan allows. On eight cores with eight jobs the same runs took 103 s.
+The CI run recorded in the section Sign-off characterised our six cells, the five kit counterparts and the mapped majority at both corners, 92 ngspice runs, in 341 s on two cores, within the 10 minutes that the plan allows. On eight cores with eight jobs the same runs took 103 s.
 
 reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our single-stage cells have the kit's area, 7 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 14 % shorter, rising delays within 4 %, and FO4 stage delays from 5 % shorter to 2 % longer. stave_maj3_1 takes 62 % of the mapped majority's area, and its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage. It misses the architecture's target of 100 ps for the cell (STAVE architecture, section Sizing and the row), which no two-stage static majority reaches at 10 fF. The miss stands on signoff/pending as library:target:maj3_delay, and the document Cells gives the reason and the sizing study behind it. `python -m stave.char.crosscheck` simulates stave_inv_1 and sg13g2_inv_1 again in decks of its own, an FO4 chain and one run at exactly 40 ps and 10 fF, and the report is written only when each figure lies within its tolerance of the tables (4.5 % for FO4, 7.5 % for delay, 9 % for slew). The FO4 rise and fall of an inverter lie only 2 % to 9 % apart, so that check catches a factor of 2 but not in general exchanged FO4 edges. Exchanged tables are caught by the point figures, whose rise and fall differ by 11 % or more.
 
