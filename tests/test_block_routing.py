@@ -400,16 +400,16 @@ def test_drc_report_with_a_blank_line_fails(tmp_path):
 # one-pass script
 
 def test_one_pass_script():
-    script = one_pass_script("/tmp/run/5_1_grt.odb", "/tmp/run/one_pass_drc.rpt", 7)
+    script = one_pass_script("run/5_1_grt.odb", "run/one_pass_drc.rpt", 7)
     assert script.splitlines() == [
-        "read_db /tmp/run/5_1_grt.odb",
+        "read_db run/5_1_grt.odb",
         "set_routing_layers -signal Metal2-Metal5",
-        "detailed_route -droute_end_iter 0 -or_seed 7 -output_drc /tmp/run/one_pass_drc.rpt -verbose 1",
+        "detailed_route -droute_end_iter 0 -or_seed 7 -output_drc run/one_pass_drc.rpt -verbose 1",
     ]
 
 
-@pytest.mark.parametrize("odb, seed", [("/tmp/my run/5_1_grt.odb", 7), ("/tmp/run/5_1_grt.odb", -1),
-                                       ("/tmp/run/5_1_grt.odb", "7"), ("/tmp/run/$odb", 7)])
+@pytest.mark.parametrize("odb, seed", [("my run/5_1_grt.odb", 7), ("run/5_1_grt.odb", -1),
+                                       ("run/5_1_grt.odb", "7"), ("run/$odb", 7)])
 def test_one_pass_script_refuses_bad_input(odb, seed):
     with pytest.raises(BlockError):
-        one_pass_script(odb, "/tmp/run/one_pass_drc.rpt", seed)
+        one_pass_script(odb, "run/one_pass_drc.rpt", seed)

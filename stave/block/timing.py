@@ -1,6 +1,5 @@
 """Worst setup and hold slack of the routed block per corner, from OpenSTA, with its worst path recalculated."""
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -9,6 +8,7 @@ from typing import NamedTuple
 from liberty.parser import parse_liberty
 
 from stave.block import BlockError
+from stave.block.pinaccess import platform
 from stave.char.figures import interpolate
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -52,8 +52,7 @@ class Stage(NamedTuple):
 
 
 def kit_liberty(corner):
-    flow = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-    return flow / "platforms" / PLATFORM / "lib" / f"sg13g2_stdcell_{corner}.lib"
+    return platform() / "lib" / f"sg13g2_stdcell_{corner}.lib"
 
 
 def stave_liberty(corner):
