@@ -155,3 +155,25 @@ def test_a_pin_missing_from_the_figures_fails(figures, lef_texts):
 def test_pins_without_access_are_named(figures, lef_texts):
     figures["pins"]["no_access"] = {"stave_maj3_1.C": 4}
     assert "stave_maj3_1.C (4)" in report(figures, lef_texts)
+
+
+# PIN ACCESS RUNS
+
+def fake_runs(sums_agree):
+    def run(master, pins, lef_files, folder, every_class=False):
+        count = 10 * len(pins) + (0 if sums_agree or len(pins) == 1 else 1)
+        return {"stdCellValidViaAp": count, "stdCellPinNoAp": 0, "via_access_per_copy": count / 112}
+    return run
+
+
+def test_pins_that_add_up_to_their_cell_pass(monkeypatch, tmp_path):
+    monkeypatch.setattr(pinaccess, "library_run", fake_runs(True))
+    found = compare.library_pin_access(["stave_inv_1"], tmp_path, 1)
+    assert set(found["default"]) == {"stave_inv_1.Y", "stave_inv_1.A", "sg13g2_inv_1.Y", "sg13g2_inv_1.A"}
+    assert found["no_access"] == {} and found["copies"] == 112
+
+
+def test_a_cell_whose_pins_do_not_add_up_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(pinaccess, "library_run", fake_runs(False))
+    with pytest.raises(BlockError, match="21 via access points with every pin connected, 20 from its pins one by one"):
+        compare.library_pin_access(["stave_inv_1"], tmp_path, 1)
