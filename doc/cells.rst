@@ -27,8 +27,12 @@ Built cells
      - Y = (A & B) | (B & C) | (A & C)
      - nMOS 0.68, pMOS 0.93
      - 8
+   * - stave_dff_1
+     - Q takes D at the rising edge of CLK
+     - clock and output stages nMOS 0.74, pMOS 1.04 (output pMOS 1.24), latch devices 0.30
+     - 21
 
-Ports are ordered Y, inputs, VDD, VSS in the schematic and in the LEF. Each cell is a fixed instance of its PCell, and the ranges that each PCell draws are given in STAVE, section PCells in KLayout. Output straps are 0.23 um wide and input pads 0.32 um wide, as on the kit's cells.
+Ports are ordered output, inputs, VDD, VSS in the schematic and in the LEF (Q, CLK, D, VDD, VSS for the flip-flop). Each cell is a fixed instance of its PCell, and the ranges that each PCell draws are given in STAVE, section PCells in KLayout. Output straps are 0.23 um wide and input pads 0.32 um wide, as on the kit's cells.
 
 stave_maj3_1
 ------------
@@ -69,6 +73,63 @@ The C pad pays for the two Metal1 tracks around it. OpenROAD's pin_access finds 
 
 f counts the fingers of the output inverter, from 1 to 4. The majority stage keeps one finger per input, because a second finger would double the load on the inner node as well as the drive. The cell is ceil((5 + f + 1) x 0.51 / 0.48) sites wide, 8 to 11 sites.
 
+stave_dff_1
+-----------
+
+The flip-flop is a static master-slave pair of transmission-gate latches. Two inverters make its own clock phases, clkb from CLK and clkp from clkb. The master is transparent while CLK is low and the slave while CLK is high, and each latch closes its loop through a clocked inverter that is enabled in the other phase. Q is driven by an output inverter from the slave's storage node s, so a load on Q never reaches a node that holds the state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Devices
+     - Gates
+     - Width (um, nMOS / pMOS)
+   * - clock inverters
+     - N0/P0 CLK to clkb, N1/P1 clkb to clkp
+     - CLK, clkb
+     - two fingers of 0.74 / 1.04 each
+   * - master gate
+     - N2/P2, D to m
+     - clkb / clkp
+     - 0.30 / 0.30
+   * - master inverter
+     - N3/P3, m to mb
+     - m
+     - 0.74 / 1.04
+   * - master feedback
+     - N4-N5, P4-P5 in series, mb to m
+     - clkp and mb / clkb and mb
+     - 0.30 / 0.30
+   * - slave gate
+     - N6/P6, mb to s
+     - clkp / clkb
+     - 0.74 / 1.04
+   * - slave inverter
+     - N7/P7, s to sb
+     - s
+     - 0.30 / 0.30
+   * - slave feedback
+     - N8-N9, P8-P9 in series, sb to s
+     - clkb and sb / clkp and sb
+     - 0.30 / 0.30
+   * - output inverter
+     - N10/P10, s to Q
+     - s
+     - 0.74 / 1.24, f fingers
+
+Clock to Q runs through three stages after the CLK edge: the clock inverters, the slave gate into s and the output inverter. The devices on that path (both clock inverters, the master inverter that drives the slave gate, the gate itself and the output inverter) are wide, and every device that only holds a state is at the narrowest contacted width, 0.30 um, so that it loads the fast nodes as little as possible. D enters the master through its transmission gate with no input inverter, which saves two devices and a stage of setup.
+
+Each row holds six diffusion strips, broken where the device width changes. The clock inverters share one strip of five columns, with the clkb inverter's two fingers between those of the clkp inverter. A transmission gate or clocked inverter takes clkb on one row and clkp on the other, so its gate is cut in the gap and contacted twice, at 1.52 um and 2.00 um, each contact with a Via1 to Metal2. clkp runs in Metal2 over the nMOS row and clkb over the pMOS row, 2.1 um apart, and short Metal2 jogs join them to the contacts in the gap. The first layout ran both clocks on neighbouring Metal2 tracks in the gap, 0.28 um apart. Since the two clocks switch in opposite directions, their 1.5 fF of coupling counted about twice, and together with one-finger clock inverters that left clock to Q at 0.985 of the kit's on the extracted netlists. Every other net stays in Metal1 and GatPoly, and the LEF covers the Metal2 with OBS, clear of the pins.
+
+The cell takes 21 sites (38.1 um2), against 27 sites (49.0 um2) for sg13g2_dfrbpq_1. The kit has no flip-flop without a reset, so reports/kit_compare.md sets the cell beside sg13g2_dfrbpq_1 with RESET_B held high, both characterised by our decks, and most of the width saving comes from having no reset devices. At the typical corner, 40 ps CLK slew and 10 fF, clock to Q is 140.6 ps rising and 138.3 ps falling, against 169.6 ps and 176.6 ps for the kit's cell, so the worst edge takes 0.80 of the kit's (0.78 at the slow corner), within the architecture's target of 0.9. The same design costs elsewhere:
+
+* Setup is 22 ps against 121 ps and hold 4 ps against -89 ps at 40 ps slews, the worse D edge of each. With no input inverter, D reaches the master node one stage sooner, and it must stay until the master gate closes, a clock inverter delay after the edge. The routed block's worst hold slack at the slow corner is therefore smaller than on kit registers (STAVE, section Routed block).
+* D presents 5.7 fF against 2.0 fF, because its source charges the master node through the open gate. CLK presents 6.2 fF against 3.3 fF, because both clock inverters have two fingers.
+* The energy per clock edge is 1.36 of the kit's, from the same clock inverters. Leakage is 0.86 of the kit's.
+
+f sets the fingers of the output inverter, 1 (21 sites) or 2 (22 sites). The clock and latch devices keep their widths, so w_n and w_p take only 0.74 um and 1.04 um.
+
 Planned cells
 -------------
 
@@ -81,10 +142,6 @@ The cells below are not built yet. Each stays on signoff/pending until it passes
      - Width
      - Delay
      - Kit comparison
-   * - stave_dff_1 (3)
-     - at most 21 sites
-     - clock to Q at most 0.9 of sg13g2_dfrbpq_1's
-     - sg13g2_dfrbpq_1 with RESET_B held inactive, 27 sites; most of the width saving comes from having no reset
    * - stave_aoi22_1 (5)
      - 6 sites
      - falling arcs at most 0.9 of sg13g2_a22oi_1's, the worst arc at most sg13g2_a22oi_1's

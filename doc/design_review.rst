@@ -24,7 +24,7 @@ First review
      - new row cells break the routed check from step 5 on
      - high
      - each step that adds a row cell adds it to the routed block in the same landing
-     - ``signoff run`` whole in CI; from step 4 its routed check passes on block/central/, which uses all six row cells, and no routed row is pending (STAVE, section Routed block)
+     - ``signoff run`` whole in CI; from step 4 its routed check passes on block/central/, which uses every row cell, and no routed row is pending (STAVE, section Routed block); stave_dff_1 replaced the kit registers of that block in the landing that brought it
    * - R3
      - spec rows and fault rows added to locked files later
      - high
@@ -49,7 +49,7 @@ First review
      - abutment lays only 500 junctions
      - high
      - no check of our own; STAVE, section Sign-off, states the count
-     - ``signoff run`` abutment in CI lays all 150 junctions of the six cells (2N^2 + 13N with N = 6); the section Sign-off of STAVE gives the count and the sampling from 13 cells on
+     - ``signoff run`` abutment in CI lays all 189 junctions of the seven cells (2N^2 + 13N with N = 7); the section Sign-off of STAVE gives the count and the sampling from 13 cells on
    * - R8
      - MC report cannot list every miss from report.json
      - medium
@@ -137,7 +137,7 @@ The second review read the plan and the specification without simulating. All fo
 Third review
 ------------
 
-The third review read the delay and width targets of STAVE architecture, section Sizing and the row, against the kit's netlists, LEF and Liberty, with ngspice runs of the kit's topologies. T1 to T4 concern cells that are not built yet, so their targets are carried in Cells, section Planned cells, and are judged in the kit comparison when each cell lands.
+The third review read the delay and width targets of STAVE architecture, section Sizing and the row, against the kit's netlists, LEF and Liberty, with ngspice runs of the kit's topologies. T2 to T4 concern cells that are not built yet, so their targets are carried in Cells, section Planned cells, and are judged in the kit comparison when each cell lands.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ The third review read the delay and width targets of STAVE architecture, section
    * - T1
      - the DFF target was set against dfrbpq_1's reset arc, so it asked for parity, not a gain
      - clock to Q at most 0.9 of dfrbpq_1's in the same run, and the comparison says that most of the width saving comes from having no reset
-     - not built yet; pending row library:cell:stave_dff_1
+     - the stave_dff_1 section of reports/kit_compare.md, written by ``make report`` from one characterisation run of both cells on their extracted netlists: 0.80 at typ_1p20V_25C (140.6 ps against 176.6 ps, worst edges at 40 ps and 10 fF) and 0.78 at slow_1p08V_125C, with the sentence on the reset; pytest ``test_clock_to_q_is_at_most_0_9_of_the_kits_in_the_same_run`` and ``test_stave_dff_1_is_at_most_21_sites`` read the committed report and LEF; ``python -m stave.char.crosscheck`` simulates clock to Q and setup of both flip-flops again in decks of their own
    * - T2
      - AOI22 at 0.9 of a22oi_1 cannot fit 6 sites, because its worst arc rises through two pMOS in series
      - falling arcs at most 0.9 of a22oi_1's, the worst arc at most a22oi_1's

@@ -8,8 +8,10 @@ import klayout.db as db
 from . import tech
 from .library import CELLS
 
-DIRECTION = {"Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
+DIRECTION = {"Y": "OUTPUT", "Q": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 USE = {"VDD": "POWER", "VSS": "GROUND"}
+# Inputs that may feed a transmission gate, and so reach diffusion and no gate
+PASS_INPUTS = {"D"}
 
 
 def ports(schematic, cell):
@@ -26,7 +28,7 @@ def rects(region):
     for polygon in region.each_merged():
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             if not piece.is_box():
-                raise ValueError(f"Metal1 piece {piece} is not a rectangle")
+                raise ValueError(f"metal piece {piece} is not a rectangle")
             boxes.append(piece.bbox())
     return sorted(boxes, key=lambda box: (box.bottom, box.left))
 
@@ -113,9 +115,12 @@ def macro(gds, cell, order):
         # antenna
         gate, diffusion = areas(labels[name])
         if direction == "INPUT":
-            if not gate:
+            if not gate and not (name in PASS_INPUTS and diffusion):
                 raise ValueError(f"{cell}: input {name} reaches no gate through Cont and GatPoly")
-            lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {um2(gate, dbu)} LAYER Metal1 ;"]
+            if gate:
+                lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {um2(gate, dbu)} LAYER Metal1 ;"]
+            if diffusion:
+                lines.append(f"    ANTENNADIFFAREA {um2(diffusion, dbu)} LAYER Metal1 ;")
         if direction == "OUTPUT":
             if not diffusion:
                 raise ValueError(f"{cell}: output {name} reaches no diffusion through Cont")
@@ -124,10 +129,15 @@ def macro(gds, cell, order):
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {um(b.left, dbu)} {um(b.bottom, dbu)} {um(b.right, dbu)} {um(b.top, dbu)} ;" for b in rects(net)]
         lines += ["    END", f"  END {name}"]
+    # Metal2 carries inner wiring only, so all of it is obstruction.
     rest = metal - used
-    if not rest.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      RECT {um(b.left, dbu)} {um(b.bottom, dbu)} {um(b.right, dbu)} {um(b.top, dbu)} ;" for b in rects(rest)]
+    upper = db.Region(top.begin_shapes_rec(layout.layer(*tech.Metal2))).merged()
+    if not rest.is_empty() or not upper.is_empty():
+        lines.append("  OBS")
+        for name, region in (("Metal1", rest), ("Metal2", upper)):
+            if not region.is_empty():
+                lines.append(f"    LAYER {name} ;")
+                lines += [f"      RECT {um(b.left, dbu)} {um(b.bottom, dbu)} {um(b.right, dbu)} {um(b.top, dbu)} ;" for b in rects(region)]
         lines.append("  END")
     lines.append(f"END {cell}")
     return "\n".join(lines)

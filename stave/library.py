@@ -1,10 +1,10 @@
 import klayout.db as db
 
-from .cells import Aoi21, Inv, Maj3, Nand2
+from .cells import Aoi21, Dff, Inv, Maj3, Nand2
 from .cells.row import LIBRARY
 from .primitives import MosStack, Tap
 
-PCELLS = {"MosStack": MosStack, "Tap": Tap, "Inv": Inv, "Nand2": Nand2, "Aoi21": Aoi21, "Maj3": Maj3}
+PCELLS = {"MosStack": MosStack, "Tap": Tap, "Inv": Inv, "Nand2": Nand2, "Aoi21": Aoi21, "Maj3": Maj3, "Dff": Dff}
 
 # Library cells: fixed instances of the PCells.
 CELLS = {
@@ -14,6 +14,7 @@ CELLS = {
     "stave_nand2_2": ("Nand2", {"f": 2}),
     "stave_aoi21_1": ("Aoi21", {"f": 1}),
     "stave_maj3_1": ("Maj3", {"f": 1}),
+    "stave_dff_1": ("Dff", {"f": 1}),
 }
 
 

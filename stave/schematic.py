@@ -1,6 +1,7 @@
 """SPICE schematics written from PCell parameters alone, for signing off variants against their layout."""
 
 from . import tech
+from .cells.dff import NARROW, OUTPUT_P
 from .library import values
 from .primitives.mos import Stack
 
@@ -56,6 +57,35 @@ def maj3(f, w_n, w_p):
             device("P5", "Y", "inner", "VDD", "VDD", "p", f * w_p, length, f)]
 
 
+def dff(f, w_n, w_p):
+    """The clock inverters take two fingers of w_n and w_p, and the output pMOS its own width; the master inverter and
+    slave gate take w_n and w_p, and the rest are narrow."""
+    length = tech.gate_length
+    return ["Q CLK D VDD VSS",
+            device("N0", "clkb", "CLK", "VSS", "VSS", "n", 2 * w_n, length, 2),
+            device("P0", "clkb", "CLK", "VDD", "VDD", "p", 2 * w_p, length, 2),
+            device("N1", "clkp", "clkb", "VSS", "VSS", "n", 2 * w_n, length, 2),
+            device("P1", "clkp", "clkb", "VDD", "VDD", "p", 2 * w_p, length, 2),
+            device("N2", "m", "clkb", "D", "VSS", "n", NARROW, length),
+            device("P2", "m", "clkp", "D", "VDD", "p", NARROW, length),
+            device("N3", "mb", "m", "VSS", "VSS", "n", w_n, length),
+            device("P3", "mb", "m", "VDD", "VDD", "p", w_p, length),
+            device("N4", "m", "clkp", "n1", "VSS", "n", NARROW, length),
+            device("N5", "n1", "mb", "VSS", "VSS", "n", NARROW, length),
+            device("P4", "m", "clkb", "p1", "VDD", "p", NARROW, length),
+            device("P5", "p1", "mb", "VDD", "VDD", "p", NARROW, length),
+            device("N6", "s", "clkp", "mb", "VSS", "n", w_n, length),
+            device("P6", "s", "clkb", "mb", "VDD", "p", w_p, length),
+            device("N7", "sb", "s", "VSS", "VSS", "n", NARROW, length),
+            device("P7", "sb", "s", "VDD", "VDD", "p", NARROW, length),
+            device("N8", "s", "clkb", "n2", "VSS", "n", NARROW, length),
+            device("N9", "n2", "sb", "VSS", "VSS", "n", NARROW, length),
+            device("P8", "s", "clkp", "p2", "VDD", "p", NARROW, length),
+            device("P9", "p2", "sb", "VDD", "VDD", "p", NARROW, length),
+            device("N10", "Q", "s", "VSS", "VSS", "n", f * w_n, length, f),
+            device("P10", "Q", "s", "VDD", "VDD", "p", f * OUTPUT_P, length, f)]
+
+
 # PRIMITIVES IN A TIE
 def mos_stack(type="n", w=0.90, l=tech.gate_length, gates="A", contacts="", f=1, **_):
     """One device per finger. A contacted column is port C<i>; a shared column and every gate stay inside."""
@@ -73,7 +103,7 @@ def tap(type="substrate", **_):
     return ["VSS" if type == "substrate" else "VDD"]
 
 
-WRITERS = {"Inv": inv, "Nand2": nand2, "Aoi21": aoi21, "Maj3": maj3, "MosStack": mos_stack, "Tap": tap}
+WRITERS = {"Inv": inv, "Nand2": nand2, "Aoi21": aoi21, "Maj3": maj3, "Dff": dff, "MosStack": mos_stack, "Tap": tap}
 
 
 def subckt(pcell, params, name):

@@ -10,7 +10,9 @@ nSD = (7, 0)
 Metal1 = (8, 0)
 Metal1_pin = (8, 2)
 Metal1_text = (8, 25)
+Metal2 = (10, 0)
 pSD = (14, 0)
+Via1 = (19, 0)
 NWell = (31, 0)
 prBoundary = (189, 4)
 
@@ -43,6 +45,7 @@ M1_d = 0.09     # um2
 M1_e = 0.22
 V1_a = 0.19
 V1_c = 0.01
+Mn_a = 0.20     # Metal2 width
 
 # ROW (the kit's framing, read from sg13g2_inv_1 and sg13g2_nand2_1)
 site = 0.48

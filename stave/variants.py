@@ -41,6 +41,8 @@ VARIANTS = {
     "v_maj3_f3_odd_grid": ("Maj3", {"f": 3, "w_n": 0.645, "w_p": 0.835}),
     "v_maj3_f4_n064_p097": ("Maj3", {"f": 4, "w_n": 0.64, "w_p": 0.97}),
     "v_maj3_f4_n068_p093": ("Maj3", {"f": 4, "w_n": 0.68, "w_p": 0.93}),
+    "v_dff_f1": ("Dff", {"f": 1}),
+    "v_dff_f2": ("Dff", {"f": 2}),
     "v_mos_n_w030_f1": ("MosStack", {"type": "n", "w": 0.30, "f": 1}),
     "v_mos_n_w063_f3_ab": ("MosStack", {"type": "n", "w": 0.63, "gates": "A,B", "f": 3, "contacts": "ctbsbtc"}),
     "v_mos_n_w064_cudtbs": ("MosStack", {"type": "n", "w": 0.64, "f": 5, "contacts": "cudtbs"}),

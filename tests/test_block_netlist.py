@@ -79,16 +79,17 @@ def test_an_added_tie_cell_passes(tmp_path):
     assert audit(path, SOURCE)["tie"] == {"sg13g2_tiehi": 3, "sg13g2_tielo": 2}
 
 
-@pytest.mark.parametrize("variant, sources, source_counts", [
-    ("stave", ["stave_central.v"], {"sg13g2_dfrbpq_1": 14, "stave_aoi21_1": 4, "stave_inv_1": 10, "stave_inv_2": 2,
-                                    "stave_maj3_1": 4, "stave_nand2_1": 18, "stave_nand2_2": 2}),
+# The kit's registers take a tie cell on RESET_B; stave_dff_1 has no reset.
+@pytest.mark.parametrize("variant, sources, source_counts, ties", [
+    ("stave", ["stave_central.v"], {"stave_aoi21_1": 4, "stave_dff_1": 14, "stave_inv_1": 10, "stave_inv_2": 2,
+                                    "stave_maj3_1": 4, "stave_nand2_1": 18, "stave_nand2_2": 2}, {}),
     ("kit", ["stave_central.v", "kit_map.v"], {"sg13g2_a21oi_1": 4, "sg13g2_dfrbpq_1": 14, "sg13g2_inv_1": 10,
                                                "sg13g2_inv_2": 2, "sg13g2_nand2_1": 26, "sg13g2_nand2_2": 2,
-                                               "sg13g2_o21ai_1": 4}),
+                                               "sg13g2_o21ai_1": 4}, {"sg13g2_tiehi": 14}),
 ])
-def test_real_final_netlists_pass(variant, sources, source_counts):
+def test_real_final_netlists_pass(variant, sources, source_counts, ties):
     counts = audit(REAL / f"{variant}_6_final.v", [BLOCK / name for name in sources])
-    assert counts == {"source": source_counts, "clock_buffer": {"sg13g2_buf_2": 3}, "tie": {"sg13g2_tiehi": 14},
+    assert counts == {"source": source_counts, "clock_buffer": {"sg13g2_buf_2": 3}, "tie": ties,
                       "fill": {}, "decap": {}}
 
 

@@ -163,3 +163,16 @@ def test_every_maj3_input_offers_as_many_via_access_points_as_the_inputs_of_its_
                                                                   every_class=True)["via_access_per_copy"], runs))
     ours, kit = figures[:3], figures[3:]
     assert min(ours) >= min(kit)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (library:target:dff_pin_access): the CLK pad of stave_dff_1 is "
+                                       "smaller than the kit's and its Metal2 clock runs cross the strap of D")
+def test_every_dff_input_offers_as_many_via_access_points_as_the_kits(tmp_path):
+    lef_files = pinaccess.lefs(STAVE_LEF)
+    pins = ("CLK", "D")
+    runs = [(cell, pin) for cell in ("stave_dff_1", "sg13g2_dfrbpq_1") for pin in pins]
+    with ThreadPoolExecutor(2) as pool:
+        figures = list(pool.map(lambda run: pinaccess.library_run(*run, lef_files, tmp_path / run[0],
+                                                                  every_class=True)["via_access_per_copy"], runs))
+    ours, kit = figures[:2], figures[2:]
+    assert all(mine >= theirs for mine, theirs in zip(ours, kit))

@@ -112,6 +112,18 @@ def test_empty_log_fails(tmp_path):
         read_route_log(path)
 
 
+def test_a_guides_tiles_pass_counts_as_a_pass(tmp_path):
+    path = edited(tmp_path, STAVE_LOG, "Start 1st optimization iteration.", "Start 1st guides tiles iteration.")
+    assert read_route_log(path)["violations"] == [13, 0]
+
+
+@pytest.mark.parametrize("kind", ["guides iteration", "tiles iteration", "optimisation iteration"])
+def test_an_unknown_kind_of_pass_fails(tmp_path, kind):
+    path = edited(tmp_path, STAVE_LOG, "Start 1st optimization iteration.", f"Start 1st {kind}.")
+    with pytest.raises(BlockError, match="pass start does not parse"):
+        read_route_log(path)
+
+
 @pytest.mark.parametrize("garbled", ["1x3", "", "-13", "13.5"])
 def test_garbled_count_fails(tmp_path, garbled):
     path = edited(tmp_path, STAVE_LOG, "Number of violations = 13.", f"Number of violations = {garbled}.")

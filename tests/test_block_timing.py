@@ -143,10 +143,15 @@ def test_missing_sdc_fails(tmp_path):
 
 
 # TABLE LOOKUP
-def test_a_stage_outside_the_table_fails():
-    stage = timing.Stage("u_maj0", "stave_maj3_1", "A", "Y", "^", "^", 0.0966, 0.5, 0.2)
-    with pytest.raises(BlockError, match="load 0.5 lies outside the table"):
-        timing.check_stages([stage], LIBERTY)
+@pytest.mark.parametrize("slew, load, expected", [
+    # past the last load: 1.11223 + (0.5 - 0.3) x (1.11223 - 0.712065) / (0.3 - 0.18)
+    (0.0966, 0.5, 1.7791717),
+    # below the first slew: 0.160032 - (0.0186 - 0.0166) x (0.18907 - 0.160032) / (0.0966 - 0.0186)
+    (0.0166, 0.0234, 0.1592874),
+])
+def test_a_stage_off_the_grid_is_read_along_the_end_segment_as_opensta_does(slew, load, expected):
+    stage = timing.Stage("u_maj0", "stave_maj3_1", "A", "Y", "^", "^", slew, load, 0.2)
+    assert table_delay(stage) == pytest.approx(expected, abs=1e-6)
 
 
 def test_table_point_reads_back():

@@ -329,6 +329,17 @@ def test_interpolation_by_hand_and_outside_the_grid():
         figures.interpolate(table, [0.0, 0.4], [0.0, 0.2], -0.01, 0.1)
 
 
+def test_extrapolation_follows_the_end_segments():
+    table = [[1.0, 3.0], [5.0, 11.0], [6.0, 20.0]]
+    slews, loads = [0.0, 0.4, 0.8], [0.0, 0.2]
+    # a quarter below the first slew, half a step past the last load: 4 + (14 - 4) x -0.25
+    assert figures.interpolate(table, slews, loads, -0.1, 0.3, extrapolate=True) == pytest.approx(1.5)
+    # half a step past the last slew on the last segment, half way along the loads: 8 + (13 - 8) x 1.5
+    assert figures.interpolate(table, slews, loads, 1.0, 0.1, extrapolate=True) == pytest.approx(15.5)
+    assert figures.interpolate(table, slews, loads, 0.2, 0.1, extrapolate=True) == pytest.approx(
+        figures.interpolate(table, slews, loads, 0.2, 0.1))
+
+
 def test_fo4_uses_four_pin_loads_and_the_other_edge_slew():
     cell = tables.load_cell(CHAR / "stave_inv_1")
     arc = cell.arc("A")

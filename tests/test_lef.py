@@ -155,6 +155,33 @@ def test_an_output_without_its_drain_contacts_fails(tmp_path):
         lef.macro(inverter(tmp_path, cut), "stave_inv_1", ["Y", "A", "VDD", "VSS"])
 
 
+def test_the_flip_flop_data_input_reaches_diffusion_and_its_metal2_is_obstruction(tmp_path):
+    path = written(tmp_path, "Dff", {"f": 1}, "stave_dff_1")
+    text = lef.macro(path, "stave_dff_1", ["Q", "CLK", "D", "VDD", "VSS"])
+    values = antenna(text)
+    assert ("D", "ANTENNADIFFAREA") in values and ("D", "ANTENNAGATEAREA") not in values
+    assert ("CLK", "ANTENNAGATEAREA") in values and ("Q", "ANTENNADIFFAREA") in values
+    obstruction = text.split("  OBS")[1]
+    assert "LAYER Metal2 ;" in obstruction and "LAYER Metal2" not in text.split("  OBS")[0]
+
+    # every Metal2 shape lies under the obstruction, and none over a pin
+    layout, top = make("Dff", {"f": 1}, "stave_dff_1")
+    upper = region(layout, top, tech.Metal2).merged()
+    written_area = sum((float(w[3]) - float(w[1])) * (float(w[4]) - float(w[2]))
+                       for w in (line.split() for line in obstruction.split("LAYER Metal2 ;")[1].splitlines())
+                       if w[:1] == ["RECT"])
+    assert written_area == pytest.approx(upper.area() * layout.dbu ** 2, abs=1e-6)
+    assert (upper & region(layout, top, tech.Metal1_pin)).is_empty()
+
+
+def test_a_diffusion_only_input_of_another_name_fails(tmp_path, monkeypatch):
+    # Q read as an input reaches the output drains and no gate.
+    monkeypatch.delitem(lef.DIRECTION, "Q")
+    path = written(tmp_path, "Dff", {"f": 1}, "stave_dff_1")
+    with pytest.raises(ValueError, match="stave_dff_1: input Q reaches no gate"):
+        lef.macro(path, "stave_dff_1", ["Q", "CLK", "D", "VDD", "VSS"])
+
+
 def test_a_missing_gds_fails(tmp_path):
     with pytest.raises(RuntimeError):
         lef.macro(tmp_path / "absent.gds", "stave_inv_1", ["Y", "A", "VDD", "VSS"])

@@ -54,9 +54,15 @@ def test_maj3_width_counts_its_five_gates_and_the_inverter(f):
     assert outline("Maj3", {"f": f})[2] == pytest.approx(rule_sites(5 + f) * 0.48)
 
 
+@pytest.mark.parametrize("f, sites", [(1, 21), (2, 22)])
+def test_dff_width_counts_its_columns_and_breaks(f, sites):
+    assert outline("Dff", {"f": f})[2] == pytest.approx(sites * 0.48)
+
+
 # The kit has no majority cell: two nand2_1 and an o21ai_1 take 13 sites, and our target is 8.
 @pytest.mark.parametrize("cell, sites", [("stave_inv_1", 3), ("stave_inv_2", 4), ("stave_nand2_1", 4),
-                                         ("stave_nand2_2", 6), ("stave_aoi21_1", 5), ("stave_maj3_1", 8)])
+                                         ("stave_nand2_2", 6), ("stave_aoi21_1", 5), ("stave_maj3_1", 8),
+                                         ("stave_dff_1", 21)])
 def test_no_cell_is_wider_than_its_kit_counterpart(cell, sites):
     pcell, params = CELLS[cell]
     assert outline(pcell, params)[2] <= sites * 0.48 + 1e-9
@@ -85,6 +91,10 @@ LIMITS = [
     ("Aoi21", {"f": 2}, "f"),
     ("Maj3", {"f": 0}, "f"),
     ("Maj3", {"f": 5}, "f"),
+    ("Dff", {"f": 0}, "f"),
+    ("Dff", {"f": 3}, "f"),
+    ("Dff", {"w_n": 0.745}, "w_n"),
+    ("Dff", {"w_p": 1.035}, "w_p"),
     ("Inv", {"fingers": 2}, "fingers"),
 ]
 
@@ -100,6 +110,7 @@ def test_a_value_past_its_limit_is_refused_and_nothing_is_written(tmp_path, pcel
 @pytest.mark.parametrize("pcell, params", [
     ("MosStack", {"f": 1}), ("MosStack", {"f": 16}), ("MosStack", {"w": 0.30}), ("MosStack", {"type": "n", "w": 0.96}),
     ("MosStack", {"type": "p", "w": 1.24}), ("Tap", {"width": 0.96}), ("Inv", {"f": 16}), ("Nand2", {"f": 8}),
+    ("Dff", {"f": 2}),
 ])
 def test_a_value_at_its_limit_is_drawn(tmp_path, pcell, params):
     path = tmp_path / "good.gds"

@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "tests/cases/specify/stave_typ.lib"
-MODELS = ["inv/stave_inv_1.v", "aoi21/stave_aoi21_1.v"]
+MODELS = ["inv/stave_inv_1.v", "aoi21/stave_aoi21_1.v", "dff/stave_dff_1.v"]
 
 spec = importlib.util.spec_from_file_location("specify", ROOT / "cells/specify.py")
 specify = importlib.util.module_from_spec(spec)
@@ -78,6 +78,67 @@ def test_a_liberty_off_the_table_point_fails(tmp_path, cells, capsys, old, new):
     before = snapshot(cells)
     assert run(cells, edited(tmp_path, old, new)) == 1
     assert "stave_inv_1: cell_rise of Y for input A" in capsys.readouterr().err
+    assert snapshot(cells) == before
+
+
+# FLIP-FLOP
+def test_a_flip_flop_gets_its_clock_path_and_timing_checks(cells):
+    assert run(cells) == 0
+    text = (cells / "dff/stave_dff_1.v").read_text()
+    lines = [line.strip() for line in text.splitlines()]
+    start, end = lines.index("specify"), lines.index("endspecify")
+    assert lines[start + 1:end] == [
+        "(posedge CLK => (Q +: D)) = (0.1610, 0.2610);",
+        "$setuphold(posedge CLK, posedge D, 0.0410, -0.0130);",
+        "$setuphold(posedge CLK, negedge D, 0.0520, -0.0240);",
+        "$width(posedge CLK, 0.0800);",
+        "$width(negedge CLK, 0.0900);",
+    ]
+    assert "timing checks at 0.0186 ns" in lines[start - 1]
+    assert "always @(posedge CLK) Q <= D;" in text
+
+
+def test_pulse_widths_may_come_as_pin_attributes(tmp_path, cells):
+    text = LIBERTY.read_text()
+    start = text.index("      timing () {\n        related_pin : \"CLK\";\n        timing_type : min_pulse_width;")
+    end = text.index("    pin (D) {")
+    attributes = "      min_pulse_width_high : 0.07;\n      min_pulse_width_low : 0.06;\n    }\n"
+    path = tmp_path / "attributes.lib"
+    path.write_text(text[:start] + attributes + text[end:])
+    assert run(cells, path) == 0
+    text = (cells / "dff/stave_dff_1.v").read_text()
+    assert "$width(posedge CLK, 0.0700);" in text and "$width(negedge CLK, 0.0600);" in text
+
+
+def no_setup(tmp_path, cells):
+    return edited(tmp_path, "timing_type : setup_rising;", "timing_type : hold_falling;"), \
+        "stave_dff_1: Liberty has no setup_rising timing on D for CLK"
+
+
+def no_pulse_width(tmp_path, cells):
+    return edited(tmp_path, "timing_type : min_pulse_width;", "timing_type : minimum_period;"), \
+        "stave_dff_1: Liberty has no minimum pulse width for CLK"
+
+
+def constraint_off_its_point(tmp_path, cells):
+    text = LIBERTY.read_text()
+    start = text.index("timing_type : setup_rising;")
+    path = tmp_path / "shifted.lib"
+    path.write_text(text[:start] + text[start:].replace('index_1 ("0.0186,', 'index_1 ("0.0200,', 1))
+    return path, "stave_dff_1: setup_rising rise_constraint of D: table does not start at 0.0186 ns"
+
+
+def no_clock_path(tmp_path, cells):
+    return edited(tmp_path, "timing_type : rising_edge;", "timing_type : falling_edge;"), \
+        "stave_dff_1: Liberty has no rising_edge timing on Q for clock CLK"
+
+
+@pytest.mark.parametrize("broken", [no_setup, no_pulse_width, constraint_off_its_point, no_clock_path])
+def test_a_flip_flop_short_of_a_group_fails_naming_it(tmp_path, cells, capsys, broken):
+    liberty, message = broken(tmp_path, cells)
+    before = snapshot(cells)
+    assert run(cells, liberty) == 1
+    assert message in capsys.readouterr().err
     assert snapshot(cells) == before
 
 

@@ -26,7 +26,7 @@ def test_the_committed_configuration_is_the_generated_one():
 
 
 def test_every_pcell_has_variants_at_both_ends_of_f():
-    for pcell in ("MosStack", "Tap", "Inv", "Nand2", "Aoi21", "Maj3"):
+    for pcell in ("MosStack", "Tap", "Inv", "Nand2", "Aoi21", "Maj3", "Dff"):
         assert any(name for name, (kind, _) in variants.VARIANTS.items() if kind == pcell), pcell
     inverters = [params["f"] for kind, params in variants.VARIANTS.values() if kind == "Inv"]
     assert 1 in inverters and tech.fingers_max in inverters and any(f % 2 and f > 1 for f in inverters)
@@ -54,6 +54,16 @@ def test_a_stack_schematic_names_each_contacted_column():
                              ("S1", "G1", "C2", "VDD", "sg13_lv_pmos", "w=0.64u", "l=0.13u", "ng=1")]
 
 
+def test_a_dff_schematic_gives_the_clock_and_output_inverters_their_fingers():
+    text = schematic.subckt("Dff", {"f": 2}, "dff")
+    assert text.splitlines()[1] == ".subckt dff Q CLK D VDD VSS"
+    assert ("Q", "s", "VSS", "VSS", "sg13_lv_nmos", "w=1.48u", "l=0.13u", "ng=2") in devices(text)
+    assert ("Q", "s", "VDD", "VDD", "sg13_lv_pmos", "w=2.48u", "l=0.13u", "ng=2") in devices(text)
+    assert ("clkp", "clkb", "VDD", "VDD", "sg13_lv_pmos", "w=2.08u", "l=0.13u", "ng=2") in devices(text)
+    assert ("s", "clkb", "mb", "VDD", "sg13_lv_pmos", "w=1.04u", "l=0.13u", "ng=1") in devices(text)
+    assert len(devices(text)) == 22
+
+
 def test_a_nand2_schematic_scales_with_f():
     text = schematic.subckt("Nand2", {"f": 4, "w_n": 0.80, "w_p": 0.94}, "nand")
     assert ("n1", "A", "VSS", "VSS", "sg13_lv_nmos", "w=3.2u", "l=0.13u", "ng=4") in devices(text)
@@ -77,6 +87,9 @@ REFUSED = [
     ("Maj3", {"f": 2, "w_n": 0.965, "w_p": 0.64}, "w_n"),
     ("Maj3", {"f": 4, "w_n": 0.685, "w_p": 0.93}, "w_n and w_p"),
     ("Maj3", {"f": 1, "w_n": 0.90, "w_p": 0.715}, "w_n and w_p"),
+    ("Dff", {"f": 3}, "f"),
+    ("Dff", {"f": 1, "w_n": 0.90}, "w_n"),
+    ("Dff", {"f": 2, "w_p": 1.24}, "w_p"),
     ("Tap", {"type": "substrate", "width": 0.48}, "width"),
     ("MosStack", {"w": 0.635, "contacts": "uc"}, "contacts"),
     ("MosStack", {"w": 0.635, "contacts": "cd"}, "contacts"),
@@ -141,7 +154,7 @@ def test_pins_are_at_least_as_wide_as_the_kit(name):
     pcell, params = variants.VARIANTS[name]
     for pin, boxes in pins(pcell, params).items():
         width, height = max(boxes)
-        if pin == "Y":
+        if pin in ("Y", "Q"):
             assert width >= tech.pin_width - 1e-9, (pin, boxes)
         elif (pcell, pin) in BETWEEN_TRACKS:
             assert width >= tech.V1_a + 2 * 0.05 - 1e-9 and height >= tech.access_height - 1e-9, (pin, boxes)

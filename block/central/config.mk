@@ -3,7 +3,7 @@ export DESIGN_NAME = stave_central
 export DESIGN_NICKNAME = stave_central
 
 BLOCK_DIR := $(STAVE_ROOT)/block/central
-STAVE_CELLS := inv_1 inv_2 nand2_1 nand2_2 aoi21_1 maj3_1
+STAVE_CELLS := inv_1 inv_2 nand2_1 nand2_2 aoi21_1 maj3_1 dff_1
 
 export VERILOG_FILES = $(BLOCK_DIR)/stave_central.v
 export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
@@ -35,6 +35,9 @@ ifeq ($(KIT_CELLS),)
 endif
 export DONT_USE_CELLS += $(filter-out sg13g2_buf_% sg13g2_tiehi sg13g2_tielo sg13g2_fill_% sg13g2_decap_%,$(KIT_CELLS))
 export DONT_BUFFER_PORTS = 1
+# kit_map.v wraps each register, so flattening leaves the output ports
+# assigned from the registers' Q nets, and insbuf would put a buffer on each.
+export SYNTH_INSBUF = 0
 export SKIP_ANTENNA_REPAIR = 1
 export SKIP_GATE_CLONING = 1
 export SKIP_PIN_SWAP = 1

@@ -6,8 +6,9 @@ global_connect
 
 # Clock tree synthesis reconnects the registers' CLK pins (ODB-0370 on a
 # dont_touch register), and repair_tie_fanout splits the tie cells, so both
-# stay free; DONT_USE keeps the registers from being resized.
-set free {sg13g2_dfrbpq_1 sg13g2_tiehi sg13g2_tielo}
+# stay free. No other STAVE cell has a register's function, and DONT_USE
+# covers the kit's cells, so the resizer has nothing to swap them for.
+set free {stave_dff_1 sg13g2_dfrbpq_1 sg13g2_tiehi sg13g2_tielo}
 set touched 0
 foreach inst [[ord::get_db_block] getInsts] {
   if { [lsearch -exact $free [[$inst getMaster] getName]] < 0 } {

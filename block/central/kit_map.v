@@ -38,3 +38,10 @@ module stave_maj3_1 (Y, A, B, C);
   sg13g2_o21ai_1 k_abc (.Y(nabc), .A1(A), .A2(B), .B1(C));
   sg13g2_nand2_1 k_y (.Y(Y), .A(nab), .B(nabc));
 endmodule
+
+// The kit has no flip-flop without a reset, so RESET_B is held inactive.
+module stave_dff_1 (Q, CLK, D);
+  output Q;
+  input CLK, D;
+  sg13g2_dfrbpq_1 k (.Q(Q), .CLK(CLK), .D(D), .RESET_B(1'b1));
+endmodule

@@ -1,4 +1,4 @@
-// Registered 4-bit ripple-carry adder that uses every STAVE row cell, with kit registers until stave_dff_1 exists.
+// Registered 4-bit ripple-carry adder that uses every STAVE row cell.
 module stave_central (clk, a, b, ci, s, cout);
   input clk;
   input [3:0] a, b;
@@ -14,15 +14,15 @@ module stave_central (clk, a, b, ci, s, cout);
   assign c[0] = rci;
 
   // Input registers
-  sg13g2_dfrbpq_1 r_a0 (.CLK(clk), .D(a[0]), .RESET_B(1'b1), .Q(ra[0]));
-  sg13g2_dfrbpq_1 r_a1 (.CLK(clk), .D(a[1]), .RESET_B(1'b1), .Q(ra[1]));
-  sg13g2_dfrbpq_1 r_a2 (.CLK(clk), .D(a[2]), .RESET_B(1'b1), .Q(ra[2]));
-  sg13g2_dfrbpq_1 r_a3 (.CLK(clk), .D(a[3]), .RESET_B(1'b1), .Q(ra[3]));
-  sg13g2_dfrbpq_1 r_b0 (.CLK(clk), .D(b[0]), .RESET_B(1'b1), .Q(rb[0]));
-  sg13g2_dfrbpq_1 r_b1 (.CLK(clk), .D(b[1]), .RESET_B(1'b1), .Q(rb[1]));
-  sg13g2_dfrbpq_1 r_b2 (.CLK(clk), .D(b[2]), .RESET_B(1'b1), .Q(rb[2]));
-  sg13g2_dfrbpq_1 r_b3 (.CLK(clk), .D(b[3]), .RESET_B(1'b1), .Q(rb[3]));
-  sg13g2_dfrbpq_1 r_ci (.CLK(clk), .D(ci), .RESET_B(1'b1), .Q(rci));
+  stave_dff_1 r_a0 (.CLK(clk), .D(a[0]), .Q(ra[0]));
+  stave_dff_1 r_a1 (.CLK(clk), .D(a[1]), .Q(ra[1]));
+  stave_dff_1 r_a2 (.CLK(clk), .D(a[2]), .Q(ra[2]));
+  stave_dff_1 r_a3 (.CLK(clk), .D(a[3]), .Q(ra[3]));
+  stave_dff_1 r_b0 (.CLK(clk), .D(b[0]), .Q(rb[0]));
+  stave_dff_1 r_b1 (.CLK(clk), .D(b[1]), .Q(rb[1]));
+  stave_dff_1 r_b2 (.CLK(clk), .D(b[2]), .Q(rb[2]));
+  stave_dff_1 r_b3 (.CLK(clk), .D(b[3]), .Q(rb[3]));
+  stave_dff_1 r_ci (.CLK(clk), .D(ci), .Q(rci));
 
   // Bit 0
   stave_maj3_1  u_maj0 (.Y(c[1]), .A(ra[0]), .B(rb[0]), .C(c[0]));
@@ -73,9 +73,9 @@ module stave_central (clk, a, b, ci, s, cout);
   stave_aoi21_1 u_s3   (.Y(sum[3]), .A1(p[3]), .A2(c[3]), .B(pnor[3]));
 
   // Output registers
-  sg13g2_dfrbpq_1 r_s0 (.CLK(clk), .D(sum[0]), .RESET_B(1'b1), .Q(s[0]));
-  sg13g2_dfrbpq_1 r_s1 (.CLK(clk), .D(sum[1]), .RESET_B(1'b1), .Q(s[1]));
-  sg13g2_dfrbpq_1 r_s2 (.CLK(clk), .D(sum[2]), .RESET_B(1'b1), .Q(s[2]));
-  sg13g2_dfrbpq_1 r_s3 (.CLK(clk), .D(sum[3]), .RESET_B(1'b1), .Q(s[3]));
-  sg13g2_dfrbpq_1 r_co (.CLK(clk), .D(c[4]), .RESET_B(1'b1), .Q(cout));
+  stave_dff_1 r_s0 (.CLK(clk), .D(sum[0]), .Q(s[0]));
+  stave_dff_1 r_s1 (.CLK(clk), .D(sum[1]), .Q(s[1]));
+  stave_dff_1 r_s2 (.CLK(clk), .D(sum[2]), .Q(s[2]));
+  stave_dff_1 r_s3 (.CLK(clk), .D(sum[3]), .Q(s[3]));
+  stave_dff_1 r_co (.CLK(clk), .D(c[4]), .Q(cout));
 endmodule

@@ -5,7 +5,8 @@ from pathlib import Path
 from . import BlockError
 from .pinaccess import counters
 
-PASS_START = re.compile(r"\[INFO DRT-0195\] Start (\d+)(?:st|nd|rd|th) optimization iteration\.")
+# A pass may be an optimization iteration or, once the router widens its search, a guides tiles iteration.
+PASS_START = re.compile(r"\[INFO DRT-0195\] Start (\d+)(?:st|nd|rd|th) (?:optimization|guides tiles) iteration\.")
 PASS_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 TOTAL_WIRE = re.compile(r"Total wire length = (\d+) um\.")
 LAYER_WIRE = re.compile(r"Total wire length on LAYER (\S+) = (\d+) um\.")

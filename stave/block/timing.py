@@ -346,7 +346,7 @@ def stage_differences(found, liberty_path):
             raise BlockError(f"{where}: no {kind} table for this arc")
         slews, loads, values = arc
         try:
-            ours = interpolate(values, slews, loads, stage.input_slew_ns, stage.load_pf)
+            ours = interpolate(values, slews, loads, stage.input_slew_ns, stage.load_pf, extrapolate=True)
         except ValueError as error:
             raise BlockError(f"{where}: {error}") from None
         if not math.isfinite(ours) or ours <= 0:

@@ -98,16 +98,20 @@ class RowCell(Checked):
     def place(self, pcell, params, x, y):
         place(self.cell, pcell, params, x, y)
 
-    def place_stack(self, stack, y):
+    def place_stack(self, stack, y, x=None):
         params = {"type": stack.type, "w": stack.w, "l": stack.l, "gates": ",".join(stack.names),
                   "contacts": stack.contacts, "f": stack.f, "ext_bottom": stack.ext_bottom, "ext_top": stack.ext_top}
-        self.place("MosStack", params, self.x0, y)
+        self.place("MosStack", params, self.x0 if x is None else x, y)
 
     def draw_frame(self):
-        self.place("Tap", {"type": "substrate", "width": self.width}, 0, 0)
-        self.place("Tap", {"type": "well", "width": self.width}, 0, tech.row_height)
         self.place_stack(self.n, self.yn)
         self.place_stack(self.p, self.yp)
+        self.draw_row()
+
+    def draw_row(self):
+        """Taps, wells, implants, boundary and rails, around whatever stacks the cell places."""
+        self.place("Tap", {"type": "substrate", "width": self.width}, 0, 0)
+        self.place("Tap", {"type": "well", "width": self.width}, 0, tech.row_height)
         top = tech.row_height + tech.tap_width / 2 + tech.NW_e
         draw.box(self.cell, tech.NWell, -tech.nwell_overhang, tech.nwell_bottom, self.width + tech.nwell_overhang, top)
         draw.box(self.cell, tech.pSD, -tech.psd_overhang, tech.psd_p_bottom, self.width + tech.psd_overhang, tech.psd_p_top)

@@ -8,7 +8,7 @@ import time
 
 from liberty.parser import parse_liberty
 
-from .cells import MAPPED, PAIRS, corners, kit_cell, kit_liberty, library_cells, own_cell
+from .cells import MAPPED, PAIRS, ROOT, corners, kit_cell, kit_liberty, library_cells, own_cell
 from .mapped import DESIGNS, MappingError, composite_cell, kit_cells
 from .run import characterise
 
@@ -23,6 +23,7 @@ def main():
     parser.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice from signoff extract")
     parser.add_argument("--out", default="build/char")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--lef", default=str(ROOT / "build/lef/stave.lef"), help="LEF of the library cells, for their area")
     parser.add_argument("--list", action="store_true", help="print the cells to extract and stop")
     parser.add_argument("cells", nargs="*", help="default: the library's cells and their kit counterparts")
     args = parser.parse_args()
@@ -59,7 +60,7 @@ def main():
         if name.startswith("sg13g2_"):
             cells.append(kit_cell(name, netlist, kit_library()))
         else:
-            cells.append(own_cell(name, netlist))
+            cells.append(own_cell(name, netlist, args.lef))
 
     version = subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout
     found = [word for word in version.split() if word.startswith("ngspice-")]

@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .logic import Function, side_states
+from .logic import Function, side_states, states
 
 ROOT = Path(__file__).resolve().parents[2]
 SUPPLIES = ("VDD", "VSS")
@@ -17,6 +17,7 @@ PAIRS = {
     "stave_nand2_1": "sg13g2_nand2_1",
     "stave_nand2_2": "sg13g2_nand2_2",
     "stave_aoi21_1": "sg13g2_a21oi_1",
+    "stave_dff_1": "sg13g2_dfrbpq_1",
 }
 
 # Library cells whose counterpart is a function that yosys maps onto several kit cells
@@ -79,6 +80,13 @@ def library_cells(config=ROOT / "signoff/stave.toml"):
 
 
 @dataclass
+class Flop:
+    clock: str
+    data: str
+    held: dict  # pins tied to a level that keeps them inactive, such as {"RESET_B": 1}
+
+
+@dataclass
 class Cell:
     name: str
     ports: list
@@ -88,6 +96,7 @@ class Cell:
     area_um2: float
     netlist: Path
     kit: bool = False
+    flop: Flop | None = None
 
     def arcs(self):
         """(pin, side state, sense) for every input and every state of the others that lets it through."""
@@ -132,10 +141,34 @@ def verilog_function(path, name):
     return outputs[0], inputs, Function(assigns[0][1])
 
 
+STORED = "IQ"
+EDGE_BLOCK = re.compile(r"^\s*always\s*@\s*\(\s*posedge\s+(\w+)\s*\)\s*(\w+)\s*<=\s*(\w+)\s*;", re.MULTILINE)
+
+
+def verilog_flop(path, name):
+    """Output, clock and data of a model that stores D at the rising clock edge; a specify block is ignored."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", Path(path).read_text(), flags=re.DOTALL)
+    text = re.sub(r"\bspecify\b.*?\bendspecify\b", "", text, flags=re.DOTALL)
+    outputs = [pin.strip() for group in re.findall(r"^\s*output\s+([^;]+);", text, re.MULTILINE)
+               for pin in group.split(",")]
+    inputs = [pin.strip() for group in re.findall(r"^\s*input\s+([^;]+);", text, re.MULTILINE)
+              for pin in group.split(",")]
+    blocks = EDGE_BLOCK.findall(text)
+    if len(outputs) != 1 or len(blocks) != 1 or re.search(r"^\s*assign\b", text, re.MULTILINE):
+        raise ValueError(f"{path}: {name} needs one output and one always @(posedge ...) block")
+    clock, stored, data = blocks[0]
+    if stored != outputs[0] or sorted(inputs) != sorted([clock, data]) or clock == data:
+        raise ValueError(f"{path}: {name} stores {data} into {stored} at {clock}, its pins are {outputs} and {inputs}")
+    return outputs[0], Flop(clock, data, {})
+
+
 def own_cell(name, netlist, lef=ROOT / "build/lef/stave.lef"):
     models = sorted(ROOT.glob(f"cells/*/{name}.v"))
     if len(models) != 1:
         raise ValueError(f"{name}: expected one Verilog model in cells/, found {len(models)}")
+    if re.search(r"^\s*always\b", models[0].read_text(), re.MULTILINE):
+        output, flop = verilog_flop(models[0], name)
+        return make_flop(name, netlist, output, flop, lef_area(lef, name), kit=False)
     output, inputs, function = verilog_function(models[0], name)
     return make_cell(name, netlist, output, inputs, function, lef_area(lef, name), kit=False)
 
@@ -151,6 +184,35 @@ def only(group, kind, name=None):
     if len(found) != 1:
         raise ValueError(f"expected one {kind} {name or ''} group, found {len(found)}".replace("  ", " "))
     return found[0]
+
+
+def inactive_levels(group, name, inputs):
+    """Levels of the pins of a flip-flop's clear and preset that keep both off, as {pin: level}."""
+    conditions = [Function(unquoted(group[key])) for key in ("clear", "preset") if group[key] is not None]
+    pins = sorted({pin for condition in conditions for pin in condition.inputs})
+    if not set(pins) <= set(inputs):
+        raise ValueError(f"{name}: clear or preset reads {pins}, inputs are {inputs}")
+    for state in states(pins):
+        if not any(condition(state) for condition in conditions):
+            return state
+    raise ValueError(f"{name}: clear and preset are never both off")
+
+
+def liberty_flop(group, name, inputs):
+    """The ff group of a kit cell as a Flop, or None for a cell without one."""
+    found = group.get_groups("ff")
+    if not found:
+        return None
+    if len(found) != 1 or group.get_groups("latch"):
+        raise ValueError(f"{name}: expected one ff group and no latch")
+    ff = found[0]
+    clock, data = (unquoted(ff[key]) if ff[key] is not None else None for key in ("clocked_on", "next_state"))
+    if clock not in inputs or data not in inputs or clock == data:
+        raise ValueError(f"{name}: ff clocked_on {clock} and next_state {data} are not two of its inputs {inputs}")
+    held = inactive_levels(ff, name, inputs)
+    if sorted([clock, data, *held]) != sorted(inputs):
+        raise ValueError(f"{name}: inputs {inputs} are not clock, data, clear and preset")
+    return Flop(clock, data, held)
 
 
 def liberty_pins(liberty, name):
@@ -179,7 +241,22 @@ def liberty_pins(liberty, name):
 def kit_cell(name, netlist, liberty):
     """A kit cell, its function taken from a kit Liberty already parsed by liberty-parser."""
     output, inputs, function = liberty_pins(liberty, name)
+    flop = liberty_flop(only(liberty, "cell", name), name, inputs)
+    if flop is not None:
+        if function.text != STORED:
+            raise ValueError(f"{name}: output {output} has function {function.text}, not {STORED}")
+        return make_flop(name, netlist, output, flop, lef_area(kit_lef(), name), kit=True)
     return make_cell(name, netlist, output, inputs, function, lef_area(kit_lef(), name), kit=True)
+
+
+def make_flop(name, netlist, output, flop, area, kit):
+    """A flip-flop whose inputs are its clock and data; the held pins are tied, not characterised."""
+    ports = subckt_ports(netlist, name)
+    signals = [port for port in ports if port not in SUPPLIES]
+    pins = [output, flop.clock, flop.data, *flop.held]
+    if sorted(signals) != sorted(pins) or not all(supply in ports for supply in SUPPLIES):
+        raise ValueError(f"{name}: netlist ports {ports} do not match pins {pins} and {SUPPLIES}")
+    return Cell(name, ports, [flop.clock, flop.data], output, Function(STORED), area, Path(netlist), kit, flop)
 
 
 def make_cell(name, netlist, output, inputs, function, area, kit):

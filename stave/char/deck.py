@@ -50,8 +50,9 @@ def header(cell, corner, title):
 
 def numbers(name, values):
     # ngspice will not index a vector of one value, so a lone value is repeated; the loop never reads the copy.
+    # A negative value is bracketed, or the control language reads it as a subtraction from the one before.
     values = list(values) * 2 if len(values) == 1 else values
-    return f"compose {name} values {' '.join(f'{value:.6e}' for value in values)}"
+    return f"compose {name} values {' '.join(f'({value:.6e})' if value < 0 else f'{value:.6e}' for value in values)}"
 
 
 def edge_measures(pin, output, edge, sense, vdd, start, end):
@@ -154,3 +155,444 @@ def leakage(cell, corner):
         ".end",
     ]
     return "\n".join(lines) + "\n", every
+
+
+# FLIP-FLOPS
+# Setup, hold and pulse width use the kit's 4x4 constraint axes.
+CONSTRAINT_SLEWS_NS = [0.0186, 0.51636, 1.263, 2.5074]
+
+# The flip-flop is put into a known state by a clock pulse with fast edges before each measured event.
+FAST_NS = 0.02
+INIT_RISE_NS = 0.05
+INIT_HIGH_NS = 0.5
+BEGIN_NS = 0.7
+LEAD_NS = 0.3
+
+# A trial captures when Q lies within CAPTURED x VDD of the new rail CAPTURE_NS after the last ramp has ended.
+CAPTURED = 0.1
+CAPTURE_NS = 0.5
+STEPS = 8
+
+# The quiescent state is reached by a long transient with gear integration, whose end point matches an
+# operating point to the last digit; trapezoidal steps ring at the pA level and a plain op cannot pick a state.
+LEAKAGE_STOP_NS = 100000.0
+LEAKAGE_STEP_NS = 5000.0
+
+CONSTRAINTS = ("setup", "hold")
+
+
+def flop_header(cell, corner, title):
+    """Header with the held pins tied through sources of their own, so that their gate current is read."""
+    lines = header(cell, corner, title)
+    for pin, level in cell.flop.held.items():
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {corner.vdd if level else 0}")
+    return lines
+
+
+def pwl(points):
+    """A PWL of (time, level) pairs given as control-language names or numbers, for alter."""
+    return "[ " + " ".join(f"{time} {level}" for time, level in points) + " ]"
+
+
+def ramp(slew_ns):
+    return slew_ns / (SLEW_HIGH - SLEW_LOW)
+
+
+def output_step(load_pf):
+    """Largest step in ns while Q moves. The clock ramp reaches Q through inner stages and is held exactly
+    by the breakpoints of its PWL, so only Q's own slew sets the step, unlike point()."""
+    return min(max((0.02 + 8.0 * load_pf) / 20.0, 0.001), 0.05)
+
+
+def clock_arc(cell, corner, slews=SLEWS_NS, loads=LOADS_PF):
+    """One deck over the whole table: a clock rise that sets Q and a clock rise that clears Q.
+
+    The clock falls and D moves with fast edges between them, so that each measured rise stores a new value.
+    """
+    clock, data, output = cell.flop.clock.lower(), cell.flop.data.lower(), cell.output.lower()
+    vdd = corner.vdd
+    lines = flop_header(cell, corner, f"{cell.name} {cell.flop.clock} to {cell.output} at {corner.name}")
+    lines += [
+        f"v{clock} {clock} 0 pwl(0 0 1n 0)",
+        f"v{data} {data} 0 pwl(0 0 1n 0)",
+        f"cload {output} 0 1f",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=10",
+    ]
+    ramps, settles, steps, farads = [], [], [], []
+    for slew in slews:
+        for load in loads:
+            edge, settle, _ = point(slew, load)
+            ramps.append(edge * 1e-9)
+            settles.append(settle * 1e-9)
+            steps.append(output_step(load) * 1e-9)
+            farads.append(load * 1e-12)
+    lines += [numbers("ramps", ramps), numbers("settles", settles), numbers("steps", steps),
+              numbers("loads", farads)]
+
+    half, low, high = DELAY * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    measures = []
+    for prefix, start, end, out_edge, first, second in (("r", "t1", "e1", "rise", low, high),
+                                                        ("f", "t4", "e4", "fall", high, low)):
+        measures += [
+            f"meas tran {prefix}d trig v({clock}) val={half} td=$&{start} rise=1 "
+            f"targ v({output}) val={half} td=$&{start} {out_edge}=1",
+            f"meas tran {prefix}t trig v({output}) val={first} td=$&{start} {out_edge}=1 "
+            f"targ v({output}) val={second} td=$&{start} {out_edge}=1",
+            f"meas tran {prefix}q integ i(vvdd) from=$&{start} to=$&{end}",
+            f"meas tran {prefix}g integ i(vvss) from=$&{start} to=$&{end}",
+            f"meas tran {prefix}i integ i(v{clock}) from=$&{start} to=$&{end}",
+            f"meas tran {prefix}v find v({output}) at=$&{end}",
+        ]
+    measures.append(f"meas tran kept find v({output}) at=$&t4")
+    values = " ".join(f"$&{prefix}{field}" for prefix in "rf" for field in "dtqgiv") + " $&kept"
+    clock_wave = pwl([(0, 0), ("$&a0", 0), ("$&a1", vdd), ("$&a2", vdd), ("$&a3", 0), ("$&t1", 0), ("$&u1", vdd),
+                      ("$&t2", vdd), ("$&u2", 0), ("$&t4", 0), ("$&u4", vdd), ("$&stop", vdd)])
+    data_wave = pwl([(0, 0), ("$&b0", 0), ("$&b1", vdd), ("$&t3", vdd), ("$&u3", 0), ("$&stop", 0)])
+    lines += [
+        "let k = 0",
+        f"while k < {len(ramps)}",
+        "let ramp = ramps[k]",
+        "let settle = settles[k]",
+        "let step = steps[k]",
+        "let load = loads[k]",
+        *init_times(),
+        "let b0 = a3 + settle",
+        f"let b1 = b0 + {FAST_NS}n",
+        f"let t1 = b1 + {LEAD_NS}n",
+        "let u1 = t1 + ramp",
+        "let e1 = u1 + settle",
+        "let t2 = e1",
+        f"let u2 = t2 + {FAST_NS}n",
+        f"let t3 = u2 + {LEAD_NS}n",
+        f"let u3 = t3 + {FAST_NS}n",
+        f"let t4 = u3 + {LEAD_NS}n",
+        "let u4 = t4 + ramp",
+        "let e4 = u4 + settle",
+        "let stop = e4 + 10 * step",
+        f"alter @v{clock}[pwl] = {clock_wave}",
+        f"alter @v{data}[pwl] = {data_wave}",
+        "alter cload $&load",
+        "tran $&step $&stop 0 $&step",
+        *measures,
+        f'echo "stave $&k {values}"',
+        "destroy all",
+        "let k = k + 1",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def init_times():
+    """Corners of the fast clock pulse that stores the data held at the start."""
+    return [
+        f"let a0 = {INIT_RISE_NS}n",
+        f"let a1 = a0 + {FAST_NS}n",
+        f"let a2 = a1 + {INIT_HIGH_NS}n",
+        f"let a3 = a2 + {FAST_NS}n",
+    ]
+
+
+# Events of the quiet deck: (pin, edge, Q) in order, each in a window of its own
+QUIET_EVENTS = (
+    ("clock", "rise", 0), ("clock", "fall", 0), ("data", "rise", 0), ("data", "fall", 0),
+    ("clock", "rise", 1), ("clock", "fall", 1), ("data", "fall", 1), ("data", "rise", 1),
+)
+QUIET_FIELDS = ("supply_charge", "ground_charge", "input_charge", "settled")
+
+
+def quiet(cell, corner, slews=SLEWS_NS):
+    """Clock edges that leave Q as it is and data edges with the clock low, for each slew at the least load.
+
+    Q is stored as 0 first and as 1 halfway, by fast clock pulses that lie outside every window.
+    """
+    clock, data, output = cell.flop.clock.lower(), cell.flop.data.lower(), cell.output.lower()
+    vdd = corner.vdd
+    lines = flop_header(cell, corner, f"{cell.name} clock and data edges with Q held at {corner.name}")
+    lines += [
+        f"v{clock} {clock} 0 pwl(0 0 1n 0)",
+        f"v{data} {data} 0 pwl(0 0 1n 0)",
+        f"cload {output} 0 {LOADS_PF[0]}p",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=10",
+    ]
+    ramps, settles, steps = [], [], []
+    for slew in slews:
+        edge, settle, _ = point(slew, LOADS_PF[0])
+        ramps.append(edge * 1e-9)
+        settles.append(settle * 1e-9)
+        steps.append(TRIAL_STEP_NS * 1e-9)
+    lines += [numbers("ramps", ramps), numbers("settles", settles), numbers("steps", steps)]
+
+    # Window k runs from s{k} to e{k}; the pulse that stores 1 sits between windows 3 and 4.
+    times = [f"let s0 = {BEGIN_NS}n"]
+    for index in range(len(QUIET_EVENTS)):
+        if index == 4:
+            times += [
+                "let p0 = e3",
+                f"let p1 = p0 + {FAST_NS}n",
+                f"let p2 = p1 + {LEAD_NS}n",
+                f"let p3 = p2 + {FAST_NS}n",
+                f"let p4 = p3 + {INIT_HIGH_NS}n",
+                f"let p5 = p4 + {FAST_NS}n",
+                f"let s4 = p5 + {LEAD_NS}n",
+            ]
+        elif index:
+            times.append(f"let s{index} = e{index - 1}")
+        times += [f"let e{index} = s{index} + ramp + settle"]
+    times.append("let stop = e7 + 10 * step")
+
+    # clock: rise 0, fall 1, storing pulse p2 to p5, rise 4, fall 5; data: rise 2, fall 3, rise p0, fall 6, rise 7
+    clock_wave = pwl([(0, 0), ("$&a0", 0), ("$&a1", vdd), ("$&a2", vdd), ("$&a3", 0), ("$&s0", 0), ("$&r0", vdd),
+                      ("$&s1", vdd), ("$&r1", 0), ("$&p2", 0), ("$&p3", vdd), ("$&p4", vdd), ("$&p5", 0),
+                      ("$&s4", 0), ("$&r4", vdd), ("$&s5", vdd), ("$&r5", 0), ("$&stop", 0)])
+    data_wave = pwl([(0, 0), ("$&s2", 0), ("$&r2", vdd), ("$&s3", vdd), ("$&r3", 0), ("$&p0", 0), ("$&p1", vdd),
+                     ("$&s6", vdd), ("$&r6", 0), ("$&s7", 0), ("$&r7", vdd), ("$&stop", vdd)])
+    measures, values = [], []
+    for index, (pin, _, _) in enumerate(QUIET_EVENTS):
+        source = clock if pin == "clock" else data
+        measures += [
+            f"meas tran q{index} integ i(vvdd) from=$&s{index} to=$&e{index}",
+            f"meas tran g{index} integ i(vvss) from=$&s{index} to=$&e{index}",
+            f"meas tran i{index} integ i(v{source}) from=$&s{index} to=$&e{index}",
+            f"meas tran v{index} find v({output}) at=$&e{index}",
+        ]
+        values += [f"$&q{index}", f"$&g{index}", f"$&i{index}", f"$&v{index}"]
+    lines += [
+        "let k = 0",
+        f"while k < {len(ramps)}",
+        "let ramp = ramps[k]",
+        "let settle = settles[k]",
+        "let step = steps[k]",
+        *times,
+        *[f"let r{index} = s{index} + ramp" for index in range(len(QUIET_EVENTS))],
+        *init_times(),
+        f"alter @v{clock}[pwl] = {clock_wave}",
+        f"alter @v{data}[pwl] = {data_wave}",
+        "tran $&step $&stop 0 $&step",
+        *measures,
+        f'echo "stave $&k {" ".join(values)}"',
+        "destroy all",
+        "let k = k + 1",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def bracket(kind, clock_ramp, data_ramp):
+    """Search interval in ns of a setup, hold or pulse width for ramps of the given length."""
+    if kind == "pulse":
+        return 0.0, clock_ramp + PULSE_MARGIN_NS
+    # A slow data ramp delays the capture, so setup grows with it and hold falls; a slow clock does the reverse.
+    sign = 1 if kind == "setup" else -1
+    centre = sign * (DATA_SHARE * data_ramp - CLOCK_SHARE * clock_ramp)
+    spread = BRACKET_NS + BRACKET_SHARE * (clock_ramp + data_ramp)
+    return centre - spread, centre + spread
+
+
+BRACKET_NS = 0.3
+BRACKET_SHARE = 0.15
+DATA_SHARE = 0.1
+CLOCK_SHARE = 0.05
+PULSE_MARGIN_NS = 0.3
+
+
+# Largest step of a trial. The edges are PWL corners, which ngspice steps onto, so a finer step moved no
+# boundary by more than one bisection step in a comparison down to 5 ps.
+TRIAL_STEP_NS = 0.02
+
+
+def constraint_points(kind, slews=CONSTRAINT_SLEWS_NS):
+    """The points of one bisection run: for setup and hold data slew by clock slew, for pulses clock slew by data level."""
+    if kind in CONSTRAINTS:
+        return [{"data_slew": data, "clock_slew": clock} for data in slews for clock in slews]
+    return [{"clock_slew": clock, "data": level} for clock in slews for level in (1, 0)]
+
+
+def trial_times(kind, clock_ramp, data_ramp, low, high):
+    """Clock edge, check time, stop and largest step of one point's trials, in ns."""
+    if kind == "pulse":
+        edge = BEGIN_NS + FAST_NS + LEAD_NS + clock_ramp / 2
+        check = edge + high + clock_ramp / 2 + CAPTURE_NS
+        step = TRIAL_STEP_NS
+    else:
+        reach = max(high, -low) + data_ramp / 2
+        edge = BEGIN_NS + FAST_NS + LEAD_NS + max(reach, clock_ramp / 2)
+        check = edge + max(clock_ramp / 2, reach) + CAPTURE_NS
+        step = TRIAL_STEP_NS
+    return edge, check, check + 10 * step, step
+
+
+def constraint(cell, corner, kind, edge, slews=CONSTRAINT_SLEWS_NS, steps=STEPS):
+    """One deck that bisects a setup or hold (edge: the data edge) or a pulse width (edge: high or low).
+
+    Each trial echoes its offset and Q before and after; the verdicts and the result are drawn in Python
+    from those lines, and the deck's own choice of the next offset is checked against them.
+    """
+    clock, data, output = cell.flop.clock.lower(), cell.flop.data.lower(), cell.output.lower()
+    vdd = corner.vdd
+    points = constraint_points(kind, slews)
+    lines = flop_header(cell, corner, f"{cell.name} {kind} {edge} at {corner.name}")
+    lines += [
+        f"v{clock} {clock} 0 pwl(0 0 1n 0)",
+        f"v{data} {data} 0 pwl(0 0 1n 0)",
+        f"cload {output} 0 {LOADS_PF[0]}p",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=10",
+    ]
+
+    # Per point: bracket, ramps, times, and the levels of Q before the trial and after a capture
+    columns = {name: [] for name in ("lows", "highs", "cramps", "dramps", "edges", "checks", "stops", "steps",
+                                     "befores", "expects", "olds", "news")}
+    for entry in points:
+        clock_ramp = ramp(entry["clock_slew"])
+        data_ramp = ramp(entry["data_slew"]) if "data_slew" in entry else FAST_NS
+        low, high = bracket(kind, clock_ramp, data_ramp)
+        tc, check, stop, step = trial_times(kind, clock_ramp, data_ramp, low, high)
+        if kind == "setup":
+            old = 0 if edge == "rise" else 1
+            before, expect = old, 1 - old
+        elif kind == "hold":
+            old = 0 if edge == "rise" else 1
+            before, expect = 1 - old, old
+        else:
+            old = 1 - entry["data"]
+            before, expect = old, entry["data"]
+        entry.update(low=low, high=high, before=before, expect=expect, edge_ns=tc, check_ns=check)
+        for name, value in (("lows", low), ("highs", high), ("cramps", clock_ramp), ("dramps", data_ramp),
+                            ("edges", tc), ("checks", check), ("stops", stop), ("steps", step)):
+            columns[name].append(value * 1e-9)
+        for name, value in (("befores", before), ("expects", expect), ("olds", old), ("news", 1 - old)):
+            columns[name].append(value * vdd)
+    lines += [numbers(name, values) for name, values in columns.items()]
+
+    if kind == "setup":
+        times = ["let d0 = tc - x - dramp / 2", "let d1 = d0 + dramp"]
+        clock_wave = pwl([(0, 0), ("$&a0", 0), ("$&a1", vdd), ("$&a2", vdd), ("$&a3", 0), ("$&c0", 0),
+                          ("$&c1", vdd), ("$&stop", vdd)])
+        data_wave = pwl([(0, "$&old"), ("$&d0", "$&old"), ("$&d1", "$&new"), ("$&stop", "$&new")])
+    elif kind == "hold":
+        times = ["let d0 = tc + x - dramp / 2", "let d1 = d0 + dramp"]
+        clock_wave = pwl([(0, 0), ("$&a0", 0), ("$&a1", vdd), ("$&a2", vdd), ("$&a3", 0), ("$&c0", 0),
+                          ("$&c1", vdd), ("$&stop", vdd)])
+        data_wave = pwl([(0, "$&new"), ("$&b0", "$&new"), ("$&b1", "$&old"), ("$&d0", "$&old"),
+                         ("$&d1", "$&new"), ("$&stop", "$&new")])
+    else:
+        # A pulse narrower than its ramps is a clipped triangle with the same slopes, so that its width at
+        # half the swing is still x; min and max are written with abs, which the control language has.
+        times = [
+            "let half = (x + cramp) / 2",
+            "let rising = (cramp + half - abs(cramp - half)) / 2",
+            "let flat = (x - cramp + abs(x - cramp)) / 2",
+            "let c1 = c0 + rising",
+            "let c2 = c1 + flat",
+            "let c3 = c2 + rising",
+            f"let top = {vdd} * rising / cramp",
+            f"let bottom = {vdd} - top",
+        ]
+        if edge == "high":
+            clock_wave = pwl([(0, 0), ("$&a0", 0), ("$&a1", vdd), ("$&a2", vdd), ("$&a3", 0), ("$&c0", 0),
+                              ("$&c1", "$&top"), ("$&c2", "$&top"), ("$&c3", 0), ("$&stop", 0)])
+        else:
+            clock_wave = pwl([(0, 0), ("$&a0", 0), ("$&a1", vdd), ("$&c0", vdd), ("$&c1", "$&bottom"),
+                              ("$&c2", "$&bottom"), ("$&c3", vdd), ("$&stop", vdd)])
+        data_wave = pwl([(0, "$&old"), ("$&b0", "$&old"), ("$&b1", "$&new"), ("$&stop", "$&new")])
+
+    tolerance = CAPTURED * vdd
+    lines += [
+        "let k = 0",
+        f"while k < {len(points)}",
+        *[f"let {name[:-1]} = {name}[k]" for name in columns],
+        "let tc = edge",
+        *init_times(),
+        f"let b0 = {BEGIN_NS}n",
+        f"let b1 = b0 + {FAST_NS}n",
+        "let c0 = tc - cramp / 2",
+        "let c1 = c0 + cramp",
+        "let n = 0",
+        f"while n < {steps}",
+        "let x = (low + high) / 2",
+        *times,
+        f"alter @v{clock}[pwl] = {clock_wave}",
+        f"alter @v{data}[pwl] = {data_wave}",
+        "tran $&step $&stop 0 $&step",
+        f"meas tran qs find v({output}) at=$&b0",
+        f"meas tran qc find v({output}) at=$&check",
+        'set start = "$&qs"',
+        'set end = "$&qc"',
+        "destroy all",
+        f"let index = k * {steps} + n",
+        'echo "stave $&index $&x $start $end"',
+        "let finish = $end",
+        f"if abs(finish - expect) <= {tolerance}",
+        "let high = x",
+        "else",
+        "let low = x",
+        "end",
+        "let n = n + 1",
+        "end",
+        "let k = k + 1",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", points
+
+
+def flop_leakage(cell, corner):
+    """One deck that sets every state of clock, data and Q in turn and reads the current of every source."""
+    clock, data, output = cell.flop.clock, cell.flop.data, cell.output
+    vdd = corner.vdd
+    held = list(cell.flop.held)
+    sources = [clock, data, *held]
+    lines = flop_header(cell, corner, f"{cell.name} leakage at {corner.name}")
+    lines += [
+        f"v{clock.lower()} {clock.lower()} 0 pwl(0 0 1n 0)",
+        f"v{data.lower()} {data.lower()} 0 pwl(0 0 1n 0)",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=10",
+        "option method=gear",
+    ]
+    every = list(states([clock, data, output]))
+    lines += [
+        numbers("clocks", [vdd * state[clock] for state in every]),
+        numbers("datas", [vdd * state[data] for state in every]),
+        numbers("stored", [vdd * state[output] for state in every]),
+    ]
+
+    # Q is stored by a clock rise with D at its level; D takes its own level last, with the clock settled.
+    clock_wave = pwl([(0, 0), ("$&a0", 0), ("$&a1", vdd), ("$&a2", vdd), ("$&a3", "$&level"), ("$&stop", "$&level")])
+    data_wave = pwl([(0, "$&kept"), ("$&b0", "$&kept"), ("$&b1", "$&given"), ("$&stop", "$&given")])
+    currents = " ".join(f"$&i_{name.lower()}" for name in sources)
+    lines += [
+        "let k = 0",
+        f"while k < {len(every)}",
+        "let level = clocks[k]",
+        "let given = datas[k]",
+        "let kept = stored[k]",
+        *init_times(),
+        f"let b0 = {BEGIN_NS}n",
+        f"let b1 = b0 + {FAST_NS}n",
+        f"let stop = {LEAKAGE_STOP_NS}n",
+        f"alter @v{clock.lower()}[pwl] = {clock_wave}",
+        f"alter @v{data.lower()}[pwl] = {data_wave}",
+        f"tran 1p $&stop 0 {LEAKAGE_STEP_NS}n",
+        "meas tran supply find i(vvdd) at=$&stop",
+        *[f"meas tran i_{name.lower()} find i(v{name.lower()}) at=$&stop" for name in sources],
+        f"meas tran q find v({output.lower()}) at=$&stop",
+        f'echo "stave $&k $&supply {currents} $&q"',
+        "destroy all",
+        "let k = k + 1",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", every, sources

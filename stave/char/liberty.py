@@ -7,7 +7,7 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
 
-from .cells import unquoted
+from .cells import STORED, unquoted
 from .logic import Function, when
 from .tables import load_corner
 
@@ -30,6 +30,11 @@ def number(value):
 def templates(slews, loads):
     size = f"{len(slews)}x{len(loads)}"
     return f"TIMING_DELAY_{size}", f"POWER_{size}"
+
+
+def flop_templates(slews, constraint_slews):
+    size = len(constraint_slews)
+    return f"CONSTRAINT_{size}x{size}", f"MPW_CONSTRAINT_{size}", f"PASSIVE_POWER_{len(slews)}"
 
 
 # CHECKS
@@ -68,15 +73,18 @@ def check_cell(cell, corner, slews, loads):
     if not isinstance(cell.area_um2, (int, float)) or not math.isfinite(cell.area_um2) or cell.area_um2 <= 0:
         raise ValueError(f"{where}: area {cell.area_um2!r} um2 is not positive")
 
-    try:
-        named = Function(cell.function).inputs
-    except ValueError as error:
-        raise ValueError(f"{where}: {error}") from None
-    if sorted(named) != sorted(cell.inputs) or cell.output in cell.inputs:
-        raise ValueError(f"{where}: function {cell.output} = {cell.function} does not match inputs {cell.inputs}")
+    if cell.sequential is not None:
+        check_flop(cell, where)
+    else:
+        try:
+            named = Function(cell.function).inputs
+        except ValueError as error:
+            raise ValueError(f"{where}: {error}") from None
+        if sorted(named) != sorted(cell.inputs) or cell.output in cell.inputs:
+            raise ValueError(f"{where}: function {cell.output} = {cell.function} does not match inputs {cell.inputs}")
 
     pins = [arc.pin for arc in cell.arcs]
-    for pin in cell.inputs:
+    for pin in [] if cell.sequential is not None else cell.inputs:
         if pins.count(pin) != 1:
             raise ValueError(f"{where}: {pins.count(pin)} arcs from input {pin}, not one")
     for pin in pins:
@@ -109,6 +117,29 @@ def check_cell(cell, corner, slews, loads):
             raise ValueError(f"{where}: leakage when {when(state)} is {power!r} pW, not positive")
 
 
+def check_flop(cell, where):
+    """A flip-flop's pins, function and the tables that only a flip-flop has."""
+    flop = cell.sequential
+    if cell.inputs != [flop.clock, flop.data] or cell.function != STORED or cell.output in cell.inputs:
+        raise ValueError(f"{where}: flip-flop {cell.output} = {cell.function} with inputs {cell.inputs}, "
+                         f"not {STORED} from {flop.clock} and {flop.data}")
+    if [arc.pin for arc in cell.arcs] != [flop.clock] or cell.arcs[0].sense != "non_unate":
+        raise ValueError(f"{where}: flip-flop arcs {[(arc.pin, arc.sense) for arc in cell.arcs]}, "
+                         f"not one non_unate arc from {flop.clock}")
+    if flop.held:
+        raise ValueError(f"{where}: pins {sorted(flop.held)} are held, which a library cell cannot be")
+    check_axis(flop.constraint_slews_ns, "constraint slew", where)
+    size = len(flop.constraint_slews_ns)
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            check_table(getattr(flop, kind).get(edge), size, size, f"{kind} {edge}_constraint", where)
+    for level in ("high", "low"):
+        check_table([flop.min_pulse_width.get(level)], 1, size, f"min_pulse_width {level}", where, positive=True)
+    for name in ("clock_power", "data_power"):
+        for edge in ("rise", "fall"):
+            check_table([getattr(flop, name).get(edge)], 1, len(cell.slews_ns), f"{name} {edge}", where)
+
+
 def check(cells):
     """Raises ValueError, naming the cell and corner, unless every cell of one corner can be written."""
     if not cells:
@@ -118,6 +149,10 @@ def check(cells):
     check_axis(first.loads_pf, "load", f"{first.name} {first.corner['name']}")
     for cell in cells:
         check_cell(cell, first.corner, first.slews_ns, first.loads_pf)
+    flops = [cell for cell in cells if cell.sequential is not None]
+    for cell in flops:
+        if cell.sequential.constraint_slews_ns != flops[0].sequential.constraint_slews_ns:
+            raise ValueError(f"{cell.name} {cell.corner['name']}: constraint axes differ from {flops[0].name}'s")
     names = [cell.name for cell in cells]
     if len(set(names)) != len(names):
         raise ValueError(f"{first.corner['name']}: a cell appears twice in {names}")
@@ -135,6 +170,42 @@ def table_lines(group, template, table, slews, loads, indent):
         rows[-1] + " \\",
         f"{indent}  );",
         f"{indent}}}",
+    ]
+
+
+def axis(values, position=1, indent="    "):
+    return f'{indent}index_{position} ("{", ".join(number(value) for value in values)}");'
+
+
+def row_lines(group, template, values, slews, indent):
+    """A table over one axis, as the kit writes its pulse widths and input pin energies."""
+    return [
+        f"{indent}{group} ({template}) {{",
+        axis(slews, 1, indent + "  "),
+        f"{indent}  values ( \\",
+        f'{indent}    "{", ".join(number(value) for value in values)}" \\',
+        f"{indent}  );",
+        f"{indent}}}",
+    ]
+
+
+def flop_header(slews, constraint_slews):
+    constraint, pulse, passive = flop_templates(slews, constraint_slews)
+    return [
+        f"  lu_table_template ({constraint}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        axis(constraint_slews, 1),
+        axis(constraint_slews, 2),
+        "  }",
+        f"  lu_table_template ({pulse}) {{",
+        "    variable_1 : constrained_pin_transition;",
+        axis(constraint_slews, 1),
+        "  }",
+        f"  power_lut_template ({passive}) {{",
+        "    variable_1 : input_transition_time;",
+        axis(slews, 1),
+        "  }",
     ]
 
 
@@ -244,6 +315,92 @@ def cell_lines(cell):
     return lines
 
 
+def pin_lines(pin, figures, extra=()):
+    return [
+        f"    pin ({pin}) {{",
+        *extra,
+        '      direction : "input";',
+        f"      max_transition : {number(MAX_TRANSITION_NS)};",
+        f"      capacitance : {number((figures['rise'] + figures['fall']) / 2)};",
+        f"      rise_capacitance : {number(figures['rise'])};",
+        f"      rise_capacitance_range ({', '.join(number(value) for value in figures['rise_range'])});",
+        f"      fall_capacitance : {number(figures['fall'])};",
+        f"      fall_capacitance_range ({', '.join(number(value) for value in figures['fall_range'])});",
+    ]
+
+
+def constraint_lines(group, template, table, slews, indent):
+    """A setup or hold table, D slew by CLK slew; table_lines writes both axes from the same list."""
+    return table_lines(group, template, table, slews, slews, indent)
+
+
+def flop_lines(cell):
+    """Cell group of a flip-flop: the clock-to-Q arc on Q, the pulse widths on the clock, setup and hold on D."""
+    flop = cell.sequential
+    slews, loads = cell.slews_ns, cell.loads_pf
+    delay_template, power_template = templates(slews, loads)
+    constraint, pulse, passive = flop_templates(slews, flop.constraint_slews_ns)
+    arc = cell.arcs[0]
+    indent = " " * 8
+    lines = [
+        f"  cell ({cell.name}) {{",
+        f"    area : {number(cell.area_um2)};",
+        f"    cell_leakage_power : {number(cell.leakage_pw)};",
+    ]
+    for state, power in cell.leakage:
+        lines += ["    leakage_power () {", f"      value : {number(power)};", f'      when : "{when(state)}";', "    }"]
+    lines += [
+        f"    ff ({STORED},{STORED}N) {{",
+        f'      clocked_on : "{flop.clock}";',
+        f'      next_state : "{flop.data}";',
+        "    }",
+    ]
+
+    # Output pin
+    lines += [
+        f"    pin ({cell.output}) {{",
+        '      direction : "output";',
+        f'      function : "{cell.function}";',
+        f"      max_capacitance : {number(MAX_CAPACITANCE_PF)};",
+        "      timing () {",
+        f'        related_pin : "{flop.clock}";',
+        "        timing_sense : non_unate;",
+        "        timing_type : rising_edge;",
+    ]
+    for edge in ("rise", "fall"):
+        delay, transition, _ = edge_tables(arc, edge)
+        lines += table_lines(f"cell_{edge}", delay_template, delay, slews, loads, indent)
+        lines += table_lines(f"{edge}_transition", delay_template, transition, slews, loads, indent)
+    lines += ["      }", "      internal_power () {", f'        related_pin : "{flop.clock}";']
+    for edge in ("rise", "fall"):
+        lines += table_lines(f"{edge}_power", power_template, edge_tables(arc, edge)[2], slews, loads, indent)
+    lines += ["      }", "    }"]
+
+    # Clock pin
+    lines += pin_lines(flop.clock, cell.capacitance[flop.clock], ["      clock : true;"])
+    lines += ["      timing () {", f'        related_pin : "{flop.clock}";', "        timing_type : min_pulse_width;"]
+    lines += row_lines("rise_constraint", pulse, flop.min_pulse_width["high"], flop.constraint_slews_ns, indent)
+    lines += row_lines("fall_constraint", pulse, flop.min_pulse_width["low"], flop.constraint_slews_ns, indent)
+    lines += ["      }", "      internal_power () {"]
+    for edge in ("rise", "fall"):
+        lines += row_lines(f"{edge}_power", passive, flop.clock_power[edge], slews, indent)
+    lines += ["      }", "    }"]
+
+    # Data pin
+    lines += pin_lines(flop.data, cell.capacitance[flop.data], ['      nextstate_type : "data";'])
+    for kind in ("hold", "setup"):
+        lines += ["      timing () {", f'        related_pin : "{flop.clock}";', f"        timing_type : {kind}_rising;"]
+        for edge in ("rise", "fall"):
+            lines += constraint_lines(f"{edge}_constraint", constraint, getattr(flop, kind)[edge],
+                                      flop.constraint_slews_ns, indent)
+        lines.append("      }")
+    lines.append("      internal_power () {")
+    for edge in ("rise", "fall"):
+        lines += row_lines(f"{edge}_power", passive, flop.data_power[edge], slews, indent)
+    lines += ["      }", "    }", "  }"]
+    return lines
+
+
 def library_name(corner):
     return f"stave_{corner['name']}"
 
@@ -253,8 +410,11 @@ def liberty_text(cells):
     cells = sorted(cells, key=lambda cell: cell.name)
     first = cells[0]
     lines = header(library_name(first.corner), first.corner, first.slews_ns, first.loads_pf)
+    flops = [cell for cell in cells if cell.sequential is not None]
+    if flops:
+        lines += flop_header(first.slews_ns, flops[0].sequential.constraint_slews_ns)
     for cell in cells:
-        lines += cell_lines(cell)
+        lines += flop_lines(cell) if cell.sequential is not None else cell_lines(cell)
     return "\n".join(lines + ["}"]) + "\n"
 
 
@@ -272,6 +432,58 @@ def compare_table(group, name, table, slews, loads, where):
         if len(values) != len(expected) or any(
                 len(row) != len(want) or not all(map(same, row, want)) for row, want in zip(values, expected)):
             raise ValueError(f"{where}: {name} {key} reads back as {values}")
+
+
+def compare_row(group, name, values, slews, where):
+    found = group.get_groups(name)
+    if len(found) != 1:
+        raise ValueError(f"{where}: {len(found)} {name} tables read back, not one")
+    if found[0]["index_2"] is not None:
+        raise ValueError(f"{where}: {name} reads back with a second axis")
+    for key, expected in (("index_1", slews), ("values", values)):
+        read = found[0].get_array(key).tolist()
+        if len(read) != 1 or len(read[0]) != len(expected) or not all(map(same, read[0], expected)):
+            raise ValueError(f"{where}: {name} {key} reads back as {read}")
+
+
+def one(group, kind, where, **attributes):
+    """The one subgroup of that kind whose attributes have the given values."""
+    found = [entry for entry in group.get_groups(kind)
+             if all(entry[name] is not None and unquoted(entry[name]) == value for name, value in attributes.items())]
+    if len(found) != 1:
+        raise ValueError(f"{where}: {len(found)} {kind} groups with {attributes}, not one")
+    return found[0]
+
+
+def read_back_flop(group, pins, cell, where):
+    flop = cell.sequential
+    ff = one(group, "ff", where)
+    if [unquoted(arg) for arg in ff.args] != [STORED, f"{STORED}N"] or unquoted(ff["clocked_on"]) != flop.clock \
+            or unquoted(ff["next_state"]) != flop.data:
+        raise ValueError(f"{where}: ff {ff.args} clocked_on {ff['clocked_on']} next_state {ff['next_state']}")
+    one(pins[cell.output], "timing", where, related_pin=flop.clock, timing_type="rising_edge", timing_sense="non_unate")
+
+    clock = pins[flop.clock]
+    if str(clock["clock"]).lower() != "true":
+        raise ValueError(f"{where}: {flop.clock} is not a clock")
+    pulse = one(clock, "timing", where, related_pin=flop.clock, timing_type="min_pulse_width")
+    compare_row(pulse, "rise_constraint", flop.min_pulse_width["high"], flop.constraint_slews_ns, where)
+    compare_row(pulse, "fall_constraint", flop.min_pulse_width["low"], flop.constraint_slews_ns, where)
+    power = one(clock, "internal_power", where)
+    for edge in ("rise", "fall"):
+        compare_row(power, f"{edge}_power", flop.clock_power[edge], cell.slews_ns, where)
+
+    data = pins[flop.data]
+    if data["nextstate_type"] is None or unquoted(data["nextstate_type"]) != "data":
+        raise ValueError(f"{where}: {flop.data} has nextstate_type {data['nextstate_type']}")
+    slews = flop.constraint_slews_ns
+    for kind in ("setup", "hold"):
+        timing = one(data, "timing", where, related_pin=flop.clock, timing_type=f"{kind}_rising")
+        for edge in ("rise", "fall"):
+            compare_table(timing, f"{edge}_constraint", getattr(flop, kind)[edge], slews, slews, f"{where} {kind}")
+    power = one(data, "internal_power", where)
+    for edge in ("rise", "fall"):
+        compare_row(power, f"{edge}_power", flop.data_power[edge], cell.slews_ns, where)
 
 
 def read_back(text, cells):
@@ -315,6 +527,10 @@ def read_back(text, cells):
                 found = pins[pin][f"{edge}_capacitance"]
                 if found is None or not same(found, cell.capacitance[pin][edge]):
                     raise ValueError(f"{where}: {edge}_capacitance of {pin} is {found}")
+        if cell.sequential is not None:
+            read_back_flop(group, pins, cell, where)
+        elif group.get_groups("ff"):
+            raise ValueError(f"{where}: an ff group in a combinational cell")
 
 
 # FILES

@@ -6,14 +6,18 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from . import crosscheck
 from .cells import MAPPED, PAIRS, kit_liberty
 from .deck import SLEWS_NS
-from .figures import at, fo4, from_liberty, pin_capacitance, settled_stage, switching_energy
+from .figures import (at, clock_edge_energy, fo4, from_liberty, from_liberty_flop, pin_capacitance, pulse_width,
+                      requirement, settled_stage, switching_energy)
 from .mapped import Timed, from_summary
 from .tables import load_corner, read_json
 
 SLEW_NS = 0.04
 LOAD_PF = 0.01
+ROW_UM = 3.78
+SITE_UM = 0.48
 
 
 def worst_arc(cell):
@@ -126,6 +130,9 @@ def corner_section(corner, ours, kit_ours, kit_own, records=None):
         kit = counterparts[cell]
         if kit not in kit_ours or kit not in kit_own:
             raise ValueError(f"{corner}: no figures for {kit}, the counterpart of {cell}")
+        if ours[cell].sequential is not None:
+            lines += flop_section(cell, kit, ours[cell], kit_ours[kit], kit_own[kit])
+            continue
         own = kit_own[kit]
         left, middle = figures(ours[cell]), figures(kit_ours[kit])
         right = composite_figures(own) if isinstance(own, Timed) else figures(own)
@@ -144,6 +151,118 @@ def corner_section(corner, ours, kit_ours, kit_own, records=None):
     return lines
 
 
+# FLIP-FLOPS
+
+def flop_figures(cell):
+    """The report's figures for a flip-flop, each at 40 ps on every input edge and 10 fF on Q."""
+    sequential = cell.sequential
+    arc = cell.arc(sequential.clock)
+    rise = at(cell, arc, "cell_rise", SLEW_NS, LOAD_PF)
+    fall = at(cell, arc, "cell_fall", SLEW_NS, LOAD_PF)
+    setup_edge, setup = requirement(cell, "setup", SLEW_NS, SLEW_NS)
+    hold_edge, hold = requirement(cell, "hold", SLEW_NS, SLEW_NS)
+    return {
+        "area_um2": cell.area_um2,
+        "clock_q_rise_ps": rise * 1e3,
+        "clock_q_fall_ps": fall * 1e3,
+        "clock_q_ps": max(rise, fall) * 1e3,
+        "slew_rise_ps": at(cell, arc, "rise_transition", SLEW_NS, LOAD_PF) * 1e3,
+        "slew_fall_ps": at(cell, arc, "fall_transition", SLEW_NS, LOAD_PF) * 1e3,
+        "setup_ps": setup * 1e3,
+        "hold_ps": hold * 1e3,
+        "pulse_high_ps": pulse_width(cell, "high", SLEW_NS) * 1e3,
+        "pulse_low_ps": pulse_width(cell, "low", SLEW_NS) * 1e3,
+        "clock_ff": pin_capacitance(cell, sequential.clock) * 1e3,
+        "data_ff": pin_capacitance(cell, sequential.data) * 1e3,
+        "leakage_pw": cell.leakage_pw,
+        "energy_fj": clock_edge_energy(cell, SLEW_NS, LOAD_PF) * 1e3,
+        "setup_edge": setup_edge,
+        "hold_edge": hold_edge,
+    }
+
+
+FLOP_ROWS = [
+    ("area_um2", "Area (um2)"),
+    ("clock_q_rise_ps", "Clock to Q, output rising (ps)"),
+    ("clock_q_fall_ps", "Clock to Q, output falling (ps)"),
+    ("clock_q_ps", "Clock to Q, worst edge (ps)"),
+    ("slew_rise_ps", "Slew of Q, rising (ps)"),
+    ("slew_fall_ps", "Slew of Q, falling (ps)"),
+    ("setup_ps", "Setup, worse D edge (ps)"),
+    ("hold_ps", "Hold, worse D edge (ps)"),
+    ("pulse_high_ps", "Minimum CLK pulse, high (ps)"),
+    ("pulse_low_ps", "Minimum CLK pulse, low (ps)"),
+    ("clock_ff", "CLK capacitance (fF)"),
+    ("data_ff", "D capacitance (fF)"),
+    ("leakage_pw", "Leakage, mean of states (pW)"),
+    ("energy_fj", "Energy per clock edge (fJ)"),
+]
+
+EDGES = {"rise": "rising", "fall": "falling"}
+
+
+def exact(value):
+    return f"{value:.4g}" if abs(value) < 1000 else f"{value:.0f}"
+
+
+def positive_ratio(ours, theirs):
+    return f"{ours / theirs:.2f}" if ours > 0 and theirs > 0 else "n/a"
+
+
+def sites(cell):
+    """Width of a cell in sites of the row; ValueError unless its area makes a whole number of them."""
+    width = cell.area_um2 / ROW_UM / SITE_UM
+    if not abs(width - round(width)) < 1e-3:
+        raise ValueError(f"{cell.name}: area {cell.area_um2} um2 is {width:.4f} sites, not a whole number")
+    return round(width)
+
+
+def held_text(held, kit):
+    if not held:
+        raise ValueError(f"{kit}: no pin is held, so it is no flip-flop with its reset tied off")
+    return " and ".join(f"{pin} held {'high' if level else 'low'}" for pin, level in held.items())
+
+
+def flop_section(cell, kit, ours, kit_ours, kit_own):
+    """Lines of one flip-flop and its kit counterpart at one corner."""
+    for data in (kit_ours, kit_own):
+        if data.sequential is None:
+            raise ValueError(f"{kit}, the counterpart of the flip-flop {cell}, has no flip-flop figures")
+    left, middle, right = flop_figures(ours), flop_figures(kit_ours), flop_figures(kit_own)
+    lines = [
+        f"### {cell} and {kit}",
+        "",
+        f"Clock to Q and the slew of Q are read at {SLEW_NS * 1e3:.0f} ps CLK slew and {LOAD_PF * 1e3:.0f} fF. Setup "
+        f"and hold are read at {SLEW_NS * 1e3:.0f} ps D and CLK slew by bilinear interpolation in the 4 by 4 tables, "
+        "as OpenSTA reads them, and each row gives the greater of D rising and D falling. The minimum pulse widths "
+        f"are read at {SLEW_NS * 1e3:.0f} ps CLK slew. Energy per clock edge is the mean internal energy of the four "
+        "CLK edges of two cycles in which Q switches once: a CLK rise that switches Q (the mean of Q rising and Q "
+        f"falling at {LOAD_PF * 1e3:.0f} fF), a CLK rise that leaves Q as it is and two CLK falls. The last three "
+        "have D equal to Q and take the greater energy of Q low and Q high, as the characteriser keeps it. All "
+        f"four are read at {SLEW_NS * 1e3:.0f} ps CLK slew, and the kit's Liberty column takes the same edges from "
+        "its internal_power groups. A ratio is left out where either figure is not positive, as a hold time often "
+        "is not.",
+        "",
+        f"| Figure | {cell} | {kit}, our characteriser | {kit}, kit Liberty | STAVE / kit, same characteriser |",
+        "|---|---|---|---|---|",
+    ]
+    for name, label in FLOP_ROWS:
+        lines.append(f"| {label} | {exact(left[name])} | {exact(middle[name])} | {exact(right[name])} | "
+                     f"{positive_ratio(left[name], middle[name])} |")
+    lines += [
+        "",
+        f"The kit has no flip-flop without a reset. {kit} is the one a user of the kit would take, and it was run "
+        f"with {held_text(kit_ours.sequential.held, kit)}. {cell} is {sites(ours)} sites wide against "
+        f"{sites(kit_ours)} for {kit}, and most of that saving comes from having no reset devices.",
+        "",
+        f"The worse setup comes from D {EDGES[left['setup_edge']]} in {cell} and D {EDGES[middle['setup_edge']]} in "
+        f"{kit} (D {EDGES[right['setup_edge']]} in the kit's Liberty), the worse hold from D "
+        f"{EDGES[left['hold_edge']]} and D {EDGES[middle['hold_edge']]} (D {EDGES[right['hold_edge']]}).",
+        "",
+    ]
+    return lines
+
+
 FIGURES = {
     "fo4_rise": "FO4 stage delay, output rising",
     "fo4_fall": "FO4 stage delay, output falling",
@@ -151,6 +270,10 @@ FIGURES = {
     "cell_fall": "Delay at the point, output falling",
     "rise_transition": "Slew at the point, output rising",
     "fall_transition": "Slew at the point, output falling",
+    "clock_q_rise": "Clock to Q at its point, output rising",
+    "clock_q_fall": "Clock to Q at its point, output falling",
+    "setup_rise": "Setup at its point, D rising",
+    "setup_fall": "Setup at its point, D falling",
 }
 
 
@@ -161,9 +284,13 @@ def second_simulations(rows):
         "## Second simulations",
         "",
         "`python -m stave.char.crosscheck`, run by `make report` before this file is written, simulates two "
-        "inverters again in decks of their own. The FO4 figures come from a chain in which every stage drives four "
-        "copies of the cell, and the point figures from one run at exactly 40 ps and 10 fF, where the tables are "
-        "interpolated. The report is not written unless each figure lies within its tolerance of the tables.",
+        "inverters and two flip-flops again in decks of their own. The FO4 figures come from a chain in which every "
+        "stage drives four copies of the cell, and the point figures from one run at exactly 40 ps and 10 fF, where "
+        "the tables are interpolated. The flip-flops are run at grid points of their tables, clock to Q at "
+        f"{crosscheck.CLOCK_Q_SLEW_NS * 1e3:g} ps CLK slew and {crosscheck.CLOCK_Q_LOAD_PF * 1e3:g} fF and setup at "
+        f"{crosscheck.SETUP_DATA_SLEW_NS * 1e3:g} ps D slew and {crosscheck.SETUP_CLOCK_SLEW_NS * 1e3:g} ps CLK slew. "
+        "Setup is found by bisection on the lead of the D edge over the CLK edge, with Q judged a full high phase "
+        "after the edge. The report is not written unless each figure lies within its tolerance of the tables.",
         "",
         "| Cell | Corner | Figure | Tables (ps) | Second simulation (ps) | Difference (%) | Tolerance (%) |",
         "|---|---|---|---|---|---|---|",
@@ -194,17 +321,23 @@ def write(char, out, crosscheck_rows):
         "less leakage and less the CV2 that charges the load.",
         "",
     ]
-    crosscheck = read_json(crosscheck_rows, "second simulations")
+    checked = read_json(crosscheck_rows, "second simulations")
     for corner in run["corners"]:
         ours = {cell.name: cell for cell in load_corner(char / corner, kit=False)}
         kit_ours = {cell.name: cell for cell in load_corner(char / corner, kit=True)}
         records = {name: read_json(char / f"{name}.json", f"mapping of {name}")
                    for name in kit_ours if name in MAPPED.values()}
         library = parse_liberty(kit_liberty(corner).read_text())
-        kit_own = {name: Timed(from_summary(records[name]), library) if name in records
-                   else from_liberty(library, name, {"name": corner}) for name in kit_ours}
+        kit_own = {}
+        for name, cell in kit_ours.items():
+            if name in records:
+                kit_own[name] = Timed(from_summary(records[name]), library)
+            elif cell.sequential is not None:
+                kit_own[name] = from_liberty_flop(library, name, {"name": corner}, cell.sequential.held)
+            else:
+                kit_own[name] = from_liberty(library, name, {"name": corner})
         lines += corner_section(corner, ours, kit_ours, kit_own, records)
-    lines += second_simulations(crosscheck)
+    lines += second_simulations(checked)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines).rstrip() + "\n")
 

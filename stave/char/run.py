@@ -8,7 +8,8 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import deck
-from .deck import FIELDS, LOADS_PF, SETTLED, SLEWS_NS
+from .deck import CONSTRAINT_SLEWS_NS, FIELDS, LOADS_PF, SETTLED, SLEWS_NS
+from .tables import FLOP_RUNS
 
 
 class CharError(Exception):
@@ -102,6 +103,115 @@ def parse_leakage(log, where, every):
     return found
 
 
+# FLIP-FLOPS
+CLOCK_FIELDS = ("delay", "transition", "supply_charge", "ground_charge", "input_charge", "settled")
+
+
+def parse_clock_arc(log, where, vdd, slews=SLEWS_NS, loads=LOADS_PF):
+    """Tables of the clock-to-Q run, keyed by Q's edge, every figure in ns, pC or V."""
+    rows = result_lines(log, len(slews) * len(loads), where)
+    count = 2 * len(CLOCK_FIELDS) + 1
+    edges = {edge: {"output": edge, **{name: [] for name in CLOCK_FIELDS}} for edge in ("rise", "fall")}
+    windows = []
+    for index in range(len(rows)):
+        values = numbers(rows[index], count, where)
+        slew, load = slews[index // len(loads)], loads[index % len(loads)]
+        figures = {"rise": dict(zip(CLOCK_FIELDS, values[:6])), "fall": dict(zip(CLOCK_FIELDS, values[6:12]))}
+        if abs(values[12] - vdd) > SETTLED * vdd:
+            raise CharError(*where, f"clock at {slew} ns, {load} pF: Q at {values[12]:.4g} V before the second "
+                                    "clock rise, so the first did not store 1")
+        for edge, final in (("rise", vdd), ("fall", 0.0)):
+            settled = figures[edge]["settled"]
+            if abs(settled - final) > SETTLED * vdd:
+                raise CharError(*where, f"clock at {slew} ns, {load} pF: Q {edge} ends at {settled:.4g} V, not settled")
+            if figures[edge]["transition"] <= 0 or figures[edge]["delay"] <= 0:
+                raise CharError(*where, f"clock at {slew} ns, {load} pF: Q {edge} delay or transition not positive")
+            record = edges[edge]
+            record["delay"].append(figures[edge]["delay"] * 1e9)
+            record["transition"].append(figures[edge]["transition"] * 1e9)
+            record["supply_charge"].append(figures[edge]["supply_charge"] * 1e12)
+            record["ground_charge"].append(figures[edge]["ground_charge"] * 1e12)
+            record["input_charge"].append(figures[edge]["input_charge"] * 1e12)
+            record["settled"].append(settled)
+        ramp, settle, _ = deck.point(slew, load)
+        windows.append(ramp + settle)
+    for record in edges.values():
+        for name in CLOCK_FIELDS:
+            record[name] = table(record[name], len(loads))
+    return {"edges": edges, "window_ns": table(windows, len(loads))}
+
+
+def parse_quiet(log, where, vdd, slews=SLEWS_NS):
+    """Charges of the clock and data edges that leave Q as it is, per event and slew, in pC."""
+    rows = result_lines(log, len(slews), where)
+    count = len(deck.QUIET_EVENTS) * len(deck.QUIET_FIELDS)
+    events = [{"pin": pin, "edge": edge, "stored": stored, **{name: [] for name in deck.QUIET_FIELDS}}
+              for pin, edge, stored in deck.QUIET_EVENTS]
+    for index in range(len(slews)):
+        values = numbers(rows[index], count, where)
+        for number, event in enumerate(events):
+            supply, ground, charge, settled = values[4 * number:4 * number + 4]
+            if abs(settled - vdd * event["stored"]) > SETTLED * vdd:
+                raise CharError(*where, f"{event['pin']} {event['edge']} at {slews[index]} ns: Q at {settled:.4g} V, "
+                                        f"not held at {event['stored']}")
+            event["supply_charge"].append(supply * 1e12)
+            event["ground_charge"].append(ground * 1e12)
+            event["input_charge"].append(charge * 1e12)
+            event["settled"].append(settled)
+    windows = [sum(deck.point(slew, LOADS_PF[0])[:2]) for slew in slews]
+    return {"events": events, "window_ns": windows}
+
+
+def replay(trials, low, high, before, expect, vdd, where, label):
+    """The bisection of one point drawn again from its trials [(offset, Q before, Q at the check)] in s and V.
+
+    A trial captures when Q at the check lies within deck.CAPTURED x VDD of the expected level. Returns the
+    offsets in ns at which the last trials captured and failed; CharError when Q started elsewhere, when the
+    deck stepped another way, or when the bracket held no boundary.
+    """
+    limit = deck.CAPTURED * vdd
+    captured = disturbed = 0
+    for offset, start, end in trials:
+        middle = (low + high) / 2
+        if abs(offset * 1e9 - middle) > 1e-6 * max(abs(middle), 1.0):
+            raise CharError(*where, f"{label}: trial at {offset * 1e9:.6g} ns, the bisection stood at {middle:.6g} ns")
+        if abs(start - before * vdd) > limit:
+            raise CharError(*where, f"{label}: Q at {start:.4g} V before the trial, not {before}")
+        if abs(end - expect * vdd) <= limit:
+            high, captured = middle, captured + 1
+        else:
+            low, disturbed = middle, disturbed + 1
+    if not captured:
+        raise CharError(*where, f"{label}: Q never took {expect} up to {high:.6g} ns")
+    if not disturbed:
+        raise CharError(*where, f"{label}: Q took {expect} down to {low:.6g} ns, the boundary lies below the bracket")
+    return high, low
+
+
+def parse_bisection(log, where, vdd, points, steps=deck.STEPS):
+    """Per point, the offset in ns at which the flip-flop still works and the one at which it failed."""
+    rows = result_lines(log, len(points) * steps, where)
+    found = []
+    for number, entry in enumerate(points):
+        trials = [numbers(rows[number * steps + step], 3, where) for step in range(steps)]
+        label = ", ".join(f"{key} {entry[key]}" for key in ("data_slew", "clock_slew", "data") if key in entry)
+        works, fails = replay(trials, entry["low"], entry["high"], entry["before"], entry["expect"], vdd, where, label)
+        found.append({**entry, "value_ns": works, "failed_ns": fails})
+    return found
+
+
+def parse_flop_leakage(log, where, vdd, every, sources, output):
+    """Per state of clock, data and Q, the current of VDD's source and of each pin's source, in A."""
+    rows = result_lines(log, len(every), where)
+    found = []
+    for index, state in enumerate(every):
+        supply, *currents, stored = numbers(rows[index], 2 + len(sources), where)
+        if abs(stored - vdd * state[output]) > deck.CAPTURED * vdd:
+            raise CharError(*where, f"state {state}: Q at {stored:.4g} V")
+        found.append({"inputs": state, "supply_current_a": supply, "input_currents_a": dict(zip(sources, currents))})
+    return found
+
+
 def spiceinit():
     return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
@@ -141,9 +251,53 @@ def simulated(folder, where):
     return log
 
 
+# The kit's flip-flop is run only at the grid points around the comparison report's 40 ps and 10 fF, and at
+# the largest load, where the second simulation tells its rise from its fall. That keeps both flip-flops at both
+# corners within the characterisation's time budget.
+KIT_FLOP_SLEWS_NS = SLEWS_NS[:2]
+KIT_FLOP_LOADS_PF = LOADS_PF[:2] + LOADS_PF[-1:]
+KIT_FLOP_CONSTRAINT_SLEWS_NS = CONSTRAINT_SLEWS_NS[:2]
+
+
+def axes(cell):
+    """Slews, loads and constraint slews that a cell is characterised on."""
+    if cell.flop is not None and cell.kit:
+        return KIT_FLOP_SLEWS_NS, KIT_FLOP_LOADS_PF, KIT_FLOP_CONSTRAINT_SLEWS_NS
+    return SLEWS_NS, LOADS_PF, CONSTRAINT_SLEWS_NS
+
+
+def flop_job(kind, cell, corner, folder):
+    """Deck of one flip-flop run and the parser of its log."""
+    where = (cell.name, corner.name, kind)
+    slews, loads, constraint_slews = axes(cell)
+    if kind == cell.flop.clock:
+        return (deck.clock_arc(cell, corner, slews, loads), where,
+                lambda log: parse_clock_arc(log, where, corner.vdd, slews, loads))
+    if kind == "quiet":
+        return deck.quiet(cell, corner, slews), where, lambda log: parse_quiet(log, where, corner.vdd, slews)
+    if kind == "leakage":
+        text, every, sources = deck.flop_leakage(cell, corner)
+        return text, where, lambda log: {
+            "states": parse_flop_leakage(log, where, corner.vdd, every, sources, cell.output),
+            "held": cell.flop.held}
+    constraint, edge = kind.split("_")
+    text, points = deck.constraint(cell, corner, constraint, edge, constraint_slews)
+    return text, where, lambda log: {"kind": constraint, "edge": edge,
+                                     "points": parse_bisection(log, where, corner.vdd, points)}
+
+
 def job(task):
     """One run: write its folder, simulate, parse, and keep result.json. Returns (folder, error text or None)."""
     kind, cell, corner, folder, extra = task
+    if kind == "flop":
+        text, where, parse = flop_job(extra, cell, corner, folder)
+        folder = prepare(cell, folder, text)
+        try:
+            result = parse(simulated(folder, where))
+        except CharError as error:
+            return str(folder), str(error)
+        (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
+        return str(folder), None
     if kind == "arc":
         pin, side, sense = extra
         text, out_edges = deck.arc(cell, corner, pin, side, sense)
@@ -166,6 +320,11 @@ def job(task):
 
 
 def cell_record(cell, corner, runs):
+    slews, loads, constraint_slews = axes(cell)
+    sequential = {}
+    if cell.flop is not None:
+        sequential = {"sequential": {"clock": cell.flop.clock, "data": cell.flop.data, "held": cell.flop.held},
+                      "constraint_slews_ns": constraint_slews}
     return {
         "cell": cell.name,
         "kit": cell.kit,
@@ -175,9 +334,10 @@ def cell_record(cell, corner, runs):
         "inputs": cell.inputs,
         "output": cell.output,
         "function": cell.function.liberty(),
-        "slews_ns": SLEWS_NS,
-        "loads_pf": LOADS_PF,
+        "slews_ns": slews,
+        "loads_pf": loads,
         "runs": runs,
+        **sequential,
     }
 
 
@@ -189,6 +349,12 @@ def characterise(cells, corners, out, jobs):
         for cell in cells:
             folder = out / corner.name / cell.name
             runs = []
+            if cell.flop is not None:
+                for name in (cell.flop.clock, *FLOP_RUNS):
+                    runs.append(name)
+                    tasks.append(("flop", cell, corner, str(folder / name), name))
+                records.append((folder, cell_record(cell, corner, runs)))
+                continue
             for pin, side, sense in cell.arcs():
                 name = run_name(pin, side)
                 runs.append(name)
@@ -196,6 +362,8 @@ def characterise(cells, corners, out, jobs):
             tasks.append(("leakage", cell, corner, str(folder / "leakage"), None))
             records.append((folder, cell_record(cell, corner, runs)))
 
+    # Flip-flop runs are the longest, so they start first and the short ones fill in behind them.
+    tasks.sort(key=lambda task: task[0] != "flop")
     for folder, record in records:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "cell.json").unlink(missing_ok=True)

@@ -11,6 +11,16 @@ library (stave_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (MPW_4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
   cell (stave_inv_1) {
     area : 5.4432;
     pin (Y) {
@@ -385,6 +395,144 @@ library (stave_typ_1p20V_25C) {
     pin (B) {
       direction : "input";
       capacitance : 0.003;
+    }
+  }
+  cell (stave_dff_1) {
+    area : 38.1024;
+    ff (IQ,IQN) {
+      next_state : "D";
+      clocked_on : "CLK";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.150, 0.151, 0.152, 0.153, 0.154, 0.155, 0.156", \
+            "0.160, 0.161, 0.162, 0.163, 0.164, 0.165, 0.166", \
+            "0.170, 0.171, 0.172, 0.173, 0.174, 0.175, 0.176", \
+            "0.180, 0.181, 0.182, 0.183, 0.184, 0.185, 0.186", \
+            "0.190, 0.191, 0.192, 0.193, 0.194, 0.195, 0.196", \
+            "0.200, 0.201, 0.202, 0.203, 0.204, 0.205, 0.206", \
+            "0.210, 0.211, 0.212, 0.213, 0.214, 0.215, 0.216" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "1.050, 1.051, 1.052, 1.053, 1.054, 1.055, 1.056", \
+            "1.060, 1.061, 1.062, 1.063, 1.064, 1.065, 1.066", \
+            "1.070, 1.071, 1.072, 1.073, 1.074, 1.075, 1.076", \
+            "1.080, 1.081, 1.082, 1.083, 1.084, 1.085, 1.086", \
+            "1.090, 1.091, 1.092, 1.093, 1.094, 1.095, 1.096", \
+            "1.100, 1.101, 1.102, 1.103, 1.104, 1.105, 1.106", \
+            "1.110, 1.111, 1.112, 1.113, 1.114, 1.115, 1.116" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.250, 0.251, 0.252, 0.253, 0.254, 0.255, 0.256", \
+            "0.260, 0.261, 0.262, 0.263, 0.264, 0.265, 0.266", \
+            "0.270, 0.271, 0.272, 0.273, 0.274, 0.275, 0.276", \
+            "0.280, 0.281, 0.282, 0.283, 0.284, 0.285, 0.286", \
+            "0.290, 0.291, 0.292, 0.293, 0.294, 0.295, 0.296", \
+            "0.300, 0.301, 0.302, 0.303, 0.304, 0.305, 0.306", \
+            "0.310, 0.311, 0.312, 0.313, 0.314, 0.315, 0.316" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "1.150, 1.151, 1.152, 1.153, 1.154, 1.155, 1.156", \
+            "1.160, 1.161, 1.162, 1.163, 1.164, 1.165, 1.166", \
+            "1.170, 1.171, 1.172, 1.173, 1.174, 1.175, 1.176", \
+            "1.180, 1.181, 1.182, 1.183, 1.184, 1.185, 1.186", \
+            "1.190, 1.191, 1.192, 1.193, 1.194, 1.195, 1.196", \
+            "1.200, 1.201, 1.202, 1.203, 1.204, 1.205, 1.206", \
+            "1.210, 1.211, 1.212, 1.213, 1.214, 1.215, 1.216" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      capacitance : 0.002;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (MPW_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.080, 0.180, 0.280, 0.380");
+        }
+        fall_constraint (MPW_4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.090, 0.190, 0.290, 0.390");
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      capacitance : 0.0015;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.041, 0.051, 0.061, 0.071", \
+            "0.141, 0.151, 0.161, 0.171", \
+            "0.241, 0.251, 0.261, 0.271", \
+            "0.341, 0.351, 0.361, 0.371" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.052, 0.062, 0.072, 0.082", \
+            "0.152, 0.162, 0.172, 0.182", \
+            "0.252, 0.262, 0.272, 0.282", \
+            "0.352, 0.362, 0.372, 0.382" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.013, -0.003, 0.007, 0.017", \
+            "0.087, 0.097, 0.107, 0.117", \
+            "0.187, 0.197, 0.207, 0.217", \
+            "0.287, 0.297, 0.307, 0.317" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.024, -0.014, -0.004, 0.006", \
+            "0.076, 0.086, 0.096, 0.106", \
+            "0.176, 0.186, 0.196, 0.206", \
+            "0.276, 0.286, 0.296, 0.306" \
+          );
+        }
+      }
     }
   }
 }

@@ -12,25 +12,33 @@ module stave_central (ci,
  output [3:0] s;
 
  wire clknet_0_clk;
- wire rci;
- wire \u_maj0.A ;
- wire \u_maj0.B ;
+ wire \r_a0.Q ;
+ wire \r_a1.Q ;
+ wire \r_a2.Q ;
+ wire \r_a3.Q ;
+ wire \r_b0.Q ;
+ wire \r_b1.Q ;
+ wire \r_b2.Q ;
+ wire \r_b3.Q ;
+ wire \r_ci.Q ;
+ wire \r_co.D ;
+ wire \r_s0.D ;
+ wire \r_s0.Q ;
+ wire \r_s1.D ;
+ wire \r_s1.Q ;
+ wire \r_s2.D ;
+ wire \r_s2.Q ;
+ wire \r_s3.D ;
+ wire \r_s3.Q ;
  wire \u_maj0.Y ;
  wire \u_maj0.nab ;
  wire \u_maj0.nabc ;
- wire \u_maj1.A ;
- wire \u_maj1.B ;
  wire \u_maj1.Y ;
  wire \u_maj1.nab ;
  wire \u_maj1.nabc ;
- wire \u_maj2.A ;
- wire \u_maj2.B ;
  wire \u_maj2.Y ;
  wire \u_maj2.nab ;
  wire \u_maj2.nabc ;
- wire \u_maj3.A ;
- wire \u_maj3.B ;
- wire \u_maj3.Y ;
  wire \u_maj3.nab ;
  wire \u_maj3.nabc ;
  wire \u_nab0.Y ;
@@ -65,10 +73,6 @@ module stave_central (ci,
  wire \u_p2.B ;
  wire \u_p3.A ;
  wire \u_p3.B ;
- wire \u_s0.Y ;
- wire \u_s1.Y ;
- wire \u_s2.Y ;
- wire \u_s3.Y ;
  wire net;
  wire net1;
  wire net2;
@@ -92,130 +96,130 @@ module stave_central (ci,
     .X(clknet_1_0__leaf_clk));
  sg13g2_buf_2 clkbuf_1_1__f_clk (.A(clknet_0_clk),
     .X(clknet_1_1__leaf_clk));
- sg13g2_dfrbpq_1 r_a0 (.RESET_B(net),
+ sg13g2_dfrbpq_1 \r_a0.k  (.RESET_B(net),
     .D(a[0]),
-    .Q(\u_maj0.A ),
+    .Q(\r_a0.Q ),
     .CLK(clknet_1_0__leaf_clk));
- sg13g2_tiehi r_a0_1 (.L_HI(net));
- sg13g2_dfrbpq_1 r_a1 (.RESET_B(net1),
+ sg13g2_tiehi \r_a0.k_1  (.L_HI(net));
+ sg13g2_dfrbpq_1 \r_a1.k  (.RESET_B(net1),
     .D(a[1]),
-    .Q(\u_maj1.A ),
+    .Q(\r_a1.Q ),
     .CLK(clknet_1_0__leaf_clk));
- sg13g2_tiehi r_a1_2 (.L_HI(net1));
- sg13g2_dfrbpq_1 r_a2 (.RESET_B(net2),
+ sg13g2_tiehi \r_a1.k_2  (.L_HI(net1));
+ sg13g2_dfrbpq_1 \r_a2.k  (.RESET_B(net2),
     .D(a[2]),
-    .Q(\u_maj2.A ),
+    .Q(\r_a2.Q ),
     .CLK(clknet_1_1__leaf_clk));
- sg13g2_tiehi r_a2_3 (.L_HI(net2));
- sg13g2_dfrbpq_1 r_a3 (.RESET_B(net3),
+ sg13g2_tiehi \r_a2.k_3  (.L_HI(net2));
+ sg13g2_dfrbpq_1 \r_a3.k  (.RESET_B(net3),
     .D(a[3]),
-    .Q(\u_maj3.A ),
+    .Q(\r_a3.Q ),
     .CLK(clknet_1_1__leaf_clk));
- sg13g2_tiehi r_a3_4 (.L_HI(net3));
- sg13g2_dfrbpq_1 r_b0 (.RESET_B(net4),
+ sg13g2_tiehi \r_a3.k_4  (.L_HI(net3));
+ sg13g2_dfrbpq_1 \r_b0.k  (.RESET_B(net4),
     .D(b[0]),
-    .Q(\u_maj0.B ),
+    .Q(\r_b0.Q ),
     .CLK(clknet_1_0__leaf_clk));
- sg13g2_tiehi r_b0_5 (.L_HI(net4));
- sg13g2_dfrbpq_1 r_b1 (.RESET_B(net5),
+ sg13g2_tiehi \r_b0.k_5  (.L_HI(net4));
+ sg13g2_dfrbpq_1 \r_b1.k  (.RESET_B(net5),
     .D(b[1]),
-    .Q(\u_maj1.B ),
+    .Q(\r_b1.Q ),
     .CLK(clknet_1_0__leaf_clk));
- sg13g2_tiehi r_b1_6 (.L_HI(net5));
- sg13g2_dfrbpq_1 r_b2 (.RESET_B(net6),
+ sg13g2_tiehi \r_b1.k_6  (.L_HI(net5));
+ sg13g2_dfrbpq_1 \r_b2.k  (.RESET_B(net6),
     .D(b[2]),
-    .Q(\u_maj2.B ),
+    .Q(\r_b2.Q ),
     .CLK(clknet_1_1__leaf_clk));
- sg13g2_tiehi r_b2_7 (.L_HI(net6));
- sg13g2_dfrbpq_1 r_b3 (.RESET_B(net7),
+ sg13g2_tiehi \r_b2.k_7  (.L_HI(net6));
+ sg13g2_dfrbpq_1 \r_b3.k  (.RESET_B(net7),
     .D(b[3]),
-    .Q(\u_maj3.B ),
+    .Q(\r_b3.Q ),
     .CLK(clknet_1_1__leaf_clk));
- sg13g2_tiehi r_b3_8 (.L_HI(net7));
- sg13g2_dfrbpq_1 r_ci (.RESET_B(net8),
+ sg13g2_tiehi \r_b3.k_8  (.L_HI(net7));
+ sg13g2_dfrbpq_1 \r_ci.k  (.RESET_B(net8),
     .D(ci),
-    .Q(rci),
+    .Q(\r_ci.Q ),
     .CLK(clknet_1_0__leaf_clk));
- sg13g2_tiehi r_ci_9 (.L_HI(net8));
- sg13g2_dfrbpq_1 r_co (.RESET_B(net9),
-    .D(\u_maj3.Y ),
+ sg13g2_tiehi \r_ci.k_9  (.L_HI(net8));
+ sg13g2_dfrbpq_1 \r_co.k  (.RESET_B(net9),
+    .D(\r_co.D ),
     .Q(cout),
     .CLK(clknet_1_1__leaf_clk));
- sg13g2_tiehi r_co_10 (.L_HI(net9));
- sg13g2_dfrbpq_1 r_s0 (.RESET_B(net10),
-    .D(\u_s0.Y ),
-    .Q(s[0]),
+ sg13g2_tiehi \r_co.k_10  (.L_HI(net9));
+ sg13g2_dfrbpq_1 \r_s0.k  (.RESET_B(net10),
+    .D(\r_s0.D ),
+    .Q(\r_s0.Q ),
     .CLK(clknet_1_0__leaf_clk));
- sg13g2_tiehi r_s0_11 (.L_HI(net10));
- sg13g2_dfrbpq_1 r_s1 (.RESET_B(net11),
-    .D(\u_s1.Y ),
-    .Q(s[1]),
+ sg13g2_tiehi \r_s0.k_11  (.L_HI(net10));
+ sg13g2_dfrbpq_1 \r_s1.k  (.RESET_B(net11),
+    .D(\r_s1.D ),
+    .Q(\r_s1.Q ),
     .CLK(clknet_1_0__leaf_clk));
- sg13g2_tiehi r_s1_12 (.L_HI(net11));
- sg13g2_dfrbpq_1 r_s2 (.RESET_B(net12),
-    .D(\u_s2.Y ),
-    .Q(s[2]),
+ sg13g2_tiehi \r_s1.k_12  (.L_HI(net11));
+ sg13g2_dfrbpq_1 \r_s2.k  (.RESET_B(net12),
+    .D(\r_s2.D ),
+    .Q(\r_s2.Q ),
     .CLK(clknet_1_1__leaf_clk));
- sg13g2_tiehi r_s2_13 (.L_HI(net12));
- sg13g2_dfrbpq_1 r_s3 (.RESET_B(net13),
-    .D(\u_s3.Y ),
-    .Q(s[3]),
+ sg13g2_tiehi \r_s2.k_13  (.L_HI(net12));
+ sg13g2_dfrbpq_1 \r_s3.k  (.RESET_B(net13),
+    .D(\r_s3.D ),
+    .Q(\r_s3.Q ),
     .CLK(clknet_1_1__leaf_clk));
- sg13g2_tiehi r_s3_14 (.L_HI(net13));
+ sg13g2_tiehi \r_s3.k_14  (.L_HI(net13));
  sg13g2_nand2_1 \u_maj0.k_ab  (.Y(\u_maj0.nab ),
-    .A(\u_maj0.A ),
-    .B(\u_maj0.B ));
- sg13g2_o21ai_1 \u_maj0.k_abc  (.B1(rci),
+    .A(\r_a0.Q ),
+    .B(\r_b0.Q ));
+ sg13g2_o21ai_1 \u_maj0.k_abc  (.B1(\r_ci.Q ),
     .Y(\u_maj0.nabc ),
-    .A1(\u_maj0.A ),
-    .A2(\u_maj0.B ));
+    .A1(\r_a0.Q ),
+    .A2(\r_b0.Q ));
  sg13g2_nand2_1 \u_maj0.k_y  (.Y(\u_maj0.Y ),
     .A(\u_maj0.nab ),
     .B(\u_maj0.nabc ));
  sg13g2_nand2_1 \u_maj1.k_ab  (.Y(\u_maj1.nab ),
-    .A(\u_maj1.A ),
-    .B(\u_maj1.B ));
+    .A(\r_a1.Q ),
+    .B(\r_b1.Q ));
  sg13g2_o21ai_1 \u_maj1.k_abc  (.B1(\u_maj0.Y ),
     .Y(\u_maj1.nabc ),
-    .A1(\u_maj1.A ),
-    .A2(\u_maj1.B ));
+    .A1(\r_a1.Q ),
+    .A2(\r_b1.Q ));
  sg13g2_nand2_1 \u_maj1.k_y  (.Y(\u_maj1.Y ),
     .A(\u_maj1.nab ),
     .B(\u_maj1.nabc ));
  sg13g2_nand2_1 \u_maj2.k_ab  (.Y(\u_maj2.nab ),
-    .A(\u_maj2.A ),
-    .B(\u_maj2.B ));
+    .A(\r_a2.Q ),
+    .B(\r_b2.Q ));
  sg13g2_o21ai_1 \u_maj2.k_abc  (.B1(\u_maj1.Y ),
     .Y(\u_maj2.nabc ),
-    .A1(\u_maj2.A ),
-    .A2(\u_maj2.B ));
+    .A1(\r_a2.Q ),
+    .A2(\r_b2.Q ));
  sg13g2_nand2_1 \u_maj2.k_y  (.Y(\u_maj2.Y ),
     .A(\u_maj2.nab ),
     .B(\u_maj2.nabc ));
  sg13g2_nand2_1 \u_maj3.k_ab  (.Y(\u_maj3.nab ),
-    .A(\u_maj3.A ),
-    .B(\u_maj3.B ));
+    .A(\r_a3.Q ),
+    .B(\r_b3.Q ));
  sg13g2_o21ai_1 \u_maj3.k_abc  (.B1(\u_maj2.Y ),
     .Y(\u_maj3.nabc ),
-    .A1(\u_maj3.A ),
-    .A2(\u_maj3.B ));
- sg13g2_nand2_1 \u_maj3.k_y  (.Y(\u_maj3.Y ),
+    .A1(\r_a3.Q ),
+    .A2(\r_b3.Q ));
+ sg13g2_nand2_1 \u_maj3.k_y  (.Y(\r_co.D ),
     .A(\u_maj3.nab ),
     .B(\u_maj3.nabc ));
  sg13g2_nand2_1 \u_nab0.k  (.Y(\u_nab0.Y ),
-    .A(\u_maj0.A ),
-    .B(\u_maj0.B ));
+    .A(\r_a0.Q ),
+    .B(\r_b0.Q ));
  sg13g2_nand2_1 \u_nab1.k  (.Y(\u_nab1.Y ),
-    .A(\u_maj1.A ),
-    .B(\u_maj1.B ));
+    .A(\r_a1.Q ),
+    .B(\r_b1.Q ));
  sg13g2_nand2_1 \u_nab2.k  (.Y(\u_nab2.Y ),
-    .A(\u_maj2.A ),
-    .B(\u_maj2.B ));
+    .A(\r_a2.Q ),
+    .B(\r_b2.Q ));
  sg13g2_nand2_1 \u_nab3.k  (.Y(\u_nab3.Y ),
-    .A(\u_maj3.A ),
-    .B(\u_maj3.B ));
+    .A(\r_a3.Q ),
+    .B(\r_b3.Q ));
  sg13g2_inv_1 \u_nc0.k  (.Y(\u_nc0.Y ),
-    .A(rci));
+    .A(\r_ci.Q ));
  sg13g2_inv_1 \u_nc1.k  (.Y(\u_nc1.Y ),
     .A(\u_maj0.Y ));
  sg13g2_inv_1 \u_nc2.k  (.Y(\u_nc2.Y ),
@@ -263,43 +267,47 @@ module stave_central (ci,
     .A(\u_p3.A ),
     .B(\u_p3.B ));
  sg13g2_a21oi_1 \u_s0.k  (.A1(\u_np0.A ),
-    .A2(rci),
-    .Y(\u_s0.Y ),
+    .A2(\r_ci.Q ),
+    .Y(\r_s0.D ),
     .B1(\u_nor0.Y ));
  sg13g2_a21oi_1 \u_s1.k  (.A1(\u_np1.A ),
     .A2(\u_maj0.Y ),
-    .Y(\u_s1.Y ),
+    .Y(\r_s1.D ),
     .B1(\u_nor1.Y ));
  sg13g2_a21oi_1 \u_s2.k  (.A1(\u_np2.A ),
     .A2(\u_maj1.Y ),
-    .Y(\u_s2.Y ),
+    .Y(\r_s2.D ),
     .B1(\u_nor2.Y ));
  sg13g2_a21oi_1 \u_s3.k  (.A1(\u_np3.A ),
     .A2(\u_maj2.Y ),
-    .Y(\u_s3.Y ),
+    .Y(\r_s3.D ),
     .B1(\u_nor3.Y ));
  sg13g2_nand2_1 \u_xa0.k  (.Y(\u_p0.A ),
-    .A(\u_maj0.A ),
+    .A(\r_a0.Q ),
     .B(\u_nab0.Y ));
  sg13g2_nand2_1 \u_xa1.k  (.Y(\u_p1.A ),
-    .A(\u_maj1.A ),
+    .A(\r_a1.Q ),
     .B(\u_nab1.Y ));
  sg13g2_nand2_1 \u_xa2.k  (.Y(\u_p2.A ),
-    .A(\u_maj2.A ),
+    .A(\r_a2.Q ),
     .B(\u_nab2.Y ));
  sg13g2_nand2_1 \u_xa3.k  (.Y(\u_p3.A ),
-    .A(\u_maj3.A ),
+    .A(\r_a3.Q ),
     .B(\u_nab3.Y ));
  sg13g2_nand2_1 \u_xb0.k  (.Y(\u_p0.B ),
-    .A(\u_maj0.B ),
+    .A(\r_b0.Q ),
     .B(\u_nab0.Y ));
  sg13g2_nand2_1 \u_xb1.k  (.Y(\u_p1.B ),
-    .A(\u_maj1.B ),
+    .A(\r_b1.Q ),
     .B(\u_nab1.Y ));
  sg13g2_nand2_1 \u_xb2.k  (.Y(\u_p2.B ),
-    .A(\u_maj2.B ),
+    .A(\r_b2.Q ),
     .B(\u_nab2.Y ));
  sg13g2_nand2_1 \u_xb3.k  (.Y(\u_p3.B ),
-    .A(\u_maj3.B ),
+    .A(\r_b3.Q ),
     .B(\u_nab3.Y ));
+ assign s[0] = \r_s0.Q ;
+ assign s[1] = \r_s1.Q ;
+ assign s[2] = \r_s2.Q ;
+ assign s[3] = \r_s3.Q ;
 endmodule

@@ -11,7 +11,6 @@ module stave_central (ci,
  input [3:0] b;
  output [3:0] s;
 
- wire clknet_0_clk;
  wire \c[0] ;
  wire \c[1] ;
  wire \c[2] ;
@@ -61,20 +60,7 @@ module stave_central (ci,
  wire \xb[1] ;
  wire \xb[2] ;
  wire \xb[3] ;
- wire net;
- wire net1;
- wire net2;
- wire net3;
- wire net4;
- wire net5;
- wire net6;
- wire net7;
- wire net8;
- wire net9;
- wire net10;
- wire net11;
- wire net12;
- wire net13;
+ wire clknet_0_clk;
  wire clknet_1_0__leaf_clk;
  wire clknet_1_1__leaf_clk;
 
@@ -84,76 +70,48 @@ module stave_central (ci,
     .X(clknet_1_0__leaf_clk));
  sg13g2_buf_2 clkbuf_1_1__f_clk (.A(clknet_0_clk),
     .X(clknet_1_1__leaf_clk));
- sg13g2_dfrbpq_1 r_a0 (.RESET_B(net),
-    .D(a[0]),
-    .Q(\ra[0] ),
-    .CLK(clknet_1_1__leaf_clk));
- sg13g2_tiehi r_a0_1 (.L_HI(net));
- sg13g2_dfrbpq_1 r_a1 (.RESET_B(net1),
-    .D(a[1]),
-    .Q(\ra[1] ),
-    .CLK(clknet_1_1__leaf_clk));
- sg13g2_tiehi r_a1_2 (.L_HI(net1));
- sg13g2_dfrbpq_1 r_a2 (.RESET_B(net2),
-    .D(a[2]),
-    .Q(\ra[2] ),
-    .CLK(clknet_1_0__leaf_clk));
- sg13g2_tiehi r_a2_3 (.L_HI(net2));
- sg13g2_dfrbpq_1 r_a3 (.RESET_B(net3),
-    .D(a[3]),
-    .Q(\ra[3] ),
-    .CLK(clknet_1_0__leaf_clk));
- sg13g2_tiehi r_a3_4 (.L_HI(net3));
- sg13g2_dfrbpq_1 r_b0 (.RESET_B(net4),
-    .D(b[0]),
-    .Q(\rb[0] ),
-    .CLK(clknet_1_1__leaf_clk));
- sg13g2_tiehi r_b0_5 (.L_HI(net4));
- sg13g2_dfrbpq_1 r_b1 (.RESET_B(net5),
-    .D(b[1]),
-    .Q(\rb[1] ),
-    .CLK(clknet_1_1__leaf_clk));
- sg13g2_tiehi r_b1_6 (.L_HI(net5));
- sg13g2_dfrbpq_1 r_b2 (.RESET_B(net6),
-    .D(b[2]),
-    .Q(\rb[2] ),
-    .CLK(clknet_1_0__leaf_clk));
- sg13g2_tiehi r_b2_7 (.L_HI(net6));
- sg13g2_dfrbpq_1 r_b3 (.RESET_B(net7),
-    .D(b[3]),
-    .Q(\rb[3] ),
-    .CLK(clknet_1_0__leaf_clk));
- sg13g2_tiehi r_b3_8 (.L_HI(net7));
- sg13g2_dfrbpq_1 r_ci (.RESET_B(net8),
-    .D(ci),
-    .Q(\c[0] ),
-    .CLK(clknet_1_1__leaf_clk));
- sg13g2_tiehi r_ci_9 (.L_HI(net8));
- sg13g2_dfrbpq_1 r_co (.RESET_B(net9),
-    .D(\c[4] ),
-    .Q(cout),
-    .CLK(clknet_1_0__leaf_clk));
- sg13g2_tiehi r_co_10 (.L_HI(net9));
- sg13g2_dfrbpq_1 r_s0 (.RESET_B(net10),
-    .D(\sum[0] ),
-    .Q(s[0]),
-    .CLK(clknet_1_1__leaf_clk));
- sg13g2_tiehi r_s0_11 (.L_HI(net10));
- sg13g2_dfrbpq_1 r_s1 (.RESET_B(net11),
-    .D(\sum[1] ),
-    .Q(s[1]),
-    .CLK(clknet_1_1__leaf_clk));
- sg13g2_tiehi r_s1_12 (.L_HI(net11));
- sg13g2_dfrbpq_1 r_s2 (.RESET_B(net12),
-    .D(\sum[2] ),
-    .Q(s[2]),
-    .CLK(clknet_1_0__leaf_clk));
- sg13g2_tiehi r_s2_13 (.L_HI(net12));
- sg13g2_dfrbpq_1 r_s3 (.RESET_B(net13),
-    .D(\sum[3] ),
-    .Q(s[3]),
-    .CLK(clknet_1_0__leaf_clk));
- sg13g2_tiehi r_s3_14 (.L_HI(net13));
+ stave_dff_1 r_a0 (.Q(\ra[0] ),
+    .CLK(clknet_1_0__leaf_clk),
+    .D(a[0]));
+ stave_dff_1 r_a1 (.Q(\ra[1] ),
+    .CLK(clknet_1_0__leaf_clk),
+    .D(a[1]));
+ stave_dff_1 r_a2 (.Q(\ra[2] ),
+    .CLK(clknet_1_0__leaf_clk),
+    .D(a[2]));
+ stave_dff_1 r_a3 (.Q(\ra[3] ),
+    .CLK(clknet_1_1__leaf_clk),
+    .D(a[3]));
+ stave_dff_1 r_b0 (.Q(\rb[0] ),
+    .CLK(clknet_1_0__leaf_clk),
+    .D(b[0]));
+ stave_dff_1 r_b1 (.Q(\rb[1] ),
+    .CLK(clknet_1_0__leaf_clk),
+    .D(b[1]));
+ stave_dff_1 r_b2 (.Q(\rb[2] ),
+    .CLK(clknet_1_1__leaf_clk),
+    .D(b[2]));
+ stave_dff_1 r_b3 (.Q(\rb[3] ),
+    .CLK(clknet_1_1__leaf_clk),
+    .D(b[3]));
+ stave_dff_1 r_ci (.Q(\c[0] ),
+    .CLK(clknet_1_0__leaf_clk),
+    .D(ci));
+ stave_dff_1 r_co (.Q(cout),
+    .CLK(clknet_1_1__leaf_clk),
+    .D(\c[4] ));
+ stave_dff_1 r_s0 (.Q(s[0]),
+    .CLK(clknet_1_0__leaf_clk),
+    .D(\sum[0] ));
+ stave_dff_1 r_s1 (.Q(s[1]),
+    .CLK(clknet_1_1__leaf_clk),
+    .D(\sum[1] ));
+ stave_dff_1 r_s2 (.Q(s[2]),
+    .CLK(clknet_1_1__leaf_clk),
+    .D(\sum[2] ));
+ stave_dff_1 r_s3 (.Q(s[3]),
+    .CLK(clknet_1_1__leaf_clk),
+    .D(\sum[3] ));
  stave_maj3_1 u_maj0 (.Y(\c[1] ),
     .A(\ra[0] ),
     .B(\rb[0] ),

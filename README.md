@@ -12,8 +12,9 @@ STAVE is an open cell library for IHP SG13G2 aimed at radiation-tolerant datapat
 | stave_nand2_2 | Y = !(A & B) | 6 | sg13g2_nand2_2 | 6 |
 | stave_aoi21_1 | Y = !((A1 & A2) \| B) | 5 | sg13g2_a21oi_1 | 5 |
 | stave_maj3_1 | Y = (A & B) \| (B & C) \| (A & C) | 8 | two sg13g2_nand2_1 and one sg13g2_o21ai_1, as yosys maps it | 13 |
+| stave_dff_1 | Q takes D at the rising edge of CLK | 21 | sg13g2_dfrbpq_1 with RESET_B held high (the kit has no flip-flop without a reset) | 27 |
 
-The unit inverter uses Wn = 0.90 um and Wp = 1.24 um. NAND2 keeps the inverter's nMOS and trims its parallel pMOS to 1.10 um. AOI21 keeps 0.90 um and 1.24 um, because both of its networks have two devices in series. MAJ3, the voter, is a mirror carry gate and an output inverter at 0.68 um and 0.93 um, which leaves room in the gap for the Metal1 tracks of its repeated inputs. Each cell family has a folder in cells/ with its SPICE schematic and Verilog model, and its PCell in stave/cells/. The LEF is generated from the layout and committed as lef/stave.lef, and the Liberty of each corner is generated from ngspice runs on the extracted layout and committed as lib/stave_typ_1p20V_25C.lib and lib/stave_slow_1p08V_125C.lib. Each Verilog model states its function directly, and its specify delays are generated from the Liberty. reports/kit_compare.md sets every cell beside its kit counterpart. The document Cells (doc/ folder) describes every planned cell, including the rules that the unbuilt ones must follow.
+The unit inverter uses Wn = 0.90 um and Wp = 1.24 um. NAND2 keeps the inverter's nMOS and trims its parallel pMOS to 1.10 um. AOI21 keeps 0.90 um and 1.24 um, because both of its networks have two devices in series. MAJ3, the voter, is a mirror carry gate and an output inverter at 0.68 um and 0.93 um, which leaves room in the gap for the Metal1 tracks of its repeated inputs. The D flip-flop is a master-slave pair of transmission-gate latches with its own two-finger clock inverters, and Q is driven by an inverter from the slave's storage node. Each cell family has a folder in cells/ with its SPICE schematic and Verilog model, and its PCell in stave/cells/. The LEF is generated from the layout and committed as lef/stave.lef, and the Liberty of each corner is generated from ngspice runs on the extracted layout and committed as lib/stave_typ_1p20V_25C.lib and lib/stave_slow_1p08V_125C.lib. Each Verilog model states its function directly, and its specify delays are generated from the Liberty. reports/kit_compare.md sets every cell beside its kit counterpart. The document Cells (doc/ folder) describes every planned cell, including the rules that the unbuilt ones must follow.
 
 ## Prerequisites
 
@@ -44,19 +45,19 @@ Every step starts from an empty output, and a failing step stops make with a non
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Today a whole run of the library ends `SIGNOFF OPEN`: drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, rebuilt and faults pass for all six cells at both corners, the voter rows of the specification pass, and the other specification rows stay open under the rows of signoff/pending, which CI prints. signoff judges the Liberty just written in build/lib, and its rebuilt check holds the committed lib/ to it within 1 %. No release is cut while that list holds a row.
+The project needs the machine's `signoff` command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Today a whole run of the library ends `SIGNOFF OPEN`: drc, abutment, lvs, pex, lef, original, routed, logic, liberty, arcs, rebuilt and faults pass for all seven cells at both corners, the voter rows of the specification pass, and the other specification rows stay open under the rows of signoff/pending, which CI prints. signoff judges the Liberty just written in build/lib, and its rebuilt check holds the committed lib/ to it within 1 %. No release is cut while that list holds a row.
 
-The PCells are signed off at more points than the six library cells use. signoff/variants.toml lists 42 variants, written by `python -m stave.variants` with schematics generated from the PCell parameters: both ends and the middle of every width range, f at 1, at an odd value and at its maximum, widths that leave an odd number of grid steps in a contact column, and every contact letter of MosStack. A bare MosStack has no tie, so it cannot pass the kit's latch-up rules: signoff's drc on a bare nMOS and a bare pMOS stack (w = 0.90 um, f = 2) reported LU.b and LU.a. Each stack variant is therefore signed off in a fixture that adds the tie, a substrate tap under an nMOS stack or an NWell and a well tap over a pMOS stack. Every contacted column of a stack is a port, and its gates are left unconnected in both the layout and the schematic. A Tap is itself a tie, and its variants are signed off bare, with a label on the rail. The variants have no Liberty and no routed block, so `make variants` runs only the drawn checks (`--only drc,abutment,lvs,pex,lef,original`), which ends `SIGNOFF PARTIAL` when they pass and `SIGNOFF FAIL` otherwise.
+The PCells are signed off at more points than the seven library cells use. signoff/variants.toml lists 42 variants, written by `python -m stave.variants` with schematics generated from the PCell parameters: both ends and the middle of every width range, f at 1, at an odd value and at its maximum, widths that leave an odd number of grid steps in a contact column, and every contact letter of MosStack. A bare MosStack has no tie, so it cannot pass the kit's latch-up rules: signoff's drc on a bare nMOS and a bare pMOS stack (w = 0.90 um, f = 2) reported LU.b and LU.a. Each stack variant is therefore signed off in a fixture that adds the tie, a substrate tap under an nMOS stack or an NWell and a well tap over a pMOS stack. Every contacted column of a stack is a port, and its gates are left unconnected in both the layout and the schematic. A Tap is itself a tie, and its variants are signed off bare, with a label on the rail. The variants have no Liberty and no routed block, so `make variants` runs only the drawn checks (`--only drc,abutment,lvs,pex,lef,original`), which ends `SIGNOFF PARTIAL` when they pass and `SIGNOFF FAIL` otherwise.
 
 signoff's faults check plants four faults in a copy of the project. aoi21_swap_a1_b exchanges two gates of the AOI21 and must fail lvs of stave_aoi21_1. maj3_cut_inner removes the Metal1 that joins the voter's inner node to its output inverter and must fail lvs of stave_maj3_1. char_swap_edges exchanges the rise and fall tables in the Liberty writer, reruns `make lib` alone on the kept results, and must fail the arcs item of the falling delay of stave_inv_1 at the typical corner. nand2_tall_drain_bar draws the pMOS drain bar of a multi-finger NAND2 0.26 um tall, which breaks M1.b only at two contact rows, so the library cells stay clean and `make variants` must end `SIGNOFF FAIL variants`.
 
-The abutment check lays every pair of row cells in every flip with three kit cells. With N row cells there are 2N^2 + 13N junctions, 150 for the six library cells today, so CI lays all of them. From 13 cells on the count passes 500, and CI then lays a fixed sample of 500 (signoff's seed 0) while a release run lays up to 5,000. The 27 row-cell variants give 1,809 junctions, of which CI lays a fixed sample of 500 (seed 0).
+The abutment check lays every pair of row cells in every flip with three kit cells. With N row cells there are 2N^2 + 13N junctions, 189 for the seven library cells today, so CI lays all of them. From 13 cells on the count passes 500, and CI then lays a fixed sample of 500 (signoff's seed 0) while a release run lays up to 5,000. The 27 row-cell variants give 1,809 junctions, of which CI lays a fixed sample of 500 (seed 0).
 
 One CI run of .ci/run on a clean clone, limited to two cores with `taskset -c 0,1`, took 1133 s: installs 3 s, virtual environment 17 s, GDS and LEF under 1 s, pytest 82 s, `make variants` 38 s, `signoff extract` 4 s, characterisation 341 s, Liberty 1 s, second simulations 11 s, report 2 s, `make block` 71 s (70 s of it in the flow), `signoff run` 308 s, the studies 1 s, the kit block 57 s and the route comparison 195 s. Inside the sign-off the checks overlap: spec, with the 400 Monte Carlo runs of the voter, took 226 s, the four planted faults 81 s and routed 35 s.
 
 ## Routed block
 
-block/central/ is the first routed block, a registered 4-bit ripple-carry adder written as a structural netlist (stave_central.v) that instantiates every STAVE row cell. The carries are stave_maj3_1. Each sum bit is S = P ^ C, with P = A ^ B from four NAND2 and P ^ C = !(P & C | !(P | C)) from two inverters, a NAND2, an inverter and an AOI21, and the even bits take the drive-2 INV and NAND2. The 14 registers are the kit's sg13g2_dfrbpq_1 with RESET_B tied high, because stave_dff_1 is not built yet (library:cell:stave_dff_1 on signoff/pending). `make block` places and routes it with OpenROAD-flow-scripts on the ihp-sg13g2 platform in its own run folder, build/block/stave/, and then runs `python -m stave.block check` on the result. The routed odb and GDS are the [routed] entry of signoff/stave.toml, and signoff's routed check passes on them: every row cell is used as drawn, and the block's GDS passes the kit's DRC and LVS.
+block/central/ is the first routed block, a registered 4-bit ripple-carry adder written as a structural netlist (stave_central.v) that instantiates every STAVE row cell. The carries are stave_maj3_1. Each sum bit is S = P ^ C, with P = A ^ B from four NAND2 and P ^ C = !(P & C | !(P | C)) from two inverters, a NAND2, an inverter and an AOI21, and the even bits take the drive-2 INV and NAND2. The 14 registers are stave_dff_1. `make block` places and routes it with OpenROAD-flow-scripts on the ihp-sg13g2 platform in its own run folder, build/block/stave/, and then runs `python -m stave.block check` on the result. The routed odb and GDS are the [routed] entry of signoff/stave.toml, and signoff's routed check passes on them: every row cell is used as drawn, and the block's GDS passes the kit's DRC and LVS.
 
 | Item | Value |
 |---|---|
@@ -64,15 +65,15 @@ block/central/ is the first routed block, a registered 4-bit ripple-carry adder 
 | Clock | 2.0 ns on clk, with 0.4 ns of input and output delay outside the block |
 | dont_touch | every instance of the netlist except the registers and the tie cells |
 | DONT_USE | every kit cell except sg13g2_buf_*, sg13g2_tiehi, sg13g2_tielo, fill and decap |
-| Other settings | DONT_BUFFER_PORTS, SKIP_ANTENNA_REPAIR, SKIP_GATE_CLONING and SKIP_PIN_SWAP; detailed-routing seed 7 |
+| Other settings | DONT_BUFFER_PORTS, SKIP_ANTENNA_REPAIR, SKIP_GATE_CLONING and SKIP_PIN_SWAP; SYNTH_INSBUF = 0; detailed-routing seed 7 |
 
-Three traps of the flow shaped these settings. global_connect skips a dont_touch instance (ODB-0383), so block/central/dont_touch.tcl joins the supply pins before it marks the instances. Clock tree synthesis reconnects every register's CLK pin and stops on a dont_touch register (ODB-0370), so the registers stay free, and DONT_USE keeps them from being resized. The tie cells stay free for repair_tie_fanout.
+Three traps of the flow shaped these settings. global_connect skips a dont_touch instance (ODB-0383), so block/central/dont_touch.tcl joins the supply pins before it marks the instances. Clock tree synthesis reconnects every register's CLK pin and stops on a dont_touch register (ODB-0370), so the registers stay free. No other STAVE cell has their function and DONT_USE covers the kit's, so the resizer cannot swap them. The tie cells stay free for repair_tie_fanout. kit_map.v wraps each kit register in a module of its own, so after flattening the kit variant assigns its output ports from the registers' Q nets, and yosys's insbuf would put a data buffer on each; SYNTH_INSBUF = 0 keeps those nets as assigns in both variants.
 
-`python -m stave.block check` fails when the final netlist has lost or re-mastered an instance of the source netlist, or holds a kit cell other than a clock buffer on the tree from clk, a tie, fill or decap cell. It fails when the detailed router's last pass left a violation, or when the router's wire length and vias disagree with our own sum over the routed DEF (vias exactly, length to the log's whole micrometre). It fails when OpenSTA, run once per corner on the routed netlist and the flow's SPEF with our Liberty and the kit's, finds negative setup or hold slack or any line in check_setup (an unconstrained endpoint, a missing clock or delay, a loop), and when a STAVE stage on the worst setup path differs by more than 3 % from our own bilinear interpolation of our Liberty at the stage's slew and load. The platform has a single RCX rule set, so both corners read the one SPEF.
+`python -m stave.block check` fails when the final netlist has lost or re-mastered an instance of the source netlist, or holds a kit cell other than a clock buffer on the tree from clk, a tie, fill or decap cell. It fails when the detailed router's last pass left a violation, or when the router's wire length and vias disagree with our own sum over the routed DEF (vias exactly, length to the log's whole micrometre). It fails when OpenSTA, run once per corner on the routed netlist and the flow's SPEF with our Liberty and the kit's, finds negative setup or hold slack or any line in check_setup (an unconstrained endpoint, a missing clock or delay, a loop), and when a STAVE stage on the worst setup path differs by more than 3 % from our own bilinear interpolation of our Liberty at the stage's slew and load. Off the grid the interpolation carries on along the end segments, as OpenSTA does, because a stage driven by a lightly loaded inverter can see a slew below the first point of the table. The platform has a single RCX rule set, so both corners read the one SPEF.
 
-`make route_compare` routes the same netlist with every STAVE cell replaced by its kit counterpart (block/central/kit_map.v, with the majority as two sg13g2_nand2_1 and one sg13g2_o21ai_1) in build/block/kit/, with the same settings, floorplan and seed, and writes reports/route_compare.md. The report also gives the via access points of every pin of every STAVE cell and its kit counterpart, from OpenROAD's pin_access on 112 copies of the cell that take every phase against the Metal2 and Metal3 tracks in both orientations, once as the router runs it and once with every access class enumerated. It fails when a figure is worse on the STAVE side and the generator has no explanation for it.
+`make route_compare` routes the same netlist with every STAVE cell replaced by its kit counterpart (block/central/kit_map.v, with the majority as two sg13g2_nand2_1 and one sg13g2_o21ai_1, and each stave_dff_1 as an sg13g2_dfrbpq_1 with RESET_B tied high) in build/block/kit/, with the same settings, floorplan and seed, and writes reports/route_compare.md. The report also gives the via access points of every pin of every STAVE cell and its kit counterpart, from OpenROAD's pin_access on 112 copies of the cell that take every phase against the Metal2 and Metal3 tracks in both orientations, once as the router runs it and once with every access class enumerated. It fails when a figure is worse on the STAVE side and the generator has no explanation for it.
 
-In the CI run recorded in section Sign-off, `make block` took 70 s in the flow on two cores, within the 8 minutes that the plan allows. The block holds 40 STAVE cells and the 14 registers, and the flow added only 3 sg13g2_buf_2 clock buffers and 14 sg13g2_tiehi. The detailed router left 13 violations after its first pass and none after its second, with 1093 um of wire and 298 vias. At 2.0 ns the worst setup slack is 1.11 ns at typ_1p20V_25C and 0.58 ns at slow_1p08V_125C, and the worst hold slack 0.25 ns and 0.16 ns. The same block on kit cells took 62 cells, 22 violations after the first pass, 1152 um of wire and 338 vias, with a setup slack of 1.02 ns and 0.44 ns. reports/route_compare.md gives every figure of both blocks and of every pin, with the reason for each one where the STAVE side is worse. By default the router stops collecting access points for a pin once it has three, so its default count mostly says how far it had to look. With every class enumerated, every STAVE input offers at least as many via access points as its kit counterpart, or 1 % fewer for stave_inv_2 A, except C of stave_maj3_1, which offers 5.3 against at least 16.1, a listed miss (library:target:pin_access, see Cells, section stave_maj3_1). The outputs of stave_inv_2, both NAND2 and stave_aoi21_1 offer fewer than the kit's, because each is a single 0.23 um strap whose bars to other drains are 0.16 um wide and cannot take a via, where the kit draws wider straps, an arm or a second strap.
+In the run that wrote reports/route_compare.md, `make block` took 55 s in the flow on six cores, within the 8 minutes that the plan allows. The block holds 40 STAVE logic cells and 14 stave_dff_1, and the flow added only 3 sg13g2_buf_2 clock buffers. The detailed router left 32 violations after its first pass, 3 after its second and none after its third, with 1139 um of wire and 290 vias. At 2.0 ns the worst setup slack is 1.22 ns at typ_1p20V_25C and 0.75 ns at slow_1p08V_125C, and the worst hold slack 0.17 ns and 0.03 ns. The same block on kit cells, with sg13g2_dfrbpq_1 registers and 14 sg13g2_tiehi, took 29 violations after the first pass and four passes to zero, 1154 um of wire and 344 vias, with a setup slack of 1.01 ns and 0.43 ns and a hold slack of 0.25 ns and 0.16 ns. The STAVE block is faster by the shorter clock to Q of stave_dff_1, and its hold slack is smaller because stave_dff_1 needs a few picoseconds of hold where the kit's register needs a negative one (Cells, section stave_dff_1). Its first pass left three violations more, while it reached zero in one pass fewer. Before stave_dff_1 replaced the kit registers the same comparison gave 13 violations against 22, so the first-pass count follows the placement more than the cells. reports/route_compare.md gives every figure of both blocks and of every pin, with the reason for each one where the STAVE side is worse. By default the router stops collecting access points for a pin once it has three, so its default count mostly says how far it had to look. With every class enumerated, every STAVE input offers at least as many via access points as its kit counterpart, or 1 % fewer for stave_inv_2 A, except C of stave_maj3_1, which offers 5.3 against at least 16.1 (library:target:pin_access, see Cells, section stave_maj3_1), and CLK and D of stave_dff_1, which offer 26.4 and 24.1 against 30.1 and 44.5 on sg13g2_dfrbpq_1 (library:target:dff_pin_access). The CLK pad is 0.33 by 0.34 um against the kit's 0.54 by 0.32 um, and both Metal2 clock runs of the flip-flop cross the strap of D under their OBS. Both are listed misses. The outputs of stave_inv_2, both NAND2, stave_aoi21_1 and stave_dff_1 offer fewer than the kit's, because each is a single 0.23 um strap, with bars to other drains 0.16 um wide that cannot take a via, where the kit draws wider straps, an arm or a second strap.
 
 ### Using STAVE in OpenROAD-flow-scripts
 
@@ -103,13 +104,26 @@ lef/stave.lef defines no site. Its macros name CoreSite, which the kit defines i
 | Leakage | an operating point for every input state, counting the power of VDD and of every input held at VDD; the cell value is the mean |
 | Internal energy | for each edge, half the energy drawn from VDD plus half that returned to VSS, less half the load's CV2 and less leakage over the window, so a rise and a fall add up to the cycle's supply energy less the load's CV2 |
 
+A flip-flop has decks of its own. Each run first stores a known value with a fast clock pulse, so that the edge that counts always changes Q.
+
+| Item | Value |
+|---|---|
+| Clock to Q | one deck over the 7 by 7 table of CLK slew and load, with a CLK rise that sets Q and one that clears it; D moves with fast edges well before each |
+| Capture | Q lies within 10 % of VDD of the new level 0.5 ns after the later of the clock ramp and the data ramp, and started at the other level |
+| Setup, hold | bisection in 8 steps over a bracket set by the two ramps, on the 4 by 4 grid of D slew by CLK slew (0.0186, 0.51636, 1.263 and 2.5074 ns), for D rising and falling; the value written is the last lead that captured, and the deck prints every trial, which Python replays to check the search |
+| Pulse width | the same bisection on the width of a CLK high and a CLK low pulse at each of the four CLK slews, storing 1 and storing 0, the greater kept |
+| Leakage | every state of CLK, D and Q, reached by a 100 us transient with gear integration, because an operating point cannot pick the stored state |
+| Energy | the internal energy of a CLK rise that switches Q, over the 7 by 7 table, and of CLK and D edges that leave Q as it is, over the slews |
+
+The kit's sg13g2_dfrbpq_1 runs with RESET_B held at VDD, and only at the grid points around the report's 40 ps and 10 fF and at the largest load, where the second simulation reads it, to keep both flip-flops at both corners within the time budget. The Liberty gives the flip-flop an `ff` group, a `rising_edge` arc from CLK to Q, `setup_rising` and `hold_rising` tables on D and `min_pulse_width` on CLK, as the kit's Liberty writes them, and `python cells/specify.py` writes the clock path, `$setuphold` and `$width` into its Verilog model, the timing checks at the sharpest edges of their tables.
+
 `python -m stave.char.liberty` writes build/lib/stave_CORNER.lib from build/char alone. It refuses a table of the wrong shape, a value that is not finite, a transition of zero or less, a pin capacitance outside 0 to 0.1 pF, a leakage of zero or less and a missing arc, and it reads each file back with liberty-parser before keeping it. The committed lib/ files are copies of build/lib. `python cells/specify.py --liberty lib/stave_typ_1p20V_25C.lib` writes the specify block of every Verilog model from the typical Liberty at the second slew and the second load of the table (0.0966 ns, 0.0234 pF), and pytest checks that the committed models carry those delays.
 
 The kit has no majority cell, so stave_maj3_1 is set beside the majority that yosys maps onto the kit's typical Liberty (stave/char/mapped.py, on the one-line RTL stave/char/maj3.v): two sg13g2_nand2_1 and one sg13g2_o21ai_1. `python -m stave.char --list` names the kit cells of that mapping, so `make extract` extracts them, and the characteriser runs them as one subcircuit of their extracted netlists, joined without wires. The mapping and the composite netlist are written beside the corner folders in build/char.
 
 The CI run recorded in the section Sign-off characterised our six cells, the five kit counterparts and the mapped majority at both corners, 92 ngspice runs, in 341 s on two cores, within the 10 minutes that the plan allows. On eight cores with eight jobs the same runs took 103 s.
 
-reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our single-stage cells have the kit's area, 7 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 14 % shorter, rising delays within 4 %, and FO4 stage delays from 5 % shorter to 2 % longer. stave_maj3_1 takes 62 % of the mapped majority's area, and its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage. It misses the architecture's target of 100 ps for the cell (STAVE architecture, section Sizing and the row), which no two-stage static majority reaches at 10 fF. The miss stands on signoff/pending as library:target:maj3_delay, and the document Cells gives the reason and the sizing study behind it. `python -m stave.char.crosscheck` simulates stave_inv_1 and sg13g2_inv_1 again in decks of its own, an FO4 chain and one run at exactly 40 ps and 10 fF, and the report is written only when each figure lies within its tolerance of the tables (4.5 % for FO4, 7.5 % for delay, 9 % for slew). The FO4 rise and fall of an inverter lie only 2 % to 9 % apart, so that check catches a factor of 2 but not in general exchanged FO4 edges. Exchanged tables are caught by the point figures, whose rise and fall differ by 11 % or more.
+reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our single-stage cells have the kit's area, 7 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 14 % shorter, rising delays within 4 %, and FO4 stage delays from 5 % shorter to 2 % longer. stave_maj3_1 takes 62 % of the mapped majority's area, and its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage. It misses the architecture's target of 100 ps for the cell (STAVE architecture, section Sizing and the row), which no two-stage static majority reaches at 10 fF. stave_dff_1 takes 78 % of the area of sg13g2_dfrbpq_1, run with RESET_B held high, and its clock to Q at 40 ps and 10 fF is 140.6 ps against 176.6 ps on the worst edges, 0.80 of the kit's (0.78 at the slow corner), within the target of 0.9. Most of the width saving comes from having no reset. Its setup is shorter (22 ps against 121 ps) and its hold longer (4 ps against -89 ps), D and CLK present 2.8 and 1.9 times the kit's capacitance, and each clock edge takes 1.36 times the kit's energy (Cells, section stave_dff_1). The miss stands on signoff/pending as library:target:maj3_delay, and the document Cells gives the reason and the sizing study behind it. `python -m stave.char.crosscheck` simulates stave_inv_1 and sg13g2_inv_1 again in decks of its own, an FO4 chain and one run at exactly 40 ps and 10 fF, and the report is written only when each figure lies within its tolerance of the tables (4.5 % for FO4, 7.5 % for delay, 9 % for slew). The FO4 rise and fall of an inverter lie only 2 % to 9 % apart, so that check catches a factor of 2 but not in general exchanged FO4 edges. Exchanged tables are caught by the point figures, whose rise and fall differ by 11 % or more. The flip-flops are simulated again in decks of their own too, with their own stimulus and their own bisection: clock to Q at 18.6 ps CLK slew and 300 fF within 2 %, where the rise and fall of each flip-flop at each corner lie at least 4.8 % apart, and setup at 516 ps D slew and 18.6 ps CLK slew within 5 %, which takes the characteriser's bisection step.
 
 ## Voter bench and Monte Carlo
 
@@ -121,13 +135,13 @@ scripts/voter_threshold.py compares the six thresholds at typ with a second simu
 
 ## LEF
 
-lef/stave.lef is written by `python -m stave.lef` from the GDS. Each pin lists its Metal1 shapes in the .subckt order, inputs carry `ANTENNAGATEAREA` and outputs `ANTENNADIFFAREA`, both traced from the layout (the gate area that an input's poly reaches, and the contacted diffusion on an output's net). Every macro names `SITE CoreSite`, which the kit defines in its cell LEF, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, and not in its technology LEF. A block of STAVE cells alone is floorplanned with the technology LEF, the kit's cell LEF and lef/stave.lef read in that order: OpenROAD's initialize_floorplan then makes CoreSite rows, while without the kit's cell LEF it reports the site unknown (ODB-0186).
+lef/stave.lef is written by `python -m stave.lef` from the GDS. Each pin lists its Metal1 shapes in the .subckt order, inputs carry `ANTENNAGATEAREA` and outputs `ANTENNADIFFAREA`, both traced from the layout (the gate area that an input's poly reaches, and the contacted diffusion on an output's net). D of stave_dff_1 enters through a transmission gate and reaches no gate, so it carries the `ANTENNADIFFAREA` of that gate's diffusion instead. The flip-flop wires its two clock phases in Metal2 inside the cell, and every Metal2 shape is written as an OBS, clear of the pins. Every macro names `SITE CoreSite`, which the kit defines in its cell LEF, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, and not in its technology LEF. A block of STAVE cells alone is floorplanned with the technology LEF, the kit's cell LEF and lef/stave.lef read in that order: OpenROAD's initialize_floorplan then makes CoreSite rows, while without the kit's cell LEF it reports the site unknown (ODB-0186).
 
 Output straps are 0.23 um wide and input pads 0.32 um wide and at least 0.33 um tall, as on the kit's cells. The C pad of stave_maj3_1 lies between the Metal1 tracks of A and B, so it is 0.83 um long and 0.21 um tall, enough for a Via1 with its enclosure. It offers about a third of the via access points of the fewest kit input it is compared with, a listed miss (library:target:pin_access, section Routed block).
 
 ## PCells in KLayout
 
-The library STAVE registers MosStack, Tap, Inv, Nand2, Aoi21 and Maj3. To place them in the editor, start KLayout from the project's root with
+The library STAVE registers MosStack, Tap, Inv, Nand2, Aoi21, Maj3 and Dff. To place them in the editor, start KLayout from the project's root with
 
     klayout -e -rm klayout/stave_library.py
 
@@ -154,6 +168,8 @@ In a script, call `stave.library.check(pcell, params)` before `layout.create_cel
 | | w_n, w_p | 0.30 to 0.96 um, 0.98 to 1.24 um |
 | Maj3 | f | 1 to 4, the fingers of the output inverter |
 | | w_n, w_p | 0.64 to 0.96 um and 0.64 to 0.97 um, adding up to at most 1.61 um |
+| Dff | f | 1 or 2, the fingers of the output inverter (21 and 22 sites) |
+| | w_n, w_p | 0.74 um and 1.04 um only, the width of the clock, master-inverter and slave-gate devices |
 
 The contact letters of MosStack are `c` (every contact that fits), `s` (shared diffusion, no contact), `u` (all but the lowest), `d` (all but the highest), `t` (the top one) and `b` (the bottom one). A split column lets a Metal1 bar of another net pass over it inside the diffusion, which is how the multi-finger NAND2 and the AOI21 join their inner nodes without Metal2. A strap that holds a single contact is lengthened to the Metal1 minimum area (M1.d), away from the free end of a split column and otherwise towards the middle of the row, and a gate shorter than the GatPoly minimum area (Gat.e) is lengthened the same way. In a cell, the wiring covers both.
 
@@ -168,10 +184,10 @@ The ranges are narrower than the row allows where a split column needs a free co
 | Taps | 0.30 um Activ strip under each rail with one contact per site, pSD over the VSS strip |
 | NWell | y = 1.75 um to 4.17 um, 0.24 um past each side |
 | Devices | nMOS Activ from y = 0.48 um, pMOS Activ up to y = 3.30 um, L = 0.13 um, contacted gate pitch 0.51 um |
-| Pins | Metal1 on 8/0 and 8/2, labels on 8/25, in the .subckt order (Y, inputs, VDD, VSS) |
+| Pins | Metal1 on 8/0 and 8/2, labels on 8/25, in the .subckt order (output, inputs, VDD, VSS) |
 
 A single-strip cell is ceil((n.f + 1) x 0.51 / 0.48) sites wide, and its diffusion is centred, so at n.f = 15 two neighbours' diffusions stand exactly Act.b (0.21 um) apart.
 
 ## Tests
 
-pytest checks the widths against the sizing rule (INV for f = 1 to 8 and at f = 15, NAND2 for f = 1, 2, 4, 6 and 8, AOI21 at f = 1), every PCell parameter just past its limit and at it, the contact rows at every width on the grid, the narrowest contacted devices through the kit's DRC deck (run_drc.py without the density rules), the library against build/gds by XOR, the schematics generated from parameters against the committed ones, the pin sizes of every row-cell variant, the antenna areas of stave_inv_1 and stave_inv_2 against a hand calculation, the LEF writer on garbled inputs, the rule values in stave/tech.py against the kit's rule file, make itself, run in a copy of the project with one step made to fail, the characteriser's parsing of ngspice output and its stops on a missing, short or non-numeric result (with a stand-in ngspice), the pick of the slowest side state in both orders, the energy and leakage accounting against hand calculations, the Liberty writer at each of its limits, the specify generator, the cross-check's tolerances, the yosys mapping of the majority and its composite netlist, the Monte Carlo report and the threshold comparison at each of their limits and on missing or garbled inputs, and the fast input of stave_maj3_1 in the committed Liberty. The block's readers are tested on trimmed copies of real flow outputs and on hand-made cases: the router's log and our DEF sum at each edge of their tolerance, the DRC report, OpenSTA's reports with an unconstrained endpoint, a missing section or a garbled number, the stage check with a swapped edge and a doubled delay, the netlist audit with an added kit cell, a data buffer, a lost or re-mastered instance, pin access with a copy that is not unique, and the comparison with a worse figure that has no explanation. The delay target of stave_maj3_1 is kept as a strict xfail, a listed miss whose reason names its row library:target:maj3_delay. The via access points of the MAJ3 inputs are kept the same way, under library:target:pin_access. `python -m stave.pending`, which pytest runs on the project, fails when an xfail is not strict, names no row of signoff/pending or names one that is missing, when a library:target: row is named by no xfail, and when a test is skipped. Our own test inputs are in tests/cases/, and the planted faults in tests/faults/.
+pytest checks the widths against the sizing rule (INV for f = 1 to 8 and at f = 15, NAND2 for f = 1, 2, 4, 6 and 8, AOI21 at f = 1), every PCell parameter just past its limit and at it, the contact rows at every width on the grid, the narrowest contacted devices through the kit's DRC deck (run_drc.py without the density rules), the library against build/gds by XOR, the schematics generated from parameters against the committed ones, the pin sizes of every row-cell variant, the antenna areas of stave_inv_1 and stave_inv_2 against a hand calculation, the LEF writer on garbled inputs, the rule values in stave/tech.py against the kit's rule file, make itself, run in a copy of the project with one step made to fail, the characteriser's parsing of ngspice output and its stops on a missing, short or non-numeric result (with a stand-in ngspice), the pick of the slowest side state in both orders, the energy and leakage accounting against hand calculations, the Liberty writer at each of its limits, the specify generator, the cross-check's tolerances, the yosys mapping of the majority and its composite netlist, the Monte Carlo report and the threshold comparison at each of their limits and on missing or garbled inputs, and the fast input of stave_maj3_1 in the committed Liberty. For the flip-flop they check the parsing of each kind of its runs on committed log excerpts, the bisection's pick just past its limit in both directions, a run whose Q never captures, its Liberty writer and read-back, the kit's flip-flop read from an excerpt of the kit's Liberty, the report's interpolation of setup and hold against a hand calculation, the second simulation's tolerances against a factor of 2 and exchanged edges, its specify block with the timing checks, and its width and its clock to Q against the kit's in the committed LEF and report. The block's readers are tested on trimmed copies of real flow outputs and on hand-made cases: the router's log and our DEF sum at each edge of their tolerance, the DRC report, OpenSTA's reports with an unconstrained endpoint, a missing section or a garbled number, the stage check with a swapped edge and a doubled delay, the netlist audit with an added kit cell, a data buffer, a lost or re-mastered instance, pin access with a copy that is not unique, and the comparison with a worse figure that has no explanation. The delay target of stave_maj3_1 is kept as a strict xfail, a listed miss whose reason names its row library:target:maj3_delay. The via access points of the MAJ3 inputs are kept the same way, under library:target:pin_access. `python -m stave.pending`, which pytest runs on the project, fails when an xfail is not strict, names no row of signoff/pending or names one that is missing, when a library:target: row is named by no xfail, and when a test is skipped. Our own test inputs are in tests/cases/, and the planted faults in tests/faults/.

@@ -86,6 +86,31 @@ Slowest input at the report's point: A of stave_nand2_2, B of sg13g2_nand2_2 (B 
 
 Slowest input at the report's point: A2 of stave_aoi21_1, A2 of sg13g2_a21oi_1 (A2 in the kit's Liberty).
 
+### stave_dff_1 and sg13g2_dfrbpq_1
+
+Clock to Q and the slew of Q are read at 40 ps CLK slew and 10 fF. Setup and hold are read at 40 ps D and CLK slew by bilinear interpolation in the 4 by 4 tables, as OpenSTA reads them, and each row gives the greater of D rising and D falling. The minimum pulse widths are read at 40 ps CLK slew. Energy per clock edge is the mean internal energy of the four CLK edges of two cycles in which Q switches once: a CLK rise that switches Q (the mean of Q rising and Q falling at 10 fF), a CLK rise that leaves Q as it is and two CLK falls. The last three have D equal to Q and take the greater energy of Q low and Q high, as the characteriser keeps it. All four are read at 40 ps CLK slew, and the kit's Liberty column takes the same edges from its internal_power groups. A ratio is left out where either figure is not positive, as a hold time often is not.
+
+| Figure | stave_dff_1 | sg13g2_dfrbpq_1, our characteriser | sg13g2_dfrbpq_1, kit Liberty | STAVE / kit, same characteriser |
+|---|---|---|---|---|
+| Area (um2) | 38.1 | 48.99 | 48.99 | 0.78 |
+| Clock to Q, output rising (ps) | 140.6 | 169.6 | 192.9 | 0.83 |
+| Clock to Q, output falling (ps) | 138.3 | 176.6 | 186.6 | 0.78 |
+| Clock to Q, worst edge (ps) | 140.6 | 176.6 | 192.9 | 0.80 |
+| Slew of Q, rising (ps) | 50.99 | 51.55 | 51.68 | 0.99 |
+| Slew of Q, falling (ps) | 50.11 | 40.28 | 40.34 | 1.24 |
+| Setup, worse D edge (ps) | 22.18 | 120.6 | 116.3 | 0.18 |
+| Hold, worse D edge (ps) | 3.995 | -89.23 | -36.56 | n/a |
+| Minimum CLK pulse, high (ps) | 78.19 | 87.83 | 125.3 | 0.89 |
+| Minimum CLK pulse, low (ps) | 89.52 | 138.8 | 162.1 | 0.65 |
+| CLK capacitance (fF) | 6.17 | 3.278 | 2.753 | 1.88 |
+| D capacitance (fF) | 5.691 | 2.045 | 1.42 | 2.78 |
+| Leakage, mean of states (pW) | 418.6 | 487.4 | 543.3 | 0.86 |
+| Energy per clock edge (fJ) | 19.8 | 14.56 | 19.63 | 1.36 |
+
+The kit has no flip-flop without a reset. sg13g2_dfrbpq_1 is the one a user of the kit would take, and it was run with RESET_B held high. stave_dff_1 is 21 sites wide against 27 for sg13g2_dfrbpq_1, and most of that saving comes from having no reset devices.
+
+The worse setup comes from D falling in stave_dff_1 and D falling in sg13g2_dfrbpq_1 (D rising in the kit's Liberty), the worse hold from D rising and D falling (D falling).
+
 ### stave_maj3_1 and mapped_maj3
 
 The kit has no cell for (A&B)|(B&C)|(A&C), so mapped_maj3 is the function of stave/char/maj3.v as Yosys 0.69+post maps it onto the cells of sg13g2_stdcell_typ_1p20V_25C: two sg13g2_nand2_1 and one sg13g2_o21ai_1, 23.59 um2 by the kit's LEF. Its instances are X1 sg13g2_nand2_1 (A=A, B=C, Y=n1); X2 sg13g2_o21ai_1 (A1=A, A2=C, B1=B, Y=n2); X3 sg13g2_nand2_1 (A=n1, B=n2, Y=Y). Our characteriser ran it as one subcircuit of the kit cells' extracted netlists, joined without wires. Its kit Liberty column is timed through those cells' own tables, input to output, with each inner net loaded by the Liberty capacitance of the pins it drives. The Liberty has no switching energy for the composite, because its internal power leaves out the charge of the inner nets, so that row reads n/a.
@@ -186,6 +211,31 @@ Slowest input at the report's point: A of stave_nand2_2, B of sg13g2_nand2_2 (B 
 
 Slowest input at the report's point: A2 of stave_aoi21_1, A2 of sg13g2_a21oi_1 (A2 in the kit's Liberty).
 
+### stave_dff_1 and sg13g2_dfrbpq_1
+
+Clock to Q and the slew of Q are read at 40 ps CLK slew and 10 fF. Setup and hold are read at 40 ps D and CLK slew by bilinear interpolation in the 4 by 4 tables, as OpenSTA reads them, and each row gives the greater of D rising and D falling. The minimum pulse widths are read at 40 ps CLK slew. Energy per clock edge is the mean internal energy of the four CLK edges of two cycles in which Q switches once: a CLK rise that switches Q (the mean of Q rising and Q falling at 10 fF), a CLK rise that leaves Q as it is and two CLK falls. The last three have D equal to Q and take the greater energy of Q low and Q high, as the characteriser keeps it. All four are read at 40 ps CLK slew, and the kit's Liberty column takes the same edges from its internal_power groups. A ratio is left out where either figure is not positive, as a hold time often is not.
+
+| Figure | stave_dff_1 | sg13g2_dfrbpq_1, our characteriser | sg13g2_dfrbpq_1, kit Liberty | STAVE / kit, same characteriser |
+|---|---|---|---|---|
+| Area (um2) | 38.1 | 48.99 | 48.99 | 0.78 |
+| Clock to Q, output rising (ps) | 218.2 | 268.9 | 294.8 | 0.81 |
+| Clock to Q, output falling (ps) | 213.4 | 279.8 | 289 | 0.76 |
+| Clock to Q, worst edge (ps) | 218.2 | 279.8 | 294.8 | 0.78 |
+| Slew of Q, rising (ps) | 79.38 | 80.2 | 79.9 | 0.99 |
+| Slew of Q, falling (ps) | 81.03 | 66.31 | 66.07 | 1.22 |
+| Setup, worse D edge (ps) | 35.68 | 199.5 | 195.2 | 0.18 |
+| Hold, worse D edge (ps) | 3.724 | -142.2 | -51.35 | n/a |
+| Minimum CLK pulse, high (ps) | 121.7 | 142.7 | 174.3 | 0.85 |
+| Minimum CLK pulse, low (ps) | 142.3 | 221.4 | 241.8 | 0.64 |
+| CLK capacitance (fF) | 5.931 | 3.154 | 2.57 | 1.88 |
+| D capacitance (fF) | 5.605 | 1.953 | 1.345 | 2.87 |
+| Leakage, mean of states (pW) | 2249 | 2479 | 2516 | 0.91 |
+| Energy per clock edge (fJ) | 16.31 | 12.42 | 17.82 | 1.31 |
+
+The kit has no flip-flop without a reset. sg13g2_dfrbpq_1 is the one a user of the kit would take, and it was run with RESET_B held high. stave_dff_1 is 21 sites wide against 27 for sg13g2_dfrbpq_1, and most of that saving comes from having no reset devices.
+
+The worse setup comes from D falling in stave_dff_1 and D rising in sg13g2_dfrbpq_1 (D rising in the kit's Liberty), the worse hold from D rising and D falling (D falling).
+
 ### stave_maj3_1 and mapped_maj3
 
 The kit has no cell for (A&B)|(B&C)|(A&C), so mapped_maj3 is the function of stave/char/maj3.v as Yosys 0.69+post maps it onto the cells of sg13g2_stdcell_typ_1p20V_25C: two sg13g2_nand2_1 and one sg13g2_o21ai_1, 23.59 um2 by the kit's LEF. Its instances are X1 sg13g2_nand2_1 (A=A, B=C, Y=n1); X2 sg13g2_o21ai_1 (A1=A, A2=C, B1=B, Y=n2); X3 sg13g2_nand2_1 (A=n1, B=n2, Y=Y). Our characteriser ran it as one subcircuit of the kit cells' extracted netlists, joined without wires. Its kit Liberty column is timed through those cells' own tables, input to output, with each inner net loaded by the Liberty capacitance of the pins it drives. The Liberty has no switching energy for the composite, because its internal power leaves out the charge of the inner nets, so that row reads n/a.
@@ -206,7 +256,7 @@ Slowest input at the report's point: A of stave_maj3_1, A of mapped_maj3 (A in t
 
 ## Second simulations
 
-`python -m stave.char.crosscheck`, run by `make report` before this file is written, simulates two inverters again in decks of their own. The FO4 figures come from a chain in which every stage drives four copies of the cell, and the point figures from one run at exactly 40 ps and 10 fF, where the tables are interpolated. The report is not written unless each figure lies within its tolerance of the tables.
+`python -m stave.char.crosscheck`, run by `make report` before this file is written, simulates two inverters and two flip-flops again in decks of their own. The FO4 figures come from a chain in which every stage drives four copies of the cell, and the point figures from one run at exactly 40 ps and 10 fF, where the tables are interpolated. The flip-flops are run at grid points of their tables, clock to Q at 18.6 ps CLK slew and 300 fF and setup at 516.36 ps D slew and 18.6 ps CLK slew. Setup is found by bisection on the lead of the D edge over the CLK edge, with Q judged a full high phase after the edge. The report is not written unless each figure lies within its tolerance of the tables.
 
 | Cell | Corner | Figure | Tables (ps) | Second simulation (ps) | Difference (%) | Tolerance (%) |
 |---|---|---|---|---|---|---|
@@ -222,6 +272,14 @@ Slowest input at the report's point: A of stave_maj3_1, A of mapped_maj3 (A in t
 | sg13g2_inv_1 | typ_1p20V_25C | Delay at the point, output falling | 45.2 | 47.7 | +5.5 | 7.5 |
 | sg13g2_inv_1 | typ_1p20V_25C | Slew at the point, output rising | 50.6 | 47.4 | -6.2 | 9 |
 | sg13g2_inv_1 | typ_1p20V_25C | Slew at the point, output falling | 38.4 | 35.5 | -7.6 | 9 |
+| stave_dff_1 | typ_1p20V_25C | Clock to Q at its point, output rising | 870.6 | 870.5 | -0.0 | 2 |
+| stave_dff_1 | typ_1p20V_25C | Clock to Q at its point, output falling | 789.3 | 790.5 | +0.2 | 2 |
+| stave_dff_1 | typ_1p20V_25C | Setup at its point, D rising | 196.3 | 193.0 | -1.7 | 5 |
+| stave_dff_1 | typ_1p20V_25C | Setup at its point, D falling | 155.7 | 151.0 | -3.0 | 5 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Clock to Q at its point, output rising | 960.4 | 960.6 | +0.0 | 2 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Clock to Q at its point, output falling | 815.4 | 805.4 | -1.2 | 2 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Setup at its point, D rising | 281.0 | 280.0 | -0.4 | 5 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Setup at its point, D falling | 311.5 | 309.0 | -0.8 | 5 |
 | stave_inv_1 | slow_1p08V_125C | FO4 stage delay, output rising | 100.0 | 96.2 | -3.7 | 4.5 |
 | stave_inv_1 | slow_1p08V_125C | FO4 stage delay, output falling | 94.0 | 95.9 | +2.1 | 4.5 |
 | stave_inv_1 | slow_1p08V_125C | Delay at the point, output rising | 70.8 | 72.2 | +2.1 | 7.5 |
@@ -234,3 +292,11 @@ Slowest input at the report's point: A of stave_maj3_1, A of mapped_maj3 (A in t
 | sg13g2_inv_1 | slow_1p08V_125C | Delay at the point, output falling | 66.6 | 68.1 | +2.3 | 7.5 |
 | sg13g2_inv_1 | slow_1p08V_125C | Slew at the point, output rising | 76.2 | 73.6 | -3.4 | 9 |
 | sg13g2_inv_1 | slow_1p08V_125C | Slew at the point, output falling | 61.2 | 58.7 | -4.1 | 9 |
+| stave_dff_1 | slow_1p08V_125C | Clock to Q at its point, output rising | 1364.8 | 1363.3 | -0.1 | 2 |
+| stave_dff_1 | slow_1p08V_125C | Clock to Q at its point, output falling | 1299.9 | 1297.6 | -0.2 | 2 |
+| stave_dff_1 | slow_1p08V_125C | Setup at its point, D rising | 247.2 | 245.0 | -0.9 | 5 |
+| stave_dff_1 | slow_1p08V_125C | Setup at its point, D falling | 213.3 | 208.0 | -2.5 | 5 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Clock to Q at its point, output rising | 1517.0 | 1507.2 | -0.6 | 2 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Clock to Q at its point, output falling | 1343.3 | 1331.5 | -0.9 | 2 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Setup at its point, D rising | 392.9 | 389.0 | -1.0 | 5 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Setup at its point, D falling | 409.8 | 410.0 | +0.0 | 5 |
