@@ -55,6 +55,23 @@ def numbers(name, values):
     return f"compose {name} values {' '.join(f'({value:.6e})' if value < 0 else f'{value:.6e}' for value in values)}"
 
 
+def table_vectors(slews, loads, step=None):
+    """The ramps of every table point, and the compose lines of its ramps, settling times, steps and loads.
+
+    step(load) gives the time step in ns where the point's own step does not fit.
+    """
+    ramps, settles, steps, farads = [], [], [], []
+    for slew in slews:
+        for load in loads:
+            ramp, settle, own = point(slew, load)
+            ramps.append(ramp * 1e-9)
+            settles.append(settle * 1e-9)
+            steps.append((own if step is None else step(load)) * 1e-9)
+            farads.append(load * 1e-12)
+    return ramps, [numbers("ramps", ramps), numbers("settles", settles), numbers("steps", steps),
+                   numbers("loads", farads)]
+
+
 def edge_measures(pin, output, edge, sense, vdd, start, end):
     """measure lines for one input edge, the window running from start to end."""
     out_edge = edge if sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
@@ -88,15 +105,8 @@ def arc(cell, corner, pin, side, sense, slews=SLEWS_NS, loads=LOADS_PF):
         "set numdgt=10",
     ]
 
-    ramps, settles, steps, farads = [], [], [], []
-    for slew in slews:
-        for load in loads:
-            ramp, settle, step = point(slew, load)
-            ramps.append(ramp * 1e-9)
-            settles.append(settle * 1e-9)
-            steps.append(step * 1e-9)
-            farads.append(load * 1e-12)
-    lines += [numbers("ramps", ramps), numbers("settles", settles), numbers("steps", steps), numbers("loads", farads)]
+    ramps, vectors = table_vectors(slews, loads)
+    lines += vectors
 
     rise, out_rise = edge_measures(lower, output, "rise", sense, corner.vdd, "t0", "t1")
     fall, out_fall = edge_measures(lower, output, "fall", sense, corner.vdd, "t1", "t2")
@@ -220,16 +230,8 @@ def clock_arc(cell, corner, slews=SLEWS_NS, loads=LOADS_PF):
         "set num_threads=1",
         "set numdgt=10",
     ]
-    ramps, settles, steps, farads = [], [], [], []
-    for slew in slews:
-        for load in loads:
-            edge, settle, _ = point(slew, load)
-            ramps.append(edge * 1e-9)
-            settles.append(settle * 1e-9)
-            steps.append(output_step(load) * 1e-9)
-            farads.append(load * 1e-12)
-    lines += [numbers("ramps", ramps), numbers("settles", settles), numbers("steps", steps),
-              numbers("loads", farads)]
+    ramps, vectors = table_vectors(slews, loads, output_step)
+    lines += vectors
 
     half, low, high = DELAY * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
     measures = []

@@ -299,18 +299,7 @@ def cell_lines(cell):
 
     # Input pins
     for pin in cell.inputs:
-        figures = cell.capacitance[pin]
-        lines += [
-            f"    pin ({pin}) {{",
-            '      direction : "input";',
-            f"      max_transition : {number(MAX_TRANSITION_NS)};",
-            f"      capacitance : {number((figures['rise'] + figures['fall']) / 2)};",
-            f"      rise_capacitance : {number(figures['rise'])};",
-            f"      rise_capacitance_range ({', '.join(number(value) for value in figures['rise_range'])});",
-            f"      fall_capacitance : {number(figures['fall'])};",
-            f"      fall_capacitance_range ({', '.join(number(value) for value in figures['fall_range'])});",
-            "    }",
-        ]
+        lines += pin_lines(pin, cell.capacitance[pin]) + ["    }"]
     lines.append("  }")
     return lines
 
