@@ -150,7 +150,7 @@ The third review read the delay and width targets of STAVE architecture, section
    * - T1
      - the DFF target was set against dfrbpq_1's reset arc, so it asked for parity, not a gain
      - clock to Q at most 0.9 of dfrbpq_1's in the same run, and the comparison says that most of the width saving comes from having no reset
-     - the stave_dff_1 section of reports/kit_compare.md, written by ``make report`` from one characterisation run of both cells on their extracted netlists: 0.80 at typ_1p20V_25C (140.6 ps against 176.6 ps, worst edges at 40 ps and 10 fF) and 0.78 at slow_1p08V_125C, with the sentence on the reset; pytest ``test_clock_to_q_is_at_most_0_9_of_the_kits_in_the_same_run`` and ``test_stave_dff_1_is_at_most_21_sites`` read the committed report and LEF; ``python -m stave.char.crosscheck`` simulates clock to Q and setup of both flip-flops again in decks of their own
+     - the stave_dff_1 section of reports/kit_compare.md, written by ``make report`` from one characterisation run of both cells on their extracted netlists: 0.80 at typ_1p20V_25C (142.0 ps against 176.6 ps, worst edges at 40 ps and 10 fF) and 0.79 at slow_1p08V_125C, with the sentence on the reset; pytest ``test_clock_to_q_is_at_most_0_9_of_the_kits_in_the_same_run`` and ``test_stave_dff_1_is_at_most_21_sites`` read the committed report and LEF; ``python -m stave.char.crosscheck`` simulates clock to Q and setup of both flip-flops again in decks of their own
    * - T2
      - AOI22 at 0.9 of a22oi_1 cannot fit 6 sites, because its worst arc rises through two pMOS in series
      - falling arcs at most 0.9 of a22oi_1's, the worst arc at most a22oi_1's

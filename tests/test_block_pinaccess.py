@@ -71,8 +71,9 @@ def test_a_macro_without_signal_pins_fails():
 
 # LIBRARY DESIGN
 
-def test_the_copies_take_every_track_phase_in_both_orientations():
-    places = pinaccess.placements()
+@pytest.mark.parametrize("sites", [3, 13, 21, 24, 27])
+def test_the_copies_take_every_track_phase_in_both_orientations(sites):
+    places = pinaccess.placements(pinaccess.slot_sites(sites))
     assert len(places) == 112 and len({name for name, *_ in places}) == 112
     for orientation in pinaccess.ORIENTATIONS:
         xs = {round(x % 0.42, 3) for _, x, _, turned in places if turned == orientation}
@@ -80,11 +81,30 @@ def test_the_copies_take_every_track_phase_in_both_orientations():
         assert len(xs) == 7 and len(ys) == 8
 
 
-def test_the_copies_do_not_overlap():
-    widest = 13 * pinaccess.SITE
-    for _, x, y, _ in pinaccess.placements():
-        others = [(x2, y2) for _, x2, y2, _ in pinaccess.placements() if y2 == y and x2 > x]
-        assert all(x2 - x >= widest for x2, _ in others)
+@pytest.mark.parametrize("sites", [3, 13, 14, 21, 24, 27])
+def test_the_copies_leave_the_gap_between_them(sites):
+    places = pinaccess.placements(pinaccess.slot_sites(sites))
+    for _, x, y, _ in places:
+        others = [x2 for _, x2, y2, _ in places if y2 == y and x2 > x]
+        assert all(x2 - x >= (sites + pinaccess.GAP_SITES) * pinaccess.SITE - 1e-9 for x2 in others)
+
+
+@pytest.mark.parametrize("sites, slot", [(3, 17), (13, 17), (14, 18), (20.5, 25), (21, 25), (24, 29), (27, 31)])
+def test_the_pitch_of_the_copies_by_hand(sites, slot):
+    # 24 sites and the gap make 28, a multiple of the seven track phases, so the pitch goes on to 29
+    assert pinaccess.slot_sites(sites) == slot
+
+
+def test_the_width_of_a_cell_comes_from_its_lef(tmp_path):
+    lef = tmp_path / "cells.lef"
+    lef.write_text("MACRO one\n  SIZE 10.08 BY 3.78 ;\nEND one\nMACRO two\n  SIZE 10.08 3.78 ;\nEND two\n")
+    other = tmp_path / "other.lef"
+    other.write_text("MACRO zero\n  SIZE 1.44 BY 3.78 ;\nEND zero\n")
+    assert pinaccess.macro_sites([other, lef], "one") == pytest.approx(21)
+    with pytest.raises(BlockError, match="MACRO two has no SIZE"):
+        pinaccess.macro_sites([lef], "two")
+    with pytest.raises(BlockError, match="no MACRO three"):
+        pinaccess.macro_sites([lef], "three")
 
 
 def test_only_the_named_pins_are_connected():
@@ -165,8 +185,6 @@ def test_every_maj3_input_offers_as_many_via_access_points_as_the_inputs_of_its_
     assert min(ours) >= min(kit)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (library:target:dff_pin_access): the CLK pad of stave_dff_1 is "
-                                       "smaller than the kit's and its Metal2 clock runs cross the strap of D")
 def test_every_dff_input_offers_as_many_via_access_points_as_the_kits(tmp_path):
     lef_files = pinaccess.lefs(STAVE_LEF)
     pins = ("CLK", "D")

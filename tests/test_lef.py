@@ -174,6 +174,18 @@ def test_the_flip_flop_data_input_reaches_diffusion_and_its_metal2_is_obstructio
     assert (upper & region(layout, top, tech.Metal1_pin)).is_empty()
 
 
+# The clock runs may cross the ends of the strap of D, never a pad.
+@pytest.mark.parametrize("f", [1, 2])
+def test_no_metal2_lies_over_a_flip_flop_signal_pad(f):
+    layout, top = make("Dff", {"f": f})
+    upper = region(layout, top, tech.Metal2)
+    pads = region(layout, top, tech.Metal1_pin)
+    for name in ("Q", "CLK", "D"):
+        pad = pads.interacting(label_metal(layout, top, name))
+        assert not pad.is_empty(), name
+        assert (upper & pad).is_empty(), name
+
+
 def test_a_diffusion_only_input_of_another_name_fails(tmp_path, monkeypatch):
     # Q read as an input reaches the output drains and no gate.
     monkeypatch.delitem(lef.DIRECTION, "Q")

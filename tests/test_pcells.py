@@ -68,6 +68,55 @@ def test_no_cell_is_wider_than_its_kit_counterpart(cell, sites):
     assert outline(pcell, params)[2] <= sites * 0.48 + 1e-9
 
 
+
+# RAIL VIAS
+# The power grid lands via stacks on the rails whose Metal2 spans 0.145 um either side of each rail's centre line, so
+# a cell's Metal2 keeps M2.b = 0.21 um inside that.
+METAL2_BAND = (0.355, 3.425)
+
+
+def metal2_past_the_band(layout, top):
+    """Bottom and top, in um above the cell's prBoundary, of every Metal2 shape that leaves the band."""
+    boundary = db.Region(top.begin_shapes_rec(layout.layer(*tech.prBoundary))).bbox()
+    if boundary.empty():
+        raise ValueError(f"{top.name}: no prBoundary")
+    low, high = METAL2_BAND
+    found = []
+    for polygon in db.Region(top.begin_shapes_rec(layout.layer(*tech.Metal2))).merged().each():
+        box = polygon.bbox()
+        bottom = round((box.bottom - boundary.bottom) * layout.dbu, 3)
+        top_edge = round((box.top - boundary.bottom) * layout.dbu, 3)
+        if bottom < low - 1e-9 or top_edge > high + 1e-9:
+            found.append((bottom, top_edge))
+    return found
+
+
+@pytest.mark.parametrize("pcell, params", [CELLS[name] for name in sorted(CELLS)] + [("Dff", {"f": 2})])
+def test_metal2_stays_clear_of_the_rail_vias(pcell, params):
+    layout, top = make(pcell, params)
+    if pcell == "Dff":
+        assert not db.Region(top.begin_shapes_rec(layout.layer(*tech.Metal2))).is_empty()
+    assert metal2_past_the_band(layout, top) == []
+
+
+@pytest.mark.parametrize("bottom, top_edge, past", [(0.350, 0.550, True), (0.355, 0.555, False),
+                                                    (3.230, 3.430, True), (3.225, 3.425, False)])
+def test_a_metal2_shape_at_the_band_edge_is_judged(bottom, top_edge, past):
+    layout, top = make("Dff", {"f": 1})
+    unit = round(1 / layout.dbu)
+    top.shapes(layout.layer(*tech.Metal2)).insert(db.Box(9 * unit, round(bottom * unit), round(9.3 * unit),
+                                                         round(top_edge * unit)))
+    assert metal2_past_the_band(layout, top) == ([(bottom, top_edge)] if past else [])
+
+
+def test_a_cell_without_a_boundary_is_not_judged():
+    layout = db.Layout()
+    top = layout.create_cell("bare")
+    top.shapes(layout.layer(*tech.Metal2)).insert(db.Box(0, 0, 300, 200))
+    with pytest.raises(ValueError, match="bare: no prBoundary"):
+        metal2_past_the_band(layout, top)
+
+
 # PARAMETER LIMITS
 LIMITS = [
     ("MosStack", {"f": 0}, "f"),

@@ -163,6 +163,20 @@ def test_pins_are_at_least_as_wide_as_the_kit(name):
             assert width >= 0.315 - 1e-9 and height >= 0.33 - 1e-9, (pin, boxes)
 
 
+# The pads of the kit's sg13g2_dfrbpq_1: CLK 0.54 by 0.32 um, D 0.345 by 0.82 um, and the wider arm of Q 0.435 um.
+KIT_DFF_PADS = {"CLK": 0.54 * 0.32, "D": 0.345 * 0.82}
+KIT_DFF_ARM = 0.435
+
+
+@pytest.mark.parametrize("f", [1, 2])
+def test_dff_pins_are_no_smaller_than_the_kits(f):
+    found = pins("Dff", {"f": f})
+    for pin, area in KIT_DFF_PADS.items():
+        width, height = max(found[pin])
+        assert width * height >= area - 1e-9, (pin, found[pin])
+    assert max(width for width, _ in found["Q"]) >= KIT_DFF_ARM - 1e-9, found["Q"]
+
+
 # CONTACT ROWS
 @pytest.mark.parametrize("type", ["n", "p"])
 def test_contacts_keep_their_pitch_and_enclosure_at_every_width(type):

@@ -180,10 +180,6 @@ EXPLAIN = {
         "slack is the clock latency that each placement gives that register, less its hold time. D of stave_dff_1 "
         "enters the master through its transmission gate with no input inverter, so it needs a few picoseconds "
         "of hold where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).",
-    ("block", "first_pass_violations"):
-        "Both blocks route to zero violations. The count after the first pass follows the placement more than "
-        "the cells: while both blocks still had the kit's registers, the same comparison gave 13 violations on "
-        "STAVE cells against 22 on kit cells.",
     ("default", "input"):
         "By default the router collects access points class by class, on-track first, and stops at the end of "
         "the first class that gives the pin three points that do not overlap. A higher default count therefore "
@@ -217,16 +213,6 @@ EXPLAIN = {
     ("every", "stave_aoi21_1", "Y"):
         "Our output is a 0.23 um strap with 0.16 um bars to the pMOS drain, which cannot take a via. The kit's "
         "a21oi_1 output is 0.26 um to 0.30 um wide over most of its length.",
-    ("every", "stave_dff_1", "Q"):
-        "Our output is one 0.23 um strap. The kit's dfrbpq_1 output is a 0.21 um column with arms 0.415 um and "
-        "0.435 um wide at both ends, which give the router more via positions.",
-    ("every", "stave_dff_1", "CLK"):
-        "CLK is a pad of 0.33 by 0.34 um, where the kit's is 0.54 by 0.32 um, so fewer Metal2 track phases "
-        "cross it far enough inside for a via (listed miss library:target:dff_pin_access).",
-    ("every", "stave_dff_1", "D"):
-        "D is a pad of 0.32 by 0.42 um on the strap of the master gate's diffusion, and both Metal2 clock runs of "
-        "the cell cross that strap under their OBS. The kit's D pad is 0.345 by 0.82 um (listed miss "
-        "library:target:dff_pin_access).",
     ("every", "stave_maj3_1", "C"):
         "Input C is a bar 0.21 um tall between the Metal1 of inputs A and B, so only a few via positions keep "
         "their spacing to both (listed miss library:target:pin_access).",

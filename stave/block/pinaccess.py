@@ -1,4 +1,5 @@
 """Via access points per pin, from OpenROAD's pin access on the routed block's own placement."""
+import math
 import os
 import re
 import subprocess
@@ -51,6 +52,7 @@ def openroad(tcl, log):
 SITE = 0.48
 ROW = 3.78
 SLOT_SITES = 17  # coprime to 7, so the slots take every phase of a cell against the 0.42 um Metal2 tracks
+GAP_SITES = 4  # least space between neighbouring copies
 X_PHASES = 7
 Y_PHASES = 8  # rows 3.78 um apart take every phase against the 0.48 um Metal3 tracks
 ORIENTATIONS = ("R0", "MX")
@@ -85,13 +87,36 @@ def signal_pins(lef_text, macro, where):
     return signals
 
 
-def placements():
+def slot_sites(width_sites):
+    """Pitch of the copies in sites: SLOT_SITES, or for a wider cell the least pitch that leaves GAP_SITES free
+    and is no multiple of X_PHASES, so that the copies still take every track phase."""
+    slot = max(SLOT_SITES, math.ceil(round(width_sites, 6)) + GAP_SITES)
+    while slot % X_PHASES == 0:
+        slot += 1
+    return slot
+
+
+def macro_sites(lef_files, master):
+    """Width in sites of a macro, from the first LEF that defines it."""
+    for lef in lef_files:
+        text = Path(lef).read_text()
+        match = re.search(rf"^MACRO {re.escape(master)}\s*$(.*?)^END {re.escape(master)}\s*$", text, re.M | re.S)
+        if not match:
+            continue
+        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", match.group(1), re.M)
+        if not size:
+            raise BlockError(f"{lef}: MACRO {master} has no SIZE")
+        return float(size.group(1)) / SITE
+    raise BlockError(f"no MACRO {master} in {', '.join(str(lef) for lef in lef_files)}")
+
+
+def placements(slot_width=SLOT_SITES):
     """Instance name, x, y and orientation of every copy of the cell in the library design."""
     places = []
     for row in range(Y_PHASES):
         for slot in range(X_PHASES * len(ORIENTATIONS)):
             orientation = ORIENTATIONS[slot % len(ORIENTATIONS)]
-            x = round(slot * SLOT_SITES * SITE, 3)
+            x = round(slot * slot_width * SITE, 3)
             y = round(row * ROW, 3)
             places.append((f"u{row}_{slot}", x, y, orientation))
     return places
@@ -109,9 +134,9 @@ def library_netlist(master, pins):
     return "\n".join(lines) + "\n"
 
 
-def library_script(netlist, lef_files, tracks, every_class=False):
-    places = placements()
-    width = round(X_PHASES * len(ORIENTATIONS) * SLOT_SITES * SITE, 3)
+def library_script(netlist, lef_files, tracks, every_class=False, slot_width=SLOT_SITES):
+    places = placements(slot_width)
+    width = round(X_PHASES * len(ORIENTATIONS) * slot_width * SITE, 3)
     height = round(Y_PHASES * ROW, 3)
     lines = [f"read_lef {{{lef}}}" for lef in lef_files]
     lines += [
@@ -143,7 +168,8 @@ def library_run(master, pins, lef_files, folder, every_class=False):
     netlist = folder / f"{stem}.v"
     netlist.write_text(library_netlist(master, pins))
     tcl = folder / f"{stem}.tcl"
-    tcl.write_text(library_script(netlist.resolve(), lef_files, platform() / "make_tracks.tcl", every_class))
+    slot = slot_sites(macro_sites(lef_files, master))
+    tcl.write_text(library_script(netlist.resolve(), lef_files, platform() / "make_tracks.tcl", every_class, slot))
     found = openroad(tcl, folder / f"{stem}.log")
     copies = len(placements())
     # The access points are counted on unique instances only, so every copy must be unique.

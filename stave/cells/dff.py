@@ -8,6 +8,9 @@ NARROW = 0.30
 OUTPUT_P = 1.24       # output pMOS finger width
 OUTPUT = 18           # first output column
 
+# Q arm, left of the output strap
+Q_ARM = 0.35
+
 # Via heights of the split columns, in the gap
 CLKP_Y = 1.52
 CLKB_Y = 2.00
@@ -16,9 +19,19 @@ CLKB_Y = 2.00
 CLKP_RUN = 0.64
 CLKB_RUN = 2.75
 
-# Strips as (first column, last column, wide or narrow, nMOS contacts, pMOS contacts)
+# Metal2 band of the cell. The power grid lands Metal2 0.145 um either side of each rail's centre line where its
+# straps cross the rails, so our Metal2 keeps M2.b from those landings.
+METAL2_BOTTOM = 0.355
+METAL2_TOP = 3.425
+
+# Where the runs step toward the rails to cross the strap of D, as near its ends as the band allows
+CLKP_UNDER = round(METAL2_BOTTOM + tech.Mn_a / 2, 3)
+CLKB_OVER = round(METAL2_TOP - tech.Mn_a / 2, 3)
+
+# Strips as (first column, last column, wide or narrow, nMOS contacts, pMOS contacts). The VSS strap of column 3
+# ends at its bottom contact, so that the CLK pad can reach down over it.
 STRIPS = [
-    (0, 4, True, "ccccc", "ccccc"),
+    (0, 4, True, "cccbc", "ccccc"),
     (5, 8, False, "ccsb", "ccst"),
     (9, 11, True, "ccc", "ccc"),
     (12, 14, False, "csb", "cst"),
@@ -31,7 +44,8 @@ class Dff(RowCell):
     gate and a clocked feedback inverter, and an output inverter of f fingers.
 
     clkp runs in Metal2 over the nMOS row and clkb over the pMOS row, each joined to the split columns by short jogs;
-    every other net stays in Metal1 and GatPoly.
+    every other net stays in Metal1 and GatPoly. Both runs step toward the rails where they cross the strap of D, clkp
+    over its bottom end and clkb over its top end, so that they stay well clear of its pad.
     """
 
     inputs = ("CLK", "D")
@@ -175,7 +189,8 @@ class Dff(RowCell):
         x_clk = tech.snap(x(2) + 0.37)
         self.contact(x_clk, 1.51)
         self.poly_box(self.gate(1)[0], 1.36, x_clk, 1.66)
-        self.pin("CLK", x(2) + 0.26, 1.34, x(2) + 0.59, 1.68)
+        clk_bottom = tech.snap(self.n_strap(3)[1] + tech.M1_b)
+        self.pin("CLK", x(2) + half + tech.M1_b, clk_bottom, x(4) - half - tech.M1_b, 1.68)
         x_left = tech.snap(x(0) + 0.37)
         self.contact(x_left, 1.99)
         x_clkb = tech.snap(x(3) + 0.14)
@@ -199,8 +214,9 @@ class Dff(RowCell):
         self.poly_box(x_clkp, 1.60, right, 1.90)
         self.gate_down(5, 1.60)
 
-        # D
-        self.pin("D", x(5) - tech.pad_width / 2, 0.94, x(5) + tech.pad_width / 2, 1.36)
+        # D, M1.b clear of the clkp pad on column 4
+        d_left = tech.snap(x_clkp + half + tech.M1_b)
+        self.pin("D", d_left, 0.94, tech.snap(d_left + tech.pad_width), 1.90)
 
         # master feedback clocks: N4 on clkp, P4 on clkb
         taps = [self.split_column(6)]
@@ -266,13 +282,29 @@ class Dff(RowCell):
         straps = [self.output(x(index), self.n_strap(index)[0], self.p_strap(index)[1]) for index in outputs]
         self.pin("Q", *straps[0])
 
+        # arm of Q between the supply straps of the column before it
+        before = outputs[0] - 1
+        left, _, right, _ = straps[0]
+        self.pin("Q", tech.snap(left - Q_ARM), tech.snap(self.n_strap(before)[1] + tech.M1_b), right,
+                 tech.snap(self.p_strap(before)[0] - tech.M1_b), label=False)
+
         # clock runs, and the jogs from the split columns' vias
         half_run = tech.Mn_a / 2
         for x_clkp_via, x_clkb_via in taps:
             self.jog(x_clkp_via, CLKP_RUN - half_run, CLKP_Y)
             self.jog(x_clkb_via, CLKB_Y, CLKB_RUN + half_run)
-        self.m2(x(0) - 0.145, CLKP_RUN, taps[-1][0] + half_run)
-        self.m2(x(2) - 0.145, CLKB_RUN, taps[-1][1] + half_run)
+        self.m2(x(0) - 0.145, CLKP_RUN, x(4) + 0.145)
+        self.m2(taps[0][0] - half_run, CLKP_RUN, taps[-1][0] + half_run)
+        self.m2(x(2) - 0.145, CLKB_RUN, x(4) + half_run)
+        self.m2(taps[0][1] - half_run, CLKB_RUN, taps[-1][1] + half_run)
+
+        # steps past D, from column 4 to the master feedback's jogs
+        draw.box(self.cell, tech.Metal2, x(4) - 0.145, CLKP_UNDER - half_run, x(4) + 0.145, CLKP_RUN)
+        self.jog(taps[0][0], CLKP_UNDER - half_run, CLKP_RUN)
+        self.m2(x(4) - 0.145, CLKP_UNDER, taps[0][0] + half_run)
+        self.jog(x(4), CLKB_RUN, CLKB_OVER + half_run)
+        self.jog(taps[0][1], CLKB_RUN, CLKB_OVER + half_run)
+        self.m2(x(4) - half_run, CLKB_OVER, taps[0][1] + half_run)
 
     def split_column(self, index):
         """Gate right of column index cut in the gap: the nMOS part contacted at the clkp via, the pMOS part at the

@@ -32,8 +32,8 @@ TRANSITION_TOLERANCE = 0.09
 # No other point that the kit's reduced grid holds parts the edges of both cells at both corners by 4 %.
 # Setup gets 5 %. The characteriser's bisection ends on the capturing side of a step of about 3 ps at this
 # point, and its 20 ps time step moved boundaries by up to one such step, together 4 % of the 164 ps of
-# stave_dff_1 for D falling. On its first run of the schematic of stave_dff_1 at both corners, setup differed by
-# -1.7 to -2.9 % and clock to Q by -0.1 to +0.5 %.
+# stave_dff_1 for D falling. On the extracted layout of stave_dff_1 at both corners, setup differed by -0.5 to
+# -4.3 % and clock to Q by -0.1 to +0.2 %.
 CLOCK_Q_TOLERANCE = 0.02
 SETUP_TOLERANCE = 0.05
 

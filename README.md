@@ -71,9 +71,9 @@ Three traps of the flow shaped these settings. global_connect skips a dont_touch
 
 `python -m stave.block check` fails when the final netlist has lost or re-mastered an instance of the source netlist, or holds a kit cell other than a clock buffer on the tree from clk, a tie, fill or decap cell. It fails when the detailed router's last pass left a violation, or when the router's wire length and vias disagree with our own sum over the routed DEF (vias exactly, length to the log's whole micrometre). It fails when OpenSTA, run once per corner on the routed netlist and the flow's SPEF with our Liberty and the kit's, finds negative setup or hold slack or any line in check_setup (an unconstrained endpoint, a missing clock or delay, a loop), and when a STAVE stage on the worst setup path differs by more than 3 % from our own bilinear interpolation of our Liberty at the stage's slew and load. Off the grid the interpolation carries on along the end segments, as OpenSTA does, because a stage driven by a lightly loaded inverter can see a slew below the first point of the table. The platform has a single RCX rule set, so both corners read the one SPEF.
 
-`make route_compare` routes the same netlist with every STAVE cell replaced by its kit counterpart (block/central/kit_map.v, with the majority as two sg13g2_nand2_1 and one sg13g2_o21ai_1, and each stave_dff_1 as an sg13g2_dfrbpq_1 with RESET_B tied high) in build/block/kit/, with the same settings, floorplan and seed, and writes reports/route_compare.md. The report also gives the via access points of every pin of every STAVE cell and its kit counterpart, from OpenROAD's pin_access on 112 copies of the cell that take every phase against the Metal2 and Metal3 tracks in both orientations, once as the router runs it and once with every access class enumerated. It fails when a figure is worse on the STAVE side and the generator has no explanation for it.
+`make route_compare` routes the same netlist with every STAVE cell replaced by its kit counterpart (block/central/kit_map.v, with the majority as two sg13g2_nand2_1 and one sg13g2_o21ai_1, and each stave_dff_1 as an sg13g2_dfrbpq_1 with RESET_B tied high) in build/block/kit/, with the same settings, floorplan and seed, and writes reports/route_compare.md. The report also gives the via access points of every pin of every STAVE cell and its kit counterpart, from OpenROAD's pin_access on 112 copies of the cell that take every phase against the Metal2 and Metal3 tracks in both orientations (17 sites apart, or for a cell wider than 13 sites the least pitch that leaves 4 sites free and is no multiple of the seven track phases), once as the router runs it and once with every access class enumerated. It fails when a figure is worse on the STAVE side and the generator has no explanation for it.
 
-In the run that wrote reports/route_compare.md, `make block` took 55 s in the flow on six cores, within the 8 minutes that the plan allows. The block holds 40 STAVE logic cells and 14 stave_dff_1, and the flow added only 3 sg13g2_buf_2 clock buffers. The detailed router left 32 violations after its first pass, 3 after its second and none after its third, with 1139 um of wire and 290 vias. At 2.0 ns the worst setup slack is 1.22 ns at typ_1p20V_25C and 0.75 ns at slow_1p08V_125C, and the worst hold slack 0.17 ns and 0.03 ns. The same block on kit cells, with sg13g2_dfrbpq_1 registers and 14 sg13g2_tiehi, took 29 violations after the first pass and four passes to zero, 1154 um of wire and 344 vias, with a setup slack of 1.01 ns and 0.43 ns and a hold slack of 0.25 ns and 0.16 ns. The STAVE block is faster by the shorter clock to Q of stave_dff_1, and its hold slack is smaller because stave_dff_1 needs a few picoseconds of hold where the kit's register needs a negative one (Cells, section stave_dff_1). Its first pass left three violations more, while it reached zero in one pass fewer. Before stave_dff_1 replaced the kit registers the same comparison gave 13 violations against 22, so the first-pass count follows the placement more than the cells. reports/route_compare.md gives every figure of both blocks and of every pin, with the reason for each one where the STAVE side is worse. By default the router stops collecting access points for a pin once it has three, so its default count mostly says how far it had to look. With every class enumerated, every STAVE input offers at least as many via access points as its kit counterpart, or 1 % fewer for stave_inv_2 A, except C of stave_maj3_1, which offers 5.3 against at least 16.1 (library:target:pin_access, see Cells, section stave_maj3_1), and CLK and D of stave_dff_1, which offer 26.4 and 24.1 against 30.1 and 44.5 on sg13g2_dfrbpq_1 (library:target:dff_pin_access). The CLK pad is 0.33 by 0.34 um against the kit's 0.54 by 0.32 um, and both Metal2 clock runs of the flip-flop cross the strap of D under their OBS. Both are listed misses. The outputs of stave_inv_2, both NAND2, stave_aoi21_1 and stave_dff_1 offer fewer than the kit's, because each is a single 0.23 um strap, with bars to other drains 0.16 um wide that cannot take a via, where the kit draws wider straps, an arm or a second strap.
+In the run that wrote reports/route_compare.md, `make block` took 55 s in the flow on six cores, within the 8 minutes that the plan allows. The block holds 40 STAVE logic cells and 14 stave_dff_1, and the flow added only 3 sg13g2_buf_2 clock buffers. The detailed router left 18 violations after its first pass, 4 after the second and third and none after the fourth, with 1117 um of wire and 276 vias. At 2.0 ns the worst setup slack is 1.20 ns at typ_1p20V_25C and 0.72 ns at slow_1p08V_125C, and the worst hold slack 0.16 ns and 0.02 ns. The same block on kit cells, with sg13g2_dfrbpq_1 registers and 14 sg13g2_tiehi, took 29 violations after the first pass and four passes to zero, 1154 um of wire and 344 vias, with a setup slack of 1.01 ns and 0.43 ns and a hold slack of 0.25 ns and 0.16 ns. The STAVE block is faster by the shorter clock to Q of stave_dff_1, and its hold slack is smaller because stave_dff_1 needs a few picoseconds of hold where the kit's register needs a negative one (Cells, section stave_dff_1). reports/route_compare.md gives every figure of both blocks and of every pin, with the reason for each one where the STAVE side is worse. By default the router stops collecting access points for a pin once it has three, so its default count mostly says how far it had to look. With every class enumerated, every STAVE input offers at least as many via access points as its kit counterpart, or 1 % fewer for stave_inv_2 A, except C of stave_maj3_1, which offers 5.3 against at least 16.1, a listed miss (library:target:pin_access, see Cells, section stave_maj3_1). CLK, D and Q of stave_dff_1 offer 37.9, 51.0 and 105.5 against 30.1, 44.5 and 102.7 on sg13g2_dfrbpq_1. The outputs of stave_inv_2, both NAND2 and stave_aoi21_1 offer fewer than the kit's, because each is a single 0.23 um strap, with bars to other drains 0.16 um wide that cannot take a via, where the kit draws wider straps, an arm or a second strap.
 
 ### Using STAVE in OpenROAD-flow-scripts
 
@@ -123,7 +123,7 @@ The kit has no majority cell, so stave_maj3_1 is set beside the majority that yo
 
 The CI run recorded in the section Sign-off characterised our six cells, the five kit counterparts and the mapped majority at both corners, 92 ngspice runs, in 341 s on two cores, within the 10 minutes that the plan allows. On eight cores with eight jobs the same runs took 103 s.
 
-reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our single-stage cells have the kit's area, 7 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 14 % shorter, rising delays within 4 %, and FO4 stage delays from 5 % shorter to 2 % longer. stave_maj3_1 takes 62 % of the mapped majority's area, and its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage. It misses the architecture's target of 100 ps for the cell (STAVE architecture, section Sizing and the row), which no two-stage static majority reaches at 10 fF. stave_dff_1 takes 78 % of the area of sg13g2_dfrbpq_1, run with RESET_B held high, and its clock to Q at 40 ps and 10 fF is 140.6 ps against 176.6 ps on the worst edges, 0.80 of the kit's (0.78 at the slow corner), within the target of 0.9. Most of the width saving comes from having no reset. Its setup is shorter (22 ps against 121 ps) and its hold longer (4 ps against -89 ps), D and CLK present 2.8 and 1.9 times the kit's capacitance, and each clock edge takes 1.36 times the kit's energy (Cells, section stave_dff_1). The miss stands on signoff/pending as library:target:maj3_delay, and the document Cells gives the reason and the sizing study behind it. `python -m stave.char.crosscheck` simulates stave_inv_1 and sg13g2_inv_1 again in decks of its own, an FO4 chain and one run at exactly 40 ps and 10 fF, and the report is written only when each figure lies within its tolerance of the tables (4.5 % for FO4, 7.5 % for delay, 9 % for slew). The FO4 rise and fall of an inverter lie only 2 % to 9 % apart, so that check catches a factor of 2 but not in general exchanged FO4 edges. Exchanged tables are caught by the point figures, whose rise and fall differ by 11 % or more. The flip-flops are simulated again in decks of their own too, with their own stimulus and their own bisection: clock to Q at 18.6 ps CLK slew and 300 fF within 2 %, where the rise and fall of each flip-flop at each corner lie at least 4.8 % apart, and setup at 516 ps D slew and 18.6 ps CLK slew within 5 %, which takes the characteriser's bisection step.
+reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our single-stage cells have the kit's area, 7 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 14 % shorter, rising delays within 4 %, and FO4 stage delays from 5 % shorter to 2 % longer. stave_maj3_1 takes 62 % of the mapped majority's area, and its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage. It misses the architecture's target of 100 ps for the cell (STAVE architecture, section Sizing and the row), which no two-stage static majority reaches at 10 fF. stave_dff_1 takes 78 % of the area of sg13g2_dfrbpq_1, run with RESET_B held high, and its clock to Q at 40 ps and 10 fF is 142.0 ps against 176.6 ps on the worst edges, 0.80 of the kit's (0.79 at the slow corner), within the target of 0.9. Most of the width saving comes from having no reset. Its setup is shorter (20 ps against 121 ps) and its hold longer (4 ps against -89 ps), D and CLK present 2.8 and 2.0 times the kit's capacitance, and each clock edge takes 1.38 times the kit's energy (Cells, section stave_dff_1). The miss stands on signoff/pending as library:target:maj3_delay, and the document Cells gives the reason and the sizing study behind it. `python -m stave.char.crosscheck` simulates stave_inv_1 and sg13g2_inv_1 again in decks of its own, an FO4 chain and one run at exactly 40 ps and 10 fF, and the report is written only when each figure lies within its tolerance of the tables (4.5 % for FO4, 7.5 % for delay, 9 % for slew). The FO4 rise and fall of an inverter lie only 2 % to 9 % apart, so that check catches a factor of 2 but not in general exchanged FO4 edges. Exchanged tables are caught by the point figures, whose rise and fall differ by 11 % or more. The flip-flops are simulated again in decks of their own too, with their own stimulus and their own bisection: clock to Q at 18.6 ps CLK slew and 300 fF within 2 %, where the rise and fall of each flip-flop at each corner lie at least 4.8 % apart, and setup at 516 ps D slew and 18.6 ps CLK slew within 5 %, which takes the characteriser's bisection step.
 
 ## Voter bench and Monte Carlo
 
@@ -135,7 +135,7 @@ scripts/voter_threshold.py compares the six thresholds at typ with a second simu
 
 ## LEF
 
-lef/stave.lef is written by `python -m stave.lef` from the GDS. Each pin lists its Metal1 shapes in the .subckt order, inputs carry `ANTENNAGATEAREA` and outputs `ANTENNADIFFAREA`, both traced from the layout (the gate area that an input's poly reaches, and the contacted diffusion on an output's net). D of stave_dff_1 enters through a transmission gate and reaches no gate, so it carries the `ANTENNADIFFAREA` of that gate's diffusion instead. The flip-flop wires its two clock phases in Metal2 inside the cell, and every Metal2 shape is written as an OBS, clear of the pins. Every macro names `SITE CoreSite`, which the kit defines in its cell LEF, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, and not in its technology LEF. A block of STAVE cells alone is floorplanned with the technology LEF, the kit's cell LEF and lef/stave.lef read in that order: OpenROAD's initialize_floorplan then makes CoreSite rows, while without the kit's cell LEF it reports the site unknown (ODB-0186).
+lef/stave.lef is written by `python -m stave.lef` from the GDS. Each pin lists its Metal1 shapes in the .subckt order, inputs carry `ANTENNAGATEAREA` and outputs `ANTENNADIFFAREA`, both traced from the layout (the gate area that an input's poly reaches, and the contacted diffusion on an output's net). D of stave_dff_1 enters through a transmission gate and reaches no gate, so it carries the `ANTENNADIFFAREA` of that gate's diffusion instead. The flip-flop wires its two clock phases in Metal2 inside the cell, and every Metal2 shape is written as an OBS. The runs stay clear of the input pads and the output, cross only the ends of D's strap, and keep within y = 0.355 um to 3.425 um, M2.b clear of the Metal2 that the platform's power grid lands on the rails where its straps cross them (Cells, section stave_dff_1). Every macro names `SITE CoreSite`, which the kit defines in its cell LEF, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, and not in its technology LEF. A block of STAVE cells alone is floorplanned with the technology LEF, the kit's cell LEF and lef/stave.lef read in that order: OpenROAD's initialize_floorplan then makes CoreSite rows, while without the kit's cell LEF it reports the site unknown (ODB-0186).
 
 Output straps are 0.23 um wide and input pads 0.32 um wide and at least 0.33 um tall, as on the kit's cells. The C pad of stave_maj3_1 lies between the Metal1 tracks of A and B, so it is 0.83 um long and 0.21 um tall, enough for a Via1 with its enclosure. It offers about a third of the via access points of the fewest kit input it is compared with, a listed miss (library:target:pin_access, section Routed block).
 

@@ -93,19 +93,19 @@ Clock to Q and the slew of Q are read at 40 ps CLK slew and 10 fF. Setup and hol
 | Figure | stave_dff_1 | sg13g2_dfrbpq_1, our characteriser | sg13g2_dfrbpq_1, kit Liberty | STAVE / kit, same characteriser |
 |---|---|---|---|---|
 | Area (um2) | 38.1 | 48.99 | 48.99 | 0.78 |
-| Clock to Q, output rising (ps) | 140.6 | 169.6 | 192.9 | 0.83 |
-| Clock to Q, output falling (ps) | 138.3 | 176.6 | 186.6 | 0.78 |
-| Clock to Q, worst edge (ps) | 140.6 | 176.6 | 192.9 | 0.80 |
-| Slew of Q, rising (ps) | 50.99 | 51.55 | 51.68 | 0.99 |
-| Slew of Q, falling (ps) | 50.11 | 40.28 | 40.34 | 1.24 |
-| Setup, worse D edge (ps) | 22.18 | 120.6 | 116.3 | 0.18 |
-| Hold, worse D edge (ps) | 3.995 | -89.23 | -36.56 | n/a |
+| Clock to Q, output rising (ps) | 142 | 169.6 | 192.9 | 0.84 |
+| Clock to Q, output falling (ps) | 139.5 | 176.6 | 186.6 | 0.79 |
+| Clock to Q, worst edge (ps) | 142 | 176.6 | 192.9 | 0.80 |
+| Slew of Q, rising (ps) | 51.42 | 51.55 | 51.68 | 1.00 |
+| Slew of Q, falling (ps) | 50.64 | 40.28 | 40.34 | 1.26 |
+| Setup, worse D edge (ps) | 19.96 | 120.6 | 116.3 | 0.17 |
+| Hold, worse D edge (ps) | 4.142 | -89.23 | -36.56 | n/a |
 | Minimum CLK pulse, high (ps) | 78.19 | 87.83 | 125.3 | 0.89 |
-| Minimum CLK pulse, low (ps) | 89.52 | 138.8 | 162.1 | 0.65 |
-| CLK capacitance (fF) | 6.17 | 3.278 | 2.753 | 1.88 |
-| D capacitance (fF) | 5.691 | 2.045 | 1.42 | 2.78 |
+| Minimum CLK pulse, low (ps) | 90.95 | 138.8 | 162.1 | 0.66 |
+| CLK capacitance (fF) | 6.431 | 3.278 | 2.753 | 1.96 |
+| D capacitance (fF) | 5.701 | 2.045 | 1.42 | 2.79 |
 | Leakage, mean of states (pW) | 418.6 | 487.4 | 543.3 | 0.86 |
-| Energy per clock edge (fJ) | 19.8 | 14.56 | 19.63 | 1.36 |
+| Energy per clock edge (fJ) | 20.15 | 14.56 | 19.63 | 1.38 |
 
 The kit has no flip-flop without a reset. sg13g2_dfrbpq_1 is the one a user of the kit would take, and it was run with RESET_B held high. stave_dff_1 is 21 sites wide against 27 for sg13g2_dfrbpq_1, and most of that saving comes from having no reset devices.
 
@@ -218,19 +218,19 @@ Clock to Q and the slew of Q are read at 40 ps CLK slew and 10 fF. Setup and hol
 | Figure | stave_dff_1 | sg13g2_dfrbpq_1, our characteriser | sg13g2_dfrbpq_1, kit Liberty | STAVE / kit, same characteriser |
 |---|---|---|---|---|
 | Area (um2) | 38.1 | 48.99 | 48.99 | 0.78 |
-| Clock to Q, output rising (ps) | 218.2 | 268.9 | 294.8 | 0.81 |
-| Clock to Q, output falling (ps) | 213.4 | 279.8 | 289 | 0.76 |
-| Clock to Q, worst edge (ps) | 218.2 | 279.8 | 294.8 | 0.78 |
-| Slew of Q, rising (ps) | 79.38 | 80.2 | 79.9 | 0.99 |
-| Slew of Q, falling (ps) | 81.03 | 66.31 | 66.07 | 1.22 |
-| Setup, worse D edge (ps) | 35.68 | 199.5 | 195.2 | 0.18 |
-| Hold, worse D edge (ps) | 3.724 | -142.2 | -51.35 | n/a |
+| Clock to Q, output rising (ps) | 220.4 | 268.9 | 294.8 | 0.82 |
+| Clock to Q, output falling (ps) | 215.4 | 279.8 | 289 | 0.77 |
+| Clock to Q, worst edge (ps) | 220.4 | 279.8 | 294.8 | 0.79 |
+| Slew of Q, rising (ps) | 80.06 | 80.2 | 79.9 | 1.00 |
+| Slew of Q, falling (ps) | 81.8 | 66.31 | 66.07 | 1.23 |
+| Setup, worse D edge (ps) | 35.39 | 199.5 | 195.2 | 0.18 |
+| Hold, worse D edge (ps) | 6.085 | -142.2 | -51.35 | n/a |
 | Minimum CLK pulse, high (ps) | 121.7 | 142.7 | 174.3 | 0.85 |
-| Minimum CLK pulse, low (ps) | 142.3 | 221.4 | 241.8 | 0.64 |
-| CLK capacitance (fF) | 5.931 | 3.154 | 2.57 | 1.88 |
-| D capacitance (fF) | 5.605 | 1.953 | 1.345 | 2.87 |
+| Minimum CLK pulse, low (ps) | 144.7 | 221.4 | 241.8 | 0.65 |
+| CLK capacitance (fF) | 6.193 | 3.154 | 2.57 | 1.96 |
+| D capacitance (fF) | 5.616 | 1.953 | 1.345 | 2.88 |
 | Leakage, mean of states (pW) | 2249 | 2479 | 2516 | 0.91 |
-| Energy per clock edge (fJ) | 16.31 | 12.42 | 17.82 | 1.31 |
+| Energy per clock edge (fJ) | 16.6 | 12.42 | 17.82 | 1.34 |
 
 The kit has no flip-flop without a reset. sg13g2_dfrbpq_1 is the one a user of the kit would take, and it was run with RESET_B held high. stave_dff_1 is 21 sites wide against 27 for sg13g2_dfrbpq_1, and most of that saving comes from having no reset devices.
 
@@ -272,10 +272,10 @@ Slowest input at the report's point: A of stave_maj3_1, A of mapped_maj3 (A in t
 | sg13g2_inv_1 | typ_1p20V_25C | Delay at the point, output falling | 45.2 | 47.7 | +5.5 | 7.5 |
 | sg13g2_inv_1 | typ_1p20V_25C | Slew at the point, output rising | 50.6 | 47.4 | -6.2 | 9 |
 | sg13g2_inv_1 | typ_1p20V_25C | Slew at the point, output falling | 38.4 | 35.5 | -7.6 | 9 |
-| stave_dff_1 | typ_1p20V_25C | Clock to Q at its point, output rising | 870.6 | 870.5 | -0.0 | 2 |
-| stave_dff_1 | typ_1p20V_25C | Clock to Q at its point, output falling | 789.3 | 790.5 | +0.2 | 2 |
-| stave_dff_1 | typ_1p20V_25C | Setup at its point, D rising | 196.3 | 193.0 | -1.7 | 5 |
-| stave_dff_1 | typ_1p20V_25C | Setup at its point, D falling | 155.7 | 151.0 | -3.0 | 5 |
+| stave_dff_1 | typ_1p20V_25C | Clock to Q at its point, output rising | 871.9 | 871.6 | -0.0 | 2 |
+| stave_dff_1 | typ_1p20V_25C | Clock to Q at its point, output falling | 790.2 | 791.5 | +0.2 | 2 |
+| stave_dff_1 | typ_1p20V_25C | Setup at its point, D rising | 192.9 | 192.0 | -0.5 | 5 |
+| stave_dff_1 | typ_1p20V_25C | Setup at its point, D falling | 155.7 | 149.0 | -4.3 | 5 |
 | sg13g2_dfrbpq_1 | typ_1p20V_25C | Clock to Q at its point, output rising | 960.4 | 960.6 | +0.0 | 2 |
 | sg13g2_dfrbpq_1 | typ_1p20V_25C | Clock to Q at its point, output falling | 815.4 | 805.4 | -1.2 | 2 |
 | sg13g2_dfrbpq_1 | typ_1p20V_25C | Setup at its point, D rising | 281.0 | 280.0 | -0.4 | 5 |
@@ -292,10 +292,10 @@ Slowest input at the report's point: A of stave_maj3_1, A of mapped_maj3 (A in t
 | sg13g2_inv_1 | slow_1p08V_125C | Delay at the point, output falling | 66.6 | 68.1 | +2.3 | 7.5 |
 | sg13g2_inv_1 | slow_1p08V_125C | Slew at the point, output rising | 76.2 | 73.6 | -3.4 | 9 |
 | sg13g2_inv_1 | slow_1p08V_125C | Slew at the point, output falling | 61.2 | 58.7 | -4.1 | 9 |
-| stave_dff_1 | slow_1p08V_125C | Clock to Q at its point, output rising | 1364.8 | 1363.3 | -0.1 | 2 |
-| stave_dff_1 | slow_1p08V_125C | Clock to Q at its point, output falling | 1299.9 | 1297.6 | -0.2 | 2 |
-| stave_dff_1 | slow_1p08V_125C | Setup at its point, D rising | 247.2 | 245.0 | -0.9 | 5 |
-| stave_dff_1 | slow_1p08V_125C | Setup at its point, D falling | 213.3 | 208.0 | -2.5 | 5 |
+| stave_dff_1 | slow_1p08V_125C | Clock to Q at its point, output rising | 1366.8 | 1365.2 | -0.1 | 2 |
+| stave_dff_1 | slow_1p08V_125C | Clock to Q at its point, output falling | 1301.4 | 1299.1 | -0.2 | 2 |
+| stave_dff_1 | slow_1p08V_125C | Setup at its point, D rising | 247.2 | 244.0 | -1.3 | 5 |
+| stave_dff_1 | slow_1p08V_125C | Setup at its point, D falling | 209.9 | 206.0 | -1.9 | 5 |
 | sg13g2_dfrbpq_1 | slow_1p08V_125C | Clock to Q at its point, output rising | 1517.0 | 1507.2 | -0.6 | 2 |
 | sg13g2_dfrbpq_1 | slow_1p08V_125C | Clock to Q at its point, output falling | 1343.3 | 1331.5 | -0.9 | 2 |
 | sg13g2_dfrbpq_1 | slow_1p08V_125C | Setup at its point, D rising | 392.9 | 389.0 | -1.0 | 5 |

@@ -9,27 +9,27 @@ The central block (block/central/) is a registered 4-bit ripple-carry adder. It 
 | Figure | STAVE | kit |
 |---|---|---|
 | area of the netlist's cells (um2) | 849.1 | 1037.8 |
-| violations after the first pass | 32 | 29 |
-| passes to zero violations | 3 | 4 |
-| wire length (um) | 1139 | 1154 |
-| vias | 290 | 344 |
-| worst setup slack at typ_1p20V_25C (ns) | 1.2178 | 1.0124 |
-| worst hold slack at typ_1p20V_25C (ns) | 0.1663 | 0.2498 |
-| worst setup slack at slow_1p08V_125C (ns) | 0.7519 | 0.4287 |
-| worst hold slack at slow_1p08V_125C (ns) | 0.0308 | 0.1557 |
+| violations after the first pass | 18 | 29 |
+| passes to zero violations | 4 | 4 |
+| wire length (um) | 1117 | 1154 |
+| vias | 276 | 344 |
+| worst setup slack at typ_1p20V_25C (ns) | 1.1977 | 1.0124 |
+| worst hold slack at typ_1p20V_25C (ns) | 0.1645 | 0.2498 |
+| worst setup slack at slow_1p08V_125C (ns) | 0.7188 | 0.4287 |
+| worst hold slack at slow_1p08V_125C (ns) | 0.0242 | 0.1557 |
 | kit cells added by the flow | 3 sg13g2_buf_2 | 3 sg13g2_buf_2, 14 sg13g2_tiehi |
 | cells of the netlist | 54 | 62 |
 
-The passes to zero count the first pass. Timing has no unconstrained endpoint at either corner in either block. On the worst setup path of the STAVE block, each STAVE stage's delay agrees with our own interpolation of our Liberty at the stage's slew and load within 0.61 % at typ_1p20V_25C and 0.64 % at slow_1p08V_125C. The wire length and vias of the router's log agree with our sum over the routed DEF, and a one-pass rerun of the detailed router with the flow's seed left 32 and 29 violations in its DRC report, as the logs say after the first pass.
+The passes to zero count the first pass. Timing has no unconstrained endpoint at either corner in either block. On the worst setup path of the STAVE block, each STAVE stage's delay agrees with our own interpolation of our Liberty at the stage's slew and load within 0.43 % at typ_1p20V_25C and 0.30 % at slow_1p08V_125C. The wire length and vias of the router's log agree with our sum over the routed DEF, and a one-pass rerun of the detailed router with the flow's seed left 18 and 29 violations in its DRC report, as the logs say after the first pass.
 
 The router's own pin-access counters for the blocks, which count access points on unique instances only:
 
 | Counter | STAVE | kit |
 |---|---|---|
 | scanned instances | 57 | 79 |
-| unique instances | 53 | 72 |
-| stdCellGenAp | 1611 | 2650 |
-| stdCellValidViaAp | 974 | 1598 |
+| unique instances | 52 | 72 |
+| stdCellGenAp | 1232 | 2650 |
+| stdCellValidViaAp | 701 | 1598 |
 | stdCellPinCnt | 164 | 216 |
 | stdCellPinNoAp | 0 | 0 |
 
@@ -57,17 +57,16 @@ Each pin was given access points by OpenROAD's pin_access on 112 copies of its c
 | stave_maj3_1 | A | fewest of sg13g2_nand2_1.A, sg13g2_nand2_1.B, sg13g2_o21ai_1.B1, sg13g2_o21ai_1.A1, sg13g2_o21ai_1.A2 | 3.14 | 4.79 | 45.43 | 16.11 |
 | stave_maj3_1 | B | fewest of sg13g2_nand2_1.A, sg13g2_nand2_1.B, sg13g2_o21ai_1.B1, sg13g2_o21ai_1.A1, sg13g2_o21ai_1.A2 | 5.11 | 4.79 | 33.36 | 16.11 |
 | stave_maj3_1 | C | fewest of sg13g2_nand2_1.A, sg13g2_nand2_1.B, sg13g2_o21ai_1.B1, sg13g2_o21ai_1.A1, sg13g2_o21ai_1.A2 | 3.00 | 4.79 | 5.29 | 16.11 |
-| stave_dff_1 | Q | sg13g2_dfrbpq_1.Q | 5.38 | 4.22 | 47.46 | 101.07 |
-| stave_dff_1 | CLK | sg13g2_dfrbpq_1.CLK | 25.79 | 11.93 | 26.36 | 30.14 |
-| stave_dff_1 | D | sg13g2_dfrbpq_1.D | 4.45 | 3.21 | 24.14 | 44.54 |
+| stave_dff_1 | Q | sg13g2_dfrbpq_1.Q | 5.66 | 3.82 | 105.50 | 102.68 |
+| stave_dff_1 | CLK | sg13g2_dfrbpq_1.CLK | 5.50 | 11.93 | 37.86 | 30.14 |
+| stave_dff_1 | D | sg13g2_dfrbpq_1.D | 3.89 | 3.21 | 50.96 | 44.54 |
 
 No pin of either library was left without an access point on any copy.
 
 ## Where the STAVE block is worse
 
-- violations after the first pass: 32 against 29. Both blocks route to zero violations. The count after the first pass follows the placement more than the cells: while both blocks still had the kit's registers, the same comparison gave 13 violations on STAVE cells against 22 on kit cells.
-- worst hold slack at typ_1p20V_25C (ns): 0.1663 against 0.2498. The worst hold path runs from an input port into its input register through no logic cell, so its slack is the clock latency that each placement gives that register, less its hold time. D of stave_dff_1 enters the master through its transmission gate with no input inverter, so it needs a few picoseconds of hold where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).
-- worst hold slack at slow_1p08V_125C (ns): 0.0308 against 0.1557. The worst hold path runs from an input port into its input register through no logic cell, so its slack is the clock latency that each placement gives that register, less its hold time. D of stave_dff_1 enters the master through its transmission gate with no input inverter, so it needs a few picoseconds of hold where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).
+- worst hold slack at typ_1p20V_25C (ns): 0.1645 against 0.2498. The worst hold path runs from an input port into its input register through no logic cell, so its slack is the clock latency that each placement gives that register, less its hold time. D of stave_dff_1 enters the master through its transmission gate with no input inverter, so it needs a few picoseconds of hold where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).
+- worst hold slack at slow_1p08V_125C (ns): 0.0242 against 0.1557. The worst hold path runs from an input port into its input register through no logic cell, so its slack is the clock latency that each placement gives that register, less its hold time. D of stave_dff_1 enters the master through its transmission gate with no input inverter, so it needs a few picoseconds of hold where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).
 - stave_inv_1 Y, default: 5.00 against 5.02. Both outputs are a single 0.23 um strap, and the kit's is 0.045 um longer (2.565 um against 2.52 um), which gives it two more access points over all the copies.
 - stave_inv_1 A, default: 5.29 against 20.57. By default the router collects access points class by class, on-track first, and stops at the end of the first class that gives the pin three points that do not overlap. A higher default count therefore means that the router went on into costlier classes, not that the pin is easier to reach. With every class enumerated this pin offers at least as many as the kit's.
 - stave_inv_2 Y, default: 4.98 against 6.88. Our output is one 0.23 um strap. The kit's inv_2 adds a 0.72 by 0.33 um arm to its strap, which gives the router more via positions off the strap's column.
@@ -85,6 +84,4 @@ No pin of either library was left without an access point on any copy.
 - stave_maj3_1 A, default: 3.14 against 4.79. By default the router collects access points class by class, on-track first, and stops at the end of the first class that gives the pin three points that do not overlap. A higher default count therefore means that the router went on into costlier classes, not that the pin is easier to reach. With every class enumerated this pin offers at least as many as the kit's.
 - stave_maj3_1 C, default: 3.00 against 4.79. Input C is a bar 0.21 um tall between the Metal1 of inputs A and B, so only a few via positions keep their spacing to both (listed miss library:target:pin_access).
 - stave_maj3_1 C, every class: 5.29 against 16.11. Input C is a bar 0.21 um tall between the Metal1 of inputs A and B, so only a few via positions keep their spacing to both (listed miss library:target:pin_access).
-- stave_dff_1 Q, every class: 47.46 against 101.07. Our output is one 0.23 um strap. The kit's dfrbpq_1 output is a 0.21 um column with arms 0.415 um and 0.435 um wide at both ends, which give the router more via positions.
-- stave_dff_1 CLK, every class: 26.36 against 30.14. CLK is a pad of 0.33 by 0.34 um, where the kit's is 0.54 by 0.32 um, so fewer Metal2 track phases cross it far enough inside for a via (listed miss library:target:dff_pin_access).
-- stave_dff_1 D, every class: 24.14 against 44.54. D is a pad of 0.32 by 0.42 um on the strap of the master gate's diffusion, and both Metal2 clock runs of the cell cross that strap under their OBS. The kit's D pad is 0.345 by 0.82 um (listed miss library:target:dff_pin_access).
+- stave_dff_1 CLK, default: 5.50 against 11.93. By default the router collects access points class by class, on-track first, and stops at the end of the first class that gives the pin three points that do not overlap. A higher default count therefore means that the router went on into costlier classes, not that the pin is easier to reach. With every class enumerated this pin offers at least as many as the kit's.
