@@ -74,7 +74,7 @@ First review
      - CI budget has no room left
      - medium
      - 53-minute budget on two cores, each line measured at its step and printed by CI
-     - CI prints the time of each stage; on two cores a whole CI run took 1133 s, 308 s of it in ``signoff run`` and 70 s in the block's flow (STAVE, section Sign-off)
+     - CI prints the time of each stage; on two cores a whole CI run took 1689 s, 323 s of it in ``signoff run``, 485 s in characterisation and 42 s in the block's flow (STAVE, section Sign-off)
 
 Notes of the first review that needed no fix of their own
 ----------------------------------------------------------

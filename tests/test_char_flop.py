@@ -268,7 +268,7 @@ def flop():
     return tables.load_cell(RESULTS / "stave_dff_1")
 
 
-def test_flop_results_load_as_the_agreed_model(flop):
+def test_flop_results_load_as_sequential_cell_data(flop):
     assert (flop.inputs, flop.output, flop.function) == (["CLK", "D"], "Q", "IQ")
     assert [(arc.pin, arc.sense) for arc in flop.arcs] == [("CLK", "non_unate")]
     assert [sorted(state) for state, _ in flop.leakage] == [["CLK", "D", "Q"]] * 8

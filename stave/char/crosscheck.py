@@ -25,15 +25,14 @@ TRANSITION_TOLERANCE = 0.09
 
 # A flip-flop is compared at grid points of its tables, where no interpolation stands between them and a deck on
 # the same netlist with the same ramps and thresholds, so the two should agree to 1 or 2 %. Moving D here from
-# 0.39 to 1.5 ns ahead of the clock edge changed clock to Q by less than 0.1 %, and on the extracted flip-flops at
-# both corners clock to Q agreed within 0.9 % at 96.6 ps and 300 fF, so 2 % is enough for clock to Q. That catches
-# a factor of 2 and, as edges_apart asks, exchanged edges: at 18.6 ps and 300 fF the rise and fall of the
-# extracted stave_dff_1 lie 4.8 % apart at the slow corner and 9 % at typical, and the kit's 11 to 15 %.
+# 0.39 to 1.5 ns ahead of the clock edge changed clock to Q by less than 0.1 %, so 2 % is enough for clock to Q.
+# That catches a factor of 2 and, as edges_apart asks, exchanged edges: at 18.6 ps and 300 fF the rise and fall
+# of the extracted stave_dff_1 lie 4.8 % apart at the slow corner and 9 % at typical, and the kit's 11 to 15 %.
 # No other point that the kit's reduced grid holds parts the edges of both cells at both corners by 4 %.
 # Setup gets 5 %. The characteriser's bisection ends on the capturing side of a step of about 3 ps at this
-# point, and its 20 ps time step moved boundaries by up to one such step, together 4 % of the 164 ps of
-# stave_dff_1 for D falling. On the extracted layout of stave_dff_1 at both corners, setup differed by -0.5 to
-# -4.3 % and clock to Q by -0.1 to +0.2 %.
+# point, and its 20 ps time step moved boundaries by up to one such step, together 4 % of the 156 ps of
+# stave_dff_1 for D falling. On the extracted layouts of both flip-flops at both corners, clock to Q differed
+# by -1.2 to +0.2 % and setup by -4.3 to 0 %.
 CLOCK_Q_TOLERANCE = 0.02
 SETUP_TOLERANCE = 0.05
 
