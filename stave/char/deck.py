@@ -18,6 +18,10 @@ EDGE_FIELDS = ("delay", "transition", "supply_charge", "ground_charge", "input_c
 FIELDS = tuple(f"{edge}_{field}" for edge in ("rise", "fall") for field in EDGE_FIELDS)
 
 
+# Close of every deck's loop over its points, after the point's echo line
+LOOP_END = ("destroy all", "let k = k + 1", "end", ".endc", ".end")
+
+
 def point(slew_ns, load_pf):
     """Ramp, settling time after the ramp and largest step for one table point, in ns.
 
@@ -129,11 +133,7 @@ def arc(cell, corner, pin, side, sense, slews=SLEWS_NS, loads=LOADS_PF):
         *rise,
         *fall,
         f'echo "stave $&k {values}"',
-        "destroy all",
-        "let k = k + 1",
-        "end",
-        ".endc",
-        ".end",
+        *LOOP_END,
     ]
     return "\n".join(lines) + "\n", {"rise": out_rise, "fall": out_fall}
 
@@ -158,11 +158,7 @@ def leakage(cell, corner):
         "let supply = i(vvdd)",
         *[f"let input_{name.lower()} = i(v{name.lower()})" for name in cell.inputs],
         'echo "stave $&k $&supply ' + " ".join(f"$&input_{name.lower()}" for name in cell.inputs) + '"',
-        "destroy all",
-        "let k = k + 1",
-        "end",
-        ".endc",
-        ".end",
+        *LOOP_END,
     ]
     return "\n".join(lines) + "\n", every
 
@@ -279,11 +275,7 @@ def clock_arc(cell, corner, slews=SLEWS_NS, loads=LOADS_PF):
         "tran $&step $&stop 0 $&step",
         *measures,
         f'echo "stave $&k {values}"',
-        "destroy all",
-        "let k = k + 1",
-        "end",
-        ".endc",
-        ".end",
+        *LOOP_END,
     ]
     return "\n".join(lines) + "\n"
 
@@ -378,11 +370,7 @@ def quiet(cell, corner, slews=SLEWS_NS):
         "tran $&step $&stop 0 $&step",
         *measures,
         f'echo "stave $&k {" ".join(values)}"',
-        "destroy all",
-        "let k = k + 1",
-        "end",
-        ".endc",
-        ".end",
+        *LOOP_END,
     ]
     return "\n".join(lines) + "\n"
 
@@ -591,10 +579,6 @@ def flop_leakage(cell, corner):
         *[f"meas tran i_{name.lower()} find i(v{name.lower()}) at=$&stop" for name in sources],
         f"meas tran q find v({output.lower()}) at=$&stop",
         f'echo "stave $&k $&supply {currents} $&q"',
-        "destroy all",
-        "let k = k + 1",
-        "end",
-        ".endc",
-        ".end",
+        *LOOP_END,
     ]
     return "\n".join(lines) + "\n", every, sources

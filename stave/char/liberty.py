@@ -259,9 +259,8 @@ def header(name, corner, slews, loads):
     ]
 
 
-def cell_lines(cell):
-    slews, loads = cell.slews_ns, cell.loads_pf
-    delay_template, power_template = templates(slews, loads)
+def cell_head(cell):
+    """The opening of a cell group: area and leakage, overall and per state."""
     lines = [
         f"  cell ({cell.name}) {{",
         f"    area : {number(cell.area_um2)};",
@@ -269,6 +268,13 @@ def cell_lines(cell):
     ]
     for state, power in cell.leakage:
         lines += ["    leakage_power () {", f"      value : {number(power)};", f'      when : "{when(state)}";', "    }"]
+    return lines
+
+
+def cell_lines(cell):
+    slews, loads = cell.slews_ns, cell.loads_pf
+    delay_template, power_template = templates(slews, loads)
+    lines = cell_head(cell)
 
     # Output pin
     lines += [
@@ -331,13 +337,7 @@ def flop_lines(cell):
     constraint, pulse, passive = flop_templates(slews, flop.constraint_slews_ns)
     arc = cell.arcs[0]
     indent = " " * 8
-    lines = [
-        f"  cell ({cell.name}) {{",
-        f"    area : {number(cell.area_um2)};",
-        f"    cell_leakage_power : {number(cell.leakage_pw)};",
-    ]
-    for state, power in cell.leakage:
-        lines += ["    leakage_power () {", f"      value : {number(power)};", f'      when : "{when(state)}";', "    }"]
+    lines = cell_head(cell)
     lines += [
         f"    ff ({STORED},{STORED}N) {{",
         f'      clocked_on : "{flop.clock}";',
