@@ -70,6 +70,14 @@ def markers(path):
     return sorted(found, key=lambda marker: marker[0])
 
 
+def raised(call):
+    """The exception named by raises=, or None where it is not a bare name."""
+    for keyword in call.keywords:
+        if keyword.arg == "raises":
+            return keyword.value.id if isinstance(keyword.value, ast.Name) else None
+    return None
+
+
 def literal(call, name):
     for keyword in call.keywords:
         if keyword.arg == name:
@@ -88,8 +96,8 @@ def test_files(folder):
 def listed_misses(tests, pending):
     """The listed misses of the tests as (file, line, key), checked against the pending list.
 
-    Every xfail must be strict and give the reason 'listed miss (KEY): ...' with KEY a row of the pending list,
-    and every library:target: row must be named by one. Nothing may be skipped."""
+    Every xfail must be strict, expect AssertionError alone and give the reason 'listed miss (KEY): ...' with KEY a
+    row of the pending list, and every library:target: row must be named by one. Nothing may be skipped."""
     rows = dict(read(pending))
     problems = []
     misses = []
@@ -105,6 +113,9 @@ def listed_misses(tests, pending):
                 continue
             if literal(call, "strict") is not True:
                 problems.append(f"{where}: xfail is not strict=True")
+            # A strict xfail without raises passes on any exception, a missing file or tool among them.
+            if raised(call) != "AssertionError":
+                problems.append(f"{where}: xfail does not give raises=AssertionError")
             reason = literal(call, "reason")
             match = LISTED.match(reason) if isinstance(reason, str) else None
             if match is None:

@@ -24,7 +24,8 @@ def test_c_beside_the_inner_node_is_the_fast_input(corner):
     assert found["C"] < min(found["A"], found["B"])
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (library:target:maj3_delay): the worst arc takes 139.9 ps at typ "
-                                       "against the architecture's target of 100 ps")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss (library:target:maj3_delay): the worst arc takes 139.9 ps at typ "
+                   "against the architecture's target of 100 ps")
 def test_worst_arc_meets_the_delay_target():
     assert max(delays().values()) <= 0.100

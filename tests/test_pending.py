@@ -69,6 +69,8 @@ def test_a_wildcard_target_row_fails(tmp_path):
 
 @pytest.mark.parametrize("case, words", [
     ("not_strict", "xfail is not strict=True"),
+    ("no_raises", "xfail does not give raises=AssertionError"),
+    ("other_raises", "xfail does not give raises=AssertionError"),
     ("no_key", "begins 'listed miss (KEY)'"),
     ("conditional", "keywords alone"),
     ("parameter", "begins 'listed miss (KEY)'"),
@@ -79,6 +81,28 @@ def test_an_xfail_that_is_not_a_listed_miss_fails(tmp_path, case, words):
     message = refused(tmp_path, case)
     assert f"test_{case}.py:" in message
     assert words in message
+
+
+def run_pytest(tmp_path, case):
+    tests = tmp_path / "tests"
+    tests.mkdir()
+    shutil.copy(CASES / f"{case}.py", tests / f"test_{case}.py")
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(tests)], cwd=tmp_path,
+                          capture_output=True, text=True)
+
+
+def test_a_listed_miss_that_cannot_read_its_input_fails_pytest(tmp_path):
+    done = run_pytest(tmp_path, "missing_file")
+    assert done.returncode == 1, done.stdout
+    assert "FileNotFoundError" in done.stdout and "1 failed" in done.stdout
+
+
+def test_without_raises_a_missing_input_would_read_as_the_miss(tmp_path):
+    done = run_pytest(tmp_path, "missing_file_without_raises")
+    assert done.returncode == 0, done.stdout
+    assert "1 xfailed" in done.stdout
+    (tmp_path / "check").mkdir()
+    assert "raises=AssertionError" in refused(tmp_path / "check", "missing_file_without_raises")
 
 
 def test_one_bad_file_fails_beside_a_good_one(tmp_path):

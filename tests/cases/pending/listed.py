@@ -5,6 +5,6 @@ def test_passes():
     assert True
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (library:target:widget_delay): 120 ps against 100 ps")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss (library:target:widget_delay): 120 ps against 100 ps")
 def test_widget_meets_its_delay_target():
     assert False

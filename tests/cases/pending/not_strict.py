@@ -1,6 +1,6 @@
 import pytest
 
 
-@pytest.mark.xfail(reason="listed miss (library:target:widget_delay): 120 ps against 100 ps")
+@pytest.mark.xfail(raises=AssertionError, reason="listed miss (library:target:widget_delay): 120 ps against 100 ps")
 def test_widget_meets_its_delay_target():
     assert False
