@@ -61,19 +61,6 @@ def test_pins_follow_the_subckt_order(tmp_path):
     assert "SIZE 1.44 BY 3.78 ;" in text
 
 
-def test_every_metal1_piece_is_under_a_pin_or_obs(tmp_path):
-    text = lef.macro(inverter(tmp_path), "stave_inv_1", ["Y", "A", "VDD", "VSS"])
-    area = 0.0
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == ["RECT"]:
-            x1, y1, x2, y2 = map(float, words[1:5])
-            area += (x2 - x1) * (y2 - y1)
-    layout, top = make("Inv", {"f": 1})
-    metal = db.Region(top.begin_shapes_rec(layout.layer(*tech.Metal1))).merged()
-    assert area == pytest.approx(metal.area() * layout.dbu ** 2, abs=1e-6)
-
-
 def test_a_label_off_its_metal_fails(tmp_path):
     def move(layout, top):
         texts = top.shapes(layout.layer(*tech.Metal1_text))

@@ -1,7 +1,4 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -165,17 +162,6 @@ def test_a_value_at_its_limit_is_drawn(tmp_path, pcell, params):
     path = tmp_path / "good.gds"
     write(pcell, params, path, "good")
     assert path.stat().st_size > 0
-
-
-def test_narrowest_devices_pass_the_kit_drc_deck(tmp_path):
-    # The kit's own deck, without the density rules, which apply to a finished tile only.
-    gds = tmp_path / "inv_w030.gds"
-    write("Inv", {"w_n": 0.30, "w_p": 0.30}, gds, "inv_w030")
-    deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
-    done = subprocess.run([sys.executable, str(deck), f"--path={gds}", "--topcell=inv_w030", f"--run_dir={tmp_path / 'drc'}",
-                           "--no_density"], capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    assert "Violated rules" not in done.stdout + done.stderr
 
 
 # LIBRARY

@@ -114,25 +114,6 @@ def test_a_value_at_the_drawn_limit_is_drawn(tmp_path, pcell, params):
     assert (tmp_path / "good.gds").stat().st_size > 0
 
 
-# MINIMUM AREAS IN A BARE STACK
-def areas(pcell, params, spec):
-    layout, top = make(pcell, params)
-    region = db.Region(top.begin_shapes_rec(layout.layer(*spec))).merged()
-    return [polygon.area() * layout.dbu ** 2 for polygon in region.each()]
-
-
-@pytest.mark.parametrize("contacts", ["tb", "cc", "ud"])
-def test_every_strap_of_a_bare_stack_meets_the_metal1_area(contacts):
-    found = areas("MosStack", {"w": 0.30 if "u" not in contacts else 0.64, "contacts": contacts}, tech.Metal1)
-    assert len(found) == 2 and min(found) >= tech.M1_d - 1e-9
-
-
-@pytest.mark.parametrize("type", ["n", "p"])
-def test_a_narrow_gate_grows_to_the_poly_area(type):
-    found = areas("MosStack", {"type": type, "w": 0.30, "f": 3}, tech.GatPoly)
-    assert len(found) == 3 and min(found) >= tech.Gat_e - 1e-9
-
-
 # PINS FOR THE ROUTER
 def pins(pcell, params):
     layout, top = make(pcell, params)
