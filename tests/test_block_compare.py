@@ -1,5 +1,6 @@
 import copy
 import json
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -96,7 +97,7 @@ def test_a_cell_without_a_kit_counterpart_fails(lef_texts, monkeypatch):
 def test_the_report_of_the_recorded_run_explains_every_worse_figure(figures, lef_texts):
     text = report(figures, lef_texts)
     assert "## Where the STAVE block is worse" in text
-    assert "- stave_maj3_1 C, every class: 5.29 against 16.11." in text
+    assert "- stave_maj3_1 C: 5.29 against 16.11 via access points per copy." in text
     assert "- worst hold slack at slow_1p08V_125C (ns): 0.1604 against 0.1658." in text
 
 
@@ -127,22 +128,36 @@ def test_equal_figures_need_no_explanation(figures, lef_texts):
     assert "- vias" not in report(figures, lef_texts)
 
 
-def test_the_early_stop_explains_a_short_default_count_only_where_every_class_is_not_short(figures, lef_texts):
-    # stave_nand2_1 A is short by default and long with every class; make it short with every class too.
-    figures["pins"]["every"]["stave_nand2_1.A"] = figures["pins"]["every"]["sg13g2_nand2_1.A"] - 0.01
-    with pytest.raises(BlockError, match="stave_nand2_1 A \\(default\\) is worse .* no explanation"):
-        report(figures, lef_texts)
+@pytest.mark.parametrize("shift, worse", [(-0.01, True), (0.0, False)])
+def test_an_input_just_short_of_the_kit_needs_an_explanation(figures, lef_texts, shift, worse):
+    figures["pins"]["every"]["stave_nand2_1.A"] = figures["pins"]["every"]["sg13g2_nand2_1.A"] + shift
+    if worse:
+        with pytest.raises(BlockError, match="stave_nand2_1 A is worse .* no explanation"):
+            report(figures, lef_texts)
+    else:
+        assert "- stave_nand2_1 A" not in report(figures, lef_texts)
 
 
 def test_a_pin_just_at_the_kit_figure_is_not_worse(figures, lef_texts):
     figures["pins"]["every"]["stave_maj3_1.C"] = figures["pins"]["every"]["sg13g2_o21ai_1.A2"]
     text = report(figures, lef_texts)
-    assert "stave_maj3_1 C, every class" not in text
+    assert "- stave_maj3_1 C" not in text
+
+
+@pytest.mark.parametrize("fewest", ["sg13g2_nand2_1.A", "sg13g2_o21ai_1.B1"])
+def test_the_majority_meets_the_fewest_input_of_its_map(figures, lef_texts, fewest):
+    every = figures["pins"]["every"]
+    every[fewest] = every["stave_maj3_1.C"] + 0.01
+    every["stave_maj3_1.C"] = every["stave_maj3_1.C"] + 0.02
+    text = report(figures, lef_texts)
+    assert "- stave_maj3_1 C" not in text
+    every["stave_maj3_1.C"] -= 0.02
+    assert f"- stave_maj3_1 C: {every['stave_maj3_1.C']:.2f} against {every[fewest]:.2f}" in report(figures, lef_texts)
 
 
 def test_a_short_output_without_an_explanation_fails(figures, lef_texts):
-    figures["pins"]["default"]["stave_nand2_1.Y"] = figures["pins"]["default"]["sg13g2_nand2_1.Y"] - 0.01
-    with pytest.raises(BlockError, match="stave_nand2_1 Y \\(default\\) is worse"):
+    figures["pins"]["every"]["stave_inv_1.Y"] = figures["pins"]["every"]["sg13g2_inv_1.Y"] - 0.01
+    with pytest.raises(BlockError, match="stave_inv_1 Y is worse"):
         report(figures, lef_texts)
 
 
@@ -157,23 +172,53 @@ def test_pins_without_access_are_named(figures, lef_texts):
     assert "stave_maj3_1.C (4)" in report(figures, lef_texts)
 
 
+def test_the_report_gives_no_default_figure(figures, lef_texts):
+    text = report(figures, lef_texts)
+    assert "| Cell | Pin | Kit side | STAVE | kit |" in text and "default run is not repeated" in text
+
+
 # PIN ACCESS RUNS
 
-def fake_runs(sums_agree):
-    def run(master, pins, lef_files, folder, every_class=False):
-        count = 10 * len(pins) + (0 if sums_agree or len(pins) == 1 else 1)
-        return {"stdCellValidViaAp": count, "stdCellPinNoAp": 0, "via_access_per_copy": count / 112}
+def fake_runs(calls, no_access=()):
+    def run(master, pin, lef_files, folder):
+        calls.append((master, pin))
+        return {"stdCellValidViaAp": 224, "stdCellPinNoAp": 3 if f"{master}.{pin}" in no_access else 0,
+                "via_access_per_copy": 2.0}
     return run
 
 
-def test_pins_that_add_up_to_their_cell_pass(monkeypatch, tmp_path):
-    monkeypatch.setattr(pinaccess, "library_run", fake_runs(True))
-    found = compare.library_pin_access(["stave_inv_1"], tmp_path, 1)
-    assert set(found["default"]) == {"stave_inv_1.Y", "stave_inv_1.A", "sg13g2_inv_1.Y", "sg13g2_inv_1.A"}
+def test_only_the_pins_of_the_table_run_once_each(monkeypatch, tmp_path, lef_texts):
+    calls = []
+    monkeypatch.setattr(pinaccess, "library_run", fake_runs(calls))
+    with ThreadPoolExecutor(2) as pool:
+        found = compare.library_pin_access(rows(lef_texts), tmp_path, pool)
+    assert len(calls) == len(set(calls)) == 35
+    assert ("sg13g2_o21ai_1", "Y") not in calls and ("sg13g2_nand2_1", "Y") in calls
+    assert set(found["every"]) == {f"{master}.{pin}" for master, pin in calls}
     assert found["no_access"] == {} and found["copies"] == 112
 
 
-def test_a_cell_whose_pins_do_not_add_up_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(pinaccess, "library_run", fake_runs(False))
-    with pytest.raises(BlockError, match="21 via access points with every pin connected, 20 from its pins one by one"):
-        compare.library_pin_access(["stave_inv_1"], tmp_path, 1)
+def test_the_widest_cells_run_first(monkeypatch, tmp_path, lef_texts):
+    calls = []
+    monkeypatch.setattr(pinaccess, "library_run", fake_runs(calls))
+    with ThreadPoolExecutor(1) as pool:
+        compare.library_pin_access(compare.pin_rows(CELLS + ["stave_dff_1"], *lef_texts), tmp_path, pool)
+    masters = list(dict.fromkeys(master for master, _ in calls))
+    assert ("sg13g2_dfrbpq_1", "RESET_B") not in calls
+    assert masters[:3] == ["sg13g2_dfrbpq_1", "stave_dff_1", "stave_maj3_1"]
+    assert masters[-2:] == ["stave_inv_1", "sg13g2_inv_1"]
+
+
+def test_pins_left_without_access_are_collected(monkeypatch, tmp_path, lef_texts):
+    monkeypatch.setattr(pinaccess, "library_run", fake_runs([], no_access={"stave_maj3_1.C"}))
+    with ThreadPoolExecutor(1) as pool:
+        found = compare.library_pin_access(rows(lef_texts), tmp_path, pool)
+    assert found["no_access"] == {"stave_maj3_1.C": 3}
+
+
+def test_a_run_that_fails_fails_the_comparison(monkeypatch, tmp_path, lef_texts):
+    def fail(master, pin, lef_files, folder):
+        raise BlockError(f"{master}: openroad exited with 1")
+    monkeypatch.setattr(pinaccess, "library_run", fail)
+    with ThreadPoolExecutor(2) as pool, pytest.raises(BlockError, match="exited with 1"):
+        compare.library_pin_access(rows(lef_texts), tmp_path, pool)

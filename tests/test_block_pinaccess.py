@@ -1,3 +1,4 @@
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -113,9 +114,8 @@ def test_only_the_named_pins_are_connected():
 
 
 def test_every_class_asks_for_more_points_than_a_pin_can_offer():
-    plain = pinaccess.library_script("top.v", ["a.lef"], "tracks.tcl")
-    every = pinaccess.library_script("top.v", ["a.lef"], "tracks.tcl", every_class=True)
-    assert "\npin_access\n" in plain and f"pin_access -min_access_points {pinaccess.EVERY_CLASS}\n" in every
+    text = pinaccess.library_script("top.v", ["a.lef"], "tracks.tcl")
+    assert f"\npin_access -min_access_points {pinaccess.EVERY_CLASS}\n" in text and "\npin_access\n" not in text
 
 
 def fake_openroad(text):
@@ -148,6 +148,26 @@ def test_a_missing_openroad_fails(tmp_path, monkeypatch):
         pinaccess.library_run("stave_inv_1", "A", pinaccess.lefs(STAVE_LEF), tmp_path)
 
 
+def test_an_openroad_run_that_times_out_fails(tmp_path, monkeypatch):
+    def hang(command, **options):
+        raise subprocess.TimeoutExpired(command, options["timeout"])
+    monkeypatch.setattr(subprocess, "run", hang)
+    with pytest.raises(BlockError, match="did not end within"):
+        pinaccess.library_run("stave_inv_1", "A", pinaccess.lefs(STAVE_LEF), tmp_path)
+
+
+def test_openroad_keeps_the_callers_tunables(tmp_path, monkeypatch):
+    seen = {}
+
+    def record(command, **options):
+        seen.update(options["env"])
+        return subprocess.CompletedProcess(command, 0, counters_text(), "")
+    monkeypatch.setattr(subprocess, "run", record)
+    monkeypatch.setenv("GLIBC_TUNABLES", "glibc.malloc.arena_max=2")
+    pinaccess.library_run("stave_inv_1", "A", pinaccess.lefs(STAVE_LEF), tmp_path)
+    assert seen["GLIBC_TUNABLES"] == f"glibc.malloc.arena_max=2:{pinaccess.MALLOC_TUNABLES}"
+
+
 def test_a_missing_platform_fails(monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     with pytest.raises(BlockError, match="FLOW_HOME is not set"):
@@ -157,6 +177,11 @@ def test_a_missing_platform_fails(monkeypatch):
 def test_a_failing_openroad_run_fails(tmp_path):
     with pytest.raises(BlockError, match="no MACRO|exited with"):
         pinaccess.library_run("nokit_inv_1", "A", pinaccess.lefs(STAVE_LEF), tmp_path)
+
+
+def test_a_pin_that_the_cell_lacks_fails(tmp_path):
+    with pytest.raises(BlockError, match="and 0 pins, not 112, 112 and 112"):
+        pinaccess.library_run("stave_inv_1", "B", pinaccess.lefs(STAVE_LEF), tmp_path)
 
 
 # REAL RUNS
@@ -172,25 +197,25 @@ MAJ3_MAP = [("sg13g2_nand2_1", "A"), ("sg13g2_nand2_1", "B"), ("sg13g2_o21ai_1",
             ("sg13g2_o21ai_1", "B1")]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (library:target:pin_access): input C of stave_maj3_1 lies between "
-                                       "the Metal1 of A and B and offers about a third of the via access points of "
-                                       "the fewest kit input")
-def test_every_maj3_input_offers_as_many_via_access_points_as_the_inputs_of_its_kit_map(tmp_path):
+def via_access(runs, folder):
     lef_files = pinaccess.lefs(STAVE_LEF)
-    runs = [("stave_maj3_1", pin) for pin in ("A", "B", "C")] + MAJ3_MAP
     with ThreadPoolExecutor(2) as pool:
-        figures = list(pool.map(lambda run: pinaccess.library_run(*run, lef_files, tmp_path / run[0],
-                                                                  every_class=True)["via_access_per_copy"], runs))
+        return list(pool.map(lambda run: pinaccess.library_run(*run, lef_files, folder / run[0])["via_access_per_copy"],
+                             runs))
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss (library:target:pin_access): input C of stave_maj3_1 lies between "
+                          "the Metal1 of A and B and offers about a third of the via access points of "
+                          "the fewest kit input")
+def test_every_maj3_input_offers_as_many_via_access_points_as_the_inputs_of_its_kit_map(tmp_path):
+    figures = via_access([("stave_maj3_1", pin) for pin in ("A", "B", "C")] + MAJ3_MAP, tmp_path)
     ours, kit = figures[:3], figures[3:]
     assert min(ours) >= min(kit)
 
 
 def test_every_dff_input_offers_as_many_via_access_points_as_the_kits(tmp_path):
-    lef_files = pinaccess.lefs(STAVE_LEF)
     pins = ("CLK", "D")
-    runs = [(cell, pin) for cell in ("stave_dff_1", "sg13g2_dfrbpq_1") for pin in pins]
-    with ThreadPoolExecutor(2) as pool:
-        figures = list(pool.map(lambda run: pinaccess.library_run(*run, lef_files, tmp_path / run[0],
-                                                                  every_class=True)["via_access_per_copy"], runs))
+    figures = via_access([(cell, pin) for cell in ("stave_dff_1", "sg13g2_dfrbpq_1") for pin in pins], tmp_path)
     ours, kit = figures[:2], figures[2:]
     assert all(mine >= theirs for mine, theirs in zip(ours, kit))

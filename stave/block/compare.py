@@ -86,6 +86,13 @@ def check_one_pass(figures):
                          f"the flow's log {figures['routing']['first_pass_violations']} after its first pass")
 
 
+def block_side(run, variant, out):
+    figures = block_figures(run, variant, out)
+    figures["one_pass"] = one_pass(run, Path(out) / "one_pass")
+    check_one_pass(figures)
+    return figures
+
+
 def one_pass(run, out):
     """Violations after the first pass again, from the DRC report of a one-pass rerun with the flow's seed."""
     out = Path(out)
@@ -124,51 +131,33 @@ def counterpart_pins(cell, pins, kit_text):
     return pairs
 
 
-def pin_runs(cells, stave_text, kit_text):
-    """Every (cell, pin) to run: ours, their kit counterparts and the kit cells of the mapped majority."""
+def pin_runs(rows):
+    """Every (cell, pin) to run: ours and the kit pins that the rows set them against, in the rows' order."""
     runs = {}
-    for cell in cells:
-        for pin in pinaccess.signal_pins(stave_text, cell, "STAVE LEF"):
-            runs[(cell, pin)] = None
-        for kit in MAP_CELLS.get(cell, (PAIRS.get(cell),)):
-            if kit is None:
-                raise BlockError(f"{cell} has no kit counterpart for the pin access comparison")
-            for pin in pinaccess.signal_pins(kit_text, kit, "kit LEF"):
-                runs[(kit, pin)] = None
+    for cell, pin, theirs in rows:
+        runs[(cell, pin)] = None
+        for name in theirs:
+            kit, other = name.split(".")
+            runs[(kit, other)] = None
     return list(runs)
 
 
-def library_pin_access(cells, out, jobs):
+def library_pin_access(rows, out, pool):
+    """Via access points per copy of each pin in the rows, one openroad run per pin."""
     lef_files = pinaccess.lefs(STAVE_LEF)
-    stave_text, kit_text = Path(lef_files[2]).read_text(), Path(lef_files[1]).read_text()
-    runs = pin_runs(cells, stave_text, kit_text)
-    masters = list(dict.fromkeys(master for master, _ in runs))
-    work = [(master, (pin,), every) for master, pin in runs for every in (False, True)]
-    work += [(master, tuple(pin for name, pin in runs if name == master), False) for master in masters]
+
+    # Widest cells first, so that no long run starts last
+    runs = sorted(pin_runs(rows), key=lambda run: -pinaccess.macro_sites(lef_files, run[0]))
 
     def run(job):
-        master, pins, every = job
-        return job, pinaccess.library_run(master, pins, lef_files, Path(out) / master, every_class=every)
+        master, pin = job
+        return job, pinaccess.library_run(master, pin, lef_files, Path(out) / master)
 
-    with ThreadPoolExecutor(max(1, jobs)) as pool:
-        done = dict(pool.map(run, work))
-
-    figures = {"default": {}, "every": {}, "no_access": {}}
-    for (master, pins, every), found in done.items():
-        if len(pins) == 1:
-            figures["every" if every else "default"][f"{master}.{pins[0]}"] = found["via_access_per_copy"]
+    figures = {"every": {}, "no_access": {}, "copies": len(pinaccess.placements())}
+    for (master, pin), found in pool.map(run, runs):
+        figures["every"][f"{master}.{pin}"] = found["via_access_per_copy"]
         if found["stdCellPinNoAp"]:
-            figures["no_access"][f"{master}.{'_'.join(pins)}"] = found["stdCellPinNoAp"]
-
-    # Pins are given access points one by one, so the cell with all its pins connected holds their sum.
-    for master in masters:
-        pins = tuple(pin for name, pin in runs if name == master)
-        alone = sum(done[(master, (pin,), False)]["stdCellValidViaAp"] for pin in pins)
-        together = done[(master, pins, False)]["stdCellValidViaAp"]
-        if len(pins) > 1 and together != alone:
-            raise BlockError(f"{master}: {together} via access points with every pin connected, "
-                             f"{alone} from its pins one by one")
-    figures["copies"] = len(pinaccess.placements())
+            figures["no_access"][f"{master}.{pin}"] = found["stdCellPinNoAp"]
     return figures
 
 
@@ -180,27 +169,9 @@ EXPLAIN = {
         "slack is the clock latency that each placement gives that register, less its hold time. D of stave_dff_1 "
         "enters the master through its transmission gate with no input inverter, so it needs a few picoseconds "
         "of hold where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).",
-    ("default", "input"):
-        "By default the router collects access points class by class, on-track first, and stops at the end of "
-        "the first class that gives the pin three points that do not overlap. A higher default count therefore "
-        "means that the router went on into costlier classes, not that the pin is easier to reach. With every "
-        "class enumerated this pin offers at least as many as the kit's.",
-    ("default", "stave_inv_1", "Y"):
-        "Both outputs are a single 0.23 um strap, and the kit's is 0.045 um longer (2.565 um against 2.52 um), "
-        "which gives it two more access points over all the copies.",
-    ("default", "stave_inv_2", "A"):
-        "By default the router collects access points class by class, on-track first, and stops at the end of "
-        "the first class that gives the pin three points that do not overlap, so a higher default count means "
-        "that it went on into costlier classes. With every class enumerated the two pads are 1 % apart.",
     ("every", "stave_inv_2", "A"):
         "The kit's pad is 0.38 um wide against our 0.32 um, so more of the Metal2 track phases cross it far "
         "enough inside for a via; ours is 0.62 um tall against 0.33 um. The two differ by 1 %.",
-    ("default", "stave_inv_2", "Y"):
-        "Our output is one 0.23 um strap. The kit's inv_2 adds a 0.72 by 0.33 um arm to its strap, which gives "
-        "the router more via positions off the strap's column.",
-    ("default", "stave_maj3_1", "C"):
-        "Input C is a bar 0.21 um tall between the Metal1 of inputs A and B, so only a few via positions keep "
-        "their spacing to both (listed miss library:target:pin_access).",
     ("every", "stave_inv_2", "Y"):
         "Our output is one 0.23 um strap. The kit's inv_2 adds a 0.72 by 0.33 um arm to its strap, which gives "
         "the router more via positions off the strap's column.",
@@ -247,21 +218,13 @@ def pin_rows(cells, stave_text, kit_text):
 
 
 def worse_pins(rows, pins):
-    """Our pins that offer fewer via access points than their kit side (its fewest, for a map), per mode."""
+    """Our pins that offer fewer via access points than their kit side (its fewest, for a map)."""
     notes = []
     for cell, pin, theirs in rows:
-        for mode in ("default", "every"):
-            ours = pins[mode][f"{cell}.{pin}"]
-            least = min(pins[mode][name] for name in theirs)
-            if ours >= least:
-                continue
-            key = (mode, cell, pin)
-            if key not in EXPLAIN and mode == "default" and pin != "Y":
-                # The early stop explains a short count only where the pin's capacity is not short too.
-                every_least = min(pins["every"][name] for name in theirs)
-                if pins["every"][f"{cell}.{pin}"] >= every_least:
-                    key = ("default", "input")
-            notes.append((cell, pin, mode, ours, least, explanation(key, f"{cell} {pin} ({mode})")))
+        ours = pins["every"][f"{cell}.{pin}"]
+        least = min(pins["every"][name] for name in theirs)
+        if ours < least:
+            notes.append((cell, pin, ours, least, explanation(("every", cell, pin), f"{cell} {pin}")))
     return notes
 
 
@@ -341,17 +304,19 @@ def markdown(stave, kit, pins, rows):
         "",
         f"Each pin was given access points by OpenROAD's pin_access on {pins['copies']} copies of its cell, placed "
         "at every phase against the Metal2 and Metal3 tracks in both orientations, with only that pin connected. "
-        "The figure is the mean number of via access points per copy. The default run is what the router uses: it "
-        "stops at three points that do not overlap, taking the on-track class first. With every class the router "
-        "is asked for more points than any pin offers, so it lists every place a via fits.",
+        "The router was asked for more points than any pin offers, so it enumerated every access class and listed "
+        "every place a via fits. The figure is the mean number of via access points per copy.",
         "",
-        "| Cell | Pin | Kit side | STAVE, default | kit, default | STAVE, every class | kit, every class |",
-        "|---|---|---|---|---|---|---|",
+        "The router's default run is not repeated here. It stops at the end of the first class that gives a pin "
+        "three points that do not overlap, taking the on-track class first, so its count says how far the router "
+        "had to look rather than how reachable the pin is. The blocks' counters above are from the default run.",
+        "",
+        "| Cell | Pin | Kit side | STAVE | kit |",
+        "|---|---|---|---|---|",
     ]
     for cell, pin, theirs in rows:
         side = theirs[0] if len(theirs) == 1 else "fewest of " + ", ".join(theirs)
-        values = [pins["default"][f"{cell}.{pin}"], min(pins["default"][name] for name in theirs),
-                  pins["every"][f"{cell}.{pin}"], min(pins["every"][name] for name in theirs)]
+        values = [pins["every"][f"{cell}.{pin}"], min(pins["every"][name] for name in theirs)]
         lines.append(f"| {cell} | {pin} | {side} | " + " | ".join(f"{value:.2f}" for value in values) + " |")
     lines.append("")
     if pins["no_access"]:
@@ -362,9 +327,8 @@ def markdown(stave, kit, pins, rows):
     lines += ["", "## Where the STAVE block is worse", ""]
     for label, ours, theirs, text in worse:
         lines.append(f"- {label}: {number(ours)} against {number(theirs)}. {text}")
-    for cell, pin, mode, ours, least, text in worse_pins(rows, pins):
-        lines.append(f"- {cell} {pin}, {'default' if mode == 'default' else 'every class'}: {ours:.2f} against "
-                     f"{least:.2f}. {text}")
+    for cell, pin, ours, least, text in worse_pins(rows, pins):
+        lines.append(f"- {cell} {pin}: {ours:.2f} against {least:.2f} via access points per copy. {text}")
     return "\n".join(lines) + "\n"
 
 
@@ -378,16 +342,18 @@ def added(figures):
 
 def compare(stave_run, kit_run, out, report, jobs):
     out = Path(out)
-    stave = block_figures(stave_run, "stave", out / "stave")
-    kit = block_figures(kit_run, "kit", out / "kit")
-    for figures, run in ((stave, stave_run), (kit, kit_run)):
-        figures["one_pass"] = one_pass(run, out / figures["variant"] / "one_pass")
-        check_one_pass(figures)
     cells = library_cells()
-    pins = library_pin_access(cells, out / "pins", jobs)
     lef_files = pinaccess.lefs(STAVE_LEF)
     stave_text, kit_text = Path(lef_files[2]).read_text(), Path(lef_files[1]).read_text()
     rows = pin_rows(cells, stave_text, kit_text)
+
+    # The one-pass reruns share the pool with the pin-access runs, so neither waits for the other.
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        sides = [pool.submit(block_side, run, variant, out / variant)
+                 for variant, run in (("stave", stave_run), ("kit", kit_run))]
+        pins = library_pin_access(rows, out / "pins", pool)
+        stave, kit = (side.result() for side in sides)
+
     (out / "figures.json").write_text(json.dumps({"stave": stave, "kit": kit, "pins": pins}, indent=1))
     text = markdown(stave, kit, pins, rows)
     Path(report).write_text(text)

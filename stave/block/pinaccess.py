@@ -11,6 +11,10 @@ COUNTER = re.compile(r"^#(\w+(?:\s+\w+)?)\s*=\s*(\S+)\s*$")
 NEEDED = ("stdCellPinCnt", "stdCellValidViaAp", "stdCellPinNoAp", "unique instances")
 TIME_OUT = 900
 
+# Pin access spends much of its time in malloc and free. A larger thread cache in openroad's static glibc saves
+# about a sixth of its time and gave the same counts on every pin of the comparison.
+MALLOC_TUNABLES = "glibc.malloc.tcache_count=65535"
+
 
 def counters(text, where):
     found = {}
@@ -34,9 +38,11 @@ def counters(text, where):
 
 
 def openroad(tcl, log):
+    tunables = ":".join(filter(None, (os.environ.get("GLIBC_TUNABLES"), MALLOC_TUNABLES)))
     try:
         result = subprocess.run(["openroad", "-no_splash", "-no_init", "-threads", "1", "-exit", str(Path(tcl).resolve())],
-                                cwd=Path(tcl).parent, capture_output=True, text=True, timeout=TIME_OUT)
+                                cwd=Path(tcl).parent, capture_output=True, text=True, timeout=TIME_OUT,
+                                env=dict(os.environ, GLIBC_TUNABLES=tunables))
     except FileNotFoundError:
         raise BlockError("openroad is not on PATH") from None
     except subprocess.TimeoutExpired:
@@ -134,7 +140,7 @@ def library_netlist(master, pins):
     return "\n".join(lines) + "\n"
 
 
-def library_script(netlist, lef_files, tracks, every_class=False, slot_width=SLOT_SITES):
+def library_script(netlist, lef_files, tracks, slot_width=SLOT_SITES):
     places = placements(slot_width)
     width = round(X_PHASES * len(ORIENTATIONS) * slot_width * SITE, 3)
     height = round(Y_PHASES * ROW, 3)
@@ -151,25 +157,25 @@ def library_script(netlist, lef_files, tracks, every_class=False, slot_width=SLO
     # that do not overlap, so a pin that finds them on the tracks reports fewer
     # than one that falls through to the off-track classes. Asking for more than
     # any pin can offer makes it enumerate every class.
-    access = f"pin_access -min_access_points {EVERY_CLASS}" if every_class else "pin_access"
-    lines += ["set_routing_layers -signal Metal2-Metal5", access, "exit"]
+    lines += ["set_routing_layers -signal Metal2-Metal5", f"pin_access -min_access_points {EVERY_CLASS}", "exit"]
     return "\n".join(lines) + "\n"
 
 
-def library_run(master, pins, lef_files, folder, every_class=False):
-    """Via access points of the connected pins, as a mean over every track phase and both orientations.
+def library_run(master, pins, lef_files, folder):
+    """Via access points of the connected pins with every access class enumerated, as a mean over every track
+    phase and both orientations.
 
     Only connected pins are given access points, so one pin at a time gives that pin's own figure.
     """
     pins = [pins] if isinstance(pins, str) else list(pins)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    stem = f"{master}." + "_".join(pins) + (".every" if every_class else "")
+    stem = f"{master}." + "_".join(pins)
     netlist = folder / f"{stem}.v"
     netlist.write_text(library_netlist(master, pins))
     tcl = folder / f"{stem}.tcl"
     slot = slot_sites(macro_sites(lef_files, master))
-    tcl.write_text(library_script(netlist.resolve(), lef_files, platform() / "make_tracks.tcl", every_class, slot))
+    tcl.write_text(library_script(netlist.resolve(), lef_files, platform() / "make_tracks.tcl", slot))
     found = openroad(tcl, folder / f"{stem}.log")
     copies = len(placements())
     # The access points are counted on unique instances only, so every copy must be unique.
