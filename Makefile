@@ -40,7 +40,7 @@ extract: gds
 	$(PYTHON) -m stave.char --list > build/extract.list
 	$(call timed,extract,signoff extract $(CONFIG) -j $(JOBS) --out build/extract --to build/extracted $$(cat build/extract.list))
 
-char: extract
+char: extract lef
 	$(call timed,char,$(PYTHON) -m stave.char --netlists build/extracted --out build/char --jobs $(JOBS))
 
 # The Liberty writer reads build/char alone, so it can run without a new characterisation.
@@ -50,7 +50,7 @@ lib: $(VENV)/ready
 
 report: $(VENV)/ready
 	rm -rf build/crosscheck
-	$(call timed,crosscheck,$(PYTHON) -m stave.char.crosscheck --char build/char --netlists build/extracted --out build/crosscheck)
+	$(call timed,crosscheck,$(PYTHON) -m stave.char.crosscheck --char build/char --netlists build/extracted --out build/crosscheck --jobs $(JOBS))
 	$(call timed,report,$(PYTHON) -m stave.char.report --char build/char --crosscheck build/crosscheck/rows.json --out reports/kit_compare.md)
 
 # The central block through OpenROAD-flow-scripts, each variant in its own run folder.

@@ -36,7 +36,9 @@ def flop_cell(name=CELL, kit=False, sites=18, clock_q=(0.25, 0.2), slew=(0.05, 0
                             {"high": [pulse[0]] * 4, "low": [pulse[1]] * 4},
                             {"rise": [held_rise] * 7, "fall": [clock_fall] * 7},
                             {"rise": [0.005] * 7, "fall": [0.004] * 7})
-    capacitance = {pin: {"rise": value, "fall": value, "rise_range": (value, value), "fall_range": (value, value)}
+    capacitance = {pin: {"rise": value, "fall": value, "rise_range": (value, value), "fall_range": (value, value),
+                         "samples": [(slew, load, edge, value) for slew in deck.SLEWS_NS for load in deck.LOADS_PF
+                                     for edge in ("rise", "fall")]}
                    for pin, value in zip(("CLK", "D"), pins)}
     states = [({"CLK": 0, "D": 0, "Q": 0}, leakage[0]), ({"CLK": 1, "D": 1, "Q": 1}, leakage[1])]
     return CellData(name, kit, {"name": TYP}, sites * SITE_UM * ROW_UM, ["CLK", "D"], "Q", "IQ", deck.SLEWS_NS,
@@ -337,11 +339,12 @@ def test_the_combinational_sections_stay_beside_the_flip_flop(monkeypatch):
 
 
 def test_the_second_simulations_name_the_flip_flop_figures():
-    rows = [{"cell": CELL, "corner": TYP, "figure": figure, "tables_ns": 0.5, "simulated_ns": 0.505,
-             "difference_pct": 1.0, "tolerance_pct": 3.0} for figure in ("clock_q_rise", "setup_fall")]
+    point = crosscheck.Row(KIT, TYP, "clock_q_rise", "ns", 0.1346, 0.0024, 0.13461)
+    bracket = crosscheck.Row(KIT, TYP, "setup_fall", "ns", 0.05156, 0.00778, missed=0.04378, taken=0.05595)
+    rows = [{**vars(row), "difference": row.difference} for row in (point, bracket)]
     lines = report.second_simulations(rows)
-    assert ("| stave_dff_1 | typ_1p20V_25C | Clock to Q at its point, output rising | 500.0 | 505.0 | +1.0 | 3 |"
-            in lines)
-    assert "| stave_dff_1 | typ_1p20V_25C | Setup at its point, D falling | 500.0 | 505.0 | +1.0 | 3 |" in lines
+    assert f"| {KIT} | {TYP} | Clock to Q, output rising (ps) | 134.6 | 134.6 | +0.01 | ±2.4 |" in lines
+    assert (f"| {KIT} | {TYP} | Setup, D falling (ps) | 51.56 | fails at 43.78, works at 55.95 | within | "
+            "-7.78 / +4.39 |") in lines
     intro = lines[2]
-    assert f"{crosscheck.CLOCK_Q_LOAD_PF * 1e3:g} fF" in intro and "bisection" in intro
+    assert f"{crosscheck.CLOCK_Q_LOAD_PF * 1e3:g} fF" in intro and crosscheck.FLOP in intro

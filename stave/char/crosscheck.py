@@ -1,5 +1,6 @@
-"""Second simulations of the figures that the kit comparison report reads from our tables."""
+"""Second simulations of the kit's figures in the comparison report and of FO4, one point for each kind."""
 import argparse
+import itertools
 import json
 import math
 import sys
@@ -13,52 +14,125 @@ from .cells import corners, make_cell, subckt_ports
 from .logic import Function
 from .run import CharError
 
-# TOLERANCES
-# Each is just above the largest difference seen on stave_inv_1 and sg13g2_inv_1 at both corners. The point
-# figures differ from the tables by the bilinear error alone, which at this point runs to +7 % on delay
-# and -8 % on transition; the chain differs by the ramp stimulus and the fixed pin capacitance as well.
-# An inverter's FO4 rise and fall lie only 2 to 9 % apart, so the chain catches a factor of 2 but not, in
-# general, exchanged FO4 edges; exchanged tables are caught by the point figures, 11 % and more apart.
-FO4_TOLERANCE = 0.045
-DELAY_TOLERANCE = 0.075
-TRANSITION_TOLERANCE = 0.09
+# signoff's arcs re-simulates our own cells, so only the kit's side and FO4 are simulated again here.
+INVERTER = "sg13g2_inv_1"
+FLOP = "sg13g2_dfrbpq_1"
 
-# A flip-flop is compared at grid points of its tables, where no interpolation stands between them and a deck on
-# the same netlist with the same ramps and thresholds, so the two should agree to 1 or 2 %. Moving D here from
-# 0.39 to 1.5 ns ahead of the clock edge changed clock to Q by less than 0.1 %, so 2 % is enough for clock to Q.
-# That catches a factor of 2 and, as edges_apart asks, exchanged edges: at 18.6 ps and 300 fF the rise and fall
-# of the extracted stave_dff_1 lie 4.8 % apart at the slow corner and 9 % at typical, and the kit's 11 to 15 %.
-# No other point that the kit's reduced grid holds parts the edges of both cells at both corners by 4 %.
-# Setup gets 5 %. The characteriser's bisection ends on the capturing side of a step of about 3 ps at this
-# point, and its 20 ps time step moved boundaries by up to one such step, together 4 % of the 156 ps of
-# stave_dff_1 for D falling. On the extracted layouts of both flip-flops at both corners, clock to Q differed
-# by -1.2 to +0.2 % and setup by -4.3 to 0 %.
-CLOCK_Q_TOLERANCE = 0.02
-SETUP_TOLERANCE = 0.05
+# ngspice's default Newton tolerances; neither the decks nor the kit's .spiceinit change them
+RELTOL = 1e-3
+ABSTOL_A = 1e-12
 
-TOLERANCES = {
-    "fo4_rise": FO4_TOLERANCE,
-    "fo4_fall": FO4_TOLERANCE,
-    "cell_rise": DELAY_TOLERANCE,
-    "cell_fall": DELAY_TOLERANCE,
-    "rise_transition": TRANSITION_TOLERANCE,
-    "fall_transition": TRANSITION_TOLERANCE,
-    "clock_q_rise": CLOCK_Q_TOLERANCE,
-    "clock_q_fall": CLOCK_Q_TOLERANCE,
-    "setup_rise": SETUP_TOLERANCE,
-    "setup_fall": SETUP_TOLERANCE,
-}
-
-POINT_SLEW_NS = 0.04
-POINT_LOAD_PF = 0.01
-
-# Flip-flop points, each on the grid of its tables. Setup is taken at a slow D ramp because at the fastest one
-# it lay between 11 and 34 ps on the schematic of stave_dff_1, where a picosecond is several per cent.
+# POINTS
+# Each lies on the grid of the kit cell's tables, where no interpolation stands between the tables and a deck,
+# and where the two edges of every figure that the report gives per edge lie more than twice the tolerance apart.
+POINT_SLEW_NS = 0.0186
+POINT_LOAD_PF = 0.0234
 CLOCK_Q_SLEW_NS = 0.0186
-CLOCK_Q_LOAD_PF = 0.3
-SETUP_DATA_SLEW_NS = 0.51636
-SETUP_CLOCK_SLEW_NS = 0.0186
-SETUP_LOAD_PF = 0.001
+CLOCK_Q_LOAD_PF = 0.001
+ENERGY_SLEW_NS = 0.0186
+ENERGY_LOAD_PF = 0.001
+# At a fast CLK the setup and hold of D rising and falling lie within 3 ps of each other; at a slow one 57 ps apart.
+CONSTRAINT_DATA_SLEW_NS = 0.0186
+CONSTRAINT_CLOCK_SLEW_NS = 0.51636
+PULSE_SLEW_NS = 0.0186
+
+FINE_STEP_NS = 0.0001
+
+UNITS = {"ns": 1e3, "pF": 1e3, "pJ": 1e3, "pW": 1.0}
+SHOWN = {"ns": "ps", "pF": "fF", "pJ": "fJ", "pW": "pW"}
+
+
+@dataclass
+class Row:
+    cell: str
+    corner: str
+    figure: str
+    unit: str
+    table: float
+    tolerance: float  # on either side of the table, in unit; a bracket takes twice below and once above
+    simulated: float | None = None
+    missed: float | None = None  # bracket: the lead or width run below the table, which must fail
+    taken: float | None = None  # bracket: the one run above it, which must work
+    failure: str | None = None
+
+    @property
+    def difference(self):
+        return None if self.simulated is None else self.simulated - self.table
+
+
+# COMPARISON
+def compare(row):
+    """The row with failure set when the second simulation lies outside its tolerance of the tables."""
+    name = f"{row.cell} {row.corner} {row.figure}"
+    if not all(math.isfinite(value) for value in (row.table, row.tolerance, row.simulated)) or row.tolerance <= 0:
+        row.failure = f"{name}: tables {row.table}, second simulation {row.simulated}, tolerance {row.tolerance}"
+    elif not abs(row.simulated - row.table) <= row.tolerance:
+        row.failure = (f"{name}: tables give {row.table:.6g} {row.unit}, second simulation {row.simulated:.6g}, "
+                       f"{row.simulated - row.table:+.4g} against ±{row.tolerance:.4g}")
+    return row
+
+
+def edges_apart(name, first, second, tolerance):
+    """ValueError unless the two edges of a figure lie far enough apart that an exchange falls outside the tolerance."""
+    if not abs(first - second) > 2 * tolerance:
+        raise ValueError(f"{name}: {first:.6g} and {second:.6g} lie within twice the ±{tolerance:.4g} tolerance, "
+                         "so this point cannot tell exchanged edges")
+
+
+def on_grid(name, value, axis, what):
+    if value not in axis:
+        raise ValueError(f"{name}: the {what} {value} is not on the tables' axis {axis}")
+
+
+def corner_of(data):
+    for corner in corners():
+        if corner.name == data.corner["name"]:
+            if vars(corner) != data.corner:
+                raise ValueError(f"{data.name}: tables made at {data.corner}, the limits now say {vars(corner)}")
+            return corner
+    raise ValueError(f"{data.name}: no corner {data.corner['name']} in the limits")
+
+
+# INTERPOLATION ERROR
+def nearest_three(axis, value):
+    """Indices of the three consecutive grid points around value; the third is the nearer outer neighbour."""
+    if len(axis) < 3:
+        raise ValueError(f"an axis of {len(axis)} points has no curvature to estimate")
+    lower, upper, _ = figures.bracket(axis, value, "value")
+    if lower == 0:
+        return [0, 1, 2]
+    if upper == len(axis) - 1:
+        return [upper - 2, upper - 1, upper]
+    before, after = value - axis[lower - 1], axis[upper + 1] - value
+    return [lower - 1, lower, upper] if before <= after else [lower, upper, upper + 1]
+
+
+def quadratic(xs, ys, x):
+    total = 0.0
+    for i, (xi, yi) in enumerate(zip(xs, ys)):
+        weight = 1.0
+        for j, xj in enumerate(xs):
+            if j != i:
+                weight *= (x - xj) / (xi - xj)
+        total += weight * yi
+    return total
+
+
+def interpolation_error(table, slews, loads, slew, load):
+    """Bilinear reading less the quadratic through the nearest three points of each axis, as an estimate of
+    what bilinear interpolation leaves out at that point."""
+    rows, columns = nearest_three(slews, slew), nearest_three(loads, load)
+    along = [quadratic([loads[c] for c in columns], [table[r][c] for c in columns], load) for r in rows]
+    curved = quadratic([slews[r] for r in rows], along, slew)
+    return abs(curved - figures.interpolate(table, slews, loads, slew, load))
+
+
+def step_at(slews, loads, slew, load):
+    """The characteriser's largest time step at the grid points around a reading, in ns."""
+    rows = figures.bracket(slews, slew, "input slew")[:2]
+    columns = figures.bracket(loads, load, "load")[:2]
+    return max(deck.point(slews[r], loads[c])[2] for r in rows for c in columns)
+
 
 # FO4 CHAIN
 SHAPING = 2
@@ -122,10 +196,212 @@ def parse_chain(log, where):
     return rise * 1e9, fall * 1e9
 
 
+def fo4_chain(cell, corner, folder):
+    where = (cell.name, corner.name, "FO4 chain")
+    folder = run.prepare(cell, folder, chain(cell, corner))
+    return parse_chain(run.simulated(folder, where), where)
+
+
+def fo4_expected(data, pin):
+    """(mean FO4 stage delay, its tolerance) in ns from the tables.
+
+    Each delay that the fixed point reads lies within one largest step of the characteriser at the grid points
+    around it, as the delays of the point deck do, and bilinear reading adds its own error, estimated from the
+    curvature of the table there. The chain measures within one of its own steps.
+    """
+    arc = data.arc(pin)
+    grid = (data.slews_ns, data.loads_pf)
+    load = 4 * figures.pin_capacitance(data, pin, grid)
+    reads = {}
+
+    def timing(name, slew):
+        reads[name] = slew
+        return figures.at(data, arc, name, slew, load)
+
+    rise, fall = figures.settled_stage(timing, arc.sense, data.slews_ns[0])
+    margins = []
+    for name in ("cell_rise", "cell_fall"):
+        slew = reads[name]
+        margins.append(step_at(data.slews_ns, data.loads_pf, slew, load)
+                       + interpolation_error(getattr(arc, name), data.slews_ns, data.loads_pf, slew, load))
+    return (rise + fall) / 2, sum(margins) / 2 + STEP_NS
+
+
+# POINT DECK
+def single_arc(cell):
+    arcs = cell.arcs()
+    if len(arcs) != 1 or arcs[0][2] != "negative_unate":
+        raise ValueError(f"{cell.name}: the second simulations need an inverter, found arcs {arcs}")
+    return arcs[0]
+
+
+POINT_START_NS = 0.1
+
+
+def point_deck(cell, corner, slew, load, step):
+    """An input rise and fall at one table point, each in a window as long as the characteriser's.
+
+    Delays and slews are taken on the whole edges; input charge per window, and the supply charge over both.
+    """
+    pin, output = cell.inputs[0].lower(), cell.output.lower()
+    vdd = corner.vdd
+    ramp, settle, _ = deck.point(slew, load)
+    start = POINT_START_NS
+    middle, end = start + ramp + settle, start + 2 * (ramp + settle)
+    half, low, high = deck.DELAY * vdd, deck.SLEW_LOW * vdd, deck.SLEW_HIGH * vdd
+    lines = deck.preamble(cell, corner, f"{cell.name} at {slew} ns and {load} pF, {corner.name}")
+    lines += [
+        f"xdut {' '.join(port.lower() for port in cell.ports)} {cell.name}",
+        f"v{pin} {pin} 0 pwl(0 0 {start}n 0 {start + ramp}n {vdd} {middle}n {vdd} {middle + ramp}n 0)",
+        f"cload {output} 0 {load}p",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=10",
+        f"tran {step}n {end}n 0 {step}n",
+        f"meas tran rd trig v({pin}) val={half} fall=1 targ v({output}) val={half} rise=1",
+        f"meas tran fd trig v({pin}) val={half} rise=1 targ v({output}) val={half} fall=1",
+        f"meas tran rt trig v({output}) val={low} rise=1 targ v({output}) val={high} rise=1",
+        f"meas tran ft trig v({output}) val={high} fall=1 targ v({output}) val={low} fall=1",
+        f"meas tran qa integ i(v{pin}) from={start}n to={middle}n",
+        f"meas tran qb integ i(v{pin}) from={middle}n to={end}n",
+        f"meas tran qs integ i(vvdd) from={start}n to={end}n",
+        f"meas tran vm find v({output}) at={middle}n",
+        f"meas tran ve find v({output}) at={end}n",
+        'echo "stave 0 $&rd $&fd $&rt $&ft $&qa $&qb $&qs $&vm $&ve"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def parse_point(log, where, vdd, load):
+    """Figures of a point run: delays and slews in ns, input capacitance in pF and switching energy in pJ.
+
+    The energy is what VDD gives over the rise and fall less the CV2 of the load, the supply's own account of the
+    cycle, where the characteriser splits each edge between VDD and VSS.
+    """
+    rd, fd, rt, ft, qa, qb, qs, middle, end = run.numbers(run.result_lines(log, 1, where)[0], 9, where)
+    if abs(middle) > deck.SETTLED * vdd or abs(end - vdd) > deck.SETTLED * vdd:
+        raise CharError(*where, f"output at {middle:.4g} V and {end:.4g} V, not settled at the window ends")
+    if min(rd, fd, rt, ft) <= 0:
+        raise CharError(*where, "a delay or slew is not positive")
+    return {
+        "cell_rise": rd * 1e9, "cell_fall": fd * 1e9, "rise_transition": rt * 1e9, "fall_transition": ft * 1e9,
+        "input_capacitance": (abs(qa) + abs(qb)) / 2 / vdd * 1e12,
+        "switching_energy": -vdd * qs * 1e12 - load * vdd * vdd,
+    }
+
+
+def point_run(cell, corner, step, folder):
+    where = (cell.name, corner.name, f"point at {POINT_SLEW_NS} ns and {POINT_LOAD_PF} pF, step {step} ns")
+    folder = run.prepare(cell, folder, point_deck(cell, corner, POINT_SLEW_NS, POINT_LOAD_PF, step))
+    return parse_point(run.simulated(folder, where), where, corner.vdd, POINT_LOAD_PF)
+
+
+# LEAKAGE
+def leakage_deck(cell, corner):
+    """A DC sweep of the input from 0 to VDD in one step, the characteriser's two states in one analysis."""
+    pin = cell.inputs[0].lower()
+    lines = deck.preamble(cell, corner, f"{cell.name} leakage by DC sweep at {corner.name}")
+    lines += [
+        f"xdut {' '.join(port.lower() for port in cell.ports)} {cell.name}",
+        f"v{pin} {pin} 0 0",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=10",
+        f"dc v{pin} 0 {corner.vdd} {corner.vdd}",
+        "let supply_low = vvdd#branch[0]",
+        "let supply_high = vvdd#branch[1]",
+        f"let input_high = v{pin}#branch[1]",
+        'echo "stave 0 $&supply_low $&supply_high $&input_high"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def parse_leakage(log, where, vdd):
+    """{input level: (leakage in pW, tolerance in pW)}; each current is held to RELTOL of itself plus ABSTOL."""
+    supply_low, supply_high, input_high = run.numbers(run.result_lines(log, 1, where)[0], 3, where)
+    found = {}
+    for level, currents in ((0, [supply_low]), (1, [supply_high, input_high])):
+        power = -sum(currents) * vdd * 1e12
+        if not power > 0:
+            raise CharError(*where, f"leakage with the input at {level} is {power:.4g} pW, not a supply draw")
+        found[level] = power, sum(RELTOL * abs(current) + ABSTOL_A for current in currents) * vdd * 1e12
+    return found
+
+
+def leakage_run(cell, corner, folder):
+    where = (cell.name, corner.name, "leakage")
+    folder = run.prepare(cell, folder, leakage_deck(cell, corner))
+    return parse_leakage(run.simulated(folder, where), where, corner.vdd)
+
+
+# INVERTER
+def inverter_rows(data, fine, coarse, leakage, chain_delays):
+    """Rows of the inverter's kinds from its tables and the second simulations, unjudged.
+
+    fine and coarse are point runs at FINE_STEP_NS and at the characteriser's step, leakage maps the input level
+    to (pW, tolerance) and chain_delays is the chain's (rise, fall).
+    """
+    corner = data.corner["name"]
+    pin = data.inputs[0]
+    arc = data.arc(pin)
+    for value, axis, what in ((POINT_SLEW_NS, data.slews_ns, "input slew"), (POINT_LOAD_PF, data.loads_pf, "load")):
+        on_grid(data.name, value, axis, what)
+    row, column = data.slews_ns.index(POINT_SLEW_NS), data.loads_pf.index(POINT_LOAD_PF)
+
+    def row_of(figure, unit, table, simulated, tolerance):
+        return Row(data.name, corner, figure, unit, table, tolerance, simulated)
+
+    # Delay and slew: the output crossing of each deck lies within one of its steps, the input's on a straight ramp
+    step = deck.point(POINT_SLEW_NS, POINT_LOAD_PF)[2] + FINE_STEP_NS
+    rows = []
+    for figure, tolerance in (("cell", step), ("transition", 2 * step)):
+        names = ("cell_rise", "cell_fall") if figure == "cell" else ("rise_transition", "fall_transition")
+        values = [getattr(arc, name)[row][column] for name in names]
+        edges_apart(f"{data.name} {corner} {figure}", *values, tolerance)
+        rows += [row_of(name, "ns", value, fine[name], tolerance) for name, value in zip(names, values)]
+
+    # Charge figures: trapezoidal steps conserve a capacitor's charge whatever their length, so only the crowbar
+    # current depends on the step. The coarse run repeats the characteriser's step, and the two decks' Newton
+    # tolerance adds RELTOL each.
+    capacitance = figures.pin_capacitance(data, pin, ([POINT_SLEW_NS], [POINT_LOAD_PF]))
+    energy = arc.rise_power[row][column] + arc.fall_power[row][column]
+    for name, table in (("input_capacitance", capacitance), ("switching_energy", energy)):
+        unit = "pF" if name == "input_capacitance" else "pJ"
+        tolerance = abs(coarse[name] - fine[name]) + 2 * RELTOL * abs(fine[name])
+        rows.append(row_of(name, unit, table, fine[name], tolerance))
+
+    # Leakage of each input state, the characteriser's operating point against a DC sweep
+    by_level = {state[pin]: power for state, power in data.leakage}
+    if sorted(by_level) != [0, 1] or sorted(leakage) != [0, 1]:
+        raise ValueError(f"{data.name} {corner}: leakage states {sorted(by_level)} and {sorted(leakage)}, not 0 and 1")
+    for level in (0, 1):
+        power, tolerance = leakage[level]
+        rows.append(row_of(f"leakage_{pin}{level}", "pW", by_level[level], power, 2 * tolerance))
+
+    # FO4, the mean of rise and fall as the report gives it
+    table, tolerance = fo4_expected(data, pin)
+    rows.append(row_of("fo4", "ns", table, sum(chain_delays) / 2, tolerance))
+    return rows
+
+
+def check_inverter(data, netlist, out):
+    corner = corner_of(data)
+    cell = make_cell(data.name, netlist, data.output, data.inputs, Function(data.function), data.area_um2, data.kit)
+    single_arc(cell)
+    out = Path(out)
+    fine = point_run(cell, corner, FINE_STEP_NS, out / "point_fine")
+    coarse = point_run(cell, corner, deck.point(POINT_SLEW_NS, POINT_LOAD_PF)[2], out / "point_coarse")
+    leakage = leakage_run(cell, corner, out / "leakage")
+    chain_delays = fo4_chain(cell, corner, out / "fo4")
+    return [compare(row) for row in inverter_rows(data, fine, coarse, leakage, chain_delays)]
+
+
 # FLIP-FLOP DECKS
 # Each deck starts with a CLK rise that loads D's first level, so that Q is known before the edge that counts.
-# Q is judged a full high phase after that edge, by when the master has left any metastable state it was caught in,
-# so the setup found is the lead at which capture fails rather than one at which clock to Q has grown.
 FIRST_EDGE_NS = 0.5
 HIGH_NS = 3.0
 LOW_NS = 3.0
@@ -134,9 +410,6 @@ LOW_NS = 3.0
 FLOP_STEP_NS = 0.001
 TAIL_NS = 0.0505
 RAIL = 0.1  # Q counts as at a rail within this fraction of VDD
-# Lead of the D edge over the CLK edge at which Q must keep its level, and at which it must take D
-SETUP_BRACKET_NS = (-0.3, 0.8)
-SETUP_STEPS = 11  # 0.54 ps, below the step of the PWL corners
 
 
 @dataclass
@@ -161,22 +434,28 @@ def off_grid(time):
     return (math.floor(time / FLOP_STEP_NS) + 0.5) * FLOP_STEP_NS
 
 
-def ramps(name, vdd, first, edges, ramp):
-    """PWL source from level first (0 or 1) with a straight ramp of about ramp ns centred on each edge time in ns.
+def source(name, vdd, first, edges):
+    """PWL source from level first (0 or 1) with a straight ramp at each (start, length) in ns.
 
     Each ramp starts half a step off the step grid and lasts a whole number of steps.
     """
     points, level = [(0.0, first)], first
-    for time in edges:
-        start = off_grid(time - ramp / 2)
+    for start, ramp in edges:
+        start = off_grid(start)
         if not start > points[-1][0]:
-            raise ValueError(f"{name}: the edge at {time} ns begins before the one ahead of it has ended")
+            raise ValueError(f"{name}: the edge at {start:.6f} ns begins before the one ahead of it has ended")
         points += [(start, level), (start + max(round(ramp / FLOP_STEP_NS), 1) * FLOP_STEP_NS, 1 - level)]
         level = 1 - level
     return f"v{name} {name} 0 pwl({' '.join(f'{time:.6f}n {vdd * value:g}' for time, value in points)})"
 
 
-def flop_deck(flop, corner, title, clock_edges, clock_ramp, data_first, data_edges, data_ramp, load_pf, stop, measures):
+def ramps(name, vdd, first, edges, ramp):
+    """source() with ramps of one length centred on the edge times."""
+    return source(name, vdd, first, [(time - ramp / 2, ramp) for time in edges])
+
+
+def flop_deck(flop, corner, title, clock, data, load_pf, stop, measures, step=FLOP_STEP_NS):
+    """clock and data are the lines of their PWL sources."""
     names = " ".join(f"$&{line.split()[2]}" for line in measures)
     lines = [
         f"* {title}",
@@ -186,13 +465,13 @@ def flop_deck(flop, corner, title, clock_edges, clock_ramp, data_first, data_edg
         f"vvdd vdd 0 {corner.vdd}",
         "vvss vss 0 0",
         f"xdut {' '.join(flop.nodes)} {flop.name}",
-        ramps("clk", corner.vdd, 0, clock_edges, clock_ramp),
-        ramps("d", corner.vdd, data_first, data_edges, data_ramp),
+        clock,
+        data,
         f"cq q 0 {load_pf}p",
         ".control",
         "set num_threads=1",
         "set numdgt=10",
-        f"tran {FLOP_STEP_NS}n {stop + TAIL_NS}n 0 {FLOP_STEP_NS}n",
+        f"tran {step}n {stop + TAIL_NS}n 0 {step}n",
         *measures,
         f'echo "stave 0 {names}"',
         ".endc",
@@ -203,6 +482,10 @@ def flop_deck(flop, corner, title, clock_edges, clock_ramp, data_first, data_edg
 
 def ramp_of(slew_ns):
     return slew_ns / (deck.SLEW_HIGH - deck.SLEW_LOW)
+
+
+def at_rail(value, level, vdd, share=RAIL):
+    return abs(value - level * vdd) <= share * vdd
 
 
 def clock_q_deck(flop, corner, slew, load):
@@ -219,27 +502,9 @@ def clock_q_deck(flop, corner, slew, load):
         f"meas tran high find v(q) at={third - LOW_NS / 4}n",
         f"meas tran last find v(q) at={third + HIGH_NS}n",
     ]
-    return flop_deck(flop, corner, f"{flop.name} clock to Q at {corner.name}, {slew} ns and {load} pF", clock,
-                     ramp_of(slew), 0, [rise_from, fall_from], ramp_of(slew), load, third + HIGH_NS, measures)
-
-
-def setup_deck(flop, corner, edge, lead, data_slew, clock_slew):
-    """Two CLK rises: the first loads the old level of D and the second comes lead ns after D's edge to the new."""
-    second = FIRST_EDGE_NS + HIGH_NS + LOW_NS
-    old = 0 if edge == "rise" else 1
-    half = deck.DELAY * corner.vdd
-    measures = [
-        f"meas tran lead trig v(d) val={half} cross=1 targ v(clk) val={half} rise=2",
-        f"meas tran before find v(q) at={second - LOW_NS / 2}n",
-        f"meas tran after find v(q) at={second + HIGH_NS}n",
-    ]
-    return flop_deck(flop, corner, f"{flop.name} setup, D {edge} {lead * 1e3:.3f} ps ahead, at {corner.name}",
-                     [FIRST_EDGE_NS, FIRST_EDGE_NS + HIGH_NS, second], ramp_of(clock_slew), old, [second - lead],
-                     ramp_of(data_slew), SETUP_LOAD_PF, second + HIGH_NS, measures)
-
-
-def at_rail(value, level, vdd):
-    return abs(value - level * vdd) <= RAIL * vdd
+    return flop_deck(flop, corner, f"{flop.name} clock to Q at {corner.name}, {slew} ns and {load} pF",
+                     ramps("clk", corner.vdd, 0, clock, ramp_of(slew)),
+                     ramps("d", corner.vdd, 0, [rise_from, fall_from], ramp_of(slew)), load, third + HIGH_NS, measures)
 
 
 def parse_clock_q(log, where, vdd):
@@ -254,218 +519,260 @@ def parse_clock_q(log, where, vdd):
     return rise * 1e9, fall * 1e9
 
 
-def parse_setup(log, where, edge, vdd):
-    """(whether Q took the new level of D, lead of D over CLK in ns as run).
-
-    CharError if Q did not start at the old level or ends between the rails.
-    """
-    lead, before, after = run.numbers(run.result_lines(log, 1, where)[0], 3, where)
-    new = 1 if edge == "rise" else 0
-    if not at_rail(before, 1 - new, vdd):
-        raise CharError(*where, f"Q is at {before:.4g} V before the edge, not at {(1 - new) * vdd:g} V")
-    if not (at_rail(after, new, vdd) or at_rail(after, 1 - new, vdd)):
-        raise CharError(*where, f"Q is at {after:.4g} V a high phase after the edge, at neither rail")
-    return at_rail(after, new, vdd), lead * 1e9
-
-
-# RUNS
-def single_arc(cell):
-    arcs = cell.arcs()
-    if len(arcs) != 1 or arcs[0][2] != "negative_unate":
-        raise ValueError(f"{cell.name}: the cross-check needs an inverter, found arcs {arcs}")
-    return arcs[0]
-
-
-def fo4_chain(cell, corner, folder):
-    where = (cell.name, corner.name, "FO4 chain")
-    folder = run.prepare(cell, folder, chain(cell, corner))
-    return parse_chain(run.simulated(folder, where), where)
-
-
-def one_point(cell, corner, folder):
-    """{output edge: (delay, transition)} in ns at POINT_SLEW_NS and POINT_LOAD_PF."""
-    pin, side, sense = single_arc(cell)
-    where = (cell.name, corner.name, f"{pin} at {POINT_SLEW_NS} ns, {POINT_LOAD_PF} pF")
-    slews, loads = [POINT_SLEW_NS], [POINT_LOAD_PF]
-    text, out_edges = deck.arc(cell, corner, pin, side, sense, slews=slews, loads=loads)
-    folder = run.prepare(cell, folder, text)
-    result = run.parse_arc(run.simulated(folder, where), where, corner.vdd, out_edges, slews=slews, loads=loads)
-
-    found = {}
-    for edge in result["edges"].values():
-        found[edge["output"]] = (edge["delay"][0][0], edge["transition"][0][0])
-    if sorted(found) != ["fall", "rise"]:
-        raise CharError(*where, f"output edges {sorted(found)}, not one rise and one fall")
-    return found
-
-
-def clock_q(flop, corner, slew, load, folder):
-    """(rise, fall) clock to Q in ns at one CLK slew and load."""
-    where = (flop.name, corner.name, f"clock to Q at {slew} ns, {load} pF")
-    folder = run.prepare(flop, folder, clock_q_deck(flop, corner, slew, load))
+def clock_q(flop, corner, folder):
+    where = (flop.name, corner.name, f"clock to Q at {CLOCK_Q_SLEW_NS} ns, {CLOCK_Q_LOAD_PF} pF")
+    folder = run.prepare(flop, folder, clock_q_deck(flop, corner, CLOCK_Q_SLEW_NS, CLOCK_Q_LOAD_PF))
     return parse_clock_q(run.simulated(folder, where), where, corner.vdd)
 
 
-def setup_search(flop, corner, edge, data_slew, clock_slew, folder):
-    """Setup in ns for one D edge at one D and CLK slew: the least lead of D over CLK, both at 50 %, that Q takes.
+# Counted CLK edges of the energy deck as (name, Q at the end), in order. A held rise is followed at once by a fall
+# and a switching rise comes a quiet lead after D has moved, as the characteriser lays its quiet and clock runs out.
+ENERGY_WINDOWS = (("held_rise", 0), ("fall", 0), ("switching_rise", 1), ("held_rise", 1), ("fall", 1),
+                  ("switching_rise", 0))
 
-    Bisection over SETUP_BRACKET_NS in SETUP_STEPS runs, after a run at each end of it. The lead returned is the
-    one measured in the run, which the grid of the PWL corners moves by up to a step from the one asked for.
+
+def energy_deck(flop, corner, step):
+    """CLK edges that leave Q low, take it high, leave it high and take it low, each with its supply charges
+    integrated over a window as long as the characteriser's."""
+    ramp, fast, lead = ramp_of(ENERGY_SLEW_NS), deck.FAST_NS, deck.LEAD_NS
+    length = sum(deck.point(ENERGY_SLEW_NS, ENERGY_LOAD_PF)[:2])
+
+    # Store 0, then the counted edges with D and the fast clock fall between them
+    clock, data, windows = [(0.2, fast), (0.7, fast)], [], []
+    time = 0.7 + fast + lead
+    for index, (name, _) in enumerate(ENERGY_WINDOWS):
+        if name == "switching_rise":
+            data.append((time, fast))
+            time += fast + lead
+        clock.append((time, ramp))
+        windows.append(off_grid(time))
+        time += length
+        if name == "switching_rise" and index < len(ENERGY_WINDOWS) - 1:
+            clock.append((time, fast))
+            time += fast + lead
+
+    measures = []
+    for index, start in enumerate(windows):
+        measures += [f"meas tran s{index} integ i(vvdd) from={start}n to={start + length}n",
+                     f"meas tran g{index} integ i(vvss) from={start}n to={start + length}n",
+                     f"meas tran v{index} find v(q) at={start + length}n"]
+    return flop_deck(flop, corner, f"{flop.name} energy per clock edge at {corner.name}, step {step} ns",
+                     source("clk", corner.vdd, 0, clock), source("d", corner.vdd, 0, data), ENERGY_LOAD_PF, time,
+                     measures, step)
+
+
+def parse_energy(log, where, vdd):
+    """Energy per clock edge in pJ, formed from the windows of an energy_deck run as the report forms it."""
+    values = run.numbers(run.result_lines(log, 1, where)[0], 3 * len(ENERGY_WINDOWS), where)
+    found = {}
+    for index, (name, stored) in enumerate(ENERGY_WINDOWS):
+        supply, ground, level = values[3 * index:3 * index + 3]
+        if not at_rail(level, stored, vdd, deck.SETTLED):
+            raise CharError(*where, f"Q at {level:.4g} V at the end of window {index}, not settled at "
+                                    f"{stored * vdd:g} V")
+        load = ENERGY_LOAD_PF if name == "switching_rise" else 0.0
+        found.setdefault(name, []).append(vdd * (ground - supply) * 1e12 / 2 - load * vdd * vdd / 2)
+    switching = sum(found["switching_rise"]) / 2
+    return (switching + max(found["held_rise"]) + 2 * max(found["fall"])) / 4
+
+
+def energy_run(flop, corner, step, folder):
+    where = (flop.name, corner.name, f"energy per clock edge, step {step} ns")
+    folder = run.prepare(flop, folder, energy_deck(flop, corner, step))
+    return parse_energy(run.simulated(folder, where), where, corner.vdd)
+
+
+# CONSTRAINTS
+# A trial is judged by the characteriser's own criterion, Q within deck.CAPTURED of VDD of the level expected a
+# fixed time after the edge, so that the two boundaries differ only by the steps of the searches.
+@dataclass
+class Trial:
+    kind: str  # setup, hold or pulse
+    edge: str  # the D edge of a setup or hold, or the pulse level, high or low
+    data_slew: float
+    clock_slew: float
+
+    def ramps(self):
+        clock = ramp_of(self.clock_slew)
+        return clock, ramp_of(self.data_slew) if self.kind != "pulse" else deck.FAST_NS
+
+    def bisection_step(self):
+        """The characteriser's last bisection step at this point, in ns."""
+        low, high = deck.bracket(self.kind, *self.ramps())
+        return (high - low) / 2 ** deck.STEPS
+
+    def judged_after(self):
+        """Time from the counted clock edge to the check of Q, as the characteriser sets it, in ns."""
+        low, high = deck.bracket(self.kind, *self.ramps())
+        edge, check, _, _ = deck.trial_times(self.kind, *self.ramps(), low, high)
+        return check - edge
+
+
+def trial_deck(flop, corner, trial, value, data):
+    """One trial at lead, lag or width value ns; data is the level that a pulse trial stores."""
+    clock_ramp, data_ramp = trial.ramps()
+    counted = FIRST_EDGE_NS + HIGH_NS + LOW_NS
+    check = counted + trial.judged_after()
+    if trial.kind == "setup":
+        old = 0 if trial.edge == "rise" else 1
+        before, expect = old, 1 - old
+        clock = (0, [FIRST_EDGE_NS, FIRST_EDGE_NS + HIGH_NS, counted], clock_ramp)
+        d = (old, [counted - value], data_ramp)
+    elif trial.kind == "hold":
+        old = 0 if trial.edge == "rise" else 1
+        before, expect = 1 - old, old
+        clock = (0, [FIRST_EDGE_NS, FIRST_EDGE_NS + HIGH_NS, counted], clock_ramp)
+        d = (1 - old, [FIRST_EDGE_NS + HIGH_NS / 2, counted + value], data_ramp)
+    elif trial.edge == "high":
+        before, expect = 1 - data, data
+        clock = (0, [FIRST_EDGE_NS, FIRST_EDGE_NS + HIGH_NS, counted, counted + value], clock_ramp)
+        d = (1 - data, [FIRST_EDGE_NS + HIGH_NS + LOW_NS / 2], data_ramp)
+    else:
+        before, expect = 1 - data, data
+        clock = (0, [FIRST_EDGE_NS, counted, counted + value], clock_ramp)
+        d = (1 - data, [FIRST_EDGE_NS + HIGH_NS / 2], data_ramp)
+    measures = [f"meas tran before find v(q) at={counted - LOW_NS / 2}n",
+                f"meas tran after find v(q) at={check}n"]
+    title = f"{flop.name} {trial.kind} {trial.edge} at {value * 1e3:.2f} ps, {corner.name}"
+    text = flop_deck(flop, corner, title, ramps("clk", corner.vdd, *clock), ramps("d", corner.vdd, *d),
+                     deck.QUIET_LOAD_PF, check, measures)
+    return text, before, expect
+
+
+def parse_trial(log, where, vdd, before, expect):
+    """Whether Q took the level expected; CharError if it did not start at the level before."""
+    start, end = run.numbers(run.result_lines(log, 1, where)[0], 2, where)
+    if not at_rail(start, before, vdd, deck.CAPTURED):
+        raise CharError(*where, f"Q is at {start:.4g} V before the edge, not at {before * vdd:g} V")
+    return at_rail(end, expect, vdd, deck.CAPTURED)
+
+
+def run_trial(flop, corner, trial, value, data, folder):
+    where = (flop.name, corner.name, f"{trial.kind} {trial.edge} at {value * 1e3:.2f} ps, data {data}")
+    text, before, expect = trial_deck(flop, corner, trial, value, data)
+    folder = run.prepare(flop, folder, text)
+    return parse_trial(run.simulated(folder, where), where, corner.vdd, before, expect)
+
+
+def bracket_row(row, step, works):
+    """Judge a constraint by two trials: it must work one bisection step and one time step above the table, and
+    fail two bisection steps and one time step below it.
+
+    The characteriser keeps the last value that worked, so its boundary lies within one bisection step below the
+    table, and its 20 ps trial step moved boundaries by less than one more such step against finer steps. works(value)
+    runs a trial.
     """
-    where = (flop.name, corner.name, f"setup of D {edge} at {data_slew} ns D and {clock_slew} ns CLK slew")
-
-    def trial(lead, count):
-        text = setup_deck(flop, corner, edge, lead, data_slew, clock_slew)
-        folder_of_trial = run.prepare(flop, Path(folder) / f"{count:02d}", text)
-        return parse_setup(run.simulated(folder_of_trial, where), where, edge, corner.vdd)
-
-    missed, taken = SETUP_BRACKET_NS
-    (early, _), (late, found) = trial(missed, 0), trial(taken, 1)
-    if early or not late:
-        raise CharError(*where, f"Q must miss D {missed} ns ahead of CLK and take it {taken} ns ahead")
-    for count in range(SETUP_STEPS):
-        middle = (missed + taken) / 2
-        captured, measured = trial(middle, count + 2)
-        if captured:
-            taken, found = middle, measured
-        else:
-            missed = middle
-    return found
+    row.taken = row.table + step + FLOP_STEP_NS
+    row.missed = row.table - 2 * step - FLOP_STEP_NS
+    took, missed = works(row.taken), not works(row.missed)
+    if not (took and missed):
+        found = [] if took else [f"failed at {row.taken * 1e3:.2f} ps"]
+        found += [] if missed else [f"worked at {row.missed * 1e3:.2f} ps"]
+        row.failure = (f"{row.cell} {row.corner} {row.figure}: tables give {row.table * 1e3:.2f} ps, the second "
+                       f"simulation {' and '.join(found)}")
+    return row
 
 
-# COMPARISON
-def compare(name, table, simulated, tolerance):
-    """Difference of simulated from table in %; ValueError naming the figure when it exceeds tolerance, a fraction."""
-    if not table > 0:
-        raise ValueError(f"{name}: table figure {table} is not positive")
-    difference = (simulated - table) / table
-    if not abs(difference) <= tolerance:
-        raise ValueError(f"{name}: tables give {table:.5g}, second simulation {simulated:.5g}, "
-                         f"{100 * difference:+.2f} % against ±{100 * tolerance:g} %")
-    return 100 * difference
+def constraint_table(data, trial):
+    sequential = data.sequential
+    if trial.kind == "pulse":
+        return figures.pulse_width(data, trial.edge, trial.clock_slew)
+    return figures.constraint(getattr(sequential, trial.kind)[trial.edge], sequential.constraint_slews_ns,
+                              trial.data_slew, trial.clock_slew)
 
 
-def corner_of(data):
-    for corner in corners():
-        if corner.name == data.corner["name"]:
-            if vars(corner) != data.corner:
-                raise ValueError(f"{data.name}: tables made at {data.corner}, the limits now say {vars(corner)}")
-            return corner
-    raise ValueError(f"{data.name}: no corner {data.corner['name']} in the limits")
+def flop_trials():
+    found = [Trial(kind, edge, CONSTRAINT_DATA_SLEW_NS, CONSTRAINT_CLOCK_SLEW_NS)
+             for kind in ("setup", "hold") for edge in ("rise", "fall")]
+    return found + [Trial("pulse", level, deck.FAST_NS, PULSE_SLEW_NS) for level in ("high", "low")]
 
 
-def pairs(data, netlist, out):
-    """(figure, from tables, from second simulation, tolerance) for one cell at one corner, both runs under out."""
-    corner = corner_of(data)
-    cell = make_cell(data.name, netlist, data.output, data.inputs, Function(data.function), data.area_um2, data.kit)
-    pin = single_arc(cell)[0]
-    arc = data.arc(pin)
-    out = Path(out)
+def flop_rows(data, clock_delays, energy_fine, energy_coarse, works):
+    """Rows of the flip-flop's kinds from its tables and the second simulations, judged.
 
-    # Figures from the tables
-    fo4_rise, fo4_fall = figures.fo4(data, pin)
-    expected = {"fo4_rise": fo4_rise, "fo4_fall": fo4_fall}
-    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        expected[name] = figures.at(data, arc, name, POINT_SLEW_NS, POINT_LOAD_PF)
-
-    # Second simulations
-    chain_rise, chain_fall = fo4_chain(cell, corner, out / "fo4")
-    point = one_point(cell, corner, out / "point")
-    simulated = {
-        "fo4_rise": chain_rise,
-        "fo4_fall": chain_fall,
-        "cell_rise": point["rise"][0],
-        "cell_fall": point["fall"][0],
-        "rise_transition": point["rise"][1],
-        "fall_transition": point["fall"][1],
-    }
-    return [(name, expected[name], simulated[name], TOLERANCES[name]) for name in expected]
-
-
-def edges_apart(name, rise, fall, tolerance):
-    """ValueError unless rise and fall lie far enough apart that exchanged edges fall outside the tolerance."""
-    if not abs(rise - fall) > 2 * tolerance * max(rise, fall):
-        raise ValueError(f"{name}: rise {rise:.5g} and fall {fall:.5g} lie within twice the ±{100 * tolerance:g} % "
-                         "tolerance, so the point cannot tell exchanged edges")
-
-
-def on_grid(name, value, axis, what):
-    if value not in axis:
-        raise ValueError(f"{name}: the {what} {value} is not on the tables' axis {axis}")
-
-
-def flop_pairs(data, netlist, out):
-    """(figure, from tables, from second simulation, tolerance) for one flip-flop at one corner, runs under out."""
-    corner = corner_of(data)
-    flop = flop_of(data, netlist)
+    clock_delays is the clock-to-Q (rise, fall) of a clock_q_deck run, energy_fine and energy_coarse the energy per
+    clock edge at FLOP_STEP_NS and at the quiet deck's 20 ps step, and works(trial, value, data) runs one trial.
+    """
+    corner = data.corner["name"]
     sequential = data.sequential
     arc = data.arc(sequential.clock)
-    out = Path(out)
-
-    # Figures from the tables
     on_grid(data.name, CLOCK_Q_SLEW_NS, data.slews_ns, "CLK slew")
     on_grid(data.name, CLOCK_Q_LOAD_PF, data.loads_pf, "load")
-    for slew in (SETUP_DATA_SLEW_NS, SETUP_CLOCK_SLEW_NS):
-        on_grid(data.name, slew, sequential.constraint_slews_ns, "setup slew")
-    expected = {f"clock_q_{edge}": figures.at(data, arc, f"cell_{edge}", CLOCK_Q_SLEW_NS, CLOCK_Q_LOAD_PF)
-                for edge in ("rise", "fall")}
-    edges_apart(f"{data.name} {corner.name} clock to Q", expected["clock_q_rise"], expected["clock_q_fall"],
-                CLOCK_Q_TOLERANCE)
-    for edge in ("rise", "fall"):
-        expected[f"setup_{edge}"] = figures.constraint(sequential.setup[edge], sequential.constraint_slews_ns,
-                                                       SETUP_DATA_SLEW_NS, SETUP_CLOCK_SLEW_NS)
+    for slew in (CONSTRAINT_DATA_SLEW_NS, CONSTRAINT_CLOCK_SLEW_NS, PULSE_SLEW_NS):
+        on_grid(data.name, slew, sequential.constraint_slews_ns, "constraint slew")
 
-    # Second simulations
-    rise, fall = clock_q(flop, corner, CLOCK_Q_SLEW_NS, CLOCK_Q_LOAD_PF, out / "clock_q")
-    simulated = {"clock_q_rise": rise, "clock_q_fall": fall}
-    for edge in ("rise", "fall"):
-        simulated[f"setup_{edge}"] = setup_search(flop, corner, edge, SETUP_DATA_SLEW_NS, SETUP_CLOCK_SLEW_NS,
-                                                  out / f"setup_{edge}")
-    return [(name, expected[name], simulated[name], TOLERANCES[name]) for name in expected]
+    # Clock to Q: the characteriser's step at Q's load and the deck's own bound each output crossing
+    tolerance = deck.output_step(CLOCK_Q_LOAD_PF) + FLOP_STEP_NS
+    values = [figures.at(data, arc, f"cell_{edge}", CLOCK_Q_SLEW_NS, CLOCK_Q_LOAD_PF) for edge in ("rise", "fall")]
+    edges_apart(f"{data.name} {corner} clock to Q", *values, tolerance)
+    rows = [compare(Row(data.name, corner, f"clock_q_{edge}", "ns", value, tolerance, simulated))
+            for edge, value, simulated in zip(("rise", "fall"), values, clock_delays)]
 
+    # Energy per clock edge, tolerance as the inverter's charge figures
+    table = figures.clock_edge_energy(data, ENERGY_SLEW_NS, ENERGY_LOAD_PF)
+    tolerance = abs(energy_coarse - energy_fine) + 2 * RELTOL * abs(energy_fine)
+    rows.append(compare(Row(data.name, corner, "clock_energy", "pJ", table, tolerance, energy_fine)))
 
-def judged(data, found):
-    """Rows (figure, from tables, from second simulation, difference in % or None, failure or None)."""
-    rows = []
-    for name, table, simulated, tolerance in found:
-        try:
-            difference, failure = compare(f"{data.name} {data.corner['name']} {name}", table, simulated, tolerance), None
-        except ValueError as error:
-            difference = 100 * (simulated - table) / table if table > 0 else None
-            failure = str(error)
-        rows.append((name, table, simulated, difference, failure))
+    # Setup, hold and pulse width by two trials each
+    trials = flop_trials()
+    for first in range(0, len(trials), 2):
+        pair = trials[first:first + 2]
+        step = max(trial.bisection_step() for trial in pair)
+        tables_of = [constraint_table(data, trial) for trial in pair]
+        edges_apart(f"{data.name} {corner} {pair[0].kind}", *tables_of, 2 * step + FLOP_STEP_NS)
+        for trial, table in zip(pair, tables_of):
+            row = Row(data.name, corner, f"{trial.kind}_{trial.edge}", "ns", table, 2 * step + FLOP_STEP_NS)
+            if trial.kind == "pulse":
+                # The table keeps the greater width of storing 1 and storing 0, so both must work above it
+                # and one must fail below it.
+                rows.append(bracket_row(row, step, lambda value, trial=trial: all(works(trial, value, level)
+                                                                                   for level in (1, 0))))
+            else:
+                rows.append(bracket_row(row, step, lambda value, trial=trial: works(trial, value, None)))
     return rows
 
 
-def check_cell(data, netlist, out):
-    """Rows of judged() for an inverter.
-
-    Every figure gets its row, so that a report shows them all; CharError for a run that gave no figure.
-    """
-    return judged(data, pairs(data, netlist, out))
-
-
 def check_flop(data, netlist, out):
-    """Rows of judged() for a flip-flop, as check_cell."""
-    return judged(data, flop_pairs(data, netlist, out))
+    corner = corner_of(data)
+    flop = flop_of(data, netlist)
+    out = Path(out)
+    clock_delays = clock_q(flop, corner, out / "clock_q")
+    fine = energy_run(flop, corner, FLOP_STEP_NS, out / "energy_fine")
+    coarse = energy_run(flop, corner, deck.TRIAL_STEP_NS, out / "energy_coarse")
+    count = itertools.count()
+
+    def works(trial, value, level):
+        folder = out / f"{trial.kind}_{trial.edge}" / f"{next(count):02d}"
+        return run_trial(flop, corner, trial, value, level, folder)
+
+    return flop_rows(data, clock_delays, fine, coarse, works)
 
 
 # COMMAND LINE
-CELLS = ("stave_inv_1", "sg13g2_inv_1", "stave_dff_1", "sg13g2_dfrbpq_1")
+CELLS = (INVERTER, FLOP)
 
 
 def task(work):
-    """Rows (figure, from tables, from second simulation, difference in %, failure or None) and a run failure or None."""
+    """Rows and a run failure or None for one cell at one corner."""
     char, netlists, out, corner, name = work
     netlist = Path(netlists) / f"{name}.spice"
     if not netlist.exists():
         return [], f"no extracted netlist {netlist}"
     try:
         data = tables.load_cell(Path(char) / corner / name)
-        check = check_cell if data.sequential is None else check_flop
+        check = check_inverter if data.sequential is None else check_flop
         return check(data, netlist, Path(out) / corner / name), None
     except (ValueError, KeyError, CharError) as error:
         return [], f"{type(error).__name__}: {error}"
+
+
+def shown(row):
+    scale, unit = UNITS[row.unit], SHOWN[row.unit]
+    if row.simulated is None:
+        simulated = f"missed {row.missed * scale:.2f}, took {row.taken * scale:.2f} {unit}"
+    else:
+        simulated = f"{row.simulated * scale:.4g} {unit} ({row.difference * scale:+.3g}, ±{row.tolerance * scale:.3g})"
+    return f"  {row.figure:<18} {row.table * scale:10.4g} {unit}  {simulated}"
 
 
 def main():
@@ -479,29 +786,29 @@ def main():
 
     begin = time.monotonic()
     work = [(args.char, args.netlists, args.out, corner.name, name) for corner in corners() for name in args.cells]
+    # The flip-flops take longest, so they start first.
+    started = sorted(work, key=lambda entry: entry[4] != FLOP)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        outcomes = list(pool.map(task, work))
+        finished = dict(zip(map(tuple, started), pool.map(task, started)))
+    outcomes = [finished[tuple(entry)] for entry in work]
 
     failed = 0
     record = []
     for (_, _, _, corner, name), (rows, error) in zip(work, outcomes):
-        record += [{"cell": name, "corner": corner, "figure": figure, "tables_ns": table, "simulated_ns": simulated,
-                    "difference_pct": difference, "tolerance_pct": 100 * TOLERANCES[figure]}
-                   for figure, table, simulated, difference, _ in rows]
+        record += [{**vars(row), "difference": row.difference} for row in rows]
         print(f"{name} at {corner}")
-        for figure, table, simulated, difference, failure in rows:
-            shown = "" if difference is None else f"{difference:+7.2f} %"
-            mark = f"FAILED: {failure}" if failure else "ok"
-            print(f"  {figure:<16} {table:9.5f} ns {simulated:9.5f} ns {shown}  {mark}")
+        for row in rows:
+            print(f"{shown(row)}  {'FAILED: ' + row.failure if row.failure else 'ok'}")
         if error:
             print(f"  FAILED {error}")
-        if error or any(row[4] for row in rows):
+        if error or any(row.failure for row in rows):
             failed += 1
     print(f"{len(outcomes) - failed} of {len(outcomes)} cross-checks passed in {time.monotonic() - begin:.0f} s")
     summary = Path(args.out) / "rows.json"
     summary.unlink(missing_ok=True)
     if failed:
         return 1
+    summary.parent.mkdir(parents=True, exist_ok=True)
     summary.write_text(json.dumps(record, indent=1) + "\n")
     return 0
 

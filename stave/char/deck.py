@@ -172,7 +172,10 @@ FAST_NS = 0.02
 INIT_RISE_NS = 0.05
 INIT_HIGH_NS = 0.5
 BEGIN_NS = 0.7
-LEAD_NS = 0.3
+# Quiet time between a D or storing edge and the next clock edge. At 0.3 ns the kit's flip-flop at the slow corner,
+# whose setup is near 0.2 ns, was still settling: its clock to Q came out 7.7 ps long (220.9 ps against 213.2 ps)
+# and its minimum high pulse 5.2 ps wide.
+LEAD_NS = 1.0
 
 # A trial captures when Q lies within CAPTURED x VDD of the new rail CAPTURE_NS after the last ramp has ended.
 CAPTURED = 0.1
@@ -188,11 +191,14 @@ CONSTRAINTS = ("setup", "hold")
 
 
 def flop_header(cell, corner, title):
-    """Header with the held pins tied through sources of their own, so that their gate current is read."""
-    lines = header(cell, corner, title)
-    for pin, level in cell.flop.held.items():
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 {corner.vdd if level else 0}")
-    return lines
+    """Header with the held pins tied to the rails, as tie cells hold them in a block.
+
+    Through sources of their own, the charge that the held pins' gates couple in counted with no supply, which moved
+    2 to 3 % of the kit's flip-flop energy between its CLK rise and fall.
+    """
+    rails = {pin: "vdd" if level else "vss" for pin, level in cell.flop.held.items()}
+    nodes = " ".join(rails.get(port, port.lower()) for port in cell.ports)
+    return preamble(cell, corner, title) + [f"xdut {nodes} {cell.name}"]
 
 
 def pwl(points):
@@ -296,6 +302,7 @@ QUIET_EVENTS = (
     ("clock", "rise", 1), ("clock", "fall", 1), ("data", "fall", 1), ("data", "rise", 1),
 )
 QUIET_FIELDS = ("supply_charge", "ground_charge", "input_charge", "settled")
+QUIET_LOAD_PF = LOADS_PF[0]
 
 
 def quiet(cell, corner, slews=SLEWS_NS):
@@ -309,21 +316,23 @@ def quiet(cell, corner, slews=SLEWS_NS):
     lines += [
         f"v{clock} {clock} 0 pwl(0 0 1n 0)",
         f"v{data} {data} 0 pwl(0 0 1n 0)",
-        f"cload {output} 0 {LOADS_PF[0]}p",
+        f"cload {output} 0 {QUIET_LOAD_PF}p",
         ".control",
         "set num_threads=1",
         "set numdgt=10",
     ]
     ramps, settles, steps = [], [], []
     for slew in slews:
-        edge, settle, _ = point(slew, LOADS_PF[0])
+        edge, settle, _ = point(slew, QUIET_LOAD_PF)
         ramps.append(edge * 1e-9)
         settles.append(settle * 1e-9)
         steps.append(TRIAL_STEP_NS * 1e-9)
     lines += [numbers("ramps", ramps), numbers("settles", settles), numbers("steps", steps)]
 
     # Window k runs from s{k} to e{k}; the pulse that stores 1 sits between windows 3 and 4.
-    times = [f"let s0 = {BEGIN_NS}n"]
+    # The first window keeps a quiet lead from the pulse that stores 0. At 0.11 ns the kit's flip-flop at the slow
+    # corner drew 3.8 % more on that CLK rise.
+    times = [f"let s0 = {BEGIN_NS + LEAD_NS}n"]
     for index in range(len(QUIET_EVENTS)):
         if index == 4:
             times += [
@@ -540,8 +549,7 @@ def flop_leakage(cell, corner):
     """One deck that sets every state of clock, data and Q in turn and reads the current of every source."""
     clock, data, output = cell.flop.clock, cell.flop.data, cell.output
     vdd = corner.vdd
-    held = list(cell.flop.held)
-    sources = [clock, data, *held]
+    sources = [clock, data]
     lines = flop_header(cell, corner, f"{cell.name} leakage at {corner.name}")
     lines += [
         f"v{clock.lower()} {clock.lower()} 0 pwl(0 0 1n 0)",

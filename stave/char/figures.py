@@ -35,9 +35,20 @@ def at(cell, arc, name, slew, load):
     return interpolate(getattr(arc, name), cell.slews_ns, cell.loads_pf, slew, load)
 
 
-def pin_capacitance(cell, pin):
+def pin_capacitance(cell, pin, grid=None):
+    """Mean of the rise and fall capacitance in pF; with grid, (slews, loads), over the runs at those points only."""
     found = cell.capacitance[pin]
-    return (found["rise"] + found["fall"]) / 2
+    if grid is None:
+        return (found["rise"] + found["fall"]) / 2
+    slews, loads = grid
+    means = []
+    for edge in ("rise", "fall"):
+        values = [value for slew, load, sample_edge, value in found.get("samples", [])
+                  if sample_edge == edge and slew in slews and load in loads]
+        if not values:
+            raise ValueError(f"{cell.name}: no {edge} capacitance of {pin} at slews {slews} and loads {loads}")
+        means.append(sum(values) / len(values))
+    return sum(means) / 2
 
 
 def settled_stage(timing, sense, first):
@@ -55,10 +66,10 @@ def settled_stage(timing, sense, first):
     return timing("cell_rise", driving_rise), timing("cell_fall", driving_fall)
 
 
-def fo4(cell, pin):
+def fo4(cell, pin, grid=None):
     """Stage delay in ns of a chain of this cell, each driving four copies of the pin. Returns (rise, fall)."""
     arc = cell.arc(pin)
-    load = 4 * pin_capacitance(cell, pin)
+    load = 4 * pin_capacitance(cell, pin, grid)
     return settled_stage(lambda name, slew: at(cell, arc, name, slew, load), arc.sense, cell.slews_ns[0])
 
 

@@ -25,12 +25,18 @@ def worst_arc(cell):
     return max(cell.arcs, key=lambda arc: at(cell, arc, "cell_rise", SLEW_NS, LOAD_PF) + at(cell, arc, "cell_fall", SLEW_NS, LOAD_PF))
 
 
-def figures(cell):
+def grid(cell):
+    """The slews and loads of a cell's runs, over which both cells of a pair take their input capacitance."""
+    return cell.slews_ns, cell.loads_pf
+
+
+def figures(cell, points=None):
+    """The report's figures; points (slews, loads) limits the runs that input capacitance is taken over."""
     arc = worst_arc(cell)
-    stage = max(sum(fo4(cell, each.pin)) / 2 for each in cell.arcs)
+    stage = max(sum(fo4(cell, each.pin, points)) / 2 for each in cell.arcs)
     return {
         "area_um2": cell.area_um2,
-        "input_ff": max(pin_capacitance(cell, pin) for pin in cell.inputs) * 1e3,
+        "input_ff": max(pin_capacitance(cell, pin, points) for pin in cell.inputs) * 1e3,
         "delay_rise_ps": at(cell, arc, "cell_rise", SLEW_NS, LOAD_PF) * 1e3,
         "delay_fall_ps": at(cell, arc, "cell_fall", SLEW_NS, LOAD_PF) * 1e3,
         "slew_rise_ps": at(cell, arc, "rise_transition", SLEW_NS, LOAD_PF) * 1e3,
@@ -134,7 +140,8 @@ def corner_section(corner, ours, kit_ours, kit_own, records=None):
             lines += flop_section(cell, kit, ours[cell], kit_ours[kit], kit_own[kit])
             continue
         own = kit_own[kit]
-        left, middle = figures(ours[cell]), figures(kit_ours[kit])
+        points = grid(kit_ours[kit])
+        left, middle = figures(ours[cell], points), figures(kit_ours[kit], points)
         right = composite_figures(own) if isinstance(own, Timed) else figures(own)
         lines += [f"### {cell} and {kit}", ""]
         if kit in records:
@@ -153,8 +160,8 @@ def corner_section(corner, ours, kit_ours, kit_own, records=None):
 
 # FLIP-FLOPS
 
-def flop_figures(cell):
-    """The report's figures for a flip-flop, each at 40 ps on every input edge and 10 fF on Q."""
+def flop_figures(cell, points=None):
+    """The report's figures for a flip-flop, each at 40 ps on every input edge and 10 fF on Q; points as figures()."""
     sequential = cell.sequential
     arc = cell.arc(sequential.clock)
     rise = at(cell, arc, "cell_rise", SLEW_NS, LOAD_PF)
@@ -172,8 +179,8 @@ def flop_figures(cell):
         "hold_ps": hold * 1e3,
         "pulse_high_ps": pulse_width(cell, "high", SLEW_NS) * 1e3,
         "pulse_low_ps": pulse_width(cell, "low", SLEW_NS) * 1e3,
-        "clock_ff": pin_capacitance(cell, sequential.clock) * 1e3,
-        "data_ff": pin_capacitance(cell, sequential.data) * 1e3,
+        "clock_ff": pin_capacitance(cell, sequential.clock, points) * 1e3,
+        "data_ff": pin_capacitance(cell, sequential.data, points) * 1e3,
         "leakage_pw": cell.leakage_pw,
         "energy_fj": clock_edge_energy(cell, SLEW_NS, LOAD_PF) * 1e3,
         "setup_edge": setup_edge,
@@ -228,7 +235,8 @@ def flop_section(cell, kit, ours, kit_ours, kit_own):
     for data in (kit_ours, kit_own):
         if data.sequential is None:
             raise ValueError(f"{kit}, the counterpart of the flip-flop {cell}, has no flip-flop figures")
-    left, middle, right = flop_figures(ours), flop_figures(kit_ours), flop_figures(kit_own)
+    points = grid(kit_ours)
+    left, middle, right = flop_figures(ours, points), flop_figures(kit_ours, points), flop_figures(kit_own)
     lines = [
         f"### {cell} and {kit}",
         "",
@@ -264,41 +272,84 @@ def flop_section(cell, kit, ours, kit_ours, kit_own):
 
 
 FIGURES = {
-    "fo4_rise": "FO4 stage delay, output rising",
-    "fo4_fall": "FO4 stage delay, output falling",
-    "cell_rise": "Delay at the point, output rising",
-    "cell_fall": "Delay at the point, output falling",
-    "rise_transition": "Slew at the point, output rising",
-    "fall_transition": "Slew at the point, output falling",
-    "clock_q_rise": "Clock to Q at its point, output rising",
-    "clock_q_fall": "Clock to Q at its point, output falling",
-    "setup_rise": "Setup at its point, D rising",
-    "setup_fall": "Setup at its point, D falling",
+    "cell_rise": "Delay, output rising",
+    "cell_fall": "Delay, output falling",
+    "rise_transition": "Slew, output rising",
+    "fall_transition": "Slew, output falling",
+    "input_capacitance": "Input capacitance",
+    "switching_energy": "Switching energy, one rise and one fall",
+    "fo4": "FO4 stage delay",
+    "clock_q_rise": "Clock to Q, output rising",
+    "clock_q_fall": "Clock to Q, output falling",
+    "clock_energy": "Energy per clock edge",
+    "setup_rise": "Setup, D rising",
+    "setup_fall": "Setup, D falling",
+    "hold_rise": "Hold, D rising",
+    "hold_fall": "Hold, D falling",
+    "pulse_high": "Minimum CLK pulse, high",
+    "pulse_low": "Minimum CLK pulse, low",
 }
+SCALES = {"ns": (1e3, "ps"), "pF": (1e3, "fF"), "pJ": (1e3, "fJ"), "pW": (1.0, "pW")}
+
+
+def figure_label(name):
+    if name.startswith("leakage_"):
+        return f"Leakage, {name[len('leakage_'):-1]} at {name[-1]}"
+    return FIGURES[name]
+
+
+def second_row(row):
+    scale, unit = SCALES[row["unit"]]
+    table = row["table"] * scale
+    if row["simulated"] is None:
+        simulated = f"fails at {row['missed'] * scale:.4g}, works at {row['taken'] * scale:.4g}"
+        difference = "within"
+        tolerance = f"-{row['tolerance'] * scale:.3g} / +{(row['taken'] - row['table']) * scale:.3g}"
+    else:
+        simulated = f"{row['simulated'] * scale:.4g}"
+        difference = f"{row['difference'] * scale:+.3g}"
+        tolerance = f"±{row['tolerance'] * scale:.3g}"
+    return (f"| {row['cell']} | {row['corner']} | {figure_label(row['figure'])} ({unit}) | {table:.4g} | {simulated} | "
+            f"{difference} | {tolerance} |")
 
 
 def second_simulations(rows):
     if not rows:
         raise ValueError("the second simulations gave no rows")
+    point = f"{crosscheck.POINT_SLEW_NS * 1e3:g} ps and {crosscheck.POINT_LOAD_PF * 1e3:g} fF"
     lines = [
         "## Second simulations",
         "",
-        "`python -m stave.char.crosscheck`, run by `make report` before this file is written, simulates two "
-        "inverters and two flip-flops again in decks of their own. The FO4 figures come from a chain in which every "
-        "stage drives four copies of the cell, and the point figures from one run at exactly 40 ps and 10 fF, where "
-        "the tables are interpolated. The flip-flops are run at grid points of their tables, clock to Q at "
-        f"{crosscheck.CLOCK_Q_SLEW_NS * 1e3:g} ps CLK slew and {crosscheck.CLOCK_Q_LOAD_PF * 1e3:g} fF and setup at "
-        f"{crosscheck.SETUP_DATA_SLEW_NS * 1e3:g} ps D slew and {crosscheck.SETUP_CLOCK_SLEW_NS * 1e3:g} ps CLK slew. "
-        "Setup is found by bisection on the lead of the D edge over the CLK edge, with Q judged a full high phase "
-        "after the edge. The report is not written unless each figure lies within its tolerance of the tables.",
+        "signoff's arcs check runs our own cells again, so `python -m stave.char.crosscheck`, run by `make report` "
+        f"before this file is written, runs only the kit's side again in decks of its own: {crosscheck.INVERTER} for "
+        f"the combinational kinds and {crosscheck.FLOP} for the flip-flop's. Each kind is taken at one grid point of "
+        f"the kit cell's tables, where no interpolation stands between tables and deck: delay, slew, input "
+        f"capacitance and switching energy at {point}, clock to Q at "
+        f"{crosscheck.CLOCK_Q_SLEW_NS * 1e3:g} ps CLK slew and {crosscheck.CLOCK_Q_LOAD_PF * 1e3:g} fF, energy per "
+        f"clock edge at {crosscheck.ENERGY_SLEW_NS * 1e3:g} ps and {crosscheck.ENERGY_LOAD_PF * 1e3:g} fF, setup "
+        f"and hold at {crosscheck.CONSTRAINT_DATA_SLEW_NS * 1e3:g} ps D slew and "
+        f"{crosscheck.CONSTRAINT_CLOCK_SLEW_NS * 1e3:g} ps CLK slew, and pulse width at "
+        f"{crosscheck.PULSE_SLEW_NS * 1e3:g} ps CLK slew. FO4 comes from a chain in which every stage drives four "
+        "copies of the cell, and leakage from a DC sweep of the input. The report is not written unless each "
+        "figure lies within its tolerance of the tables.",
         "",
-        "| Cell | Corner | Figure | Tables (ps) | Second simulation (ps) | Difference (%) | Tolerance (%) |",
+        "Each tolerance follows from the two methods. A delay, slew or clock to Q is measured within one largest "
+        "time step of each deck, and a slew has two such crossings. Input charge and supply energy are integrated "
+        "by the same trapezoidal rule that conserves a capacitor's charge at any step, so the tolerance is the "
+        "change of the second deck's figure from its own fine step to the characteriser's step, and twice ngspice's "
+        "relative tolerance of 1e-3. Leakage takes that relative tolerance and the absolute current tolerance of "
+        "1 pA for each current of both runs. FO4 adds to the chain's step the characteriser's step at the grid "
+        "points around the settled slew and load, and the bilinear reading's error estimated from the curvature of "
+        "the table. Setup, hold and pulse width are judged by two trials with the characteriser's own capture "
+        "criterion: the constraint must work one bisection step and one time step above the table, and fail two "
+        "bisection steps and one time step below it, because the characteriser keeps the last value that worked "
+        "and its 20 ps trial step moves a boundary by less than one more bisection step. At every point the rise "
+        "and fall of a figure given per edge lie more than twice the tolerance apart, so exchanged edges fail.",
+        "",
+        "| Cell | Corner | Figure | Tables | Second simulation | Difference | Tolerance |",
         "|---|---|---|---|---|---|---|",
     ]
-    for row in rows:
-        lines.append(f"| {row['cell']} | {row['corner']} | {FIGURES[row['figure']]} | {row['tables_ns'] * 1e3:.1f} | "
-                     f"{row['simulated_ns'] * 1e3:.1f} | {row['difference_pct']:+.1f} | {row['tolerance_pct']:g} |")
-    return lines + [""]
+    return lines + [second_row(row) for row in rows] + [""]
 
 
 def write(char, out, crosscheck_rows):
@@ -318,7 +369,9 @@ def write(char, out, crosscheck_rows):
         "other inputs, the slowest of them. FO4 is the mean of the rise and fall stage delay of a chain in which "
         "each cell drives four copies of its own input, with slews iterated to their fixed point, for the slowest "
         "input. Switching energy is the internal energy of one rise and one fall of the output: the supply energy "
-        "less leakage and less the CV2 that charges the load.",
+        "less leakage and less the CV2 that charges the load. The kit's cells were run only at the table points "
+        "that these figures read, so input capacitance, and the FO4 load made from it, is the mean over those "
+        "points for both cells of a pair.",
         "",
     ]
     checked = read_json(crosscheck_rows, "second simulations")

@@ -158,7 +158,7 @@ def parse_quiet(log, where, vdd, slews=SLEWS_NS):
             event["ground_charge"].append(ground * 1e12)
             event["input_charge"].append(charge * 1e12)
             event["settled"].append(settled)
-    windows = [sum(deck.point(slew, LOADS_PF[0])[:2]) for slew in slews]
+    windows = [sum(deck.point(slew, deck.QUIET_LOAD_PF)[:2]) for slew in slews]
     return {"events": events, "window_ns": windows}
 
 
@@ -251,18 +251,22 @@ def simulated(folder, where):
     return log
 
 
-# The kit's flip-flop is run only at the grid points around the comparison report's 40 ps and 10 fF, and at
-# the largest load, where the second simulation tells its rise from its fall. That keeps both flip-flops at both
-# corners within the characterisation's time budget.
+# The kit's cells are run only at the grid points that the comparison report and the second simulations read:
+# around 40 ps and 10 fF, and out to where the FO4 chains settle (at most 232 ps and 25 fF, the mapped majority at
+# the slow corner). Reading past these axes raises, so a report that needs more points fails instead of guessing.
+KIT_SLEWS_NS = SLEWS_NS[:4]
+KIT_LOADS_PF = LOADS_PF[:3]
 KIT_FLOP_SLEWS_NS = SLEWS_NS[:2]
-KIT_FLOP_LOADS_PF = LOADS_PF[:2] + LOADS_PF[-1:]
+KIT_FLOP_LOADS_PF = LOADS_PF[:2]
 KIT_FLOP_CONSTRAINT_SLEWS_NS = CONSTRAINT_SLEWS_NS[:2]
 
 
 def axes(cell):
     """Slews, loads and constraint slews that a cell is characterised on."""
-    if cell.flop is not None and cell.kit:
+    if cell.kit and cell.flop is not None:
         return KIT_FLOP_SLEWS_NS, KIT_FLOP_LOADS_PF, KIT_FLOP_CONSTRAINT_SLEWS_NS
+    if cell.kit:
+        return KIT_SLEWS_NS, KIT_LOADS_PF, CONSTRAINT_SLEWS_NS
     return SLEWS_NS, LOADS_PF, CONSTRAINT_SLEWS_NS
 
 
@@ -298,9 +302,10 @@ def job(task):
             return str(folder), str(error)
         (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
         return str(folder), None
+    slews, loads, _ = axes(cell)
     if kind == "arc":
         pin, side, sense = extra
-        text, out_edges = deck.arc(cell, corner, pin, side, sense)
+        text, out_edges = deck.arc(cell, corner, pin, side, sense, slews, loads)
         where = (cell.name, corner.name, run_name(pin, side))
     else:
         text, every = deck.leakage(cell, corner)
@@ -310,7 +315,8 @@ def job(task):
     try:
         log = simulated(folder, where)
         if kind == "arc":
-            result = {"pin": pin, "side": side, "sense": sense, **parse_arc(log, where, corner.vdd, out_edges)}
+            result = {"pin": pin, "side": side, "sense": sense,
+                      **parse_arc(log, where, corner.vdd, out_edges, slews, loads)}
         else:
             result = {"states": parse_leakage(log, where, every)}
     except CharError as error:

@@ -3,6 +3,7 @@ import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .deck import QUIET_LOAD_PF
 from .logic import when
 
 # Runs of a flip-flop after its clock-to-Q run, which is named by the clock pin
@@ -47,7 +48,7 @@ class CellData:
     slews_ns: list
     loads_pf: list
     arcs: list
-    capacitance: dict  # pin: {rise, fall, rise_range, fall_range} in pF
+    capacitance: dict  # pin: {rise, fall, rise_range, fall_range, samples} in pF; samples [(slew, load, edge, pF)]
     leakage: list  # (state, power in pW)
     sequential: Sequential | None = None
 
@@ -60,6 +61,18 @@ class CellData:
             if arc.pin == pin:
                 return arc
         raise KeyError(f"{self.name}: no arc from {pin}")
+
+
+def pin_capacitance(samples):
+    """Mean and range of each input edge's charge over VDD, with the samples (slew, load, edge, pF) kept."""
+    found = {}
+    for edge in ("rise", "fall"):
+        values = [value for _slew, _load, sample_edge, value in samples if sample_edge == edge]
+        if not values:
+            raise ValueError(f"no input charge of a {edge} edge")
+        found[edge] = sum(values) / len(values)
+        found[f"{edge}_range"] = (min(values), max(values))
+    return {**found, "samples": samples}
 
 
 def read_json(path, what):
@@ -171,7 +184,7 @@ def read_flop(folder, record, where):
 
     # Clock to Q
     arc = results[clock]
-    tables, charges = {}, {clock: {"rise": [], "fall": []}, data: {"rise": [], "fall": []}}
+    tables, charges = {}, {clock: [], data: []}
     for edge, stored in (("rise", 0), ("fall", 1)):
         figures = arc["edges"][edge]
         leak = quiet(state(0, 1 - stored, stored), state(1, 1 - stored, 1 - stored))
@@ -180,7 +193,9 @@ def read_flop(folder, record, where):
                   for supplies, grounds, windows in zip(figures["supply_charge"], figures["ground_charge"],
                                                         arc["window_ns"])]
         tables[edge] = (figures["delay"], figures["transition"], energy)
-        charges[clock]["rise"] += [abs(value) / vdd for row in figures["input_charge"] for value in row]
+        charges[clock] += [(slew, load, "rise", abs(value) / vdd)
+                           for slew, row in zip(record["slews_ns"], figures["input_charge"])
+                           for load, value in zip(record["loads_pf"], row)]
     arcs = [Arc(clock, "non_unate", tables["rise"][0], tables["fall"][0], tables["rise"][1], tables["fall"][1],
                 tables["rise"][2], tables["fall"][2])]
 
@@ -198,12 +213,9 @@ def read_flop(folder, record, where):
             [edge_energy(supply, ground, vdd, 0.0, leak, window) for supply, ground, window
              in zip(event["supply_charge"], event["ground_charge"], quiet_run["window_ns"])])
         pin = clock if event["pin"] == "clock" else data
-        charges[pin][event["edge"]] += [abs(value) / vdd for value in event["input_charge"]]
-    capacitance = {pin: {"rise": sum(found["rise"]) / len(found["rise"]),
-                         "fall": sum(found["fall"]) / len(found["fall"]),
-                         "rise_range": (min(found["rise"]), max(found["rise"])),
-                         "fall_range": (min(found["fall"]), max(found["fall"]))}
-                   for pin, found in charges.items()}
+        charges[pin] += [(slew, QUIET_LOAD_PF, event["edge"], abs(value) / vdd)
+                         for slew, value in zip(record["slews_ns"], event["input_charge"])]
+    capacitance = {pin: pin_capacitance(samples) for pin, samples in charges.items()}
 
     # Setup, hold and pulse width
     slews = record["constraint_slews_ns"]
@@ -271,23 +283,20 @@ def read_cell(folder):
         senses = {result["sense"] for _, result in runs[pin]}
         if len(senses) != 1:
             raise ValueError(f"{where}: {pin} is not unate ({', '.join(sorted(senses))})")
-        tables, charges = {"rise": [], "fall": []}, {"rise": [], "fall": []}
+        tables, charges = {"rise": [], "fall": []}, []
         for name, result in runs[pin]:
             for input_edge, edge in result["edges"].items():
                 edge = {**edge, "input": input_edge, "window_ns": result["window_ns"]}
                 energy = internal_energy(edge, pin, result["side"], vdd, record["loads_pf"], by_state)
                 tables[edge["output"]].append((name, edge["delay"], edge["transition"], energy))
-                charges[input_edge] += [abs(value) / vdd for row in edge["input_charge"] for value in row]
+                charges += [(slew, load, input_edge, abs(value) / vdd)
+                            for slew, row in zip(record["slews_ns"], edge["input_charge"])
+                            for load, value in zip(record["loads_pf"], row)]
         rise = slowest(tables["rise"])
         fall = slowest(tables["fall"])
         arcs.append(Arc(pin, senses.pop(), rise[0], fall[0], rise[1], fall[1], rise[2], fall[2],
                         {"rise": rise[3], "fall": fall[3]}))
-        capacitance[pin] = {
-            "rise": sum(charges["rise"]) / len(charges["rise"]),
-            "fall": sum(charges["fall"]) / len(charges["fall"]),
-            "rise_range": (min(charges["rise"]), max(charges["rise"])),
-            "fall_range": (min(charges["fall"]), max(charges["fall"])),
-        }
+        capacitance[pin] = pin_capacitance(charges)
 
     return CellData(record["cell"], record["kit"], record["corner"], record["area_um2"], record["inputs"],
                     record["output"], record["function"], record["slews_ns"], record["loads_pf"], arcs,
