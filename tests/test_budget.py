@@ -1,0 +1,67 @@
+import importlib.util
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+specification = importlib.util.spec_from_file_location("budget", ROOT / "scripts" / "budget.py")
+budget = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(budget)
+
+LOG = ROOT / "tests/cases/budget/ci.log"
+TEXT = LOG.read_text()
+
+
+def rows(text=TEXT):
+    return {line: (seconds, limit) for line, _shown, seconds, limit in budget.table(budget.stage_times(text))}
+
+
+def test_every_stage_is_summed_into_its_line():
+    found = rows()
+    assert found["installs, venv, pytest, variants, GDS, LEF and extraction"] == (183, 300)
+    assert found["both blocks through ORFS, and the block check"] == (111, 240)
+    assert found["Icarus check of the Ling netlist"] == (None, 60)
+    assert found["total"] == (1131, 3360)
+
+
+@pytest.mark.parametrize("seconds, verdict", [(150, "within"), (151, "over")])
+def test_a_line_just_past_its_budget_is_over(seconds, verdict):
+    text = TEXT.replace("=== route_compare: 120 s", f"=== route_compare: {seconds} s")
+    shown = budget.render(budget.table(budget.stage_times(text)))
+    assert f"| route comparison | route_compare {seconds} s | {seconds} | 150 | {verdict} |" in shown
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("=== char: 337 s\n", ""), "stages char were not timed"),
+    (lambda text: text.replace("=== char: 337 s", "=== char: 33x s"), "cannot read a stage time"),
+    (lambda text: text.replace("=== char: 337 s", "=== char: 337"), "cannot read a stage time"),
+    (lambda text: text.replace("=== lib: 1 s", "=== lib: 1 s\n=== lib: 2 s"), "stage lib is timed twice"),
+    (lambda text: text.replace("=== lib: 1 s", "=== lib: 1 s\n=== sizing: 9 s"), "sizing belong to no budget line"),
+    (lambda text: text.replace("=== total: 1131 s on 2 cores\n", ""), "no total"),
+])
+def test_a_missing_or_garbled_stage_fails(edit, message):
+    with pytest.raises(budget.BudgetError, match=message):
+        rows(edit(TEXT))
+
+
+def test_the_command_line_fails_on_a_missing_log(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "scripts/budget.py"), str(tmp_path / "no.log")],
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and "budget:" in done.stderr
+
+
+def test_the_command_line_prints_the_table():
+    done = subprocess.run([sys.executable, str(ROOT / "scripts/budget.py"), str(LOG)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "| signoff run, whole | signoff 323 s | 323 | 1320 | within |" in done.stdout
+
+
+def test_every_timed_stage_of_the_makefile_has_a_budget_line():
+    makefile = (ROOT / "Makefile").read_text()
+    timed = set(re.findall(r"\$\(call timed,([a-z_]+),", makefile)) - {"sizing"}
+    counted = {stage for _, _, stages in budget.BUDGET for stage in stages}
+    assert timed <= counted and "install" in counted
