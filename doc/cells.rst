@@ -122,11 +122,11 @@ Clock to Q runs through three stages after the CLK edge: the clock inverters, th
 
 Each row holds six diffusion strips, broken where the device width changes. The clock inverters share one strip of five columns, with the clkb inverter's two fingers between those of the clkp inverter. A transmission gate or clocked inverter takes clkb on one row and clkp on the other, so its gate is cut in the gap and contacted twice, at 1.52 um and 2.00 um, each contact with a Via1 to Metal2. clkp runs in Metal2 over the nMOS row and clkb over the pMOS row, 2.1 um apart, and short Metal2 jogs join them to the contacts in the gap. Where they pass the column that carries D, both runs step towards the rails and cross only the ends of D's strap, well clear of its pad. All Metal2 of the cell stays between y = 0.355 um and 3.425 um, M2.b (0.21 um) clear of the Metal2 landing of the power grid's via stacks, which spans 0.145 um either side of each rail's centre line where a strap crosses the rail. A version that stepped the runs closer to the rails passed every check of the cell and failed M2.b against those vias in the routed block, and pytest now holds every cell to that band. The first layout ran both clocks on neighbouring Metal2 tracks in the gap, 0.28 um apart. Since the two clocks switch in opposite directions, their 1.5 fF of coupling counted about twice, and together with one-finger clock inverters that left clock to Q at 0.985 of the kit's on the extracted netlists. Every other net stays in Metal1 and GatPoly, and the LEF covers the Metal2 with OBS. The pins are drawn for the router. CLK is a pad of 0.50 by 0.69 um, which reaches down past the VSS strap of column 3, cut to its lowest contact for the purpose. D is a pad of 0.32 by 0.96 um on the strap of the master gate's diffusion, and Q a 0.23 um strap widened to 0.58 um over the middle 1.72 um of its length. With the pitch of OpenROAD's pin_access copies set to clear the flip-flops, each offers at least as many via access points as the kit's (STAVE, section Routed block).
 
-The cell takes 21 sites (38.1 um2), against 27 sites (49.0 um2) for sg13g2_dfrbpq_1. The kit has no flip-flop without a reset, so reports/kit_compare.md sets the cell beside sg13g2_dfrbpq_1 with RESET_B held high, both characterised by our decks, and most of the width saving comes from having no reset devices. At the typical corner, 40 ps CLK slew and 10 fF, clock to Q is 142.0 ps rising and 139.5 ps falling, against 169.6 ps and 176.6 ps for the kit's cell, so the worst edge takes 0.80 of the kit's (0.79 at the slow corner), within the architecture's target of 0.9. The same design costs elsewhere:
+The cell takes 21 sites (38.1 um2), against 27 sites (49.0 um2) for sg13g2_dfrbpq_1. The kit has no flip-flop without a reset, so reports/kit_compare.md sets the cell beside sg13g2_dfrbpq_1 with RESET_B held high, both characterised by our decks, and most of the width saving comes from having no reset devices. At the typical corner, 40 ps CLK slew and 10 fF, clock to Q is 142.0 ps rising and 139.5 ps falling, against 169.5 ps and 176.5 ps for the kit's cell, so the worst edge takes 0.80 of the kit's (0.79 at the slow corner), within the architecture's target of 0.9. The same design costs elsewhere:
 
 * Setup is 20 ps against 121 ps and hold 4 ps against -89 ps at 40 ps slews, the worse D edge of each. With no input inverter, D reaches the master node one stage sooner, and it must stay until both halves of the master gate have closed, one and two clock inverter delays after the edge. The routed block's worst hold slack at the slow corner is therefore smaller than on kit registers (STAVE, section Routed block).
-* D presents 5.7 fF against 2.0 fF, because its source charges the master node through the open gate. CLK presents 6.4 fF against 3.3 fF, because both clock inverters have two fingers.
-* The energy per clock edge is 1.38 of the kit's, from the same clock inverters. Leakage is 0.86 of the kit's.
+* D presents 5.6 fF against 2.0 fF, because its source charges the master node through the open gate. CLK presents 6.4 fF against 3.3 fF, because both clock inverters have two fingers.
+* The energy per clock edge is 1.39 of the kit's, from the same clock inverters. Leakage is 0.86 of the kit's.
 
 f sets the fingers of the output inverter, 1 (21 sites) or 2 (22 sites). The clock and latch devices keep their widths, so w_n and w_p take only 0.74 um and 1.04 um.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, a second review of the plan added four cases, and a third review set the delay and width target of each cell. Each finding has a test or a run, or the step of the build order that will bring one. Runs named here are the CI run of ``make check`` on a clean clone.
+The plan was reviewed once before any design work, a second review of the plan added four cases, a third review set the delay and width target of each cell, and a fourth read the step-6 plan and the budget. Each finding has a test or a run, or the step of the build order that will bring one. Runs named here are the CI run of ``make check`` on a clean clone.
 
 First review
 ------------
@@ -64,7 +64,7 @@ First review
      - PCell width limit admits devices that break DRC
      - medium
      - lower bound max(Act_a, Cnt_a + 2 Cnt_c) = 0.30 um from stave/tech.py
-     - pytest ``test_a_value_past_its_limit_is_refused_and_nothing_is_written`` (w = 0.29 um) and ``test_narrowest_devices_pass_the_kit_drc_deck`` (w = 0.30 um through the kit's run_drc.py); ``make variants`` signs off drc and lvs of every PCell at w = 0.30 um and at the other ends of its ranges
+     - pytest ``test_a_value_past_its_limit_is_refused_and_nothing_is_written`` (w = 0.29 um); ``make variants`` signs off drc and lvs of every PCell at w = 0.30 um and at the other ends of its ranges, so pytest no longer runs the kit's deck itself
    * - R11
      - two planted faults repeat the heaviest work
      - medium
@@ -102,7 +102,7 @@ Notes of the first review that needed no fix of their own
    * - N4
      - the kit's plain schematic gives 76 to 78 ps FO4 in ngspice
      - kit figures come from our characteriser on the kit's extracted netlists
-     - reports/kit_compare.md (STAVE, section Characterisation)
+     - reports/kit_compare.md (STAVE, section Characterisation); its kit figures are simulated again, one point for each kind, by ``python -m stave.char.crosscheck`` in ``make report``, and pytest ``test_tables_with_exchanged_edges_fail``, ``test_tables_with_a_doubled_value_fail``, ``test_flip_flop_tables_with_exchanged_edges_fail`` and ``test_a_doubled_clock_energy_fails`` show each kind failing on a copy of the tables with its edges exchanged or its value doubled
 
 Second review
 -------------
@@ -150,7 +150,7 @@ The third review read the delay and width targets of STAVE architecture, section
    * - T1
      - the DFF target was set against dfrbpq_1's reset arc, so it asked for parity, not a gain
      - clock to Q at most 0.9 of dfrbpq_1's in the same run, and the comparison says that most of the width saving comes from having no reset
-     - the stave_dff_1 section of reports/kit_compare.md, written by ``make report`` from one characterisation run of both cells on their extracted netlists: 0.80 at typ_1p20V_25C (142.0 ps against 176.6 ps, worst edges at 40 ps and 10 fF) and 0.79 at slow_1p08V_125C, with the sentence on the reset; pytest ``test_clock_to_q_is_at_most_0_9_of_the_kits_in_the_same_run`` and ``test_stave_dff_1_is_at_most_21_sites`` read the committed report and LEF; ``python -m stave.char.crosscheck`` simulates clock to Q and setup of both flip-flops again in decks of their own
+     - the stave_dff_1 section of reports/kit_compare.md, written by ``make report`` from one characterisation run of both cells on their extracted netlists: 0.80 at typ_1p20V_25C (142.0 ps against 176.5 ps, worst edges at 40 ps and 10 fF) and 0.79 at slow_1p08V_125C, with the sentence on the reset; pytest ``test_clock_to_q_is_at_most_0_9_of_the_kits_in_the_same_run`` and ``test_stave_dff_1_is_at_most_21_sites`` read the committed report and LEF; ``python -m stave.char.crosscheck`` simulates the kit flip-flop's clock to Q, energy per clock edge, setup, hold and pulse width again in decks of its own, while signoff's arcs check does so for stave_dff_1
    * - T2
      - AOI22 at 0.9 of a22oi_1 cannot fit 6 sites, because its worst arc rises through two pMOS in series
      - falling arcs at most 0.9 of a22oi_1's, the worst arc at most a22oi_1's
@@ -166,4 +166,31 @@ The third review read the delay and width targets of STAVE architecture, section
    * - T5
      - the MAJ3 target of 100 ps lies below the floor of any two-stage static majority at 10 fF, and the TMR bound was not a number
      - the MAJ3 target stays a listed miss; the TMR clock to Q is bound at 0.85 of dfrbpq_1's clock to Q plus the mapped majority's worst arc
-     - stave_maj3_1 takes 139.9 ps (committed typical Liberty, from the characterisation of the CI run in STAVE, section Sign-off) and stands on signoff/pending as library:target:maj3_delay, with reports/maj3_sizing.md as its study; pytest keeps it as the strict xfail ``test_worst_arc_meets_the_delay_target``, and ``test_every_expected_failure_of_the_project_is_a_listed_miss`` and ``test_a_listed_miss_without_its_row_fails`` fail when that row is missing; the TMR bound comes with step 6 (pending row library:cell:stave_tmrdff_1)
+     - stave_maj3_1 takes 139.9 ps (committed typical Liberty, from the characterisation of the CI run in STAVE, section Sign-off) and stands on signoff/pending as library:target:maj3_delay, with reports/maj3_sizing.md as its study; pytest keeps it as the strict xfail ``test_worst_arc_meets_the_delay_target``, and ``test_every_expected_failure_of_the_project_is_a_listed_miss`` and ``test_a_listed_miss_without_its_row_fails`` fail when that row is missing; every listed miss gives raises=AssertionError, so that ``test_a_listed_miss_that_cannot_read_its_input_fails_pytest`` shows a missing input failing pytest instead of reading as the miss; the TMR bound comes with step 6 (pending row library:cell:stave_tmrdff_1)
+
+Fourth review
+-------------
+
+The fourth review read the step-6 plan and the budget, and worked its cases on the extracted stave_dff_1 and stave_maj3_1. U1 and U2 concern the upset benches of step 6, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Case
+     - Fix
+     - Test, run or status
+   * - U1
+     - tmr_struck read 0.83 VDD at slow on a correct flip-flop, because the struck copy had not settled 20 ps before the next edge of a 1 ns clock
+     - the benches run at a 1.5 ns period and print their slowest strike-to-settle time, below two thirds of the period
+     - not built yet; pending rows stave:spec:tmr_*, library:study:tmr_upset
+   * - U2
+     - strikes on consecutive copies overlapped, so two copies were wrong together
+     - one copy's strikes in consecutive periods, a quiet period before the next copy, and a measure that voids a run whose copies disagree before a strike
+     - not built yet; pending rows stave:spec:tmr_*, library:study:tmr_upset
+   * - U3
+     - the last budget line was over before the work it holds, with the route comparison at 428 s of a 1844 s CI
+     - the Budgets table item by item, the kit's cells characterised at the report's points only, the route comparison cut to what its report needs
+     - CI_RUN_U3
+

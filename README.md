@@ -21,7 +21,7 @@ The unit inverter uses Wn = 0.90 um and Wp = 1.24 um. NAND2 keeps the inverter's
 - Debian's `python3`, `python3-venv`, `python3-yaml`, `make` and `rsync` (.ci/run installs them). OpenROAD-flow-scripts runs its own scripts with that `python3` unless `PYTHON_EXE` names another, and they need `yaml`.
 - OpenROAD-flow-scripts with its ihp-sg13g2 platform at `FLOW_HOME` (its `flow` folder), and `openroad`, `yosys`, `sta` and `klayout` on PATH, for the routed block.
 - The `signoff` command on PATH, with the tools that it drives (KLayout, Magic, Netgen, ngspice, OpenSTA, Yosys, Icarus Verilog). The characteriser runs the same `ngspice`.
-- `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`. The tests read the kit's DRC deck and rule values from it.
+- `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`. The tests read the kit's rule values from it.
 - The KLayout application, for placing the PCells in its editor. Batch work needs only the `klayout` package, which the Makefile installs into `.venv`.
 
 ## Commands
@@ -71,9 +71,9 @@ Three traps of the flow shaped these settings. global_connect skips a dont_touch
 
 `python -m stave.block check` fails when the final netlist has lost or re-mastered an instance of the source netlist, or holds a kit cell other than a clock buffer on the tree from clk, a tie, fill or decap cell. It fails when the detailed router's last pass left a violation, or when the router's wire length and vias disagree with our own sum over the routed DEF (vias exactly, length to the log's whole micrometre). It fails when OpenSTA, run once per corner on the routed netlist and the flow's SPEF with our Liberty and the kit's, finds negative setup or hold slack or any line in check_setup (an unconstrained endpoint, a missing clock or delay, a loop), and when a STAVE stage on the worst setup path differs by more than 3 % from our own bilinear interpolation of our Liberty at the stage's slew and load. Off the grid the interpolation carries on along the end segments, as OpenSTA does, because a stage driven by a lightly loaded inverter can see a slew below the first point of the table. The platform has a single RCX rule set, so both corners read the one SPEF.
 
-`make route_compare` routes the same netlist with every STAVE cell replaced by its kit counterpart (block/central/kit_map.v, with the majority as two sg13g2_nand2_1 and one sg13g2_o21ai_1, and each stave_dff_1 as an sg13g2_dfrbpq_1 with RESET_B tied high) in build/block/kit/, with the same settings, floorplan and seed, and writes reports/route_compare.md. The report also gives the via access points of every pin of every STAVE cell and its kit counterpart, from OpenROAD's pin_access on 112 copies of the cell that take every phase against the Metal2 and Metal3 tracks in both orientations (17 sites apart, or for a cell wider than 13 sites the least pitch that leaves 4 sites free and is no multiple of the seven track phases), once as the router runs it and once with every access class enumerated. It fails when a figure is worse on the STAVE side and the generator has no explanation for it.
+`make route_compare` routes the same netlist with every STAVE cell replaced by its kit counterpart (block/central/kit_map.v, with the majority as two sg13g2_nand2_1 and one sg13g2_o21ai_1, and each stave_dff_1 as an sg13g2_dfrbpq_1 with RESET_B tied high) in build/block/kit/, with the same settings, floorplan and seed, and writes reports/route_compare.md. The report also gives the via access points of every pin of every STAVE cell and its kit counterpart, from OpenROAD's pin_access on 112 copies of the cell that take every phase against the Metal2 and Metal3 tracks in both orientations (17 sites apart, or for a cell wider than 13 sites the least pitch that leaves 4 sites free and is no multiple of the seven track phases), with every access class enumerated. The runs go two at a time, the widest cells first, and openroad gets a larger malloc thread cache (GLIBC_TUNABLES), which took a sixth off their time and left every count as it was. It fails when a figure is worse on the STAVE side and the generator has no explanation for it.
 
-In the CI run recorded in section Sign-off, `make block` took 42 s in the flow on two cores, within the 8 minutes that the plan allows. The block holds 40 STAVE logic cells and 14 stave_dff_1, and the flow added only 3 sg13g2_buf_2 clock buffers. The detailed router left 18 violations after its first pass, 4 after the second and third and none after the fourth, with 1117 um of wire and 276 vias. At 2.0 ns the worst setup slack is 1.20 ns at typ_1p20V_25C and 0.72 ns at slow_1p08V_125C, and the worst hold slack 0.16 ns and 0.02 ns. The same block on kit cells, with sg13g2_dfrbpq_1 registers and 14 sg13g2_tiehi, took 29 violations after the first pass and four passes to zero, 1154 um of wire and 344 vias, with a setup slack of 1.01 ns and 0.43 ns and a hold slack of 0.25 ns and 0.16 ns. The STAVE block is faster by the shorter clock to Q of stave_dff_1, and its hold slack is smaller because stave_dff_1 needs a few picoseconds of hold where the kit's register needs a negative one (Cells, section stave_dff_1). reports/route_compare.md gives every figure of both blocks and of every pin, with the reason for each one where the STAVE side is worse. By default the router stops collecting access points for a pin once it has three, so its default count mostly says how far it had to look. With every class enumerated, every STAVE input offers at least as many via access points as its kit counterpart, or 1 % fewer for stave_inv_2 A, except C of stave_maj3_1, which offers 5.3 against at least 16.1, a listed miss (library:target:pin_access, see Cells, section stave_maj3_1). CLK, D and Q of stave_dff_1 offer 37.9, 51.0 and 105.5 against 30.1, 44.5 and 102.7 on sg13g2_dfrbpq_1. The outputs of stave_inv_2, both NAND2 and stave_aoi21_1 offer fewer than the kit's, because each is a single 0.23 um strap, with bars to other drains 0.16 um wide that cannot take a via, where the kit draws wider straps, an arm or a second strap.
+In the CI run recorded in section Sign-off, `make block` took 42 s in the flow on two cores, within the 8 minutes that the plan allows. The block holds 40 STAVE logic cells and 14 stave_dff_1, and the flow added only 3 sg13g2_buf_2 clock buffers. The detailed router left 18 violations after its first pass, 4 after the second and third and none after the fourth, with 1117 um of wire and 276 vias. At 2.0 ns the worst setup slack is 1.20 ns at typ_1p20V_25C and 0.72 ns at slow_1p08V_125C, and the worst hold slack 0.16 ns and 0.02 ns. The same block on kit cells, with sg13g2_dfrbpq_1 registers and 14 sg13g2_tiehi, took 29 violations after the first pass and four passes to zero, 1154 um of wire and 344 vias, with a setup slack of 1.01 ns and 0.43 ns and a hold slack of 0.25 ns and 0.16 ns. The STAVE block is faster by the shorter clock to Q of stave_dff_1, and its hold slack is smaller because stave_dff_1 needs a few picoseconds of hold where the kit's register needs a negative one (Cells, section stave_dff_1). reports/route_compare.md gives every figure of both blocks and of every pin, with the reason for each one where the STAVE side is worse. The router's default run is left out, because it stops collecting access points for a pin once it has three, so its count mostly says how far it had to look. With every class enumerated, every STAVE input offers at least as many via access points as its kit counterpart, or 1 % fewer for stave_inv_2 A, except C of stave_maj3_1, which offers 5.3 against at least 16.1, a listed miss (library:target:pin_access, see Cells, section stave_maj3_1). CLK, D and Q of stave_dff_1 offer 37.9, 51.0 and 105.5 against 30.1, 44.5 and 102.7 on sg13g2_dfrbpq_1. The outputs of stave_inv_2, both NAND2 and stave_aoi21_1 offer fewer than the kit's, because each is a single 0.23 um strap, with bars to other drains 0.16 um wide that cannot take a via, where the kit draws wider straps, an arm or a second strap.
 
 ### Using STAVE in OpenROAD-flow-scripts
 
@@ -115,15 +115,15 @@ A flip-flop has decks of its own. Each run first stores a known value with a fas
 | Leakage | every state of CLK, D and Q, reached by a 100 us transient with gear integration, because an operating point cannot pick the stored state |
 | Energy | the internal energy of a CLK rise that switches Q, over the 7 by 7 table, and of CLK and D edges that leave Q as it is, over the slews |
 
-The kit's sg13g2_dfrbpq_1 runs with RESET_B held at VDD, and only at the grid points around the report's 40 ps and 10 fF and at the largest load, where the second simulation reads it, to keep both flip-flops at both corners within the time budget. The Liberty gives the flip-flop an `ff` group, a `rising_edge` arc from CLK to Q, `setup_rising` and `hold_rising` tables on D and `min_pulse_width` on CLK, as the kit's Liberty writes them, and `python cells/specify.py` writes the clock path, `$setuphold` and `$width` into its Verilog model, the timing checks at the sharpest edges of their tables.
+The kit's sg13g2_dfrbpq_1 runs with RESET_B tied to VDD, as a tie cell holds it in a block. Every deck of a flip-flop leaves 1 ns between a D edge or a storing pulse and the next clock edge, so that the clock edge meets a settled cell. The Liberty gives the flip-flop an `ff` group, a `rising_edge` arc from CLK to Q, `setup_rising` and `hold_rising` tables on D and `min_pulse_width` on CLK, as the kit's Liberty writes them, and `python cells/specify.py` writes the clock path, `$setuphold` and `$width` into its Verilog model, the timing checks at the sharpest edges of their tables.
 
 `python -m stave.char.liberty` writes build/lib/stave_CORNER.lib from build/char alone. It refuses a table of the wrong shape, a value that is not finite, a transition of zero or less, a pin capacitance outside 0 to 0.1 pF, a leakage of zero or less and a missing arc, and it reads each file back with liberty-parser before keeping it. The committed lib/ files are copies of build/lib. `python cells/specify.py --liberty lib/stave_typ_1p20V_25C.lib` writes the specify block of every Verilog model from the typical Liberty at the second slew and the second load of the table (0.0966 ns, 0.0234 pF), and pytest checks that the committed models carry those delays.
 
 The kit has no majority cell, so stave_maj3_1 is set beside the majority that yosys maps onto the kit's typical Liberty (stave/char/mapped.py, on the one-line RTL stave/char/maj3.v): two sg13g2_nand2_1 and one sg13g2_o21ai_1. `python -m stave.char --list` names the kit cells of that mapping, so `make extract` extracts them, and the characteriser runs them as one subcircuit of their extracted netlists, joined without wires. The mapping and the composite netlist are written beside the corner folders in build/char.
 
-The CI run recorded in the section Sign-off characterised our seven cells, the six kit counterparts and the mapped majority at both corners, 128 ngspice runs, in 485 s on two cores, within the 10 minutes that the plan allows. The kit's flip-flop was run at its reduced grid only, as described above; our own cells keep every table.
+The kit's cells are run only at the table points that the report and the second simulations read (stave/char/run.py): slews of 18.6 ps to 329 ps by loads of 1 fF to 39 fF for the combinational ones, which holds 40 ps and 10 fF and every FO4 point the report settles on, and 18.6 ps and 96.6 ps by 1 fF and 23.4 fF for the flip-flop, with its constraints at 18.6 ps and 516 ps. A reading outside those axes stops the report. Input capacitance, and the FO4 load made from it, is then taken for both cells of a pair over the kit cell's points, which moves our cells' figures by less than 1 % from their Liberty values. Our own cells keep every table. The CI run recorded in the section Sign-off characterised our seven cells, the six kit counterparts and the mapped majority at both corners, 128 ngspice runs, in CHAR_SECONDS s on two cores.
 
-reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our single-stage cells have the kit's area, 7 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 14 % shorter, rising delays within 4 %, and FO4 stage delays from 5 % shorter to 2 % longer. stave_maj3_1 takes 62 % of the mapped majority's area, and its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage. It misses the architecture's target of 100 ps for the cell (STAVE architecture, section Sizing and the row), which no two-stage static majority reaches at 10 fF. stave_dff_1 takes 78 % of the area of sg13g2_dfrbpq_1, run with RESET_B held high, and its clock to Q at 40 ps and 10 fF is 142.0 ps against 176.6 ps on the worst edges, 0.80 of the kit's (0.79 at the slow corner), within the target of 0.9. Most of the width saving comes from having no reset. Its setup is shorter (20 ps against 121 ps) and its hold longer (4 ps against -89 ps), D and CLK present 2.8 and 2.0 times the kit's capacitance, and each clock edge takes 1.38 times the kit's energy (Cells, section stave_dff_1). The miss stands on signoff/pending as library:target:maj3_delay, and the document Cells gives the reason and the sizing study behind it. `python -m stave.char.crosscheck` simulates stave_inv_1 and sg13g2_inv_1 again in decks of its own, an FO4 chain and one run at exactly 40 ps and 10 fF, and the report is written only when each figure lies within its tolerance of the tables (4.5 % for FO4, 7.5 % for delay, 9 % for slew). The FO4 rise and fall of an inverter lie only 2 % to 9 % apart, so that check catches a factor of 2 but not in general exchanged FO4 edges. Exchanged tables are caught by the point figures, whose rise and fall differ by 11 % or more. The flip-flops are simulated again in decks of their own too, with their own stimulus and their own bisection: clock to Q at 18.6 ps CLK slew and 300 fF within 2 %, where the rise and fall of each flip-flop at each corner lie at least 4.8 % apart, and setup at 516 ps D slew and 18.6 ps CLK slew within 5 %, which takes the characteriser's bisection step.
+reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our single-stage cells have the kit's area, 7 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 14 % shorter, rising delays within 4 %, and FO4 stage delays from 5 % shorter to 2 % longer. stave_maj3_1 takes 62 % of the mapped majority's area, and its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage. It misses the architecture's target of 100 ps for the cell (STAVE architecture, section Sizing and the row), which no two-stage static majority reaches at 10 fF. stave_dff_1 takes 78 % of the area of sg13g2_dfrbpq_1, run with RESET_B held high, and its clock to Q at 40 ps and 10 fF is 142.0 ps against 176.5 ps on the worst edges, 0.80 of the kit's (0.79 at the slow corner), within the target of 0.9. Most of the width saving comes from having no reset. Its setup is shorter (20 ps against 121 ps) and its hold longer (4 ps against -89 ps), D and CLK present 2.8 and 1.9 times the kit's capacitance, and each clock edge takes 1.39 times the kit's energy (Cells, section stave_dff_1). The miss stands on signoff/pending as library:target:maj3_delay, and the document Cells gives the reason and the sizing study behind it. signoff's arcs check simulates our own cells again, so `python -m stave.char.crosscheck` simulates only the kit's side of the report and FO4 again, in decks of its own, each kind once at a grid point of the kit cell's tables: delay, slew, input capacitance, switching energy, leakage (by a DC sweep) and FO4 (by a chain of the cell) on sg13g2_inv_1, and clock to Q, energy per clock edge, setup, hold and minimum pulse width on sg13g2_dfrbpq_1. The report is written only when each figure lies within its tolerance, and the report's section Second simulations gives the tolerances and the reason for each. Each tolerance comes from the two methods (time steps, the characteriser's bisection step, ngspice's current tolerances, the curvature of the table), and at each point the two edges of a figure lie more than twice the tolerance apart. The first run of these decks found the kit's flip-flop still settling from D at the slow corner, 0.3 ns before the clock, and its RESET_B's charge counted with no supply. Both were mended in the characteriser, which moved the kit's clock to Q at the slow corner by 2 % and its energy per clock edge there by 5.5 %.
 
 ## Voter bench and Monte Carlo
 
@@ -190,4 +190,4 @@ A single-strip cell is ceil((n.f + 1) x 0.51 / 0.48) sites wide, and its diffusi
 
 ## Tests
 
-pytest checks the widths against the sizing rule (INV for f = 1 to 8 and at f = 15, NAND2 for f = 1, 2, 4, 6 and 8, AOI21 at f = 1), every PCell parameter just past its limit and at it, the contact rows at every width on the grid, the narrowest contacted devices through the kit's DRC deck (run_drc.py without the density rules), the library against build/gds by XOR, the schematics generated from parameters against the committed ones, the pin sizes of every row-cell variant, the antenna areas of stave_inv_1 and stave_inv_2 against a hand calculation, the LEF writer on garbled inputs, the rule values in stave/tech.py against the kit's rule file, make itself, run in a copy of the project with one step made to fail, the characteriser's parsing of ngspice output and its stops on a missing, short or non-numeric result (with a stand-in ngspice), the pick of the slowest side state in both orders, the energy and leakage accounting against hand calculations, the Liberty writer at each of its limits, the specify generator, the cross-check's tolerances, the yosys mapping of the majority and its composite netlist, the Monte Carlo report and the threshold comparison at each of their limits and on missing or garbled inputs, and the fast input of stave_maj3_1 in the committed Liberty. For the flip-flop they check the parsing of each kind of its runs on committed log excerpts, the bisection's pick just past its limit in both directions, a run whose Q never captures, its Liberty writer and read-back, the kit's flip-flop read from an excerpt of the kit's Liberty, the report's interpolation of setup and hold against a hand calculation, the second simulation's tolerances against a factor of 2 and exchanged edges, its specify block with the timing checks, and its width and its clock to Q against the kit's in the committed LEF and report. The block's readers are tested on trimmed copies of real flow outputs and on hand-made cases: the router's log and our DEF sum at each edge of their tolerance, the DRC report, OpenSTA's reports with an unconstrained endpoint, a missing section or a garbled number, the stage check with a swapped edge and a doubled delay, the netlist audit with an added kit cell, a data buffer, a lost or re-mastered instance, pin access with a copy that is not unique, and the comparison with a worse figure that has no explanation. The delay target of stave_maj3_1 is kept as a strict xfail, a listed miss whose reason names its row library:target:maj3_delay. The via access points of the MAJ3 inputs are kept the same way, under library:target:pin_access. `python -m stave.pending`, which pytest runs on the project, fails when an xfail is not strict, names no row of signoff/pending or names one that is missing, when a library:target: row is named by no xfail, and when a test is skipped. Our own test inputs are in tests/cases/, and the planted faults in tests/faults/.
+pytest checks the widths against the sizing rule (INV for f = 1 to 8 and at f = 15, NAND2 for f = 1, 2, 4, 6 and 8, AOI21 at f = 1), every PCell parameter just past its limit and at it, the contact rows at every width on the grid, the library against build/gds by XOR, the schematics generated from parameters against the committed ones, the pin sizes of every row-cell variant, the antenna areas of stave_inv_1 and stave_inv_2 against a hand calculation, the LEF writer on garbled inputs, the rule values in stave/tech.py against the kit's rule file, make itself, run in a copy of the project with one step made to fail, the characteriser's parsing of ngspice output and its stops on a missing, short or non-numeric result (with a stand-in ngspice), the pick of the slowest side state in both orders, the energy and leakage accounting against hand calculations, the Liberty writer at each of its limits, the specify generator, the yosys mapping of the majority and its composite netlist, the Monte Carlo report and the threshold comparison at each of their limits and on missing or garbled inputs, and the fast input of stave_maj3_1 in the committed Liberty. For the flip-flop they check the parsing of each kind of its runs on committed log excerpts, the bisection's pick just past its limit in both directions, a run whose Q never captures, its Liberty writer and read-back, the kit's flip-flop read from an excerpt of the kit's Liberty, the report's interpolation of setup and hold against a hand calculation, its specify block with the timing checks, and its width and its clock to Q against the kit's in the committed LEF and report. The block's readers are tested on trimmed copies of real flow outputs and on hand-made cases: the router's log and our DEF sum at each edge of their tolerance, the DRC report, OpenSTA's reports with an unconstrained endpoint, a missing section or a garbled number, the stage check with a swapped edge and a doubled delay, the netlist audit with an added kit cell, a data buffer, a lost or re-mastered instance, pin access with a copy that is not unique, and the comparison with a worse figure that has no explanation. The second simulations are tested on the kit cells' committed results: a copy of the tables with the edges of each kind exchanged, or with its value doubled, must fail, and each tolerance is tested just past its edge, a bracket of setup, hold or pulse width on both sides, and the point and FO4 tolerances against their steps. scripts/budget.py, which .ci/run calls after `make check` to print each stage's time beside its budget line, is tested on a CI log with a stage missing, garbled, timed twice or unknown, and with a line just over its budget. The delay target of stave_maj3_1 is kept as a strict xfail, a listed miss whose reason names its row library:target:maj3_delay. The via access points of the MAJ3 inputs are kept the same way, under library:target:pin_access. `python -m stave.pending`, which pytest runs on the project, fails when an xfail is not strict or does not give raises=AssertionError, names no row of signoff/pending or names one that is missing, when a library:target: row is named by no xfail, and when a test is skipped. A strict xfail without raises= would pass on a missing Liberty file or tool, and a test shows that such a listed miss fails pytest once it gives raises=AssertionError. Our own test inputs are in tests/cases/, and the planted faults in tests/faults/.

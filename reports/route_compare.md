@@ -35,31 +35,33 @@ The router's own pin-access counters for the blocks, which count access points o
 
 ## Via access points per pin
 
-Each pin was given access points by OpenROAD's pin_access on 112 copies of its cell, placed at every phase against the Metal2 and Metal3 tracks in both orientations, with only that pin connected. The figure is the mean number of via access points per copy. The default run is what the router uses: it stops at three points that do not overlap, taking the on-track class first. With every class the router is asked for more points than any pin offers, so it lists every place a via fits.
+Each pin was given access points by OpenROAD's pin_access on 112 copies of its cell, placed at every phase against the Metal2 and Metal3 tracks in both orientations, with only that pin connected. The router was asked for more points than any pin offers, so it enumerated every access class and listed every place a via fits. The figure is the mean number of via access points per copy.
 
-| Cell | Pin | Kit side | STAVE, default | kit, default | STAVE, every class | kit, every class |
-|---|---|---|---|---|---|---|
-| stave_inv_1 | Y | sg13g2_inv_1.Y | 5.00 | 5.02 | 48.21 | 46.04 |
-| stave_inv_1 | A | sg13g2_inv_1.A | 5.29 | 20.57 | 32.50 | 32.25 |
-| stave_inv_2 | Y | sg13g2_inv_2.Y | 4.98 | 6.88 | 43.86 | 91.29 |
-| stave_inv_2 | A | sg13g2_inv_2.A | 5.14 | 16.29 | 32.93 | 33.29 |
-| stave_nand2_1 | Y | sg13g2_nand2_1.Y | 5.43 | 4.48 | 51.21 | 57.71 |
-| stave_nand2_1 | A | sg13g2_nand2_1.A | 5.14 | 18.91 | 35.25 | 30.04 |
-| stave_nand2_1 | B | sg13g2_nand2_1.B | 5.14 | 12.79 | 35.25 | 16.57 |
-| stave_nand2_2 | Y | sg13g2_nand2_2.Y | 4.64 | 3.80 | 52.00 | 94.18 |
-| stave_nand2_2 | A | sg13g2_nand2_2.A | 4.50 | 5.89 | 37.64 | 28.04 |
-| stave_nand2_2 | B | sg13g2_nand2_2.B | 5.14 | 4.79 | 36.75 | 15.11 |
-| stave_aoi21_1 | Y | sg13g2_a21oi_1.Y | 4.09 | 4.04 | 35.36 | 65.39 |
-| stave_aoi21_1 | A1 | sg13g2_a21oi_1.A1 | 3.86 | 6.34 | 32.79 | 30.36 |
-| stave_aoi21_1 | A2 | sg13g2_a21oi_1.A2 | 5.29 | 18.82 | 32.54 | 27.46 |
-| stave_aoi21_1 | B | sg13g2_a21oi_1.B1 | 5.29 | 5.18 | 32.50 | 17.21 |
-| stave_maj3_1 | Y | sg13g2_nand2_1.Y | 4.64 | 4.48 | 113.36 | 57.71 |
-| stave_maj3_1 | A | fewest of sg13g2_nand2_1.A, sg13g2_nand2_1.B, sg13g2_o21ai_1.B1, sg13g2_o21ai_1.A1, sg13g2_o21ai_1.A2 | 3.14 | 4.79 | 45.43 | 16.11 |
-| stave_maj3_1 | B | fewest of sg13g2_nand2_1.A, sg13g2_nand2_1.B, sg13g2_o21ai_1.B1, sg13g2_o21ai_1.A1, sg13g2_o21ai_1.A2 | 5.11 | 4.79 | 33.36 | 16.11 |
-| stave_maj3_1 | C | fewest of sg13g2_nand2_1.A, sg13g2_nand2_1.B, sg13g2_o21ai_1.B1, sg13g2_o21ai_1.A1, sg13g2_o21ai_1.A2 | 3.00 | 4.79 | 5.29 | 16.11 |
-| stave_dff_1 | Q | sg13g2_dfrbpq_1.Q | 5.66 | 3.82 | 105.50 | 102.68 |
-| stave_dff_1 | CLK | sg13g2_dfrbpq_1.CLK | 5.50 | 11.93 | 37.86 | 30.14 |
-| stave_dff_1 | D | sg13g2_dfrbpq_1.D | 3.89 | 3.21 | 50.96 | 44.54 |
+The router's default run is not repeated here. It stops at the end of the first class that gives a pin three points that do not overlap, taking the on-track class first, so its count says how far the router had to look rather than how reachable the pin is. The blocks' counters above are from the default run.
+
+| Cell | Pin | Kit side | STAVE | kit |
+|---|---|---|---|---|
+| stave_inv_1 | Y | sg13g2_inv_1.Y | 48.21 | 46.04 |
+| stave_inv_1 | A | sg13g2_inv_1.A | 32.50 | 32.25 |
+| stave_inv_2 | Y | sg13g2_inv_2.Y | 43.86 | 91.29 |
+| stave_inv_2 | A | sg13g2_inv_2.A | 32.93 | 33.29 |
+| stave_nand2_1 | Y | sg13g2_nand2_1.Y | 51.21 | 57.71 |
+| stave_nand2_1 | A | sg13g2_nand2_1.A | 35.25 | 30.04 |
+| stave_nand2_1 | B | sg13g2_nand2_1.B | 35.25 | 16.57 |
+| stave_nand2_2 | Y | sg13g2_nand2_2.Y | 52.00 | 94.18 |
+| stave_nand2_2 | A | sg13g2_nand2_2.A | 37.64 | 28.04 |
+| stave_nand2_2 | B | sg13g2_nand2_2.B | 36.75 | 15.11 |
+| stave_aoi21_1 | Y | sg13g2_a21oi_1.Y | 35.36 | 65.39 |
+| stave_aoi21_1 | A1 | sg13g2_a21oi_1.A1 | 32.79 | 30.36 |
+| stave_aoi21_1 | A2 | sg13g2_a21oi_1.A2 | 32.54 | 27.46 |
+| stave_aoi21_1 | B | sg13g2_a21oi_1.B1 | 32.50 | 17.21 |
+| stave_maj3_1 | Y | sg13g2_nand2_1.Y | 113.36 | 57.71 |
+| stave_maj3_1 | A | fewest of sg13g2_nand2_1.A, sg13g2_nand2_1.B, sg13g2_o21ai_1.B1, sg13g2_o21ai_1.A1, sg13g2_o21ai_1.A2 | 45.43 | 16.11 |
+| stave_maj3_1 | B | fewest of sg13g2_nand2_1.A, sg13g2_nand2_1.B, sg13g2_o21ai_1.B1, sg13g2_o21ai_1.A1, sg13g2_o21ai_1.A2 | 33.36 | 16.11 |
+| stave_maj3_1 | C | fewest of sg13g2_nand2_1.A, sg13g2_nand2_1.B, sg13g2_o21ai_1.B1, sg13g2_o21ai_1.A1, sg13g2_o21ai_1.A2 | 5.29 | 16.11 |
+| stave_dff_1 | Q | sg13g2_dfrbpq_1.Q | 105.50 | 102.68 |
+| stave_dff_1 | CLK | sg13g2_dfrbpq_1.CLK | 37.86 | 30.14 |
+| stave_dff_1 | D | sg13g2_dfrbpq_1.D | 50.96 | 44.54 |
 
 No pin of either library was left without an access point on any copy.
 
@@ -67,21 +69,9 @@ No pin of either library was left without an access point on any copy.
 
 - worst hold slack at typ_1p20V_25C (ns): 0.1645 against 0.2498. The worst hold path runs from an input port into its input register through no logic cell, so its slack is the clock latency that each placement gives that register, less its hold time. D of stave_dff_1 enters the master through its transmission gate with no input inverter, so it needs a few picoseconds of hold where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).
 - worst hold slack at slow_1p08V_125C (ns): 0.0242 against 0.1557. The worst hold path runs from an input port into its input register through no logic cell, so its slack is the clock latency that each placement gives that register, less its hold time. D of stave_dff_1 enters the master through its transmission gate with no input inverter, so it needs a few picoseconds of hold where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).
-- stave_inv_1 Y, default: 5.00 against 5.02. Both outputs are a single 0.23 um strap, and the kit's is 0.045 um longer (2.565 um against 2.52 um), which gives it two more access points over all the copies.
-- stave_inv_1 A, default: 5.29 against 20.57. By default the router collects access points class by class, on-track first, and stops at the end of the first class that gives the pin three points that do not overlap. A higher default count therefore means that the router went on into costlier classes, not that the pin is easier to reach. With every class enumerated this pin offers at least as many as the kit's.
-- stave_inv_2 Y, default: 4.98 against 6.88. Our output is one 0.23 um strap. The kit's inv_2 adds a 0.72 by 0.33 um arm to its strap, which gives the router more via positions off the strap's column.
-- stave_inv_2 Y, every class: 43.86 against 91.29. Our output is one 0.23 um strap. The kit's inv_2 adds a 0.72 by 0.33 um arm to its strap, which gives the router more via positions off the strap's column.
-- stave_inv_2 A, default: 5.14 against 16.29. By default the router collects access points class by class, on-track first, and stops at the end of the first class that gives the pin three points that do not overlap, so a higher default count means that it went on into costlier classes. With every class enumerated the two pads are 1 % apart.
-- stave_inv_2 A, every class: 32.93 against 33.29. The kit's pad is 0.38 um wide against our 0.32 um, so more of the Metal2 track phases cross it far enough inside for a via; ours is 0.62 um tall against 0.33 um. The two differ by 1 %.
-- stave_nand2_1 Y, every class: 51.21 against 57.71. Our output strap is 0.23 um wide and its bar to the nMOS drain 0.16 um, too narrow for a Via1 with its enclosure. The kit draws its strap 0.26 um wide and its bar 0.185 um tall and 0.77 um long.
-- stave_nand2_1 A, default: 5.14 against 18.91. By default the router collects access points class by class, on-track first, and stops at the end of the first class that gives the pin three points that do not overlap. A higher default count therefore means that the router went on into costlier classes, not that the pin is easier to reach. With every class enumerated this pin offers at least as many as the kit's.
-- stave_nand2_1 B, default: 5.14 against 12.79. By default the router collects access points class by class, on-track first, and stops at the end of the first class that gives the pin three points that do not overlap. A higher default count therefore means that the router went on into costlier classes, not that the pin is easier to reach. With every class enumerated this pin offers at least as many as the kit's.
-- stave_nand2_2 Y, every class: 52.00 against 94.18. Our output is one 0.23 um strap joined to the second pMOS drain by a 0.16 um bar that cannot take a via. The kit's nand2_2 output is two 0.26 um straps and a 0.24 um column, three places for vias.
-- stave_nand2_2 A, default: 4.50 against 5.89. By default the router collects access points class by class, on-track first, and stops at the end of the first class that gives the pin three points that do not overlap. A higher default count therefore means that the router went on into costlier classes, not that the pin is easier to reach. With every class enumerated this pin offers at least as many as the kit's.
-- stave_aoi21_1 Y, every class: 35.36 against 65.39. Our output is a 0.23 um strap with 0.16 um bars to the pMOS drain, which cannot take a via. The kit's a21oi_1 output is 0.26 um to 0.30 um wide over most of its length.
-- stave_aoi21_1 A1, default: 3.86 against 6.34. By default the router collects access points class by class, on-track first, and stops at the end of the first class that gives the pin three points that do not overlap. A higher default count therefore means that the router went on into costlier classes, not that the pin is easier to reach. With every class enumerated this pin offers at least as many as the kit's.
-- stave_aoi21_1 A2, default: 5.29 against 18.82. By default the router collects access points class by class, on-track first, and stops at the end of the first class that gives the pin three points that do not overlap. A higher default count therefore means that the router went on into costlier classes, not that the pin is easier to reach. With every class enumerated this pin offers at least as many as the kit's.
-- stave_maj3_1 A, default: 3.14 against 4.79. By default the router collects access points class by class, on-track first, and stops at the end of the first class that gives the pin three points that do not overlap. A higher default count therefore means that the router went on into costlier classes, not that the pin is easier to reach. With every class enumerated this pin offers at least as many as the kit's.
-- stave_maj3_1 C, default: 3.00 against 4.79. Input C is a bar 0.21 um tall between the Metal1 of inputs A and B, so only a few via positions keep their spacing to both (listed miss library:target:pin_access).
-- stave_maj3_1 C, every class: 5.29 against 16.11. Input C is a bar 0.21 um tall between the Metal1 of inputs A and B, so only a few via positions keep their spacing to both (listed miss library:target:pin_access).
-- stave_dff_1 CLK, default: 5.50 against 11.93. By default the router collects access points class by class, on-track first, and stops at the end of the first class that gives the pin three points that do not overlap. A higher default count therefore means that the router went on into costlier classes, not that the pin is easier to reach. With every class enumerated this pin offers at least as many as the kit's.
+- stave_inv_2 Y: 43.86 against 91.29 via access points per copy. Our output is one 0.23 um strap. The kit's inv_2 adds a 0.72 by 0.33 um arm to its strap, which gives the router more via positions off the strap's column.
+- stave_inv_2 A: 32.93 against 33.29 via access points per copy. The kit's pad is 0.38 um wide against our 0.32 um, so more of the Metal2 track phases cross it far enough inside for a via; ours is 0.62 um tall against 0.33 um. The two differ by 1 %.
+- stave_nand2_1 Y: 51.21 against 57.71 via access points per copy. Our output strap is 0.23 um wide and its bar to the nMOS drain 0.16 um, too narrow for a Via1 with its enclosure. The kit draws its strap 0.26 um wide and its bar 0.185 um tall and 0.77 um long.
+- stave_nand2_2 Y: 52.00 against 94.18 via access points per copy. Our output is one 0.23 um strap joined to the second pMOS drain by a 0.16 um bar that cannot take a via. The kit's nand2_2 output is two 0.26 um straps and a 0.24 um column, three places for vias.
+- stave_aoi21_1 Y: 35.36 against 65.39 via access points per copy. Our output is a 0.23 um strap with 0.16 um bars to the pMOS drain, which cannot take a via. The kit's a21oi_1 output is 0.26 um to 0.30 um wide over most of its length.
+- stave_maj3_1 C: 5.29 against 16.11 via access points per copy. Input C is a bar 0.21 um tall between the Metal1 of inputs A and B, so only a few via positions keep their spacing to both (listed miss library:target:pin_access).
