@@ -125,7 +125,7 @@ Each row holds six diffusion strips, broken where the device width changes. The 
 The cell takes 21 sites (38.1 um2), against 27 sites (49.0 um2) for sg13g2_dfrbpq_1. The kit has no flip-flop without a reset, so reports/kit_compare.md sets the cell beside sg13g2_dfrbpq_1 with RESET_B held high, both characterised by our decks, and most of the width saving comes from having no reset devices. At the typical corner, 40 ps CLK slew and 10 fF, clock to Q is 142.0 ps rising and 139.5 ps falling, against 169.5 ps and 176.5 ps for the kit's cell, so the worst edge takes 0.80 of the kit's (0.79 at the slow corner), within the architecture's target of 0.9. The same design costs elsewhere:
 
 * Setup is 20 ps against 121 ps and hold 4 ps against -89 ps at 40 ps slews, the worse D edge of each. With no input inverter, D reaches the master node one stage sooner, and it must stay until both halves of the master gate have closed, one and two clock inverter delays after the edge. The routed block's worst hold slack at the slow corner is therefore smaller than on kit registers (STAVE, section Routed block).
-* D presents 5.6 fF against 2.0 fF, because its source charges the master node through the open gate. CLK presents 6.4 fF against 3.3 fF, because both clock inverters have two fingers.
+* D presents 5.7 fF against 2.0 fF, because its source charges the master node through the open gate. CLK presents 6.4 fF against 3.3 fF, because both clock inverters have two fingers.
 * The energy per clock edge is 1.39 of the kit's, from the same clock inverters. Leakage is 0.86 of the kit's.
 
 f sets the fingers of the output inverter, 1 (21 sites) or 2 (22 sites). The clock and latch devices keep their widths, so w_n and w_p take only 0.74 um and 1.04 um.

@@ -534,7 +534,7 @@ ENERGY_WINDOWS = (("held_rise", 0), ("fall", 0), ("switching_rise", 1), ("held_r
 def energy_deck(flop, corner, step):
     """CLK edges that leave Q low, take it high, leave it high and take it low, each with its supply charges
     integrated over a window as long as the characteriser's."""
-    ramp, fast, lead = ramp_of(ENERGY_SLEW_NS), deck.FAST_NS, deck.LEAD_NS
+    ramp, fast, lead = ramp_of(ENERGY_SLEW_NS), deck.FAST_NS, deck.SETTLE_NS
     length = sum(deck.point(ENERGY_SLEW_NS, ENERGY_LOAD_PF)[:2])
 
     # Store 0, then the counted edges with D and the fast clock fall between them

@@ -172,10 +172,11 @@ FAST_NS = 0.02
 INIT_RISE_NS = 0.05
 INIT_HIGH_NS = 0.5
 BEGIN_NS = 0.7
-# Quiet time between a D or storing edge and the next clock edge. At 0.3 ns the kit's flip-flop at the slow corner,
-# whose setup is near 0.2 ns, was still settling: its clock to Q came out 7.7 ps long (220.9 ps against 213.2 ps)
-# and its minimum high pulse 5.2 ps wide.
-LEAD_NS = 1.0
+LEAD_NS = 0.3
+# Quiet time before a clock edge whose delay, width or energy is measured. At LEAD_NS the kit's flip-flop at the
+# slow corner, whose setup is near 0.2 ns, was still settling: its clock to Q came out 7.7 ps long (220.9 ps
+# against 213.2 ps) and its minimum high pulse 5.2 ps wide. At 0.5 ns both lay within 0.1 ps of their values at 1 ns.
+SETTLE_NS = 0.5
 
 # A trial captures when Q lies within CAPTURED x VDD of the new rail CAPTURE_NS after the last ramp has ended.
 CAPTURED = 0.1
@@ -264,14 +265,14 @@ def clock_arc(cell, corner, slews=SLEWS_NS, loads=LOADS_PF):
         *init_times(),
         "let b0 = a3 + settle",
         f"let b1 = b0 + {FAST_NS}n",
-        f"let t1 = b1 + {LEAD_NS}n",
+        f"let t1 = b1 + {SETTLE_NS}n",
         "let u1 = t1 + ramp",
         "let e1 = u1 + settle",
         "let t2 = e1",
         f"let u2 = t2 + {FAST_NS}n",
         f"let t3 = u2 + {LEAD_NS}n",
         f"let u3 = t3 + {FAST_NS}n",
-        f"let t4 = u3 + {LEAD_NS}n",
+        f"let t4 = u3 + {SETTLE_NS}n",
         "let u4 = t4 + ramp",
         "let e4 = u4 + settle",
         "let stop = e4 + 10 * step",
@@ -332,7 +333,7 @@ def quiet(cell, corner, slews=SLEWS_NS):
     # Window k runs from s{k} to e{k}; the pulse that stores 1 sits between windows 3 and 4.
     # The first window keeps a quiet lead from the pulse that stores 0. At 0.11 ns the kit's flip-flop at the slow
     # corner drew 3.8 % more on that CLK rise.
-    times = [f"let s0 = {BEGIN_NS + LEAD_NS}n"]
+    times = [f"let s0 = {BEGIN_NS + SETTLE_NS}n"]
     for index in range(len(QUIET_EVENTS)):
         if index == 4:
             times += [
@@ -342,7 +343,7 @@ def quiet(cell, corner, slews=SLEWS_NS):
                 f"let p3 = p2 + {FAST_NS}n",
                 f"let p4 = p3 + {INIT_HIGH_NS}n",
                 f"let p5 = p4 + {FAST_NS}n",
-                f"let s4 = p5 + {LEAD_NS}n",
+                f"let s4 = p5 + {SETTLE_NS}n",
             ]
         elif index:
             times.append(f"let s{index} = e{index - 1}")
@@ -417,7 +418,7 @@ def constraint_points(kind, slews=CONSTRAINT_SLEWS_NS):
 def trial_times(kind, clock_ramp, data_ramp, low, high):
     """Clock edge, check time, stop and largest step of one point's trials, in ns."""
     if kind == "pulse":
-        edge = BEGIN_NS + FAST_NS + LEAD_NS + clock_ramp / 2
+        edge = BEGIN_NS + FAST_NS + SETTLE_NS + clock_ramp / 2
         check = edge + high + clock_ramp / 2 + CAPTURE_NS
         step = TRIAL_STEP_NS
     else:

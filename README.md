@@ -115,7 +115,7 @@ A flip-flop has decks of its own. Each run first stores a known value with a fas
 | Leakage | every state of CLK, D and Q, reached by a 100 us transient with gear integration, because an operating point cannot pick the stored state |
 | Energy | the internal energy of a CLK rise that switches Q, over the 7 by 7 table, and of CLK and D edges that leave Q as it is, over the slews |
 
-The kit's sg13g2_dfrbpq_1 runs with RESET_B tied to VDD, as a tie cell holds it in a block. Every deck of a flip-flop leaves 1 ns between a D edge or a storing pulse and the next clock edge, so that the clock edge meets a settled cell. The Liberty gives the flip-flop an `ff` group, a `rising_edge` arc from CLK to Q, `setup_rising` and `hold_rising` tables on D and `min_pulse_width` on CLK, as the kit's Liberty writes them, and `python cells/specify.py` writes the clock path, `$setuphold` and `$width` into its Verilog model, the timing checks at the sharpest edges of their tables.
+The kit's sg13g2_dfrbpq_1 runs with RESET_B tied to VDD, as a tie cell holds it in a block. Every deck of a flip-flop leaves 0.5 ns between a D edge or a storing pulse and a clock edge whose delay, width or energy is measured, so that the edge meets a settled cell. The Liberty gives the flip-flop an `ff` group, a `rising_edge` arc from CLK to Q, `setup_rising` and `hold_rising` tables on D and `min_pulse_width` on CLK, as the kit's Liberty writes them, and `python cells/specify.py` writes the clock path, `$setuphold` and `$width` into its Verilog model, the timing checks at the sharpest edges of their tables.
 
 `python -m stave.char.liberty` writes build/lib/stave_CORNER.lib from build/char alone. It refuses a table of the wrong shape, a value that is not finite, a transition of zero or less, a pin capacitance outside 0 to 0.1 pF, a leakage of zero or less and a missing arc, and it reads each file back with liberty-parser before keeping it. The committed lib/ files are copies of build/lib. `python cells/specify.py --liberty lib/stave_typ_1p20V_25C.lib` writes the specify block of every Verilog model from the typical Liberty at the second slew and the second load of the table (0.0966 ns, 0.0234 pF), and pytest checks that the committed models carry those delays.
 

@@ -96,16 +96,16 @@ Clock to Q and the slew of Q are read at 40 ps CLK slew and 10 fF. Setup and hol
 | Clock to Q, output rising (ps) | 142 | 169.5 | 192.9 | 0.84 |
 | Clock to Q, output falling (ps) | 139.5 | 176.5 | 186.6 | 0.79 |
 | Clock to Q, worst edge (ps) | 142 | 176.5 | 192.9 | 0.80 |
-| Slew of Q, rising (ps) | 51.42 | 51.56 | 51.68 | 1.00 |
-| Slew of Q, falling (ps) | 50.61 | 40.27 | 40.34 | 1.26 |
+| Slew of Q, rising (ps) | 51.42 | 51.55 | 51.68 | 1.00 |
+| Slew of Q, falling (ps) | 50.64 | 40.27 | 40.34 | 1.26 |
 | Setup, worse D edge (ps) | 19.96 | 120.6 | 116.3 | 0.17 |
 | Hold, worse D edge (ps) | 4.142 | -89.23 | -36.56 | n/a |
 | Minimum CLK pulse, high (ps) | 78.19 | 87.83 | 125.3 | 0.89 |
 | Minimum CLK pulse, low (ps) | 90.95 | 138.8 | 162.1 | 0.66 |
-| CLK capacitance (fF) | 6.414 | 3.291 | 2.753 | 1.95 |
-| D capacitance (fF) | 5.649 | 2.024 | 1.42 | 2.79 |
+| CLK capacitance (fF) | 6.42 | 3.293 | 2.753 | 1.95 |
+| D capacitance (fF) | 5.662 | 2.035 | 1.42 | 2.78 |
 | Leakage, mean of states (pW) | 418.6 | 487.4 | 543.3 | 0.86 |
-| Energy per clock edge (fJ) | 20.14 | 14.5 | 19.63 | 1.39 |
+| Energy per clock edge (fJ) | 20.15 | 14.5 | 19.63 | 1.39 |
 
 The kit has no flip-flop without a reset. sg13g2_dfrbpq_1 is the one a user of the kit would take, and it was run with RESET_B held high. stave_dff_1 is 21 sites wide against 27 for sg13g2_dfrbpq_1, and most of that saving comes from having no reset devices.
 
@@ -218,19 +218,19 @@ Clock to Q and the slew of Q are read at 40 ps CLK slew and 10 fF. Setup and hol
 | Figure | stave_dff_1 | sg13g2_dfrbpq_1, our characteriser | sg13g2_dfrbpq_1, kit Liberty | STAVE / kit, same characteriser |
 |---|---|---|---|---|
 | Area (um2) | 38.1 | 48.99 | 48.99 | 0.78 |
-| Clock to Q, output rising (ps) | 220.4 | 263.1 | 294.8 | 0.84 |
-| Clock to Q, output falling (ps) | 215.4 | 278.8 | 289 | 0.77 |
-| Clock to Q, worst edge (ps) | 220.4 | 278.8 | 294.8 | 0.79 |
-| Slew of Q, rising (ps) | 80.06 | 80.03 | 79.9 | 1.00 |
-| Slew of Q, falling (ps) | 81.79 | 66.24 | 66.07 | 1.23 |
+| Clock to Q, output rising (ps) | 220.4 | 263.2 | 294.8 | 0.84 |
+| Clock to Q, output falling (ps) | 215.4 | 278.9 | 289 | 0.77 |
+| Clock to Q, worst edge (ps) | 220.4 | 278.9 | 294.8 | 0.79 |
+| Slew of Q, rising (ps) | 80.06 | 80.04 | 79.9 | 1.00 |
+| Slew of Q, falling (ps) | 81.79 | 66.25 | 66.07 | 1.23 |
 | Setup, worse D edge (ps) | 35.39 | 199.5 | 195.2 | 0.18 |
 | Hold, worse D edge (ps) | 6.085 | -142.2 | -51.35 | n/a |
 | Minimum CLK pulse, high (ps) | 121.7 | 137.7 | 174.3 | 0.88 |
 | Minimum CLK pulse, low (ps) | 144.7 | 221.4 | 241.8 | 0.65 |
-| CLK capacitance (fF) | 6.158 | 3.171 | 2.57 | 1.94 |
-| D capacitance (fF) | 5.577 | 1.932 | 1.345 | 2.89 |
+| CLK capacitance (fF) | 6.162 | 3.173 | 2.57 | 1.94 |
+| D capacitance (fF) | 5.59 | 1.943 | 1.345 | 2.88 |
 | Leakage, mean of states (pW) | 2249 | 2479 | 2516 | 0.91 |
-| Energy per clock edge (fJ) | 16.53 | 11.74 | 17.82 | 1.41 |
+| Energy per clock edge (fJ) | 16.53 | 11.76 | 17.82 | 1.41 |
 
 The kit has no flip-flop without a reset. sg13g2_dfrbpq_1 is the one a user of the kit would take, and it was run with RESET_B held high. stave_dff_1 is 21 sites wide against 27 for sg13g2_dfrbpq_1, and most of that saving comes from having no reset devices.
 
@@ -262,24 +262,6 @@ Each tolerance follows from the two methods. A delay, slew or clock to Q is meas
 
 | Cell | Corner | Figure | Tables | Second simulation | Difference | Tolerance |
 |---|---|---|---|---|---|---|
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | Clock to Q, output rising (ps) | 134.6 | 134.6 | +0.001 | ±2.4 |
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | Clock to Q, output falling (ps) | 145.8 | 145.8 | -0.014 | ±2.4 |
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | Energy per clock edge (fJ) | 14.62 | 14.59 | -0.0225 | ±0.106 |
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | Setup, D rising (ps) | 51.56 | fails at 43.78, works at 55.95 | within | -7.78 / +4.39 |
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | Setup, D falling (ps) | -6.044 | fails at -13.82, works at -1.655 | within | -7.78 / +4.39 |
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | Hold, D rising (ps) | -27.84 | fails at -35.62, works at -23.45 | within | -7.78 / +4.39 |
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | Hold, D falling (ps) | 29.76 | fails at 21.99, works at 34.15 | within | -7.78 / +4.39 |
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | Minimum CLK pulse, high (ps) | 80.16 | fails at 76.58, works at 82.46 | within | -3.59 / +2.29 |
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | Minimum CLK pulse, low (ps) | 133.2 | fails at 129.6, works at 135.5 | within | -3.59 / +2.29 |
-| sg13g2_dfrbpq_1 | slow_1p08V_125C | Clock to Q, output rising (ps) | 213.2 | 213.2 | -0.013 | ±2.4 |
-| sg13g2_dfrbpq_1 | slow_1p08V_125C | Clock to Q, output falling (ps) | 233.9 | 233.8 | -0.036 | ±2.4 |
-| sg13g2_dfrbpq_1 | slow_1p08V_125C | Energy per clock edge (fJ) | 11.77 | 11.78 | +0.0096 | ±0.0251 |
-| sg13g2_dfrbpq_1 | slow_1p08V_125C | Setup, D rising (ps) | 105.8 | fails at 98, works at 110.2 | within | -7.78 / +4.39 |
-| sg13g2_dfrbpq_1 | slow_1p08V_125C | Setup, D falling (ps) | 24.45 | fails at 16.68, works at 28.84 | within | -7.78 / +4.39 |
-| sg13g2_dfrbpq_1 | slow_1p08V_125C | Hold, D rising (ps) | -65.12 | fails at -72.89, works at -60.73 | within | -7.78 / +4.39 |
-| sg13g2_dfrbpq_1 | slow_1p08V_125C | Hold, D falling (ps) | 16.21 | fails at 8.433, works at 20.6 | within | -7.78 / +4.39 |
-| sg13g2_dfrbpq_1 | slow_1p08V_125C | Minimum CLK pulse, high (ps) | 128 | fails at 124.4, works at 130.3 | within | -3.59 / +2.29 |
-| sg13g2_dfrbpq_1 | slow_1p08V_125C | Minimum CLK pulse, low (ps) | 214.6 | fails at 211, works at 216.9 | within | -3.59 / +2.29 |
 | sg13g2_inv_1 | typ_1p20V_25C | Delay, output rising (ps) | 81.97 | 81.99 | +0.0145 | ±1.65 |
 | sg13g2_inv_1 | typ_1p20V_25C | Delay, output falling (ps) | 67.73 | 67.74 | +0.0144 | ±1.65 |
 | sg13g2_inv_1 | typ_1p20V_25C | Slew, output rising (ps) | 100.9 | 100.9 | -0.005 | ±3.3 |
@@ -289,6 +271,15 @@ Each tolerance follows from the two methods. A delay, slew or clock to Q is meas
 | sg13g2_inv_1 | typ_1p20V_25C | Leakage, A at 0 (pW) | 37.48 | 37.48 | +0 | ±2.47 |
 | sg13g2_inv_1 | typ_1p20V_25C | Leakage, A at 1 (pW) | 78.51 | 78.51 | +0 | ±4.96 |
 | sg13g2_inv_1 | typ_1p20V_25C | FO4 stage delay (ps) | 59.69 | 60.17 | +0.486 | ±11.5 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Clock to Q, output rising (ps) | 134.6 | 134.6 | -0.002 | ±2.4 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Clock to Q, output falling (ps) | 145.8 | 145.8 | -0.028 | ±2.4 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Energy per clock edge (fJ) | 14.62 | 14.6 | -0.0202 | ±0.102 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Setup, D rising (ps) | 51.56 | fails at 43.78, works at 55.95 | within | -7.78 / +4.39 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Setup, D falling (ps) | -6.044 | fails at -13.82, works at -1.655 | within | -7.78 / +4.39 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Hold, D rising (ps) | -27.84 | fails at -35.62, works at -23.45 | within | -7.78 / +4.39 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Hold, D falling (ps) | 29.76 | fails at 21.99, works at 34.15 | within | -7.78 / +4.39 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Minimum CLK pulse, high (ps) | 80.16 | fails at 76.58, works at 82.46 | within | -3.59 / +2.29 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Minimum CLK pulse, low (ps) | 133.2 | fails at 129.6, works at 135.5 | within | -3.59 / +2.29 |
 | sg13g2_inv_1 | slow_1p08V_125C | Delay, output rising (ps) | 124.4 | 124.5 | +0.017 | ±1.65 |
 | sg13g2_inv_1 | slow_1p08V_125C | Delay, output falling (ps) | 107.8 | 107.8 | +0.017 | ±1.65 |
 | sg13g2_inv_1 | slow_1p08V_125C | Slew, output rising (ps) | 156.4 | 156.4 | -0.001 | ±3.3 |
@@ -298,3 +289,12 @@ Each tolerance follows from the two methods. A delay, slew or clock to Q is meas
 | sg13g2_inv_1 | slow_1p08V_125C | Leakage, A at 0 (pW) | 131.9 | 131.9 | +0 | ±2.42 |
 | sg13g2_inv_1 | slow_1p08V_125C | Leakage, A at 1 (pW) | 475 | 475 | +6.48e-05 | ±5.27 |
 | sg13g2_inv_1 | slow_1p08V_125C | FO4 stage delay (ps) | 96.13 | 95.51 | -0.623 | ±11.3 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Clock to Q, output rising (ps) | 213.3 | 213.2 | -0.106 | ±2.4 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Clock to Q, output falling (ps) | 234 | 233.8 | -0.157 | ±2.4 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Energy per clock edge (fJ) | 11.79 | 11.8 | +0.0104 | ±0.0376 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Setup, D rising (ps) | 105.8 | fails at 98, works at 110.2 | within | -7.78 / +4.39 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Setup, D falling (ps) | 24.45 | fails at 16.68, works at 28.84 | within | -7.78 / +4.39 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Hold, D rising (ps) | -65.12 | fails at -72.89, works at -60.73 | within | -7.78 / +4.39 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Hold, D falling (ps) | 16.21 | fails at 8.433, works at 20.6 | within | -7.78 / +4.39 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Minimum CLK pulse, high (ps) | 128 | fails at 124.4, works at 130.3 | within | -3.59 / +2.29 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Minimum CLK pulse, low (ps) | 214.6 | fails at 211, works at 216.9 | within | -3.59 / +2.29 |
