@@ -53,7 +53,19 @@ signoff's faults check plants four faults in a copy of the project. aoi21_swap_a
 
 The abutment check lays every pair of row cells in every flip with three kit cells. With N row cells there are 2N^2 + 13N junctions, 189 for the seven library cells today, so CI lays all of them. From 13 cells on the count passes 500, and CI then lays a fixed sample of 500 (signoff's seed 0) while a release run lays up to 5,000. The 29 row-cell variants give 2,059 junctions, of which CI lays a fixed sample of 500 (seed 0).
 
-One CI run of .ci/run on a clean clone of the commit that brought stave_dff_1's last layout (b668207), limited to two cores with `taskset -c 0,1`, took 1689 s: installs 3 s, virtual environment 14 s, GDS and LEF under 1 s, pytest 119 s, `make variants` 41 s, `signoff extract` 5 s, characterisation 485 s, Liberty 1 s, second simulations 217 s, report 2 s, `make block` 42 s in the flow, `signoff run` 323 s, the studies 1 s, the kit block 59 s and the route comparison 374 s. Inside the sign-off the checks overlap: spec, with the 400 Monte Carlo runs of the voter, took 227 s, the four planted faults 95 s, arcs 72 s and routed 28 s. The run left the working tree unchanged, so the committed reports, Liberty and LEF are those it rebuilt.
+.ci/run prints the time of every stage of `make check` beside its line of the budget (STAVE architecture, section Budgets), with scripts/budget.py. One CI run of .ci/run on a clean clone of a65d507, limited to two cores with `taskset -c 0,1`, with an empty environment and HOME=/nonexistent, took 1144 s:
+
+| Budget line | Stages | Seconds | Budget (s) |
+|---|---|---|---|
+| installs, venv, pytest, variants, GDS, LEF and extraction | install 3, venv 15, GDS and LEF under 1, pytest 101, `make variants` 31, `signoff extract` 4 | 154 | 300 |
+| characterisation | char 330, Liberty 1 | 331 | 960 |
+| second simulations and the kit report | crosscheck 53, report 2 | 55 | 120 |
+| both blocks and the block check | `make block` 55, block check 1, kit block 80 | 136 | 240 |
+| `signoff run`, whole | 346 | 346 | 1320 |
+| route comparison | 119 | 119 | 150 |
+| Monte Carlo report and threshold study | 1 | 1 | 30 |
+
+Inside the sign-off the checks overlap: spec, with the 400 Monte Carlo runs of the voter, took 238 s, the four planted faults 107 s, arcs 80 s and routed 26 s. The run left the working tree unchanged but for reports/route_compare.md, whose STAVE block was placed and routed again with the Liberty that the run rebuilt, and that report is committed as the run wrote it.
 
 ## Routed block
 
@@ -73,7 +85,7 @@ Three traps of the flow shaped these settings. global_connect skips a dont_touch
 
 `make route_compare` routes the same netlist with every STAVE cell replaced by its kit counterpart (block/central/kit_map.v, with the majority as two sg13g2_nand2_1 and one sg13g2_o21ai_1, and each stave_dff_1 as an sg13g2_dfrbpq_1 with RESET_B tied high) in build/block/kit/, with the same settings, floorplan and seed, and writes reports/route_compare.md. The report also gives the via access points of every pin of every STAVE cell and its kit counterpart, from OpenROAD's pin_access on 112 copies of the cell that take every phase against the Metal2 and Metal3 tracks in both orientations (17 sites apart, or for a cell wider than 13 sites the least pitch that leaves 4 sites free and is no multiple of the seven track phases), with every access class enumerated. The runs go two at a time, the widest cells first, and openroad gets a larger malloc thread cache (GLIBC_TUNABLES), which took a sixth off their time and left every count as it was. It fails when a figure is worse on the STAVE side and the generator has no explanation for it.
 
-In the CI run recorded in section Sign-off, `make block` took 42 s in the flow on two cores, within the 8 minutes that the plan allows. The block holds 40 STAVE logic cells and 14 stave_dff_1, and the flow added only 3 sg13g2_buf_2 clock buffers. The detailed router left 18 violations after its first pass, 4 after the second and third and none after the fourth, with 1117 um of wire and 276 vias. At 2.0 ns the worst setup slack is 1.20 ns at typ_1p20V_25C and 0.72 ns at slow_1p08V_125C, and the worst hold slack 0.16 ns and 0.02 ns. The same block on kit cells, with sg13g2_dfrbpq_1 registers and 14 sg13g2_tiehi, took 29 violations after the first pass and four passes to zero, 1154 um of wire and 344 vias, with a setup slack of 1.01 ns and 0.43 ns and a hold slack of 0.25 ns and 0.16 ns. The STAVE block is faster by the shorter clock to Q of stave_dff_1, and its hold slack is smaller because stave_dff_1 needs a few picoseconds of hold where the kit's register needs a negative one (Cells, section stave_dff_1). reports/route_compare.md gives every figure of both blocks and of every pin, with the reason for each one where the STAVE side is worse. The router's default run is left out, because it stops collecting access points for a pin once it has three, so its count mostly says how far it had to look. With every class enumerated, every STAVE input offers at least as many via access points as its kit counterpart, or 1 % fewer for stave_inv_2 A, except C of stave_maj3_1, which offers 5.3 against at least 16.1, a listed miss (library:target:pin_access, see Cells, section stave_maj3_1). CLK, D and Q of stave_dff_1 offer 37.9, 51.0 and 105.5 against 30.1, 44.5 and 102.7 on sg13g2_dfrbpq_1. The outputs of stave_inv_2, both NAND2 and stave_aoi21_1 offer fewer than the kit's, because each is a single 0.23 um strap, with bars to other drains 0.16 um wide that cannot take a via, where the kit draws wider straps, an arm or a second strap.
+In the CI run recorded in section Sign-off, `make block` took 55 s in the flow on two cores, within the 8 minutes that the plan allows. The block holds 40 STAVE logic cells and 14 stave_dff_1, and the flow added only 3 sg13g2_buf_2 clock buffers. The detailed router left 25 violations after its first pass, 5 after the second, 3 after the third and none after the fourth, with 1091 um of wire and 275 vias. At 2.0 ns the worst setup slack is 1.19 ns at typ_1p20V_25C and 0.71 ns at slow_1p08V_125C, and the worst hold slack 0.17 ns and 0.03 ns. The same block on kit cells, with sg13g2_dfrbpq_1 registers and 14 sg13g2_tiehi, took 29 violations after the first pass and four passes to zero, 1154 um of wire and 344 vias, with a setup slack of 1.01 ns and 0.43 ns and a hold slack of 0.25 ns and 0.16 ns. The STAVE block is faster by the shorter clock to Q of stave_dff_1, and its hold slack is smaller because stave_dff_1 needs a few picoseconds of hold where the kit's register needs a negative one (Cells, section stave_dff_1). reports/route_compare.md gives every figure of both blocks and of every pin, with the reason for each one where the STAVE side is worse. The router's default run is left out, because it stops collecting access points for a pin once it has three, so its count mostly says how far it had to look. With every class enumerated, every STAVE input offers at least as many via access points as its kit counterpart, or 1 % fewer for stave_inv_2 A, except C of stave_maj3_1, which offers 5.3 against at least 16.1, a listed miss (library:target:pin_access, see Cells, section stave_maj3_1). CLK, D and Q of stave_dff_1 offer 37.9, 51.0 and 105.5 against 30.1, 44.5 and 102.7 on sg13g2_dfrbpq_1. The outputs of stave_inv_2, both NAND2 and stave_aoi21_1 offer fewer than the kit's, because each is a single 0.23 um strap, with bars to other drains 0.16 um wide that cannot take a via, where the kit draws wider straps, an arm or a second strap.
 
 ### Using STAVE in OpenROAD-flow-scripts
 
@@ -121,7 +133,7 @@ The kit's sg13g2_dfrbpq_1 runs with RESET_B tied to VDD, as a tie cell holds it 
 
 The kit has no majority cell, so stave_maj3_1 is set beside the majority that yosys maps onto the kit's typical Liberty (stave/char/mapped.py, on the one-line RTL stave/char/maj3.v): two sg13g2_nand2_1 and one sg13g2_o21ai_1. `python -m stave.char --list` names the kit cells of that mapping, so `make extract` extracts them, and the characteriser runs them as one subcircuit of their extracted netlists, joined without wires. The mapping and the composite netlist are written beside the corner folders in build/char.
 
-The kit's cells are run only at the table points that the report and the second simulations read (stave/char/run.py): slews of 18.6 ps to 329 ps by loads of 1 fF to 39 fF for the combinational ones, which holds 40 ps and 10 fF and every FO4 point the report settles on, and 18.6 ps and 96.6 ps by 1 fF and 23.4 fF for the flip-flop, with its constraints at 18.6 ps and 516 ps. A reading outside those axes stops the report. Input capacitance, and the FO4 load made from it, is then taken for both cells of a pair over the kit cell's points, which moves our cells' figures by less than 1 % from their Liberty values. Our own cells keep every table. The CI run recorded in the section Sign-off characterised our seven cells, the six kit counterparts and the mapped majority at both corners, 128 ngspice runs, in CHAR_SECONDS s on two cores.
+The kit's cells are run only at the table points that the report and the second simulations read (stave/char/run.py): slews of 18.6 ps to 329 ps by loads of 1 fF to 39 fF for the combinational ones, which holds 40 ps and 10 fF and every FO4 point the report settles on, and 18.6 ps and 96.6 ps by 1 fF and 23.4 fF for the flip-flop, with its constraints at 18.6 ps and 516 ps. A reading outside those axes stops the report. Input capacitance, and the FO4 load made from it, is then taken for both cells of a pair over the kit cell's points, which moves our cells' figures by less than 1 % from their Liberty values. Our own cells keep every table. The CI run recorded in the section Sign-off characterised our seven cells, the six kit counterparts and the mapped majority at both corners, 128 ngspice runs, in 330 s on two cores.
 
 reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our single-stage cells have the kit's area, 7 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 14 % shorter, rising delays within 4 %, and FO4 stage delays from 5 % shorter to 2 % longer. stave_maj3_1 takes 62 % of the mapped majority's area, and its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage. It misses the architecture's target of 100 ps for the cell (STAVE architecture, section Sizing and the row), which no two-stage static majority reaches at 10 fF. stave_dff_1 takes 78 % of the area of sg13g2_dfrbpq_1, run with RESET_B held high, and its clock to Q at 40 ps and 10 fF is 142.0 ps against 176.5 ps on the worst edges, 0.80 of the kit's (0.79 at the slow corner), within the target of 0.9. Most of the width saving comes from having no reset. Its setup is shorter (20 ps against 121 ps) and its hold longer (4 ps against -89 ps), D and CLK present 2.8 and 1.9 times the kit's capacitance, and each clock edge takes 1.39 times the kit's energy (Cells, section stave_dff_1). The miss stands on signoff/pending as library:target:maj3_delay, and the document Cells gives the reason and the sizing study behind it. signoff's arcs check simulates our own cells again, so `python -m stave.char.crosscheck` simulates only the kit's side of the report and FO4 again, in decks of its own, each kind once at a grid point of the kit cell's tables: delay, slew, input capacitance, switching energy, leakage (by a DC sweep) and FO4 (by a chain of the cell) on sg13g2_inv_1, and clock to Q, energy per clock edge, setup, hold and minimum pulse width on sg13g2_dfrbpq_1. The report is written only when each figure lies within its tolerance, and the report's section Second simulations gives the tolerances and the reason for each. Each tolerance comes from the two methods (time steps, the characteriser's bisection step, ngspice's current tolerances, the curvature of the table), and at each point the two edges of a figure lie more than twice the tolerance apart. The first run of these decks found the kit's flip-flop still settling from D at the slow corner, 0.3 ns before the clock, and its RESET_B's charge counted with no supply. Both were mended in the characteriser, which moved the kit's clock to Q at the slow corner by 2 % and its energy per clock edge there by 5.5 %.
 

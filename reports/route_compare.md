@@ -9,27 +9,27 @@ The central block (block/central/) is a registered 4-bit ripple-carry adder. It 
 | Figure | STAVE | kit |
 |---|---|---|
 | area of the netlist's cells (um2) | 849.1 | 1037.8 |
-| violations after the first pass | 18 | 29 |
+| violations after the first pass | 25 | 29 |
 | passes to zero violations | 4 | 4 |
-| wire length (um) | 1117 | 1154 |
-| vias | 276 | 344 |
-| worst setup slack at typ_1p20V_25C (ns) | 1.1977 | 1.0124 |
-| worst hold slack at typ_1p20V_25C (ns) | 0.1645 | 0.2498 |
-| worst setup slack at slow_1p08V_125C (ns) | 0.7188 | 0.4287 |
-| worst hold slack at slow_1p08V_125C (ns) | 0.0242 | 0.1557 |
+| wire length (um) | 1091 | 1154 |
+| vias | 275 | 344 |
+| worst setup slack at typ_1p20V_25C (ns) | 1.1890 | 1.0124 |
+| worst hold slack at typ_1p20V_25C (ns) | 0.1660 | 0.2498 |
+| worst setup slack at slow_1p08V_125C (ns) | 0.7057 | 0.4287 |
+| worst hold slack at slow_1p08V_125C (ns) | 0.0280 | 0.1557 |
 | kit cells added by the flow | 3 sg13g2_buf_2 | 3 sg13g2_buf_2, 14 sg13g2_tiehi |
 | cells of the netlist | 54 | 62 |
 
-The passes to zero count the first pass. Timing has no unconstrained endpoint at either corner in either block. On the worst setup path of the STAVE block, each STAVE stage's delay agrees with our own interpolation of our Liberty at the stage's slew and load within 0.43 % at typ_1p20V_25C and 0.30 % at slow_1p08V_125C. The wire length and vias of the router's log agree with our sum over the routed DEF, and a one-pass rerun of the detailed router with the flow's seed left 18 and 29 violations in its DRC report, as the logs say after the first pass.
+The passes to zero count the first pass. Timing has no unconstrained endpoint at either corner in either block. On the worst setup path of the STAVE block, each STAVE stage's delay agrees with our own interpolation of our Liberty at the stage's slew and load within 0.65 % at typ_1p20V_25C and 0.26 % at slow_1p08V_125C. The wire length and vias of the router's log agree with our sum over the routed DEF, and a one-pass rerun of the detailed router with the flow's seed left 25 and 29 violations in its DRC report, as the logs say after the first pass.
 
 The router's own pin-access counters for the blocks, which count access points on unique instances only:
 
 | Counter | STAVE | kit |
 |---|---|---|
 | scanned instances | 57 | 79 |
-| unique instances | 52 | 72 |
-| stdCellGenAp | 1232 | 2650 |
-| stdCellValidViaAp | 701 | 1598 |
+| unique instances | 53 | 72 |
+| stdCellGenAp | 1158 | 2650 |
+| stdCellValidViaAp | 700 | 1598 |
 | stdCellPinCnt | 164 | 216 |
 | stdCellPinNoAp | 0 | 0 |
 
@@ -67,8 +67,8 @@ No pin of either library was left without an access point on any copy.
 
 ## Where the STAVE block is worse
 
-- worst hold slack at typ_1p20V_25C (ns): 0.1645 against 0.2498. The worst hold path runs from an input port into its input register through no logic cell, so its slack is the clock latency that each placement gives that register, less its hold time. D of stave_dff_1 enters the master through its transmission gate with no input inverter, so it needs a few picoseconds of hold where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).
-- worst hold slack at slow_1p08V_125C (ns): 0.0242 against 0.1557. The worst hold path runs from an input port into its input register through no logic cell, so its slack is the clock latency that each placement gives that register, less its hold time. D of stave_dff_1 enters the master through its transmission gate with no input inverter, so it needs a few picoseconds of hold where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).
+- worst hold slack at typ_1p20V_25C (ns): 0.1660 against 0.2498. The worst hold path runs from an input port into its input register through no logic cell, so its slack is the clock latency that each placement gives that register, less its hold time. D of stave_dff_1 enters the master through its transmission gate with no input inverter, so it needs a few picoseconds of hold where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).
+- worst hold slack at slow_1p08V_125C (ns): 0.0280 against 0.1557. The worst hold path runs from an input port into its input register through no logic cell, so its slack is the clock latency that each placement gives that register, less its hold time. D of stave_dff_1 enters the master through its transmission gate with no input inverter, so it needs a few picoseconds of hold where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).
 - stave_inv_2 Y: 43.86 against 91.29 via access points per copy. Our output is one 0.23 um strap. The kit's inv_2 adds a 0.72 by 0.33 um arm to its strap, which gives the router more via positions off the strap's column.
 - stave_inv_2 A: 32.93 against 33.29 via access points per copy. The kit's pad is 0.38 um wide against our 0.32 um, so more of the Metal2 track phases cross it far enough inside for a via; ours is 0.62 um tall against 0.33 um. The two differ by 1 %.
 - stave_nand2_1 Y: 51.21 against 57.71 via access points per copy. Our output strap is 0.23 um wide and its bar to the nMOS drain 0.16 um, too narrow for a Via1 with its enclosure. The kit draws its strap 0.26 um wide and its bar 0.185 um tall and 0.77 um long.
