@@ -65,7 +65,7 @@ The abutment check lays every pair of row cells in every flip with three kit cel
 | route comparison | 119 | 119 | 150 |
 | Monte Carlo report and threshold study | 1 | 1 | 30 |
 
-Inside the sign-off the checks overlap: spec, with the 400 Monte Carlo runs of the voter, took 238 s, the four planted faults 107 s, arcs 80 s and routed 26 s. The run left the working tree unchanged but for reports/route_compare.md, whose STAVE block was placed and routed again with the Liberty that the run rebuilt, and that report is committed as the run wrote it.
+Inside the sign-off the checks overlap: spec, with the 400 Monte Carlo runs of the voter, took 238 s, the four planted faults 107 s, arcs 80 s and routed 26 s. The run left the working tree unchanged but for reports/route_compare.md, whose STAVE block was placed and routed again with the Liberty that the run rebuilt, and that report is committed as the run wrote it. The same work runs at different speeds on this machine. The CI run of a2d99fb, which differs from a65d507 only in this README, the design review and that report, was green in 1194 s, with characterisation at 416 s against 330 s, its ngspice runs adding up to 826 s against 658 s. Characterisation therefore met its target of 360 s on two cores in one of the two runs and not in the other, while every other stage and the whole CI met theirs in both.
 
 ## Routed block
 
