@@ -38,8 +38,8 @@ PULSE_SLEW_NS = 0.0186
 
 FINE_STEP_NS = 0.0001
 
-UNITS = {"ns": 1e3, "pF": 1e3, "pJ": 1e3, "pW": 1.0}
-SHOWN = {"ns": "ps", "pF": "fF", "pJ": "fJ", "pW": "pW"}
+# Scale and unit in which a row's figures are shown
+SHOWN = {"ns": (1e3, "ps"), "pF": (1e3, "fF"), "pJ": (1e3, "fJ"), "pW": (1.0, "pW")}
 
 
 @dataclass
@@ -592,25 +592,25 @@ class Trial:
     data_slew: float
     clock_slew: float
 
-    def ramps(self):
+    def ramp_lengths(self):
         clock = ramp_of(self.clock_slew)
         return clock, ramp_of(self.data_slew) if self.kind != "pulse" else deck.FAST_NS
 
     def bisection_step(self):
         """The characteriser's last bisection step at this point, in ns."""
-        low, high = deck.bracket(self.kind, *self.ramps())
+        low, high = deck.bracket(self.kind, *self.ramp_lengths())
         return (high - low) / 2 ** deck.STEPS
 
     def judged_after(self):
         """Time from the counted clock edge to the check of Q, as the characteriser sets it, in ns."""
-        low, high = deck.bracket(self.kind, *self.ramps())
-        edge, check, _, _ = deck.trial_times(self.kind, *self.ramps(), low, high)
+        low, high = deck.bracket(self.kind, *self.ramp_lengths())
+        edge, check, _, _ = deck.trial_times(self.kind, *self.ramp_lengths(), low, high)
         return check - edge
 
 
 def trial_deck(flop, corner, trial, value, data):
     """One trial at lead, lag or width value ns; data is the level that a pulse trial stores."""
-    clock_ramp, data_ramp = trial.ramps()
+    clock_ramp, data_ramp = trial.ramp_lengths()
     counted = FIRST_EDGE_NS + HIGH_NS + LOW_NS
     check = counted + trial.judged_after()
     if trial.kind == "setup":
@@ -767,7 +767,7 @@ def task(work):
 
 
 def shown(row):
-    scale, unit = UNITS[row.unit], SHOWN[row.unit]
+    scale, unit = SHOWN[row.unit]
     if row.simulated is None:
         simulated = f"missed {row.missed * scale:.2f}, took {row.taken * scale:.2f} {unit}"
     else:

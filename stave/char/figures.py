@@ -38,17 +38,14 @@ def at(cell, arc, name, slew, load):
 def pin_capacitance(cell, pin, grid=None):
     """Mean of the rise and fall capacitance in pF; with grid, (slews, loads), over the runs at those points only."""
     found = cell.capacitance[pin]
-    if grid is None:
-        return (found["rise"] + found["fall"]) / 2
-    slews, loads = grid
-    means = []
-    for edge in ("rise", "fall"):
-        values = [value for slew, load, sample_edge, value in found.get("samples", [])
-                  if sample_edge == edge and slew in slews and load in loads]
-        if not values:
-            raise ValueError(f"{cell.name}: no {edge} capacitance of {pin} at slews {slews} and loads {loads}")
-        means.append(sum(values) / len(values))
-    return sum(means) / 2
+    if grid is not None:
+        slews, loads = grid
+        samples = [sample for sample in found.get("samples", []) if sample[0] in slews and sample[1] in loads]
+        try:
+            found = tables.capacitance_of(samples)
+        except ValueError as error:
+            raise ValueError(f"{cell.name}: {pin} at slews {slews} and loads {loads}: {error}") from None
+    return (found["rise"] + found["fall"]) / 2
 
 
 def settled_stage(timing, sense, first):

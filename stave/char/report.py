@@ -289,7 +289,6 @@ FIGURES = {
     "pulse_high": "Minimum CLK pulse, high",
     "pulse_low": "Minimum CLK pulse, low",
 }
-SCALES = {"ns": (1e3, "ps"), "pF": (1e3, "fF"), "pJ": (1e3, "fJ"), "pW": (1.0, "pW")}
 
 
 def figure_label(name):
@@ -299,7 +298,7 @@ def figure_label(name):
 
 
 def second_row(row):
-    scale, unit = SCALES[row["unit"]]
+    scale, unit = crosscheck.SHOWN[row["unit"]]
     table = row["table"] * scale
     if row["simulated"] is None:
         simulated = f"fails at {row['missed'] * scale:.4g}, works at {row['taken'] * scale:.4g}"

@@ -63,7 +63,7 @@ class CellData:
         raise KeyError(f"{self.name}: no arc from {pin}")
 
 
-def pin_capacitance(samples):
+def capacitance_of(samples):
     """Mean and range of each input edge's charge over VDD, with the samples (slew, load, edge, pF) kept."""
     found = {}
     for edge in ("rise", "fall"):
@@ -215,7 +215,7 @@ def read_flop(folder, record, where):
         pin = clock if event["pin"] == "clock" else data
         charges[pin] += [(slew, QUIET_LOAD_PF, event["edge"], abs(value) / vdd)
                          for slew, value in zip(record["slews_ns"], event["input_charge"])]
-    capacitance = {pin: pin_capacitance(samples) for pin, samples in charges.items()}
+    capacitance = {pin: capacitance_of(samples) for pin, samples in charges.items()}
 
     # Setup, hold and pulse width
     slews = record["constraint_slews_ns"]
@@ -296,7 +296,7 @@ def read_cell(folder):
         fall = slowest(tables["fall"])
         arcs.append(Arc(pin, senses.pop(), rise[0], fall[0], rise[1], fall[1], rise[2], fall[2],
                         {"rise": rise[3], "fall": fall[3]}))
-        capacitance[pin] = pin_capacitance(charges)
+        capacitance[pin] = capacitance_of(charges)
 
     return CellData(record["cell"], record["kit"], record["corner"], record["area_um2"], record["inputs"],
                     record["output"], record["function"], record["slews_ns"], record["loads_pf"], arcs,
