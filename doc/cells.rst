@@ -67,9 +67,9 @@ C sits on the one device of its branch that touches the inner node, and it drive
 
 The cell takes 8 sites (14.5 um2), against 13 sites (23.6 um2) for the majority that yosys maps onto two sg13g2_nand2_1 and one sg13g2_o21ai_1. reports/kit_compare.md sets it beside that composite, both characterised by our decks: at the typical corner its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage and 19 % less switching energy.
 
-The architecture's delay target of the cell, 100 ps at 40 ps and 10 fF (STAVE architecture, section Sizing and the row), is missed by 40 %. The third review of the plan put the floor of any two-stage static majority at this load near 110 ps, because the output inverter alone takes about 50 ps and a two-high first stage 57 to 62 ps, so the target stays a listed miss. The inner node rises through two pMOS in series and carries the drains of both networks and the inverter's gate, so the first stage is loaded mostly by itself and wider devices hardly help. reports/maj3_sizing.md (``make sizing``) runs every arc of the schematic at that point for widths across the drawn range and beyond it. Every size that fits the row lies between 148 ps and 191 ps, and even 0.96 um and 1.24 um, which would need Metal2 for one of the tracks, gives 143 ps. The schematic reads 150.7 ps at the library's widths against 139.9 ps for the extracted layout. The miss stands on signoff/pending as library:target:maj3_delay, and pytest keeps it as a strict xfail (``test_worst_arc_meets_the_delay_target``) whose reason names that row.
+The architecture's delay target of the cell, 100 ps at 40 ps and 10 fF (STAVE architecture, section Sizing and the row), is missed by 40 %. The third review of the plan (STAVE design review, finding T5) judged that no two-stage static majority reaches 100 ps at this load, so the target stays a listed miss. The inner node rises through two pMOS in series and carries the drains of both networks and the inverter's gate, so the first stage is loaded mostly by itself and wider devices hardly help. reports/maj3_sizing.md (``make sizing``) runs every arc of the schematic at that point for widths across the drawn range and beyond it. Every size that fits the row lies between 148 ps and 191 ps, and even 0.96 um and 1.24 um, which would need Metal2 for one of the tracks, gives 143 ps. The schematic reads 150.7 ps at the library's widths against 139.9 ps for the extracted layout. The miss stands on signoff/pending as library:target:maj3_delay, and pytest keeps it as a strict xfail (``test_worst_arc_meets_the_delay_target``) whose reason names that row.
 
-The C pad pays for the two Metal1 tracks around it. OpenROAD's pin_access finds 5.3 via access points per placement on it when it enumerates every class, against 16.1 on the fewest input of the kit cells of the yosys map (sg13g2_o21ai_1 A2), while A and B offer 45 and 33 (reports/route_compare.md, written by ``make route_compare``). This misses the architecture's aim that our pins give the router as many via access points as the kit's (STAVE architecture, section PCells), and it stands on signoff/pending as library:target:pin_access, kept by pytest as the strict xfail ``test_every_maj3_input_offers_as_many_via_access_points_as_the_inputs_of_its_kit_map``. It matters most in a carry chain, where every carry lands on C. The routed block of STAVE, section Routed block, still closed in two passes of the detailed router with 13 violations after the first, against 22 for the same block on kit cells. Moving the A track to Metal2 under an OBS, which the architecture allows for this cell, would free the gap for a full C pad.
+The C pad pays for the two Metal1 tracks around it. OpenROAD's pin_access finds 5.3 via access points per placement on it when it enumerates every class, against 16.1 on the fewest input of the kit cells of the yosys map (sg13g2_o21ai_1 A2), while A and B offer 45 and 33 (reports/route_compare.md, written by ``make route_compare``). This misses the architecture's aim that our pins give the router as many via access points as the kit's (STAVE architecture, section PCells), and it stands on signoff/pending as library:target:pin_access, kept by pytest as the strict xfail ``test_every_maj3_input_offers_as_many_via_access_points_as_the_inputs_of_its_kit_map``. It matters most in a carry chain, where every carry lands on C. The routed block still closes on both libraries, and reports/route_compare.md gives the violations after the first pass of the detailed router and the passes to zero for each. Moving the A track to Metal2 under an OBS, which the architecture allows for this cell, would free the gap for a full C pad.
 
 f counts the fingers of the output inverter, from 1 to 4. The majority stage keeps one finger per input, because a second finger would double the load on the inner node as well as the drive. The cell is ceil((5 + f + 1) x 0.51 / 0.48) sites wide, 8 to 11 sites.
 
@@ -120,7 +120,7 @@ The flip-flop is a static master-slave pair of transmission-gate latches. Two in
 
 Clock to Q runs through three stages after the CLK edge: the clock inverters, the slave gate into s and the output inverter. The devices on that path (both clock inverters, the master inverter that drives the slave gate, the gate itself and the output inverter) are wide, and every device that only holds a state is at the narrowest contacted width, 0.30 um, so that it loads the fast nodes as little as possible. D enters the master through its transmission gate with no input inverter, which saves two devices and a stage of setup.
 
-Each row holds six diffusion strips, broken where the device width changes. The clock inverters share one strip of five columns, with the clkb inverter's two fingers between those of the clkp inverter. A transmission gate or clocked inverter takes clkb on one row and clkp on the other, so its gate is cut in the gap and contacted twice, at 1.52 um and 2.00 um, each contact with a Via1 to Metal2. clkp runs in Metal2 over the nMOS row and clkb over the pMOS row, 2.1 um apart, and short Metal2 jogs join them to the contacts in the gap. Where they pass the column that carries D, both runs step towards the rails and cross only the ends of D's strap, well clear of its pad. All Metal2 of the cell stays between y = 0.355 um and 3.425 um, M2.b (0.21 um) clear of the Metal2 landing of the power grid's via stacks, which spans 0.145 um either side of each rail's centre line where a strap crosses the rail. A version that stepped the runs closer to the rails passed every check of the cell and failed M2.b against those vias in the routed block, and pytest now holds every cell to that band. The first layout ran both clocks on neighbouring Metal2 tracks in the gap, 0.28 um apart. Since the two clocks switch in opposite directions, their 1.5 fF of coupling counted about twice, and together with one-finger clock inverters that left clock to Q at 0.985 of the kit's on the extracted netlists. Every other net stays in Metal1 and GatPoly, and the LEF covers the Metal2 with OBS. The pins are drawn for the router. CLK is a pad of 0.50 by 0.69 um, which reaches down past the VSS strap of column 3, cut to its lowest contact for the purpose. D is a pad of 0.32 by 0.96 um on the strap of the master gate's diffusion, and Q a 0.23 um strap widened to 0.58 um over the middle 1.72 um of its length. With the pitch of OpenROAD's pin_access copies set to clear the flip-flops, each offers at least as many via access points as the kit's (STAVE, section Routed block).
+Each row holds six diffusion strips, broken where the device width changes. The clock inverters share one strip of five columns, with the clkb inverter's two fingers between those of the clkp inverter. A transmission gate or clocked inverter takes clkb on one row and clkp on the other, so its gate is cut in the gap and contacted twice, at 1.52 um and 2.00 um, each contact with a Via1 to Metal2. clkp runs in Metal2 over the nMOS row and clkb over the pMOS row, 2.1 um apart, and short Metal2 jogs join them to the contacts in the gap. Where they pass the column that carries D, both runs step towards the rails and cross only the ends of D's strap, well clear of its pad. All Metal2 of the cell stays between y = 0.355 um and 3.425 um, M2.b (0.21 um) clear of the Metal2 landing of the power grid's via stacks, which spans 0.145 um either side of each rail's centre line where a strap crosses the rail. A version that stepped the runs closer to the rails passed every check of the cell and failed M2.b against those vias in the routed block, and pytest now holds every cell to that band. The first layout ran both clocks on neighbouring Metal2 tracks in the gap, 0.28 um apart. Because the two clocks switch in opposite directions, that coupling counts about twice, so the runs were moved apart and the clock inverters given two fingers. Every other net stays in Metal1 and GatPoly, and the LEF covers the Metal2 with OBS. The runs and their jogs close most of the cell's width to vertical Metal2, where sg13g2_dfrbpq_1 wires its clocks in Metal1 and closes none (reports/route_compare.md, section Metal2 over the cells). The architecture keeps Metal2 free wherever the kit's cells manage without it (STAVE architecture, section PCells), so this stands on signoff/pending as library:target:dff_metal2, kept by pytest as the strict xfail ``test_the_dff_leaves_vertical_metal2_as_open_as_the_kits_flip_flop``. Clock phases in Metal1 and GatPoly within the 21 sites are not drawn yet. The pins are drawn for the router. CLK is a pad of 0.50 by 0.69 um, which reaches down past the VSS strap of column 3, cut to its lowest contact for the purpose. D is a pad of 0.32 by 0.96 um on the strap of the master gate's diffusion, and Q a 0.23 um strap widened to 0.58 um over the middle 1.72 um of its length. With the pitch of OpenROAD's pin_access copies set to clear the flip-flops, each offers at least as many via access points as the kit's (STAVE, section Routed block).
 
 The cell takes 21 sites (38.1 um2), against 27 sites (49.0 um2) for sg13g2_dfrbpq_1. The kit has no flip-flop without a reset, so reports/kit_compare.md sets the cell beside sg13g2_dfrbpq_1 with RESET_B held high, both characterised by our decks, and most of the width saving comes from having no reset devices. At the typical corner, 40 ps CLK slew and 10 fF, clock to Q is 142.0 ps rising and 139.5 ps falling, against 169.5 ps and 176.5 ps for the kit's cell, so the worst edge takes 0.80 of the kit's (0.79 at the slow corner), within the architecture's target of 0.9. The same design costs elsewhere:
 

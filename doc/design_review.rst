@@ -166,7 +166,7 @@ The third review read the delay and width targets of STAVE architecture, section
    * - T5
      - the MAJ3 target of 100 ps lies below the floor of any two-stage static majority at 10 fF, and the TMR bound was not a number
      - the MAJ3 target stays a listed miss; the TMR clock to Q is bound at 0.85 of dfrbpq_1's clock to Q plus the mapped majority's worst arc
-     - stave_maj3_1 takes 139.9 ps (committed typical Liberty, from the characterisation of the CI run in STAVE, section Sign-off) and stands on signoff/pending as library:target:maj3_delay, with reports/maj3_sizing.md as its study; pytest keeps it as the strict xfail ``test_worst_arc_meets_the_delay_target``, and ``test_every_expected_failure_of_the_project_is_a_listed_miss`` and ``test_a_listed_miss_without_its_row_fails`` fail when that row is missing; every listed miss gives raises=AssertionError, so that ``test_a_listed_miss_that_cannot_read_its_input_fails_pytest`` shows a missing input failing pytest instead of reading as the miss; the TMR bound comes with step 6 (pending row library:cell:stave_tmrdff_1)
+     - stave_maj3_1 takes 139.9 ps (committed typical Liberty, from the characterisation of the CI run in STAVE, section Sign-off) and stands on signoff/pending as library:target:maj3_delay, with reports/maj3_sizing.md as its study; pytest keeps it as the strict xfail ``test_worst_arc_meets_the_delay_target``, and ``test_every_expected_failure_of_the_project_is_a_listed_miss`` reads signoff/pending and fails when that row is missing from it, as ``test_a_listed_miss_without_its_row_fails`` shows on a case in tests/cases/pending; every listed miss gives raises=AssertionError, so that ``test_a_listed_miss_that_cannot_read_its_input_fails_pytest`` shows a missing input failing pytest instead of reading as the miss; the TMR bound comes with step 6 (pending row library:cell:stave_tmrdff_1)
 
 Fourth review
 -------------

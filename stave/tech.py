@@ -46,6 +46,7 @@ M1_e = 0.22
 V1_a = 0.19
 V1_c = 0.01
 Mn_a = 0.20     # Metal2 width
+Mn_b = 0.21
 
 # ROW (the kit's framing, read from sg13g2_inv_1 and sg13g2_nand2_1)
 site = 0.48

@@ -28,7 +28,8 @@ def rows(lef_texts):
 
 
 def report(figures, lef_texts):
-    return compare.markdown(figures["stave"], figures["kit"], figures["pins"], rows(lef_texts))
+    return compare.markdown(figures["stave"], figures["kit"], figures["pins"], rows(lef_texts),
+                            compare.metal2_rows(CELLS + ["stave_dff_1"], *lef_texts))
 
 
 # SLACK
@@ -222,3 +223,31 @@ def test_a_run_that_fails_fails_the_comparison(monkeypatch, tmp_path, lef_texts)
     monkeypatch.setattr(pinaccess, "library_run", fail)
     with ThreadPoolExecutor(2) as pool, pytest.raises(BlockError, match="exited with 1"):
         compare.library_pin_access(rows(lef_texts), tmp_path, pool)
+
+
+# ANTENNAS AND METAL2
+
+def test_an_antenna_violation_on_our_side_has_no_explanation(figures, lef_texts):
+    figures["stave"]["antennas"]["net_violations"] = 1
+    with pytest.raises(BlockError, match="nets over an antenna ratio .* no explanation"):
+        report(figures, lef_texts)
+
+
+def test_the_report_gives_the_dff_metal2_beside_the_kits(figures, lef_texts):
+    text = report(figures, lef_texts)
+    assert "| stave_dff_1 | sg13g2_dfrbpq_1 | 77.2 | 0.0 |" in text
+    assert "- stave_dff_1 closes 77.2 % of its width to vertical Metal2 against 0.0 % for sg13g2_dfrbpq_1." in text
+
+
+def lef_macro(name, metal2_x):
+    obs = f"  OBS\n    LAYER Metal2 ;\n      RECT {metal2_x[0]} 1 {metal2_x[1]} 2 ;\n  END\n" if metal2_x else ""
+    return f"MACRO {name}\n  SIZE 4 BY 3.78 ;\n{obs}END {name}\n"
+
+
+@pytest.mark.parametrize("order", [("nokit_a", "nokit_b"), ("nokit_b", "nokit_a")])
+def test_a_mapped_cell_is_set_beside_the_worst_cell_of_its_map(monkeypatch, order):
+    monkeypatch.setitem(compare.MAP_CELLS, "stave_cell", order)
+    kit = lef_macro("nokit_a", (1.0, 1.2)) + lef_macro("nokit_b", (1.0, 2.2))
+    ((cell, side, ours, theirs),) = compare.metal2_rows(["stave_cell"], lef_macro("stave_cell", None), kit)
+    assert (cell, side, ours) == ("stave_cell", "nokit_b", 0.0)
+    assert theirs == pytest.approx((1.2 + 2 * 0.31) / 4)

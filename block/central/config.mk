@@ -38,7 +38,6 @@ export DONT_BUFFER_PORTS = 1
 # kit_map.v wraps each register, so flattening leaves the output ports
 # assigned from the registers' Q nets, and insbuf would put a buffer on each.
 export SYNTH_INSBUF = 0
-export SKIP_ANTENNA_REPAIR = 1
 export SKIP_GATE_CLONING = 1
 export SKIP_PIN_SWAP = 1
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from stave.char.cells import PAIRS, library_cells
 
-from . import BlockError, netlist, pinaccess, routing, timing
+from . import BlockError, antennas, netlist, pinaccess, routing, timing
 
 ROOT = Path(__file__).resolve().parents[2]
 BLOCK = ROOT / "block/central"
@@ -90,6 +90,7 @@ def block_side(run, variant, out):
     figures = block_figures(run, variant, out)
     figures["one_pass"] = one_pass(run, Path(out) / "one_pass")
     check_one_pass(figures)
+    figures["antennas"] = antennas.run(run, Path(out) / "antennas")
     return figures
 
 
@@ -184,6 +185,9 @@ EXPLAIN = {
     ("every", "stave_aoi21_1", "Y"):
         "Our output is a 0.23 um strap with 0.16 um bars to the pMOS drain, which cannot take a via. The kit's "
         "a21oi_1 output is 0.26 um to 0.30 um wide over most of its length.",
+    ("metal2", "stave_dff_1"):
+        "Its two clock phases run in Metal2 under OBS across the master and slave, where sg13g2_dfrbpq_1 wires "
+        "its clocks in Metal1 (listed miss library:target:dff_metal2).",
     ("every", "stave_maj3_1", "C"):
         "Input C is a bar 0.21 um tall between the Metal1 of inputs A and B, so only a few via positions keep "
         "their spacing to both (listed miss library:target:pin_access).",
@@ -217,6 +221,18 @@ def pin_rows(cells, stave_text, kit_text):
     return rows
 
 
+def metal2_rows(cells, stave_text, kit_text):
+    """(cell, kit side, our share, the kit's share) of width closed to vertical Metal2; a map gives its worst cell."""
+    rows = []
+    for cell in cells:
+        closed, width = pinaccess.vertical_metal2_closed(stave_text, cell, "STAVE LEF")
+        kits = MAP_CELLS.get(cell) or (PAIRS[cell],)
+        shares = [pinaccess.vertical_metal2_closed(kit_text, kit, "kit LEF") for kit in kits]
+        worst = max(range(len(kits)), key=lambda index: shares[index][0] / shares[index][1])
+        rows.append((cell, kits[worst], closed / width, shares[worst][0] / shares[worst][1]))
+    return rows
+
+
 def worse_pins(rows, pins):
     """Our pins that offer fewer via access points than their kit side (its fewest, for a map)."""
     notes = []
@@ -239,6 +255,8 @@ def block_rows(stave, kit):
         ("wire length (um)", stave["routing"]["wirelength_um"], kit["routing"]["wirelength_um"], True,
          "wirelength_um"),
         ("vias", stave["routing"]["vias"], kit["routing"]["vias"], True, "vias"),
+        ("nets over an antenna ratio (check_antennas)", stave["antennas"]["net_violations"],
+         kit["antennas"]["net_violations"], True, "antenna_nets"),
     ]
     for corner in timing.CORNERS:
         for kind in ("setup", "hold"):
@@ -253,7 +271,7 @@ def number(value):
     return f"{value:.4f}" if abs(value) < 10 else f"{value:.1f}"
 
 
-def markdown(stave, kit, pins, rows):
+def markdown(stave, kit, pins, rows, metal2):
     period = stave["timing"][timing.CORNERS[0]]["clock_period_ns"]
     lines = [
         "# Routing of the central block on STAVE cells and on kit cells",
@@ -324,11 +342,29 @@ def markdown(stave, kit, pins, rows):
                      + ", ".join(f"{name} ({count})" for name, count in sorted(pins["no_access"].items())) + ".")
     else:
         lines.append("No pin of either library was left without an access point on any copy.")
+    lines += [
+        "",
+        "## Metal2 over the cells",
+        "",
+        "The share of each cell's width over which a vertical Metal2 wire of the least width (Mn.a) would come "
+        "closer than Mn.b to the cell's own Metal2, pins and OBS alike, as the LEF draws it. A mapped cell's kit "
+        "side is the worst of its map.",
+        "",
+        "| Cell | Kit side | STAVE (%) | kit (%) |",
+        "|---|---|---|---|",
+    ]
+    for cell, side, ours, theirs in metal2:
+        lines.append(f"| {cell} | {side} | {100 * ours:.1f} | {100 * theirs:.1f} |")
     lines += ["", "## Where the STAVE block is worse", ""]
     for label, ours, theirs, text in worse:
         lines.append(f"- {label}: {number(ours)} against {number(theirs)}. {text}")
     for cell, pin, ours, least, text in worse_pins(rows, pins):
         lines.append(f"- {cell} {pin}: {ours:.2f} against {least:.2f} via access points per copy. {text}")
+    for cell, side, ours, theirs in metal2:
+        if ours > theirs:
+            text = explanation(("metal2", cell), f"{cell} Metal2")
+            lines.append(f"- {cell} closes {100 * ours:.1f} % of its width to vertical Metal2 against "
+                         f"{100 * theirs:.1f} % for {side}. {text}")
     return "\n".join(lines) + "\n"
 
 
@@ -346,6 +382,7 @@ def compare(stave_run, kit_run, out, report, jobs):
     lef_files = pinaccess.lefs(STAVE_LEF)
     stave_text, kit_text = Path(lef_files[2]).read_text(), Path(lef_files[1]).read_text()
     rows = pin_rows(cells, stave_text, kit_text)
+    metal2 = metal2_rows(cells, stave_text, kit_text)
 
     # The one-pass reruns share the pool with the pin-access runs, so neither waits for the other.
     with ThreadPoolExecutor(max(1, jobs)) as pool:
@@ -354,7 +391,8 @@ def compare(stave_run, kit_run, out, report, jobs):
         pins = library_pin_access(rows, out / "pins", pool)
         stave, kit = (side.result() for side in sides)
 
-    (out / "figures.json").write_text(json.dumps({"stave": stave, "kit": kit, "pins": pins}, indent=1))
-    text = markdown(stave, kit, pins, rows)
+    (out / "figures.json").write_text(json.dumps({"stave": stave, "kit": kit, "pins": pins, "metal2": metal2},
+                                                 indent=1))
+    text = markdown(stave, kit, pins, rows, metal2)
     Path(report).write_text(text)
     return text

@@ -5,6 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from stave import tech
 from stave.block import BlockError
 
 COUNTER = re.compile(r"^#(\w+(?:\s+\w+)?)\s*=\s*(\S+)\s*$")
@@ -37,7 +38,8 @@ def counters(text, where):
     return found
 
 
-def openroad(tcl, log):
+def run_openroad(tcl, log, what):
+    """Runs openroad on tcl in its folder, keeps stdout and stderr in log and returns stdout."""
     tunables = ":".join(filter(None, (os.environ.get("GLIBC_TUNABLES"), MALLOC_TUNABLES)))
     try:
         result = subprocess.run(["openroad", "-no_splash", "-no_init", "-threads", "1", "-exit", str(Path(tcl).resolve())],
@@ -46,11 +48,15 @@ def openroad(tcl, log):
     except FileNotFoundError:
         raise BlockError("openroad is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise BlockError(f"{tcl}: pin access did not end within {TIME_OUT} s") from None
+        raise BlockError(f"{tcl}: {what} did not end within {TIME_OUT} s") from None
     Path(log).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BlockError(f"{tcl}: openroad exited with {result.returncode}, see {log}")
-    return counters(result.stdout, log)
+    return result.stdout
+
+
+def openroad(tcl, log):
+    return counters(run_openroad(tcl, log, "pin access"), log)
 
 
 # LIBRARY PIN ACCESS
@@ -82,15 +88,54 @@ def lefs(stave_lef):
     return [folder / "lef/sg13g2_tech.lef", folder / "lef/sg13g2_stdcell.lef", Path(stave_lef)]
 
 
-def signal_pins(lef_text, macro, where):
+def macro_text(lef_text, macro, where):
     match = re.search(rf"^MACRO {re.escape(macro)}\s*$(.*?)^END {re.escape(macro)}\s*$", lef_text, re.M | re.S)
     if not match:
         raise BlockError(f"{where}: no MACRO {macro}")
-    pins = re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", match.group(1), re.M | re.S)
+    return match.group(1)
+
+
+def signal_pins(lef_text, macro, where):
+    pins = re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", macro_text(lef_text, macro, where), re.M | re.S)
     signals = [name for name, body in pins if re.search(r"USE SIGNAL", body)]
     if not signals:
         raise BlockError(f"{where}: MACRO {macro} has no signal pin")
     return signals
+
+
+def vertical_metal2_closed(lef_text, macro, where):
+    """Width of the macro in um over which a minimum-width vertical Metal2 wire would come closer than Mn_b to the
+    macro's own Metal2, pins and OBS alike, and the macro's width."""
+    text = macro_text(lef_text, macro, where)
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
+    if not size:
+        raise BlockError(f"{where}: MACRO {macro} has no SIZE")
+    width = float(size.group(1))
+    reach = tech.Mn_b + tech.Mn_a / 2
+    spans = []
+    layer = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1] if len(words) == 3 and words[2] == ";" else "?"
+        elif words[:1] == ["END"]:
+            layer = None
+        elif layer == "Metal2":
+            if len(words) != 6 or words[0] != "RECT" or words[5] != ";":
+                raise BlockError(f"{where}: MACRO {macro}: unreadable Metal2 line {line.strip()!r}")
+            try:
+                x1, _, x2, _ = (float(word) for word in words[1:5])
+            except ValueError:
+                raise BlockError(f"{where}: MACRO {macro}: unreadable Metal2 line {line.strip()!r}") from None
+            spans.append((max(0.0, min(x1, x2) - reach), min(width, max(x1, x2) + reach)))
+    closed = 0.0
+    end = 0.0
+    for left, right in sorted(spans):
+        left = max(left, end)
+        if right > left:
+            closed += right - left
+            end = right
+    return round(closed, 4), width
 
 
 def slot_sites(width_sites):

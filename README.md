@@ -77,11 +77,11 @@ block/central/ is the first routed block, a registered 4-bit ripple-carry adder 
 | Clock | 2.0 ns on clk, with 0.4 ns of input and output delay outside the block |
 | dont_touch | every instance of the netlist except the registers and the tie cells |
 | DONT_USE | every kit cell except sg13g2_buf_*, sg13g2_tiehi, sg13g2_tielo, fill and decap |
-| Other settings | DONT_BUFFER_PORTS, SKIP_ANTENNA_REPAIR, SKIP_GATE_CLONING and SKIP_PIN_SWAP; SYNTH_INSBUF = 0; detailed-routing seed 7 |
+| Other settings | DONT_BUFFER_PORTS, SKIP_GATE_CLONING and SKIP_PIN_SWAP; SYNTH_INSBUF = 0; detailed-routing seed 7; antenna repair as the platform sets it |
 
 Three traps of the flow shaped these settings. global_connect skips a dont_touch instance (ODB-0383), so block/central/dont_touch.tcl joins the supply pins before it marks the instances. Clock tree synthesis reconnects every register's CLK pin and stops on a dont_touch register (ODB-0370), so the registers stay free. No other STAVE cell has their function and DONT_USE covers the kit's, so the resizer cannot swap them. The tie cells stay free for repair_tie_fanout. kit_map.v wraps each kit register in a module of its own, so after flattening the kit variant assigns its output ports from the registers' Q nets, and yosys's insbuf would put a data buffer on each; SYNTH_INSBUF = 0 keeps those nets as assigns in both variants.
 
-`python -m stave.block check` fails when the final netlist has lost or re-mastered an instance of the source netlist, or holds a kit cell other than a clock buffer on the tree from clk, a tie, fill or decap cell. It fails when the detailed router's last pass left a violation, or when the router's wire length and vias disagree with our own sum over the routed DEF (vias exactly, length to the log's whole micrometre). It fails when OpenSTA, run once per corner on the routed netlist and the flow's SPEF with our Liberty and the kit's, finds negative setup or hold slack or any line in check_setup (an unconstrained endpoint, a missing clock or delay, a loop), and when a STAVE stage on the worst setup path differs by more than 3 % from our own bilinear interpolation of our Liberty at the stage's slew and load. Off the grid the interpolation carries on along the end segments, as OpenSTA does, because a stage driven by a lightly loaded inverter can see a slew below the first point of the table. The platform has a single RCX rule set, so both corners read the one SPEF.
+`python -m stave.block check` fails when the final netlist has lost or re-mastered an instance of the source netlist, or holds a kit cell other than a clock buffer on the tree from clk, a tie, fill or decap cell. It fails when OpenROAD's check_antennas, run on the final odb, finds a net over an antenna ratio of the technology LEF, or when its report, its printed counts and the count it returns disagree. It fails when the detailed router's last pass left a violation, or when the router's wire length and vias disagree with our own sum over the routed DEF (vias exactly, length to the log's whole micrometre). It fails when OpenSTA, run once per corner on the routed netlist and the flow's SPEF with our Liberty and the kit's, finds negative setup or hold slack or any line in check_setup (an unconstrained endpoint, a missing clock or delay, a loop), and when a STAVE stage on the worst setup path differs by more than 3 % from our own bilinear interpolation of our Liberty at the stage's slew and load. Off the grid the interpolation carries on along the end segments, as OpenSTA does, because a stage driven by a lightly loaded inverter can see a slew below the first point of the table. The platform has a single RCX rule set, so both corners read the one SPEF.
 
 `make route_compare` routes the same netlist with every STAVE cell replaced by its kit counterpart (block/central/kit_map.v, with the majority as two sg13g2_nand2_1 and one sg13g2_o21ai_1, and each stave_dff_1 as an sg13g2_dfrbpq_1 with RESET_B tied high) in build/block/kit/, with the same settings, floorplan and seed, and writes reports/route_compare.md. The report also gives the via access points of every pin of every STAVE cell and its kit counterpart, from OpenROAD's pin_access on 112 copies of the cell that take every phase against the Metal2 and Metal3 tracks in both orientations (17 sites apart, or for a cell wider than 13 sites the least pitch that leaves 4 sites free and is no multiple of the seven track phases), with every access class enumerated. The runs go two at a time, the widest cells first, and openroad gets a larger malloc thread cache (GLIBC_TUNABLES), which took a sixth off their time and left every count as it was. It fails when a figure is worse on the STAVE side and the generator has no explanation for it.
 
@@ -101,7 +101,7 @@ lef/stave.lef defines no site. Its macros name CoreSite, which the kit defines i
 
 ## Characterisation
 
-`python -m stave.char` characterises every cell on the netlist that `signoff extract` writes from its layout, which is the netlist that signoff simulates again. The schematic is never characterised, because the extracted devices carry pre_layout=0 and run about 12 % faster. For each cell, corner and input, and for each state of the other inputs that lets that input through, one deck is written into build/char/CORNER/CELL/RUN/ beside a copy of the netlist and of the kit's .spiceinit. One ngspice process with one thread sweeps the whole table in a `.control` loop, with a rising and a falling input edge at each point. A process pool spreads the runs over the cores, and no deck reads HOME. A run that exits non-zero, a failed measure, a missing point or a word that is not a finite number stops the characterisation with the cell, corner and run named, and no result is kept for that cell.
+`python -m stave.char` characterises every cell on the netlist that `signoff extract` writes from its layout, which is the netlist that signoff simulates again. The schematic is never characterised, because the extracted devices carry pre_layout=0 and run faster than the schematic's (reports/maj3_sizing.md compares the two on stave_maj3_1). For each cell, corner and input, and for each state of the other inputs that lets that input through, one deck is written into build/char/CORNER/CELL/RUN/ beside a copy of the netlist and of the kit's .spiceinit. One ngspice process with one thread sweeps the whole table in a `.control` loop, with a rising and a falling input edge at each point. A process pool spreads the runs over the cores, and no deck reads HOME. A run that exits non-zero, a failed measure, a missing point or a word that is not a finite number stops the characterisation with the cell, corner and run named, and no result is kept for that cell.
 
 | Item | Value |
 |---|---|
