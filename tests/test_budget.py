@@ -48,6 +48,11 @@ def test_a_missing_or_garbled_stage_fails(edit, message):
         rows(edit(TEXT))
 
 
+def test_the_tool_versions_that_make_logs_are_no_stage():
+    versions = "=== tools signoff 1.6c, ngspice-45\n=== tools openroad 26Q2, klayout module 0.30.12\n"
+    assert rows(TEXT.replace("=== gds: 1 s", versions + "=== gds: 1 s", 1)) == rows()
+
+
 def test_the_command_line_fails_on_a_missing_log(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "scripts/budget.py"), str(tmp_path / "no.log")],
                           capture_output=True, text=True)
