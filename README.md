@@ -18,11 +18,28 @@ The unit inverter uses Wn = 0.90 um and Wp = 1.24 um. NAND2 keeps the inverter's
 
 ## Prerequisites
 
-- Debian's `python3`, `python3-venv`, `python3-yaml`, `make` and `rsync` (.ci/run installs them). OpenROAD-flow-scripts runs its own scripts with that `python3` unless `PYTHON_EXE` names another, and they need `yaml`.
-- OpenROAD-flow-scripts with its ihp-sg13g2 platform at `FLOW_HOME` (its `flow` folder), and `openroad`, `yosys`, `sta` and `klayout` on PATH, for the routed block.
-- The `signoff` command on PATH, with the tools that it drives (KLayout, Magic, Netgen, ngspice, OpenSTA, Yosys, Icarus Verilog). The characteriser runs the same `ngspice`.
-- `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`. The tests read the kit's rule values from it.
-- The KLayout application, for placing the PCells in its editor. Batch work needs only the `klayout` package, which the Makefile installs into `.venv`.
+Debian's `python3`, `python3-venv`, `python3-yaml`, `make` and `rsync` must be installed (.ci/run installs them). OpenROAD-flow-scripts runs its own scripts with that `python3` unless `PYTHON_EXE` names another, and they need `yaml`. The process kit, OpenROAD-flow-scripts and the tools below are found through `PDK_ROOT`, `FLOW_HOME` and PATH. The versions are those that the check printed on the development machine.
+
+| Item | Found as | Version | Used by |
+|---|---|---|---|
+| IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` | | the tests (the kit's rule values), characterisation, signoff |
+| OpenROAD-flow-scripts | `$FLOW_HOME/platforms/ihp-sg13g2`, with `FLOW_HOME` its `flow` folder | | `make block`, `make block-kit` |
+| signoff | `signoff` on PATH | signoff 1.6c | `make extract`, `make signoff`, `make variants` |
+| ngspice | `ngspice` on PATH | ngspice-45 | characterisation, second simulations, signoff |
+| Yosys | `yosys` on PATH | Yosys 0.69+post | the cell list of `make extract`, the routed block, signoff |
+| Icarus Verilog | `iverilog` on PATH | Icarus Verilog version 13.0 (stable) (v13_0) | signoff |
+| OpenROAD | `openroad` on PATH | openroad 26Q2 | the routed block |
+| OpenSTA | `sta` on PATH | sta 3.1.0 | the routed block, signoff |
+| KLayout application | `klayout` on PATH | KLayout 0.30.8 | the routed block, signoff, the PCell editor |
+| klayout Python module | `.venv/bin/python` | klayout module 0.30.12 | every step; the Makefile installs it from requirements.txt |
+
+The Makefile checks every item of the table before any step, once the venv is made, with scripts/tools.py. A missing item stops make with one line that names all of them, for example `missing: FLOW_HOME is not set, ngspice is not on PATH`. Otherwise the check prints the versions on two lines that begin `=== tools`, so that a CI log records them. signoff also drives Magic and Netgen, which the check does not look for.
+
+The STAVE architecture, its design review and the reference documents are kept in the folder shared/ beside the project's folder, not in this repository.
+
+### Cells in another flow
+
+stave_dff_1 must stay free of dont_touch in a user's own flow, because OpenROAD's clock tree synthesis reconnects the CLK pins of the registers and stops with ODB-0370 on a dont_touch register. The project's own flow runs block/central/dont_touch.tcl before the floorplan, which marks every instance dont_touch except the registers and the tie cells.
 
 ## Commands
 
@@ -159,7 +176,7 @@ The library STAVE registers MosStack, Tap, Inv, Nand2, Aoi21, Maj3 and Dff. To p
 
 and pick the STAVE library in the library browser. A script that imports `stave` runs from the project's root with the root on its path, for example `PYTHONPATH=. .venv/bin/python my_script.py`. `from stave.library import library; library()` registers the library, and `make("Nand2", {"f": 2})` in `stave.library` returns a layout with one flat cell of that variant.
 
-In a script, call `stave.library.check(pcell, params)` before `layout.create_cell(pcell, "STAVE", params)`. It raises ValueError naming the parameter for an unknown name, a wrong type or a value out of range, and `make()` and `write()` call it themselves. `layout.create_cell` does not raise. It prints an ERROR line, drops an unknown name without a word, and for a bad value returns an empty cell with no name that holds the error message as a text, and `layout.write` then writes a GDS that KLayout cannot read back. In the editor (KLayout 0.30.8, run under Xvfb and seen in screenshots), a bad value typed on a PCell's parameter page is shown in red above the fields and the instance keeps its last good values. The Instance tool then places the cell with those last good values. A cell that a script made with a bad value is drawn as the error message and traceback in black text at its origin.
+In a script, call `stave.library.check(pcell, params)` before `layout.create_cell(pcell, "STAVE", params)`. It raises ValueError naming the parameter for an unknown name, a wrong type or a value out of range, and `make()` and `write()` call it themselves. `layout.create_cell` does not raise. It prints an ERROR line, drops an unknown name without a word, and for a bad value returns an empty cell with no name that holds the error message as a text, and `layout.write` then writes a GDS that KLayout cannot read back. In the editor of the KLayout application 0.30.8, run under Xvfb and seen in screenshots (scripts use the Python module, pinned at 0.30.12 in requirements.txt), a bad value typed on a PCell's parameter page is shown in red above the fields and the instance keeps its last good values. The Instance tool then places the cell with those last good values. A cell that a script made with a bad value is drawn as the error message and traceback in black text at its origin.
 
 | PCell | Parameter | Range as drawn |
 |---|---|---|
