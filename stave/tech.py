@@ -45,6 +45,7 @@ M1_d = 0.09     # um2
 M1_e = 0.22
 V1_a = 0.19
 V1_c = 0.01
+V1_c1 = 0.05   # Metal1 endcap enclosure of Via1
 Mn_a = 0.20     # Metal2 width
 
 # ROW (the kit's framing, read from sg13g2_inv_1 and sg13g2_nand2_1)
@@ -73,6 +74,10 @@ pin_width = 0.23                 # output strap, as the kit's
 pad_width = 0.32                 # input pad
 pad_height_max = 0.62
 access_height = round(V1_a + 2 * V1_c, 3)                       # 0.21, the least pad that takes a Via1
+access_length = round(V1_a + 2 * V1_c1, 3)                      # 0.29, Metal1 that takes a Via1 either way round
+# Output Metal1 is a grid step past access_length on each side, so that the router can place a via off its centre.
+# The tech LEF counts 0.30 um as wide metal (0.22 um space over a 1 um run), so keep M1_e beside long neighbours.
+via_width = round(access_length + 2 * grid, 3)                  # 0.30
 two_rows_width = round(2 * Cnt_c + 2 * Cnt_a + Cnt_b, 3)       # 0.64, two contacts in a column
 three_rows_width = round(2 * Cnt_c + 3 * Cnt_a + 2 * Cnt_b, 3)  # 0.98
 contacted_pitch = round(gate_length + 2 * Cnt_f + Cnt_a, 3)   # 0.51

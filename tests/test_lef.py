@@ -198,3 +198,18 @@ def test_rule_values_match_the_kit():
     assert len(names) > 20
     for name in names:
         assert getattr(tech, name) == pytest.approx(rules[name]), name
+
+
+def pin_rects(text, cell, pin):
+    macro = text.split(f"MACRO {cell}\n", 1)[1].split(f"END {cell}\n", 1)[0]
+    port = macro.split(f"  PIN {pin}\n", 1)[1].split(f"  END {pin}\n", 1)[0]
+    return [tuple(float(word) for word in line.split()[1:5]) for line in port.splitlines() if line.split()[:1] == ["RECT"]]
+
+
+# Each of these outputs has a strap and a bar or second strap that take a Via1 either way round.
+@pytest.mark.parametrize("cell", ["stave_inv_2", "stave_nand2_1", "stave_nand2_2", "stave_aoi21_1"])
+def test_an_output_takes_a_via_in_two_places_in_the_committed_lef(cell):
+    text = (Path(__file__).resolve().parent.parent / "lef/stave.lef").read_text()
+    places = [rect for rect in pin_rects(text, cell, "Y")
+              if min(rect[2] - rect[0], rect[3] - rect[1]) >= tech.access_length - 1e-9]
+    assert len(places) >= 2, pin_rects(text, cell, "Y")

@@ -31,19 +31,23 @@ class Aoi21(RowCell):
         n_bar = self.p_strap(1)[0]
         self.m1(self.col(1) - half, n_bar, self.col(3) + half, n_bar + tech.Cnt_a)
 
-        # A1 is contacted as far right as Gat.b to the A2 gate allows, and Y stands M1.b left of its pad
+        # A1 is contacted as far right as Gat.b to the A2 gate allows, and Y stands M1.b left of its pad.
+        # Y takes via_width where the B pad, moved left, still holds its contact by M1.c1.
         contact = tech.snap(self.gate(2)[0] - tech.Gat_b - tech.Cnt_a / 2 - tech.Cnt_d)
         pad = tech.snap(contact - tech.Cnt_a / 2)
-        y_left = tech.snap(pad - tech.M1_b - tech.pin_width)
+        b_right = self.col(0) + tech.Cnt_a / 2 + tech.M1_c1
+        y_width = tech.snap(min(tech.via_width, pad - tech.M1_b - (b_right + tech.M1_b)))
+        y_left = tech.snap(pad - tech.M1_b - y_width)
 
-        # Y: nMOS column 1 up through the gap, then across to pMOS column 0 under the n contacts
+        # Y: nMOS column 1 up through the gap, then across to a widened pMOS column 0 under the n contacts
         jog = self.p_strap(0)[0]
         self.m1(self.col(0) - half, jog, self.col(1) + half, jog + tech.Cnt_a)
-        self.pin("Y", *self.output(self.col(1), self.n_strap(1)[0], jog + tech.Cnt_a, left=y_left))
+        self.pin("Y", *self.output(self.col(1), self.n_strap(1)[0], jog + tech.Cnt_a, left=y_left, width=y_width))
+        self.m1(self.col(0) - tech.via_width / 2, jog, self.col(0) + tech.via_width / 2, self.p_strap(0)[1])
 
         # B contacted over column 0, A1 between Y and A2, A2 over column 3
         self.poly(self.col(0) - 0.15, self.gate(0)[1])
-        self.input_pad(GATES[0], self.col(0))
+        self.input_pad(GATES[0], self.col(0), min(self.col(0) - tech.pad_width / 2, y_left - tech.M1_b - tech.pad_width))
         self.poly(self.gate(1)[0], contact + tech.Cnt_a / 2 + tech.Cnt_d)
         self.input_pad(GATES[1], contact, pad)
         self.poly(self.gate(2)[0], self.col(3) + 0.15)

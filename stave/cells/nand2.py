@@ -2,6 +2,10 @@ from .. import tech
 from .row import RowCell
 
 
+# Each Y strap stands between pads a contacted pitch away on either side.
+Y_WIDTH = min(tech.via_width, 2 * (tech.contacted_pitch - tech.pad_width / 2 - tech.M1_b))
+
+
 class Nand2(RowCell):
     """Y = !(A & B). The fingers of each input stand side by side (A..A B..B), so each input has one poly bar."""
 
@@ -40,9 +44,11 @@ class Nand2(RowCell):
         if self.f == 1:
             # VSS at column 0, the series node at 1, Y at 2; pMOS VDD Y VDD
             self.supply_straps([0], [0, 2])
-            bottom = self.n_strap(2)[0]
-            self.m1(self.col(1) - half, bottom, self.col(2) + half, bottom + tech.Cnt_a)
-            self.pin("Y", *self.output(self.col(1), bottom, self.p_strap(1)[1]))
+            # Y: drain bar within the drain strap and above the VSS rail, strap up to the pMOS drain
+            low = self.n_strap(2)[0]
+            bottom, top = self.span(low, low + tech.Cnt_a, tech.rail_width / 2 + tech.M1_b, self.n_strap(2)[1])
+            self.m1(self.col(1) - half, bottom, self.col(2) + half, top)
+            self.pin("Y", *self.output(self.col(1), bottom, self.p_strap(1)[1], width=Y_WIDTH))
             self.poly(self.col(0) - 0.15, self.gate(0)[1])
             self.input_pad("A", self.col(0))
             self.poly(self.gate(1)[0], self.col(2) + 0.15)
@@ -59,10 +65,13 @@ class Nand2(RowCell):
         self.m1(self.col(0) - half, top - tech.Cnt_a, self.col(f) + half, top)
         self.m1(self.col(f) - half, low, self.col(last) + half, low + tech.Cnt_a)
 
-        # Y: pMOS drains joined under the inner VDD contacts; each nMOS drain crosses the gap
+        # Y: pMOS drains joined under the inner VDD contacts; each nMOS drain crosses the gap.
+        # The bar may run over 1 um beside the series-node bar, so it keeps M1_e from it.
         p_low = self.p_strap(1)[0]
-        self.m1(self.col(1) - half, p_low, self.col(last - 1) + half, p_low + tech.Cnt_a)
-        crossings = [self.output(self.col(i), self.n_strap(i)[0], self.p_strap(i)[1])
+        vdd = min(self.p_strap(i)[0] for i in columns if self.drain(i) is False and 0 < i < last)
+        p_bottom, p_top = self.span(p_low, p_low + tech.Cnt_a, self.n_strap(0)[1] + tech.M1_e, vdd - tech.M1_b)
+        self.m1(self.col(1) - half, p_bottom, self.col(last - 1) + half, p_top)
+        crossings = [self.output(self.col(i), self.n_strap(i)[0], self.p_strap(i)[1], width=Y_WIDTH)
                      for i in columns if i > f and not self.series_node(i)]
         for strap in crossings[1:]:
             self.m1(*strap)

@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 
 from .. import draw, tech
@@ -171,10 +173,17 @@ class RowCell(Checked):
             raise ValueError(f"w_n is {self.w_n} um and w_p is {self.w_p} um; they leave no room for the {type(self).__name__} input pads")
         return bottom, top
 
-    def output(self, x, y1, y2, left=None):
-        """A vertical output strap, pin_width wide, centred on x unless its left edge is given."""
-        x1 = tech.snap(x - tech.pin_width / 2 if left is None else left)
-        return x1, y1, tech.snap(x1 + tech.pin_width), y2
+    def span(self, low, high, floor, ceiling, size=tech.via_width):
+        """Bottom and top of a bar that holds low to high, grown evenly towards size within floor and ceiling."""
+        target = max(size, high - low)
+        grow = math.floor(round((target - (high - low)) / 2 / tech.grid, 6)) * tech.grid
+        bottom = max(floor, min(low - grow, ceiling - target))
+        return tech.snap(bottom), tech.snap(min(ceiling, bottom + target))
+
+    def output(self, x, y1, y2, left=None, width=tech.pin_width):
+        """A vertical output strap, pin_width wide unless width is given, centred on x unless its left edge is given."""
+        x1 = tech.snap(x - width / 2 if left is None else left)
+        return x1, y1, tech.snap(x1 + width), y2
 
     def geometry(self):
         self.frame()
