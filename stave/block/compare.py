@@ -172,18 +172,6 @@ EXPLAIN = {
     ("every", "stave_inv_2", "A"):
         "The kit's pad is 0.38 um wide against our 0.32 um, so more of the Metal2 track phases cross it far "
         "enough inside for a via; ours is 0.62 um tall against 0.33 um. The two differ by 1 %.",
-    ("every", "stave_inv_2", "Y"):
-        "Our output is one 0.23 um strap. The kit's inv_2 adds a 0.72 by 0.33 um arm to its strap, which gives "
-        "the router more via positions off the strap's column.",
-    ("every", "stave_nand2_1", "Y"):
-        "Our output strap is 0.23 um wide and its bar to the nMOS drain 0.16 um, too narrow for a Via1 with its "
-        "enclosure. The kit draws its strap 0.26 um wide and its bar 0.185 um tall and 0.77 um long.",
-    ("every", "stave_nand2_2", "Y"):
-        "Our output is one 0.23 um strap joined to the second pMOS drain by a 0.16 um bar that cannot take a "
-        "via. The kit's nand2_2 output is two 0.26 um straps and a 0.24 um column, three places for vias.",
-    ("every", "stave_aoi21_1", "Y"):
-        "Our output is a 0.23 um strap with 0.16 um bars to the pMOS drain, which cannot take a via. The kit's "
-        "a21oi_1 output is 0.26 um to 0.30 um wide over most of its length.",
     ("every", "stave_maj3_1", "C"):
         "Input C is a bar 0.21 um tall between the Metal1 of inputs A and B, so only a few via positions keep "
         "their spacing to both (listed miss library:target:pin_access).",
