@@ -32,7 +32,7 @@ Built cells
      - clock and output stages nMOS 0.74, pMOS 1.04 (output pMOS 1.24), latch devices 0.30
      - 21
 
-Ports are ordered output, inputs, VDD, VSS in the schematic and in the LEF (Q, CLK, D, VDD, VSS for the flip-flop). Each cell is a fixed instance of its PCell, and the ranges that each PCell draws are given in STAVE, section PCells in KLayout. Output straps are 0.23 um wide and input pads 0.32 um wide, as on the kit's cells.
+Ports are ordered output, inputs, VDD, VSS in the schematic and in the LEF (Q, CLK, D, VDD, VSS for the flip-flop). Each cell is a fixed instance of its PCell, and the ranges that each PCell draws are given in STAVE, section PCells in KLayout. Input pads are 0.32 um wide, as on the kit's cells. Output straps are 0.23 um wide on stave_inv_1 and 0.30 um wide, enough for a Via1 with its enclosure, on stave_inv_2, both NAND2 and stave_aoi21_1 (STAVE, section LEF).
 
 stave_maj3_1
 ------------

@@ -251,3 +251,64 @@ def test_a_mapped_cell_is_set_beside_the_worst_cell_of_its_map(monkeypatch, orde
     ((cell, side, ours, theirs),) = compare.metal2_rows(["stave_cell"], lef_macro("stave_cell", None), kit)
     assert (cell, side, ours) == ("stave_cell", "nokit_b", 0.0)
     assert theirs == pytest.approx((1.2 + 2 * 0.31) / 4)
+
+
+# LISTED MISS OF PIN ACCESS
+
+REPORT = ROOT / "reports/route_compare.md"
+PIN_TABLE = "| Cell | Pin | Kit side | STAVE | kit |"
+
+
+def short_pins(text):
+    """(cell, pin, ours, kit side's) of each row of the report's pin table where our figure is below the kit's."""
+    lines = text.splitlines()
+    start = lines.index(PIN_TABLE) + 2
+    short = []
+    for line in lines[start:]:
+        if not line.startswith("|"):
+            break
+        cell, pin, _side, ours, theirs = (word.strip() for word in line.strip("|").split("|"))
+        if float(ours) < float(theirs):
+            short.append((cell, pin, ours, theirs))
+    assert start < len(lines) and lines[start].startswith("| stave_"), "the pin table has no rows"
+    return short
+
+
+def pin_access_reason():
+    from stave.pending import read
+    return dict(read(ROOT / "signoff/pending"))["library:target:pin_access"]
+
+
+def named(reason, cell, pin, ours, theirs):
+    return f"{cell} {pin} {float(ours):.1f} against {float(theirs):.1f}" in reason
+
+
+@pytest.mark.parametrize("ours, theirs, short", [("5.29", "16.11", True), ("16.11", "5.29", False)])
+def test_a_pin_below_its_kit_side_is_short_and_one_above_is_not(ours, theirs, short):
+    text = f"{PIN_TABLE}\n|---|---|---|---|---|\n| stave_maj3_1 | C | sg13g2_o21ai_1.A2 | {ours} | {theirs} |\n"
+    assert short_pins(text) == ([("stave_maj3_1", "C", ours, theirs)] if short else [])
+
+
+def test_a_pin_table_without_rows_fails():
+    with pytest.raises(AssertionError, match="no rows"):
+        short_pins(f"{PIN_TABLE}\n|---|---|---|---|---|\n")
+
+
+def test_the_listed_miss_names_every_short_pin_of_the_report_with_both_figures():
+    reason = pin_access_reason()
+    for cell, pin, ours, theirs in short_pins(REPORT.read_text()):
+        assert named(reason, cell, pin, ours, theirs), f"{cell} {pin} is short and not named"
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss (library:target:pin_access): pins of the report that offer fewer via "
+                          "access points than their kit side, each named with both figures in its row")
+def test_every_pin_offers_as_many_via_access_points_as_its_kit_side():
+    assert short_pins(REPORT.read_text()) == []
+
+
+def test_a_reason_that_names_another_pin_or_swaps_the_figures_does_not_name_the_pin():
+    reason = "stave_maj3_1 C 5.3 against 16.1"
+    assert named(reason, "stave_maj3_1", "C", "5.29", "16.11")
+    assert not named(reason, "stave_inv_2", "A", "5.29", "16.11")
+    assert not named(reason, "stave_maj3_1", "C", "16.11", "5.29")

@@ -244,8 +244,9 @@ def test_path_without_stave_stages_fails():
 
 
 def test_whole_liberty_agrees_at_both_corners():
+    # sta on the block as routed and timed with the committed Liberty; the stave_CORNER logs above are older
     for corner in timing.CORNERS:
-        found = timing.read_sta(log(f"stave_{corner}"), corner)["stages"]
+        found = timing.read_sta(log(f"committed_liberty_stave_{corner}"), corner)["stages"]
         assert timing.check_stages(found, timing.stave_liberty(corner)) < 0.01
 
 

@@ -172,7 +172,8 @@ EXPLAIN = {
         "of hold where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).",
     ("every", "stave_inv_2", "A"):
         "The kit's pad is 0.38 um wide against our 0.32 um, so more of the Metal2 track phases cross it far "
-        "enough inside for a via; ours is 0.62 um tall against 0.33 um. The two differ by 1 %.",
+        "enough inside for a via; ours is 0.62 um tall against 0.33 um. The two differ by 1 % (listed miss "
+        "library:target:pin_access).",
     ("metal2", "stave_dff_1"):
         "Its two clock phases run in Metal2 under OBS across the master and slave, where sg13g2_dfrbpq_1 wires "
         "its clocks in Metal1 (listed miss library:target:dff_metal2).",

@@ -18,7 +18,7 @@ The unit inverter uses Wn = 0.90 um and Wp = 1.24 um. NAND2 keeps the inverter's
 
 ## Prerequisites
 
-Debian's `python3`, `python3-venv`, `python3-yaml`, `make` and `rsync` must be installed (.ci/run installs them). OpenROAD-flow-scripts runs its own scripts with that `python3` unless `PYTHON_EXE` names another, and they need `yaml`. The process kit, OpenROAD-flow-scripts and the tools below are found through `PDK_ROOT`, `FLOW_HOME` and PATH. The versions are those that the check printed on the development machine.
+Debian's `python3`, `python3-venv`, `python3-yaml`, `make` and `rsync` must be installed (.ci/run installs them). OpenROAD-flow-scripts runs its own scripts with that `python3` unless `PYTHON_EXE` names another, and they need `yaml`. The process kit, OpenROAD-flow-scripts and the tools below are found through `PDK_ROOT`, `FLOW_HOME` and PATH. The versions are those that the check printed in the CI run recorded in section Sign-off.
 
 | Item | Found as | Version | Used by |
 |---|---|---|---|
@@ -102,7 +102,7 @@ Three traps of the flow shaped these settings. global_connect skips a dont_touch
 
 `make route_compare` routes the same netlist with every STAVE cell replaced by its kit counterpart (block/central/kit_map.v, with the majority as two sg13g2_nand2_1 and one sg13g2_o21ai_1, and each stave_dff_1 as an sg13g2_dfrbpq_1 with RESET_B tied high) in build/block/kit/, with the same settings, floorplan and seed, and writes reports/route_compare.md. The report also gives the via access points of every pin of every STAVE cell and its kit counterpart, from OpenROAD's pin_access on 112 copies of the cell that take every phase against the Metal2 and Metal3 tracks in both orientations (17 sites apart, or for a cell wider than 13 sites the least pitch that leaves 4 sites free and is no multiple of the seven track phases), with every access class enumerated. The runs go two at a time, the widest cells first, and openroad gets a larger malloc thread cache (GLIBC_TUNABLES), which took a sixth off their time and left every count as it was. It fails when a figure is worse on the STAVE side and the generator has no explanation for it.
 
-In the CI run recorded in section Sign-off, `make block` took 55 s in the flow on two cores, within the 8 minutes that the plan allows. The block holds 40 STAVE logic cells and 14 stave_dff_1, and the flow added only 3 sg13g2_buf_2 clock buffers. The detailed router left 25 violations after its first pass, 5 after the second, 3 after the third and none after the fourth, with 1091 um of wire and 275 vias. At 2.0 ns the worst setup slack is 1.19 ns at typ_1p20V_25C and 0.71 ns at slow_1p08V_125C, and the worst hold slack 0.17 ns and 0.03 ns. The same block on kit cells, with sg13g2_dfrbpq_1 registers and 14 sg13g2_tiehi, took 29 violations after the first pass and four passes to zero, 1154 um of wire and 344 vias, with a setup slack of 1.01 ns and 0.43 ns and a hold slack of 0.25 ns and 0.16 ns. The STAVE block is faster by the shorter clock to Q of stave_dff_1, and its hold slack is smaller because stave_dff_1 needs a few picoseconds of hold where the kit's register needs a negative one (Cells, section stave_dff_1). reports/route_compare.md gives every figure of both blocks and of every pin, with the reason for each one where the STAVE side is worse. The router's default run is left out, because it stops collecting access points for a pin once it has three, so its count mostly says how far it had to look. With every class enumerated, every STAVE input offers at least as many via access points as its kit counterpart, or 1 % fewer for stave_inv_2 A, except C of stave_maj3_1, which offers 5.3 against at least 16.1, a listed miss (library:target:pin_access, see Cells, section stave_maj3_1). CLK, D and Q of stave_dff_1 offer 37.9, 51.0 and 105.5 against 30.1, 44.5 and 102.7 on sg13g2_dfrbpq_1. The outputs of stave_inv_2, both NAND2 and stave_aoi21_1 offer fewer than the kit's, because each is a single 0.23 um strap, with bars to other drains 0.16 um wide that cannot take a via, where the kit draws wider straps, an arm or a second strap.
+The block holds 40 STAVE logic cells and 14 stave_dff_1, and the flow adds only sg13g2_buf_2 clock buffers. reports/route_compare.md, as the CI run recorded in section Sign-off wrote it, gives every figure of both blocks (violations per pass of the detailed router, wire length, vias, nets over an antenna ratio, slack at both corners) and of every pin, with the reason for each one where the STAVE side is worse. The STAVE block is faster by the shorter clock to Q of stave_dff_1, and its hold slack is smaller because stave_dff_1 needs a few picoseconds of hold where the kit's register needs a negative one (Cells, section stave_dff_1). The router's default run is left out, because it stops collecting access points for a pin once it has three, so its count mostly says how far it had to look. With every class enumerated, each pin that offers fewer via access points than its kit side is named with both figures in the listed miss library:target:pin_access, and pytest holds that row to the report. The report's section Metal2 over the cells gives the share of each cell's width that its own Metal2 closes to vertical Metal2 wires, and stave_dff_1 is the only cell that closes any (library:target:dff_metal2).
 
 ### Using STAVE in OpenROAD-flow-scripts
 
@@ -152,7 +152,7 @@ The kit has no majority cell, so stave_maj3_1 is set beside the majority that yo
 
 The kit's cells are run only at the table points that the report and the second simulations read (stave/char/run.py): slews of 18.6 ps to 329 ps by loads of 1 fF to 39 fF for the combinational ones, which holds 40 ps and 10 fF and every FO4 point the report settles on, and 18.6 ps and 96.6 ps by 1 fF and 23.4 fF for the flip-flop, with its constraints at 18.6 ps and 516 ps. A reading outside those axes stops the report. Input capacitance, and the FO4 load made from it, is then taken for both cells of a pair over the kit cell's points, which moves our cells' figures by less than 1 % from their Liberty values. Our own cells keep every table. The CI run recorded in the section Sign-off characterised our seven cells, the six kit counterparts and the mapped majority at both corners, 128 ngspice runs, in 330 s on two cores.
 
-reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our single-stage cells have the kit's area, 7 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 14 % shorter, rising delays within 4 %, and FO4 stage delays from 5 % shorter to 2 % longer. stave_maj3_1 takes 62 % of the mapped majority's area, and its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage. It misses the architecture's target of 100 ps for the cell (STAVE architecture, section Sizing and the row), which no two-stage static majority reaches at 10 fF. stave_dff_1 takes 78 % of the area of sg13g2_dfrbpq_1, run with RESET_B held high, and its clock to Q at 40 ps and 10 fF is 142.0 ps against 176.5 ps on the worst edges, 0.80 of the kit's (0.79 at the slow corner), within the target of 0.9. Most of the width saving comes from having no reset. Its setup is shorter (20 ps against 121 ps) and its hold longer (4 ps against -89 ps), D and CLK present 2.8 and 1.9 times the kit's capacitance, and each clock edge takes 1.39 times the kit's energy (Cells, section stave_dff_1). The miss stands on signoff/pending as library:target:maj3_delay, and the document Cells gives the reason and the sizing study behind it. signoff's arcs check simulates our own cells again, so `python -m stave.char.crosscheck` simulates only the kit's side of the report and FO4 again, in decks of its own, each kind once at a grid point of the kit cell's tables: delay, slew, input capacitance, switching energy, leakage (by a DC sweep) and FO4 (by a chain of the cell) on sg13g2_inv_1, and clock to Q, energy per clock edge, setup, hold and minimum pulse width on sg13g2_dfrbpq_1. The report is written only when each figure lies within its tolerance, and the report's section Second simulations gives the tolerances and the reason for each. Each tolerance comes from the two methods (time steps, the characteriser's bisection step, ngspice's current tolerances, the curvature of the table), and at each point the two edges of a figure lie more than twice the tolerance apart. The first run of these decks found the kit's flip-flop still settling from D at the slow corner, 0.3 ns before the clock, and its RESET_B's charge counted with no supply. Both were mended in the characteriser, which moved the kit's clock to Q at the slow corner by 2 % and its energy per clock edge there by 5.5 %.
+reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our single-stage cells have the kit's area, 8 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 13 % shorter, rising delays within 5 %, and FO4 stage delays from 4 % shorter to 2 % longer. stave_maj3_1 takes 62 % of the mapped majority's area, and its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage. It misses the architecture's target of 100 ps for the cell (STAVE architecture, section Sizing and the row), which no two-stage static majority reaches at 10 fF. stave_dff_1 takes 78 % of the area of sg13g2_dfrbpq_1, run with RESET_B held high, and its clock to Q at 40 ps and 10 fF is 142.0 ps against 176.5 ps on the worst edges, 0.80 of the kit's (0.79 at the slow corner), within the target of 0.9. Most of the width saving comes from having no reset. Its setup is shorter (20 ps against 121 ps) and its hold longer (4 ps against -89 ps), D and CLK present 2.8 and 1.9 times the kit's capacitance, and each clock edge takes 1.39 times the kit's energy (Cells, section stave_dff_1). The miss stands on signoff/pending as library:target:maj3_delay, and the document Cells gives the reason and the sizing study behind it. signoff's arcs check simulates our own cells again, so `python -m stave.char.crosscheck` simulates only the kit's side of the report and FO4 again, in decks of its own, each kind once at a grid point of the kit cell's tables: delay, slew, input capacitance, switching energy, leakage (by a DC sweep) and FO4 (by a chain of the cell) on sg13g2_inv_1, and clock to Q, energy per clock edge, setup, hold and minimum pulse width on sg13g2_dfrbpq_1. The report is written only when each figure lies within its tolerance, and the report's section Second simulations gives the tolerances and the reason for each. Each tolerance comes from the two methods (time steps, the characteriser's bisection step, ngspice's current tolerances, the curvature of the table), and at each point the two edges of a figure lie more than twice the tolerance apart. The first run of these decks found the kit's flip-flop still settling from D at the slow corner, 0.3 ns before the clock, and its RESET_B's charge counted with no supply. Both were mended in the characteriser, which moved the kit's clock to Q at the slow corner by 2 % and its energy per clock edge there by 5.5 %.
 
 ## Voter bench and Monte Carlo
 
@@ -166,7 +166,7 @@ scripts/voter_threshold.py compares the six thresholds at typ with a second simu
 
 lef/stave.lef is written by `python -m stave.lef` from the GDS. Each pin lists its Metal1 shapes in the .subckt order, inputs carry `ANTENNAGATEAREA` and outputs `ANTENNADIFFAREA`, both traced from the layout (the gate area that an input's poly reaches, and the contacted diffusion on an output's net). D of stave_dff_1 enters through a transmission gate and reaches no gate, so it carries the `ANTENNADIFFAREA` of that gate's diffusion instead. The flip-flop wires its two clock phases in Metal2 inside the cell, and every Metal2 shape is written as an OBS. The runs stay clear of the input pads and the output, cross only the ends of D's strap, and keep within y = 0.355 um to 3.425 um, M2.b clear of the Metal2 that the platform's power grid lands on the rails where its straps cross them (Cells, section stave_dff_1). Every macro names `SITE CoreSite`, which the kit defines in its cell LEF, `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, and not in its technology LEF. A block of STAVE cells alone is floorplanned with the technology LEF, the kit's cell LEF and lef/stave.lef read in that order: OpenROAD's initialize_floorplan then makes CoreSite rows, while without the kit's cell LEF it reports the site unknown (ODB-0186).
 
-Output straps are 0.23 um wide and input pads 0.32 um wide and at least 0.33 um tall, as on the kit's cells. The C pad of stave_maj3_1 lies between the Metal1 tracks of A and B, so it is 0.83 um long and 0.21 um tall, enough for a Via1 with its enclosure. It offers about a third of the via access points of the fewest kit input it is compared with, a listed miss (library:target:pin_access, section Routed block).
+Input pads are 0.32 um wide and at least 0.33 um tall, as on the kit's cells. The output strap of stave_inv_1 is 0.23 um wide. The outputs of the multi-finger INV, the NAND2 and the AOI21 are 0.30 um wide, which holds a Via1 with its enclosure and a grid step either side, and their drain bars are 0.30 um tall where the straps beside them leave room. The multi-finger INV also carries a 0.30 um arm over its last source column, and the AOI21 widens its pMOS column of Y to 0.30 um. The C pad of stave_maj3_1 lies between the Metal1 tracks of A and B, so it is 0.83 um long and 0.21 um tall, enough for a Via1 with its enclosure. It offers about a third of the via access points of the fewest kit input it is compared with, a listed miss (library:target:pin_access, section Routed block).
 
 ## PCells in KLayout
 
@@ -219,4 +219,4 @@ A single-strip cell is ceil((n.f + 1) x 0.51 / 0.48) sites wide, and its diffusi
 
 ## Tests
 
-pytest checks the widths against the sizing rule (INV for f = 1 to 8 and at f = 15, NAND2 for f = 1, 2, 4, 6 and 8, AOI21 at f = 1), every PCell parameter just past its limit and at it, the contact rows at every width on the grid, the library against build/gds by XOR, the schematics generated from parameters against the committed ones, the pin sizes of every row-cell variant, the antenna areas of stave_inv_1 and stave_inv_2 against a hand calculation, the LEF writer on garbled inputs, the rule values in stave/tech.py against the kit's rule file, make itself, run in a copy of the project with one step made to fail, the characteriser's parsing of ngspice output and its stops on a missing, short or non-numeric result (with a stand-in ngspice), the pick of the slowest side state in both orders, the energy and leakage accounting against hand calculations, the Liberty writer at each of its limits, the specify generator, the yosys mapping of the majority and its composite netlist, the Monte Carlo report and the threshold comparison at each of their limits and on missing or garbled inputs, and the fast input of stave_maj3_1 in the committed Liberty. For the flip-flop they check the parsing of each kind of its runs on committed log excerpts, the bisection's pick just past its limit in both directions, a run whose Q never captures, its Liberty writer and read-back, the kit's flip-flop read from an excerpt of the kit's Liberty, the report's interpolation of setup and hold against a hand calculation, its specify block with the timing checks, and its width and its clock to Q against the kit's in the committed LEF and report. The block's readers are tested on trimmed copies of real flow outputs and on hand-made cases: the router's log and our DEF sum at each edge of their tolerance, the DRC report, OpenSTA's reports with an unconstrained endpoint, a missing section or a garbled number, the stage check with a swapped edge and a doubled delay, the netlist audit with an added kit cell, a data buffer, a lost or re-mastered instance, pin access with a copy that is not unique, and the comparison with a worse figure that has no explanation. The second simulations are tested on the kit cells' committed results: a copy of the tables with the edges of each kind exchanged, or with its value doubled, must fail, and each tolerance is tested just past its edge, a bracket of setup, hold or pulse width on both sides, and the point and FO4 tolerances against their steps. scripts/budget.py, which .ci/run calls after `make check` to print each stage's time beside its budget line, is tested on a CI log with a stage missing, garbled, timed twice or unknown, and with a line just over its budget. The delay target of stave_maj3_1 is kept as a strict xfail, a listed miss whose reason names its row library:target:maj3_delay. The via access points of the MAJ3 inputs are kept the same way, under library:target:pin_access. `python -m stave.pending`, which pytest runs on the project, fails when an xfail is not strict or does not give raises=AssertionError, names no row of signoff/pending or names one that is missing, when a library:target: row is named by no xfail, and when a test is skipped. A strict xfail without raises= would pass on a missing Liberty file or tool, and a test shows that such a listed miss fails pytest once it gives raises=AssertionError. Our own test inputs are in tests/cases/, and the planted faults in tests/faults/.
+pytest checks the widths against the sizing rule (INV for f = 1 to 8 and at f = 15, NAND2 for f = 1, 2, 4, 6 and 8, AOI21 at f = 1), every PCell parameter just past its limit and at it, the contact rows at every width on the grid, the library against build/gds by XOR, the schematics generated from parameters against the committed ones, the pin sizes of every row-cell variant, two places for a Via1 on each widened output in the committed LEF, the antenna areas of stave_inv_1 and stave_inv_2 against a hand calculation, the LEF writer on garbled inputs, the rule values in stave/tech.py against the kit's rule file, make itself, run in a copy of the project with one step made to fail, its check of the kit, the flow and the tools with FLOW_HOME unset, a PATH without ngspice, a PDK_ROOT without ihp-sg13g2 and a venv without the klayout module, the characteriser's parsing of ngspice output and its stops on a missing, short or non-numeric result (with a stand-in ngspice), the pick of the slowest side state in both orders, the energy and leakage accounting against hand calculations, the Liberty writer at each of its limits, the specify generator, the yosys mapping of the majority and its composite netlist, the Monte Carlo report and the threshold comparison at each of their limits and on missing or garbled inputs, and the fast input of stave_maj3_1 in the committed Liberty. For the flip-flop they check the parsing of each kind of its runs on committed log excerpts, the bisection's pick just past its limit in both directions, a run whose Q never captures, its Liberty writer and read-back, the kit's flip-flop read from an excerpt of the kit's Liberty, the report's interpolation of setup and hold against a hand calculation, its specify block with the timing checks, and its width and its clock to Q against the kit's in the committed LEF and report. The block's readers are tested on trimmed copies of real flow outputs and on hand-made cases: the router's log and our DEF sum at each edge of their tolerance, the DRC report, OpenSTA's reports with an unconstrained endpoint, a missing section or a garbled number, the stage check with a swapped edge and a doubled delay, the netlist audit with an added kit cell, a data buffer, a lost or re-mastered instance, pin access with a copy that is not unique, check_antennas on the clean block and on its report trimmed to one violation, with counts that disagree, are missing, printed twice or garbled, the share of a cell's width closed to vertical Metal2 against hand calculations (reaches that overlap, in both orders, and reaches just apart), and the comparison with a worse figure that has no explanation. The second simulations are tested on the kit cells' committed results: a copy of the tables with the edges of each kind exchanged, or with its value doubled, must fail, and each tolerance is tested just past its edge, a bracket of setup, hold or pulse width on both sides, and the point and FO4 tolerances against their steps. scripts/budget.py, which .ci/run calls after `make check` to print each stage's time beside its budget line, is tested on a CI log with a stage missing, garbled, timed twice or unknown, and with a line just over its budget. The delay target of stave_maj3_1 is kept as a strict xfail, a listed miss whose reason names its row library:target:maj3_delay. The via access points of the MAJ3 inputs, and of every pin that reports/route_compare.md shows below its kit side, are kept the same way under library:target:pin_access, whose row must name each such pin with both figures. The vertical Metal2 that stave_dff_1 closes is kept under library:target:dff_metal2. `python -m stave.pending`, which pytest runs on the project, fails when an xfail is not strict or does not give raises=AssertionError, names no row of signoff/pending or names one that is missing, when a library:target: row is named by no xfail, and when a test is skipped. A strict xfail without raises= would pass on a missing Liberty file or tool, and a test shows that such a listed miss fails pytest once it gives raises=AssertionError. Our own test inputs are in tests/cases/, and the planted faults in tests/faults/.

@@ -27,14 +27,14 @@ Slowest input at the report's point: A of stave_inv_1, A of sg13g2_inv_1 (A in t
 | Figure | stave_inv_2 | sg13g2_inv_2, our characteriser | sg13g2_inv_2, kit Liberty | STAVE / kit, same characteriser |
 |---|---|---|---|---|
 | Area (um2) | 7.26 | 7.26 | 7.26 | 1.00 |
-| Input capacitance, largest pin (fF) | 6.94 | 5.97 | 5.67 | 1.16 |
-| Delay, output rising (ps) | 34.5 | 35.8 | 36.7 | 0.96 |
-| Delay, output falling (ps) | 29.5 | 32.6 | 34.2 | 0.91 |
-| Slew, output rising (ps) | 28.2 | 30 | 31.5 | 0.94 |
-| Slew, output falling (ps) | 20.4 | 23.3 | 25 | 0.87 |
-| FO4 stage delay (ps) | 59.2 | 59.2 | 58.8 | 1.00 |
+| Input capacitance, largest pin (fF) | 6.97 | 5.97 | 5.67 | 1.17 |
+| Delay, output rising (ps) | 34.8 | 35.8 | 36.7 | 0.97 |
+| Delay, output falling (ps) | 29.8 | 32.6 | 34.2 | 0.91 |
+| Slew, output rising (ps) | 28.4 | 30 | 31.5 | 0.95 |
+| Slew, output falling (ps) | 20.6 | 23.3 | 25 | 0.88 |
+| FO4 stage delay (ps) | 59.8 | 59.2 | 58.8 | 1.01 |
 | Leakage, mean of input states (pW) | 135 | 116 | 126 | 1.16 |
-| Switching energy, one rise and one fall (fJ) | 6 | 5.59 | 5.38 | 1.07 |
+| Switching energy, one rise and one fall (fJ) | 6.23 | 5.59 | 5.38 | 1.11 |
 
 Slowest input at the report's point: A of stave_inv_2, A of sg13g2_inv_2 (A in the kit's Liberty).
 
@@ -43,14 +43,14 @@ Slowest input at the report's point: A of stave_inv_2, A of sg13g2_inv_2 (A in t
 | Figure | stave_nand2_1 | sg13g2_nand2_1, our characteriser | sg13g2_nand2_1, kit Liberty | STAVE / kit, same characteriser |
 |---|---|---|---|---|
 | Area (um2) | 7.26 | 7.26 | 7.26 | 1.00 |
-| Input capacitance, largest pin (fF) | 3.52 | 3.31 | 2.98 | 1.07 |
-| Delay, output rising (ps) | 59.9 | 57.6 | 61.1 | 1.04 |
-| Delay, output falling (ps) | 65.8 | 76.3 | 80.6 | 0.86 |
-| Slew, output rising (ps) | 57.7 | 55.9 | 57.1 | 1.03 |
-| Slew, output falling (ps) | 57.2 | 69.8 | 69.2 | 0.82 |
-| FO4 stage delay (ps) | 86.8 | 90.1 | 93.3 | 0.96 |
+| Input capacitance, largest pin (fF) | 3.57 | 3.31 | 2.98 | 1.08 |
+| Delay, output rising (ps) | 60.4 | 57.6 | 61.1 | 1.05 |
+| Delay, output falling (ps) | 66.4 | 76.3 | 80.6 | 0.87 |
+| Slew, output rising (ps) | 58.2 | 55.9 | 57.1 | 1.04 |
+| Slew, output falling (ps) | 57.7 | 69.8 | 69.2 | 0.83 |
+| FO4 stage delay (ps) | 88.4 | 90.1 | 93.3 | 0.98 |
 | Leakage, mean of input states (pW) | 80.7 | 73.7 | 81.2 | 1.10 |
-| Switching energy, one rise and one fall (fJ) | 6.39 | 5.95 | 6.07 | 1.07 |
+| Switching energy, one rise and one fall (fJ) | 6.59 | 5.95 | 6.07 | 1.11 |
 
 Slowest input at the report's point: A of stave_nand2_1, B of sg13g2_nand2_1 (B in the kit's Liberty).
 
@@ -59,14 +59,14 @@ Slowest input at the report's point: A of stave_nand2_1, B of sg13g2_nand2_1 (B 
 | Figure | stave_nand2_2 | sg13g2_nand2_2, our characteriser | sg13g2_nand2_2, kit Liberty | STAVE / kit, same characteriser |
 |---|---|---|---|---|
 | Area (um2) | 10.9 | 10.9 | 10.9 | 1.00 |
-| Input capacitance, largest pin (fF) | 6.62 | 6.19 | 5.71 | 1.07 |
-| Delay, output rising (ps) | 44.3 | 42.7 | 45.2 | 1.04 |
-| Delay, output falling (ps) | 48.7 | 56.4 | 60.4 | 0.86 |
-| Slew, output rising (ps) | 36.5 | 35.3 | 37.4 | 1.03 |
-| Slew, output falling (ps) | 33.9 | 41.8 | 43.4 | 0.81 |
-| FO4 stage delay (ps) | 82.9 | 86.9 | 91.8 | 0.95 |
+| Input capacitance, largest pin (fF) | 6.67 | 6.19 | 5.71 | 1.08 |
+| Delay, output rising (ps) | 44.4 | 42.7 | 45.2 | 1.04 |
+| Delay, output falling (ps) | 48.8 | 56.4 | 60.4 | 0.87 |
+| Slew, output rising (ps) | 36.6 | 35.3 | 37.4 | 1.04 |
+| Slew, output falling (ps) | 34.1 | 41.8 | 43.4 | 0.82 |
+| FO4 stage delay (ps) | 83.1 | 86.9 | 91.8 | 0.96 |
 | Leakage, mean of input states (pW) | 161 | 145 | 161 | 1.11 |
-| Switching energy, one rise and one fall (fJ) | 11.7 | 11.2 | 11.6 | 1.05 |
+| Switching energy, one rise and one fall (fJ) | 11.8 | 11.2 | 11.6 | 1.06 |
 
 Slowest input at the report's point: A of stave_nand2_2, B of sg13g2_nand2_2 (B in the kit's Liberty).
 
@@ -75,14 +75,14 @@ Slowest input at the report's point: A of stave_nand2_2, B of sg13g2_nand2_2 (B 
 | Figure | stave_aoi21_1 | sg13g2_a21oi_1, our characteriser | sg13g2_a21oi_1, kit Liberty | STAVE / kit, same characteriser |
 |---|---|---|---|---|
 | Area (um2) | 9.07 | 9.07 | 9.07 | 1.00 |
-| Input capacitance, largest pin (fF) | 3.74 | 3.25 | 3.05 | 1.15 |
-| Delay, output rising (ps) | 103 | 106 | 116 | 0.97 |
-| Delay, output falling (ps) | 73.1 | 83.2 | 90.5 | 0.88 |
-| Slew, output rising (ps) | 102 | 108 | 110 | 0.95 |
-| Slew, output falling (ps) | 64 | 75.9 | 78.3 | 0.84 |
-| FO4 stage delay (ps) | 128 | 127 | 144 | 1.01 |
+| Input capacitance, largest pin (fF) | 3.84 | 3.25 | 3.05 | 1.18 |
+| Delay, output rising (ps) | 104 | 106 | 116 | 0.97 |
+| Delay, output falling (ps) | 73.4 | 83.2 | 90.5 | 0.88 |
+| Slew, output rising (ps) | 103 | 108 | 110 | 0.96 |
+| Slew, output falling (ps) | 64.4 | 75.9 | 78.3 | 0.85 |
+| FO4 stage delay (ps) | 129 | 127 | 144 | 1.01 |
 | Leakage, mean of input states (pW) | 123 | 105 | 114 | 1.18 |
-| Switching energy, one rise and one fall (fJ) | 9.11 | 7.97 | 9.33 | 1.14 |
+| Switching energy, one rise and one fall (fJ) | 9.24 | 7.97 | 9.33 | 1.16 |
 
 Slowest input at the report's point: A2 of stave_aoi21_1, A2 of sg13g2_a21oi_1 (A2 in the kit's Liberty).
 
@@ -152,14 +152,14 @@ Slowest input at the report's point: A of stave_inv_1, A of sg13g2_inv_1 (A in t
 | Figure | stave_inv_2 | sg13g2_inv_2, our characteriser | sg13g2_inv_2, kit Liberty | STAVE / kit, same characteriser |
 |---|---|---|---|---|
 | Area (um2) | 7.26 | 7.26 | 7.26 | 1.00 |
-| Input capacitance, largest pin (fF) | 6.66 | 5.74 | 5.34 | 1.16 |
-| Delay, output rising (ps) | 47.9 | 49.9 | 51.8 | 0.96 |
-| Delay, output falling (ps) | 40.9 | 45.8 | 48.9 | 0.89 |
-| Slew, output rising (ps) | 40.2 | 43.3 | 44.8 | 0.93 |
-| Slew, output falling (ps) | 29.6 | 35 | 37 | 0.85 |
-| FO4 stage delay (ps) | 91.4 | 91.5 | 91.8 | 1.00 |
+| Input capacitance, largest pin (fF) | 6.7 | 5.74 | 5.34 | 1.17 |
+| Delay, output rising (ps) | 48.3 | 49.9 | 51.8 | 0.97 |
+| Delay, output falling (ps) | 41.3 | 45.8 | 48.9 | 0.90 |
+| Slew, output rising (ps) | 40.6 | 43.3 | 44.8 | 0.94 |
+| Slew, output falling (ps) | 29.8 | 35 | 37 | 0.85 |
+| FO4 stage delay (ps) | 92.2 | 91.5 | 91.8 | 1.01 |
 | Leakage, mean of input states (pW) | 696 | 607 | 613 | 1.15 |
-| Switching energy, one rise and one fall (fJ) | 5 | 4.66 | 4.47 | 1.07 |
+| Switching energy, one rise and one fall (fJ) | 5.2 | 4.66 | 4.47 | 1.12 |
 
 Slowest input at the report's point: A of stave_inv_2, A of sg13g2_inv_2 (A in the kit's Liberty).
 
@@ -168,14 +168,14 @@ Slowest input at the report's point: A of stave_inv_2, A of sg13g2_inv_2 (A in t
 | Figure | stave_nand2_1 | sg13g2_nand2_1, our characteriser | sg13g2_nand2_1, kit Liberty | STAVE / kit, same characteriser |
 |---|---|---|---|---|
 | Area (um2) | 7.26 | 7.26 | 7.26 | 1.00 |
-| Input capacitance, largest pin (fF) | 3.39 | 3.19 | 2.79 | 1.06 |
-| Delay, output rising (ps) | 86.3 | 83 | 87.1 | 1.04 |
-| Delay, output falling (ps) | 100 | 118 | 124 | 0.85 |
-| Slew, output rising (ps) | 86.8 | 84.1 | 84.5 | 1.03 |
-| Slew, output falling (ps) | 92.5 | 114 | 112 | 0.81 |
-| FO4 stage delay (ps) | 138 | 145 | 146 | 0.96 |
+| Input capacitance, largest pin (fF) | 3.44 | 3.19 | 2.79 | 1.08 |
+| Delay, output rising (ps) | 87.1 | 83 | 87.1 | 1.05 |
+| Delay, output falling (ps) | 101 | 118 | 124 | 0.86 |
+| Slew, output rising (ps) | 87.5 | 84.1 | 84.5 | 1.04 |
+| Slew, output falling (ps) | 93.3 | 114 | 112 | 0.82 |
+| FO4 stage delay (ps) | 141 | 145 | 146 | 0.98 |
 | Leakage, mean of input states (pW) | 329 | 312 | 316 | 1.05 |
-| Switching energy, one rise and one fall (fJ) | 5.26 | 4.9 | 4.99 | 1.07 |
+| Switching energy, one rise and one fall (fJ) | 5.43 | 4.9 | 4.99 | 1.11 |
 
 Slowest input at the report's point: A of stave_nand2_1, B of sg13g2_nand2_1 (B in the kit's Liberty).
 
@@ -184,14 +184,14 @@ Slowest input at the report's point: A of stave_nand2_1, B of sg13g2_nand2_1 (B 
 | Figure | stave_nand2_2 | sg13g2_nand2_2, our characteriser | sg13g2_nand2_2, kit Liberty | STAVE / kit, same characteriser |
 |---|---|---|---|---|
 | Area (um2) | 10.9 | 10.9 | 10.9 | 1.00 |
-| Input capacitance, largest pin (fF) | 6.36 | 5.96 | 5.34 | 1.07 |
-| Delay, output rising (ps) | 62 | 59.8 | 63.3 | 1.04 |
-| Delay, output falling (ps) | 71.8 | 85.2 | 90.8 | 0.84 |
-| Slew, output rising (ps) | 53.4 | 51.7 | 53.8 | 1.03 |
-| Slew, output falling (ps) | 53.6 | 67.6 | 68.9 | 0.79 |
+| Input capacitance, largest pin (fF) | 6.41 | 5.96 | 5.34 | 1.08 |
+| Delay, output rising (ps) | 62.1 | 59.8 | 63.3 | 1.04 |
+| Delay, output falling (ps) | 72 | 85.2 | 90.8 | 0.84 |
+| Slew, output rising (ps) | 53.6 | 51.7 | 53.8 | 1.04 |
+| Slew, output falling (ps) | 53.9 | 67.6 | 68.9 | 0.80 |
 | FO4 stage delay (ps) | 130 | 138 | 144 | 0.94 |
 | Leakage, mean of input states (pW) | 658 | 618 | 627 | 1.06 |
-| Switching energy, one rise and one fall (fJ) | 9.61 | 9.19 | 9.61 | 1.05 |
+| Switching energy, one rise and one fall (fJ) | 9.67 | 9.19 | 9.61 | 1.05 |
 
 Slowest input at the report's point: A of stave_nand2_2, B of sg13g2_nand2_2 (B in the kit's Liberty).
 
@@ -200,14 +200,14 @@ Slowest input at the report's point: A of stave_nand2_2, B of sg13g2_nand2_2 (B 
 | Figure | stave_aoi21_1 | sg13g2_a21oi_1, our characteriser | sg13g2_a21oi_1, kit Liberty | STAVE / kit, same characteriser |
 |---|---|---|---|---|
 | Area (um2) | 9.07 | 9.07 | 9.07 | 1.00 |
-| Input capacitance, largest pin (fF) | 3.61 | 3.13 | 2.83 | 1.15 |
-| Delay, output rising (ps) | 155 | 160 | 173 | 0.97 |
+| Input capacitance, largest pin (fF) | 3.71 | 3.13 | 2.83 | 1.18 |
+| Delay, output rising (ps) | 156 | 160 | 173 | 0.97 |
 | Delay, output falling (ps) | 112 | 129 | 139 | 0.87 |
-| Slew, output rising (ps) | 157 | 165 | 168 | 0.95 |
-| Slew, output falling (ps) | 103 | 124 | 126 | 0.83 |
-| FO4 stage delay (ps) | 202 | 202 | 223 | 1.00 |
+| Slew, output rising (ps) | 158 | 165 | 168 | 0.96 |
+| Slew, output falling (ps) | 104 | 124 | 126 | 0.84 |
+| FO4 stage delay (ps) | 203 | 202 | 223 | 1.00 |
 | Leakage, mean of input states (pW) | 496 | 434 | 439 | 1.14 |
-| Switching energy, one rise and one fall (fJ) | 7.41 | 6.48 | 7.58 | 1.14 |
+| Switching energy, one rise and one fall (fJ) | 7.51 | 6.48 | 7.58 | 1.16 |
 
 Slowest input at the report's point: A2 of stave_aoi21_1, A2 of sg13g2_a21oi_1 (A2 in the kit's Liberty).
 

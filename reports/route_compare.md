@@ -9,27 +9,28 @@ The central block (block/central/) is a registered 4-bit ripple-carry adder. It 
 | Figure | STAVE | kit |
 |---|---|---|
 | area of the netlist's cells (um2) | 849.1 | 1037.8 |
-| violations after the first pass | 25 | 29 |
+| violations after the first pass | 29 | 29 |
 | passes to zero violations | 4 | 4 |
-| wire length (um) | 1091 | 1154 |
-| vias | 275 | 344 |
-| worst setup slack at typ_1p20V_25C (ns) | 1.1890 | 1.0124 |
-| worst hold slack at typ_1p20V_25C (ns) | 0.1660 | 0.2498 |
-| worst setup slack at slow_1p08V_125C (ns) | 0.7057 | 0.4287 |
-| worst hold slack at slow_1p08V_125C (ns) | 0.0280 | 0.1557 |
+| wire length (um) | 1100 | 1154 |
+| vias | 286 | 344 |
+| nets over an antenna ratio (check_antennas) | 0 | 0 |
+| worst setup slack at typ_1p20V_25C (ns) | 1.2013 | 1.0124 |
+| worst hold slack at typ_1p20V_25C (ns) | 0.1664 | 0.2498 |
+| worst setup slack at slow_1p08V_125C (ns) | 0.7249 | 0.4287 |
+| worst hold slack at slow_1p08V_125C (ns) | 0.0292 | 0.1557 |
 | kit cells added by the flow | 3 sg13g2_buf_2 | 3 sg13g2_buf_2, 14 sg13g2_tiehi |
 | cells of the netlist | 54 | 62 |
 
-The passes to zero count the first pass. Timing has no unconstrained endpoint at either corner in either block. On the worst setup path of the STAVE block, each STAVE stage's delay agrees with our own interpolation of our Liberty at the stage's slew and load within 0.65 % at typ_1p20V_25C and 0.26 % at slow_1p08V_125C. The wire length and vias of the router's log agree with our sum over the routed DEF, and a one-pass rerun of the detailed router with the flow's seed left 25 and 29 violations in its DRC report, as the logs say after the first pass.
+The passes to zero count the first pass. Timing has no unconstrained endpoint at either corner in either block. On the worst setup path of the STAVE block, each STAVE stage's delay agrees with our own interpolation of our Liberty at the stage's slew and load within 0.60 % at typ_1p20V_25C and 0.52 % at slow_1p08V_125C. The wire length and vias of the router's log agree with our sum over the routed DEF, and a one-pass rerun of the detailed router with the flow's seed left 29 and 29 violations in its DRC report, as the logs say after the first pass.
 
 The router's own pin-access counters for the blocks, which count access points on unique instances only:
 
 | Counter | STAVE | kit |
 |---|---|---|
 | scanned instances | 57 | 79 |
-| unique instances | 53 | 72 |
-| stdCellGenAp | 1158 | 2650 |
-| stdCellValidViaAp | 700 | 1598 |
+| unique instances | 50 | 72 |
+| stdCellGenAp | 1211 | 2650 |
+| stdCellValidViaAp | 721 | 1598 |
 | stdCellPinCnt | 164 | 216 |
 | stdCellPinNoAp | 0 | 0 |
 
@@ -43,18 +44,18 @@ The router's default run is not repeated here. It stops at the end of the first 
 |---|---|---|---|---|
 | stave_inv_1 | Y | sg13g2_inv_1.Y | 48.21 | 46.04 |
 | stave_inv_1 | A | sg13g2_inv_1.A | 32.50 | 32.25 |
-| stave_inv_2 | Y | sg13g2_inv_2.Y | 43.86 | 91.29 |
+| stave_inv_2 | Y | sg13g2_inv_2.Y | 120.25 | 91.29 |
 | stave_inv_2 | A | sg13g2_inv_2.A | 32.93 | 33.29 |
-| stave_nand2_1 | Y | sg13g2_nand2_1.Y | 51.21 | 57.71 |
-| stave_nand2_1 | A | sg13g2_nand2_1.A | 35.25 | 30.04 |
-| stave_nand2_1 | B | sg13g2_nand2_1.B | 35.25 | 16.57 |
-| stave_nand2_2 | Y | sg13g2_nand2_2.Y | 52.00 | 94.18 |
+| stave_nand2_1 | Y | sg13g2_nand2_1.Y | 117.86 | 57.71 |
+| stave_nand2_1 | A | sg13g2_nand2_1.A | 34.82 | 30.04 |
+| stave_nand2_1 | B | sg13g2_nand2_1.B | 34.82 | 16.57 |
+| stave_nand2_2 | Y | sg13g2_nand2_2.Y | 122.04 | 94.18 |
 | stave_nand2_2 | A | sg13g2_nand2_2.A | 37.64 | 28.04 |
-| stave_nand2_2 | B | sg13g2_nand2_2.B | 36.75 | 15.11 |
-| stave_aoi21_1 | Y | sg13g2_a21oi_1.Y | 35.36 | 65.39 |
+| stave_nand2_2 | B | sg13g2_nand2_2.B | 36.32 | 15.11 |
+| stave_aoi21_1 | Y | sg13g2_a21oi_1.Y | 97.82 | 65.39 |
 | stave_aoi21_1 | A1 | sg13g2_a21oi_1.A1 | 32.79 | 30.36 |
 | stave_aoi21_1 | A2 | sg13g2_a21oi_1.A2 | 32.54 | 27.46 |
-| stave_aoi21_1 | B | sg13g2_a21oi_1.B1 | 32.50 | 17.21 |
+| stave_aoi21_1 | B | sg13g2_a21oi_1.B1 | 32.75 | 17.21 |
 | stave_maj3_1 | Y | sg13g2_nand2_1.Y | 113.36 | 57.71 |
 | stave_maj3_1 | A | fewest of sg13g2_nand2_1.A, sg13g2_nand2_1.B, sg13g2_o21ai_1.B1, sg13g2_o21ai_1.A1, sg13g2_o21ai_1.A2 | 45.43 | 16.11 |
 | stave_maj3_1 | B | fewest of sg13g2_nand2_1.A, sg13g2_nand2_1.B, sg13g2_o21ai_1.B1, sg13g2_o21ai_1.A1, sg13g2_o21ai_1.A2 | 33.36 | 16.11 |
@@ -65,13 +66,24 @@ The router's default run is not repeated here. It stops at the end of the first 
 
 No pin of either library was left without an access point on any copy.
 
+## Metal2 over the cells
+
+The share of each cell's width over which a vertical Metal2 wire of the least width (Mn.a) would come closer than Mn.b to the cell's own Metal2, pins and OBS alike, as the LEF draws it. A mapped cell's kit side is the worst of its map.
+
+| Cell | Kit side | STAVE (%) | kit (%) |
+|---|---|---|---|
+| stave_inv_1 | sg13g2_inv_1 | 0.0 | 0.0 |
+| stave_inv_2 | sg13g2_inv_2 | 0.0 | 0.0 |
+| stave_nand2_1 | sg13g2_nand2_1 | 0.0 | 0.0 |
+| stave_nand2_2 | sg13g2_nand2_2 | 0.0 | 0.0 |
+| stave_aoi21_1 | sg13g2_a21oi_1 | 0.0 | 0.0 |
+| stave_maj3_1 | sg13g2_nand2_1 | 0.0 | 0.0 |
+| stave_dff_1 | sg13g2_dfrbpq_1 | 77.2 | 0.0 |
+
 ## Where the STAVE block is worse
 
-- worst hold slack at typ_1p20V_25C (ns): 0.1660 against 0.2498. The worst hold path runs from an input port into its input register through no logic cell, so its slack is the clock latency that each placement gives that register, less its hold time. D of stave_dff_1 enters the master through its transmission gate with no input inverter, so it needs a few picoseconds of hold where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).
-- worst hold slack at slow_1p08V_125C (ns): 0.0280 against 0.1557. The worst hold path runs from an input port into its input register through no logic cell, so its slack is the clock latency that each placement gives that register, less its hold time. D of stave_dff_1 enters the master through its transmission gate with no input inverter, so it needs a few picoseconds of hold where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).
-- stave_inv_2 Y: 43.86 against 91.29 via access points per copy. Our output is one 0.23 um strap. The kit's inv_2 adds a 0.72 by 0.33 um arm to its strap, which gives the router more via positions off the strap's column.
-- stave_inv_2 A: 32.93 against 33.29 via access points per copy. The kit's pad is 0.38 um wide against our 0.32 um, so more of the Metal2 track phases cross it far enough inside for a via; ours is 0.62 um tall against 0.33 um. The two differ by 1 %.
-- stave_nand2_1 Y: 51.21 against 57.71 via access points per copy. Our output strap is 0.23 um wide and its bar to the nMOS drain 0.16 um, too narrow for a Via1 with its enclosure. The kit draws its strap 0.26 um wide and its bar 0.185 um tall and 0.77 um long.
-- stave_nand2_2 Y: 52.00 against 94.18 via access points per copy. Our output is one 0.23 um strap joined to the second pMOS drain by a 0.16 um bar that cannot take a via. The kit's nand2_2 output is two 0.26 um straps and a 0.24 um column, three places for vias.
-- stave_aoi21_1 Y: 35.36 against 65.39 via access points per copy. Our output is a 0.23 um strap with 0.16 um bars to the pMOS drain, which cannot take a via. The kit's a21oi_1 output is 0.26 um to 0.30 um wide over most of its length.
+- worst hold slack at typ_1p20V_25C (ns): 0.1664 against 0.2498. The worst hold path runs from an input port into its input register through no logic cell, so its slack is the clock latency that each placement gives that register, less its hold time. D of stave_dff_1 enters the master through its transmission gate with no input inverter, so it needs a few picoseconds of hold where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).
+- worst hold slack at slow_1p08V_125C (ns): 0.0292 against 0.1557. The worst hold path runs from an input port into its input register through no logic cell, so its slack is the clock latency that each placement gives that register, less its hold time. D of stave_dff_1 enters the master through its transmission gate with no input inverter, so it needs a few picoseconds of hold where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).
+- stave_inv_2 A: 32.93 against 33.29 via access points per copy. The kit's pad is 0.38 um wide against our 0.32 um, so more of the Metal2 track phases cross it far enough inside for a via; ours is 0.62 um tall against 0.33 um. The two differ by 1 % (listed miss library:target:pin_access).
 - stave_maj3_1 C: 5.29 against 16.11 via access points per copy. Input C is a bar 0.21 um tall between the Metal1 of inputs A and B, so only a few via positions keep their spacing to both (listed miss library:target:pin_access).
+- stave_dff_1 closes 77.2 % of its width to vertical Metal2 against 0.0 % for sg13g2_dfrbpq_1. Its two clock phases run in Metal2 under OBS across the master and slave, where sg13g2_dfrbpq_1 wires its clocks in Metal1 (listed miss library:target:dff_metal2).
