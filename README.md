@@ -70,19 +70,19 @@ signoff's faults check plants four faults in a copy of the project. aoi21_swap_a
 
 The abutment check lays every pair of row cells in every flip with three kit cells. With N row cells there are 2N^2 + 13N junctions, 189 for the seven library cells today, so CI lays all of them. From 13 cells on the count passes 500, and CI then lays a fixed sample of 500 (signoff's seed 0) while a release run lays up to 5,000. The 29 row-cell variants give 2,059 junctions, of which CI lays a fixed sample of 500 (seed 0).
 
-.ci/run prints the time of every stage of `make check` beside its line of the budget (STAVE architecture, section Budgets), with scripts/budget.py. One CI run of .ci/run on a clean clone of a65d507, limited to two cores with `taskset -c 0,1`, with an empty environment and HOME=/nonexistent, took 1144 s:
+.ci/run prints the time of every stage of `make check` beside its line of the budget (STAVE architecture, section Budgets), with scripts/budget.py. One CI run of .ci/run on a clean clone of 08fed08, limited to two cores with `taskset -c 0,1`, with an empty environment and HOME=/nonexistent, took 975 s:
 
 | Budget line | Stages | Seconds | Budget (s) |
 |---|---|---|---|
-| installs, venv, pytest, variants, GDS, LEF and extraction | install 3, venv 15, GDS and LEF under 1, pytest 101, `make variants` 31, `signoff extract` 4 | 154 | 300 |
-| characterisation | char 330, Liberty 1 | 331 | 960 |
-| second simulations and the kit report | crosscheck 53, report 2 | 55 | 120 |
-| both blocks and the block check | `make block` 55, block check 1, kit block 80 | 136 | 240 |
-| `signoff run`, whole | 346 | 346 | 1320 |
-| route comparison | 119 | 119 | 150 |
+| installs, venv, pytest, variants, GDS, LEF and extraction | install 2, venv 13, GDS and LEF 1, pytest 104, `make variants` 35, `signoff extract` 3 | 158 | 300 |
+| characterisation | char 304, Liberty 1 | 305 | 960 |
+| second simulations and the kit report | crosscheck 47, report 2 | 49 | 120 |
+| both blocks and the block check | `make block` 39, block check 1, kit block 52 | 92 | 240 |
+| `signoff run`, whole | 260 | 260 | 1320 |
+| route comparison | 108 | 108 | 150 |
 | Monte Carlo report and threshold study | 1 | 1 | 30 |
 
-Inside the sign-off the checks overlap: spec, with the 400 Monte Carlo runs of the voter, took 238 s, the four planted faults 107 s, arcs 80 s and routed 26 s. The run left the working tree unchanged but for reports/route_compare.md, whose STAVE block was placed and routed again with the Liberty that the run rebuilt, and that report is committed as the run wrote it. The same work runs at different speeds on this machine. The CI run of a2d99fb, which differs from a65d507 only in this README, the design review and that report, was green in 1194 s, with characterisation at 416 s against 330 s, its ngspice runs adding up to 826 s against 658 s. Characterisation therefore met its target of 360 s on two cores in one of the two runs and not in the other, while every other stage and the whole CI met theirs in both.
+Inside the sign-off the checks overlap: spec, with the 400 Monte Carlo runs of the voter, took 189 s, the four planted faults 70 s, arcs 67 s and routed 27 s. The run left the working tree unchanged. The same work runs at different speeds on this machine: characterisation took 304 s here against 330 s and 416 s in two earlier CI runs of the same decks, so it met its target of 360 s on two cores in two of the three.
 
 ## Routed block
 
