@@ -13,7 +13,8 @@ budget = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(budget)
 
 LOG = ROOT / "tests/cases/budget/ci.log"
-TEXT = LOG.read_text()
+# The log predates the kickback stage of make report, so the stage is timed in here.
+TEXT = LOG.read_text().replace("=== report: 2 s\n", "=== kickback: 11 s\n=== report: 2 s\n")
 
 
 def rows(text=TEXT):
@@ -59,8 +60,10 @@ def test_the_command_line_fails_on_a_missing_log(tmp_path):
     assert done.returncode == 1 and "budget:" in done.stderr
 
 
-def test_the_command_line_prints_the_table():
-    done = subprocess.run([sys.executable, str(ROOT / "scripts/budget.py"), str(LOG)], capture_output=True, text=True)
+def test_the_command_line_prints_the_table(tmp_path):
+    log = tmp_path / "ci.log"
+    log.write_text(TEXT)
+    done = subprocess.run([sys.executable, str(ROOT / "scripts/budget.py"), str(log)], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "| signoff run, whole | signoff 323 s | 323 | 1320 | within |" in done.stdout
 

@@ -139,25 +139,31 @@ def bisection_points():
     return deck.constraint(cell, TYP, "setup", "rise")[1]
 
 
-def test_setup_log_gives_a_boundary_per_point():
+def test_setup_log_gives_a_boundary_and_a_settled_clock_to_q_per_point():
     points = bisection_points()
-    found = run.parse_bisection(log(log_lines("setup_rise.log")), WHERE, 1.2, points)
-    assert len(found) == 16
+    found = run.parse_bisection(log(log_lines("setup_rise.log")), WHERE, 1.2, points, "setup")
+    assert len(found) == 49
     for entry in found:
-        assert entry["low"] < entry["failed_ns"] < entry["value_ns"] < entry["high"]
+        assert entry["low"] < entry["failed_ns"] < entry["value_ns"] < entry["high"] < entry["settle"]
         assert entry["value_ns"] - entry["failed_ns"] == pytest.approx((entry["high"] - entry["low"]) / 2 ** deck.STEPS)
+        assert 0.05 < entry["settled_clock_q_ns"] < 0.5
 
 
 def test_setup_log_garbled_missing_or_short_fails():
     points = bisection_points()
     lines = log_lines("setup_rise.log")
-    assert len(lines) == 16 * deck.STEPS
+    assert len(lines) == 49 * (deck.STEPS + 1)
     with pytest.raises(run.CharError, match="is not a number"):
-        run.parse_bisection(log(damaged(lines, 9, lambda line: line + "x")), WHERE, 1.2, points)
+        run.parse_bisection(log(damaged(lines, 9, lambda line: line + "x")), WHERE, 1.2, points, "setup")
     with pytest.raises(run.CharError, match="no result for point 30"):
-        run.parse_bisection(log(lines[:30] + lines[31:]), WHERE, 1.2, points)
-    with pytest.raises(run.CharError, match="expected 3 figures, read 2"):
-        run.parse_bisection(log(damaged(lines, 40, lambda line: line.rsplit(" ", 1)[0])), WHERE, 1.2, points)
+        run.parse_bisection(log(lines[:30] + lines[31:]), WHERE, 1.2, points, "setup")
+    with pytest.raises(run.CharError, match="expected 4 figures, read 3"):
+        run.parse_bisection(log(damaged(lines, 40, lambda line: line.rsplit(" ", 1)[0])), WHERE, 1.2, points, "setup")
+
+
+def test_a_setup_log_read_as_a_pulse_log_fails():
+    with pytest.raises(run.CharError, match="repeated or out of range"):
+        run.parse_bisection(log(log_lines("setup_rise.log")), WHERE, 1.2, bisection_points(), "pulse")
 
 
 def test_leakage_log_reads_every_state_and_its_q():
@@ -175,18 +181,18 @@ def test_leakage_log_reads_every_state_and_its_q():
 
 # BISECTION
 
-def trials(verdicts, low=-0.4, high=0.4, expect=1.2, miss=0.0):
+def trials(verdicts, low=-0.4, high=0.4, expect=1.2, miss=0.0, crossing=1.1e-9):
     """Trials that follow the bisection, Q at the check being expect when captured and miss otherwise."""
     found = []
     for captured in verdicts:
         middle = (low + high) / 2
-        found.append((middle * 1e-9, 1.2 - expect, expect if captured else miss))
+        found.append((middle * 1e-9, 1.2 - expect, expect if captured else miss, crossing if captured else -1))
         low, high = (low, middle) if captured else (middle, high)
     return found
 
 
 def test_bisection_keeps_the_last_capture_and_the_last_failure():
-    works, fails = run.replay(trials([True, False, True, False]), -0.4, 0.4, 0, 1, 1.2, WHERE, "point")
+    works, fails, _ = run.replay(trials([True, False, True, False]), -0.4, 0.4, 0, 1, 1.2, WHERE, "point")
     assert works == pytest.approx(-0.1)
     assert fails == pytest.approx(-0.15)
 
@@ -199,14 +205,62 @@ def test_bisection_keeps_the_last_capture_and_the_last_failure():
 ])
 def test_capture_just_inside_and_just_past_the_limit(expect, level, captured):
     # the first trial decides; the second goes the other way so that the bracket holds a boundary
-    first = (0.0, 1.2 - expect, level)
-    second = ((-0.2 if captured else 0.2) * 1e-9, 1.2 - expect, (1.2 - expect) if captured else expect)
-    works, fails = run.replay([first, second], -0.4, 0.4, round(1 - expect / 1.2), round(expect / 1.2), 1.2, WHERE, "p")
-    assert (works, fails) == ((0.0, -0.2) if captured else (0.2, 0.0))
+    first = (0.0, 1.2 - expect, level, 1e-9)
+    second = ((-0.2 if captured else 0.2) * 1e-9, 1.2 - expect, (1.2 - expect) if captured else expect, 1e-9)
+    works, fails, settled = run.replay([first, second], -0.4, 0.4, round(1 - expect / 1.2), round(expect / 1.2), 1.2,
+                                       WHERE, "p")
+    assert (works, fails, settled) == ((0.0, -0.2, None) if captured else (0.2, 0.0, None))
+
+
+# PUSH-OUT
+# The clock's half swing at 1.0 ns, the settled trial at 0.9 ns with Q crossing at 1.1 ns: 100 ps of clock to Q.
+
+def pushed(first_delay_ps):
+    """The settled trial, then a first trial at 0 ns whose clock to Q is first_delay_ps."""
+    return [(0.9e-9, 0.0, 1.2, 1.1e-9), (0.0, 0.0, 1.2, (1.0 + first_delay_ps * 1e-3) * 1e-9)]
+
+
+@pytest.mark.parametrize("delay_ps, works", [(109.999, True), (110.001, False)])
+def test_a_trial_works_up_to_a_tenth_more_clock_to_q_than_the_settled_one(delay_ps, works):
+    settled, first = pushed(delay_ps)[:2]
+    # the second trial goes the other way, so that the bracket holds a boundary
+    second = (-0.2e-9, 0.0, 0.0, -1.0) if works else (0.2e-9, 0.0, 1.2, 1.1e-9)
+    found = run.replay([settled, first, second], -0.4, 0.4, 0, 1, 1.2, WHERE, "p", settle=0.9, edge=1.0)
+    assert found[:2] == ((0.0, -0.2) if works else (0.2, 0.0))
+    assert found[2] == pytest.approx(0.1)
+
+
+def test_a_capture_without_a_crossing_does_not_work():
+    found = pushed(100)
+    found[1] = (*found[1][:3], -1.0)
+    with pytest.raises(run.CharError, match="never took 1 in time"):
+        run.replay(found[:2], -0.4, 0.4, 0, 1, 1.2, WHERE, "p", settle=0.9, edge=1.0)
+
+
+def test_a_settled_trial_that_does_not_capture_or_stands_elsewhere_fails():
+    found = pushed(100)
+    found[0] = (0.9e-9, 0.0, 0.0, -1.0)
+    with pytest.raises(run.CharError, match="did not take 1 in the settled trial"):
+        run.replay(found, -0.4, 0.4, 0, 1, 1.2, WHERE, "p", settle=0.9, edge=1.0)
+    found = pushed(100)
+    found[0] = (0.8e-9, *found[0][1:])
+    with pytest.raises(run.CharError, match="settled trial at 0.8 ns, not 0.9 ns"):
+        run.replay(found, -0.4, 0.4, 0, 1, 1.2, WHERE, "p", settle=0.9, edge=1.0)
+
+
+def test_every_setup_and_hold_point_settles_clear_of_both_ramps_and_beyond_its_bracket():
+    for kind in deck.CONSTRAINTS:
+        for data in deck.CONSTRAINT_SLEWS_NS:
+            for clock in deck.CONSTRAINT_SLEWS_NS:
+                clock_ramp, data_ramp = deck.ramp(clock), deck.ramp(data)
+                low, high, settle = deck.search(kind, clock_ramp, data_ramp)
+                assert settle - (clock_ramp + data_ramp) / 2 >= deck.SETTLE_NS - 1e-12
+                assert settle > high > low
+    assert deck.search("pulse", 0.05, deck.FAST_NS)[2] is None
 
 
 def test_bracket_without_a_boundary_fails():
-    with pytest.raises(run.CharError, match="never took 1"):
+    with pytest.raises(run.CharError, match="never took 1 in time"):
         run.replay(trials([False] * 4), -0.4, 0.4, 0, 1, 1.2, WHERE, "point")
     with pytest.raises(run.CharError, match="boundary lies below the bracket"):
         run.replay(trials([True] * 4), -0.4, 0.4, 0, 1, 1.2, WHERE, "point")
@@ -218,7 +272,7 @@ def test_trial_off_the_bisection_or_from_the_wrong_state_fails():
     with pytest.raises(run.CharError, match="the bisection stood at"):
         run.replay(found, -0.4, 0.4, 0, 1, 1.2, WHERE, "point")
     found = trials([True, False, True])
-    found[1] = (found[1][0], 0.5, found[1][2])
+    found[1] = (found[1][0], 0.5, *found[1][2:])
     with pytest.raises(run.CharError, match="Q at 0.5 V before the trial"):
         run.replay(found, -0.4, 0.4, 0, 1, 1.2, WHERE, "point")
 
@@ -274,10 +328,10 @@ def test_flop_results_load_as_sequential_cell_data(flop):
     assert [sorted(state) for state, _ in flop.leakage] == [["CLK", "D", "Q"]] * 8
     sequential = flop.sequential
     assert sequential.constraint_slews_ns == deck.CONSTRAINT_SLEWS_NS
-    assert len(sequential.setup["rise"]) == 4 and len(sequential.hold["fall"][3]) == 4
-    assert len(sequential.min_pulse_width["high"]) == 4 and len(sequential.clock_power["fall"]) == 7
+    assert len(sequential.setup["rise"]) == 7 and len(sequential.hold["fall"][6]) == 7
+    assert len(sequential.min_pulse_width["high"]) == 7 and len(sequential.clock_power["fall"]) == 7
     pulses = json.loads((RESULTS / "stave_dff_1/pulse_low/result.json").read_text())["points"]
-    assert sequential.min_pulse_width["low"][2] == max(entry["value_ns"] for entry in pulses
+    assert sequential.min_pulse_width["low"][5] == max(entry["value_ns"] for entry in pulses
                                                        if entry["clock_slew"] == 1.263)
 
 
@@ -315,7 +369,7 @@ def held_pin(cell):
 
 
 @pytest.mark.parametrize("edit, what", [
-    (short_row, "setup fall_constraint is not a 4x4 table"),
+    (short_row, "setup fall_constraint is not a 7x7 table"),
     (nan_hold, "hold rise_constraint at [1][1]"),
     (zero_pulse, "min_pulse_width low at [0][0] is 0, not positive"),
     (held_pin, "RESET_B"),

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from stave.char import crosscheck, deck, figures, tables
+from stave.char import cells, crosscheck, deck, figures, tables
 from stave.char.cells import corners
 from stave.char.crosscheck import Row, compare
 from stave.char.run import CharError
@@ -434,13 +434,22 @@ def test_an_energy_window_that_ends_unsettled_fails():
         crosscheck.parse_energy(energy_log((0, 0, 0, 1, 1, 0)), FLOP_WHERE, 1.2)
 
 
-def test_a_trial_log_tells_capture_and_fails_on_the_wrong_start():
-    assert crosscheck.parse_trial("stave 0 0.001 1.15\n", FLOP_WHERE, 1.2, 0, 1) is True
-    assert crosscheck.parse_trial("stave 0 0.001 0.9\n", FLOP_WHERE, 1.2, 0, 1) is False
+def test_a_trial_log_tells_capture_and_its_clock_to_q_and_fails_on_the_wrong_start():
+    assert crosscheck.parse_trial("stave 0 0.001 1.15 1.3E-10\n", FLOP_WHERE, 1.2, 0, 1) == pytest.approx(0.13)
+    assert crosscheck.parse_trial("stave 0 0.001 1.15 -1\n", FLOP_WHERE, 1.2, 0, 1) == 0.0
+    assert crosscheck.parse_trial("stave 0 0.001 0.9 1.3E-10\n", FLOP_WHERE, 1.2, 0, 1) is None
     with pytest.raises(CharError, match="before the edge"):
-        crosscheck.parse_trial("stave 0 0.2 1.15\n", FLOP_WHERE, 1.2, 0, 1)
-    with pytest.raises(CharError, match="expected 2 figures"):
-        crosscheck.parse_trial("stave 0 0.001\n", FLOP_WHERE, 1.2, 0, 1)
+        crosscheck.parse_trial("stave 0 0.2 1.15 1.3E-10\n", FLOP_WHERE, 1.2, 0, 1)
+    with pytest.raises(CharError, match="expected 3 figures"):
+        crosscheck.parse_trial("stave 0 0.001 1.15\n", FLOP_WHERE, 1.2, 0, 1)
+
+
+@pytest.mark.parametrize("delay, settled, works", [
+    (0.10999, 0.1, True), (0.11001, 0.1, False), (0.0, 0.1, False), (None, 0.1, False), (0.5, None, True),
+    (None, None, False),
+])
+def test_a_trial_works_by_capture_and_a_tenth_of_push_out(delay, settled, works):
+    assert crosscheck.judge(delay, settled) is works
 
 
 def test_a_clock_to_q_log_gives_both_delays_in_ns():
@@ -477,3 +486,73 @@ def test_missing_results_are_a_failure(tmp_path):
     netlist(tmp_path)
     rows, error = crosscheck.task((str(tmp_path), str(tmp_path), str(tmp_path), TYP, "sg13g2_inv_1"))
     assert rows == [] and error.startswith("ValueError")
+
+
+# OFF THE GRID
+
+@pytest.fixture(scope="module")
+def own_flop():
+    return tables.load_cell(ROOT / "tests/cases/char/flop/typ_1p20V_25C/stave_dff_1")
+
+
+def off_grid_works(data, shift_steps):
+    """A flip-flop whose true boundary lies shift_steps bisection steps above the table's reading."""
+    found = {(trial.kind, trial.edge): crosscheck.constraint_table(data, trial) + shift_steps * trial.bisection_step()
+             for trial in crosscheck.off_grid_trials()}
+    return lambda trial, value, level: value >= found[trial.kind, trial.edge]
+
+
+def test_the_off_grid_point_lies_between_the_constraint_slews(own_flop):
+    slews = own_flop.sequential.constraint_slews_ns
+    assert slews[0] < crosscheck.OFF_GRID_SLEW_NS < slews[1]
+    assert [row.figure for row in crosscheck.off_grid_rows(own_flop, off_grid_works(own_flop, 0))] == [
+        "setup_rise_off_grid", "setup_fall_off_grid", "hold_rise_off_grid", "hold_fall_off_grid"]
+
+
+@pytest.mark.parametrize("shift, fails", [(0.99, False), (1.01, True)])
+def test_a_reading_optimistic_by_just_more_than_a_bisection_step_fails(own_flop, shift, fails):
+    # the time step of the trial adds 1 ps, which the shift of 1 ps more than the step uses up
+    extra = crosscheck.FLOP_STEP_NS
+    found = {(trial.kind, trial.edge): crosscheck.constraint_table(own_flop, trial) + shift * trial.bisection_step()
+             + (extra if fails else 0.0) for trial in crosscheck.off_grid_trials()}
+    rows = crosscheck.off_grid_rows(own_flop, lambda trial, value, level: value >= found[trial.kind, trial.edge])
+    assert all(bool(row.failure) is fails for row in rows)
+
+
+def test_a_doubled_table_reads_pessimistic_and_a_halved_setup_optimistic(own_flop):
+    doubled = dataclasses.replace(own_flop.sequential, setup={edge: [[2 * value for value in row] for row in table]
+                                                              for edge, table in own_flop.sequential.setup.items()})
+    rows = crosscheck.off_grid_rows(dataclasses.replace(own_flop, sequential=doubled), off_grid_works(own_flop, 0))
+    assert not any(row.failure for row in rows)
+    halved = dataclasses.replace(own_flop.sequential, setup={edge: [[value / 2 for value in row] for row in table]
+                                                             for edge, table in own_flop.sequential.setup.items()})
+    rows = crosscheck.off_grid_rows(dataclasses.replace(own_flop, sequential=halved), off_grid_works(own_flop, 0))
+    assert {row.figure for row in rows if row.failure} == {"setup_rise_off_grid", "setup_fall_off_grid"}
+
+
+def test_an_off_grid_point_on_the_axis_fails(monkeypatch, own_flop):
+    monkeypatch.setattr(crosscheck, "OFF_GRID_SLEW_NS", own_flop.sequential.constraint_slews_ns[1])
+    with pytest.raises(ValueError, match="lies on the constraint axis"):
+        crosscheck.off_grid_rows(own_flop, off_grid_works(own_flop, 0))
+
+
+def test_a_settled_trial_that_does_not_take_q_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(crosscheck, "run_trial", lambda flop, corner, trial, value, level, folder: None)
+    flop = crosscheck.Flop("stave_dff_1", tmp_path / "x.spice", [])
+    works = crosscheck.trial_judge(flop, cells.Corner("typ_1p20V_25C", "tt", 1.2, 25), tmp_path)
+    with pytest.raises(CharError, match="settled trial .* did not take Q in time"):
+        works(crosscheck.off_grid_trials()[0], 0.05, None)
+
+
+def test_each_point_runs_its_settled_trial_once(monkeypatch, tmp_path):
+    calls = []
+
+    def simulated(flop, corner, trial, value, level, folder):
+        calls.append(value)
+        return 0.1 if value == trial.settle_offset() else 0.105
+    monkeypatch.setattr(crosscheck, "run_trial", simulated)
+    flop = crosscheck.Flop("stave_dff_1", tmp_path / "x.spice", [])
+    works = crosscheck.trial_judge(flop, cells.Corner("typ_1p20V_25C", "tt", 1.2, 25), tmp_path)
+    trial = crosscheck.off_grid_trials()[0]
+    assert works(trial, 0.05, None) and works(trial, 0.04, None)
+    assert calls == [trial.settle_offset(), 0.05, 0.04]

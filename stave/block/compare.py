@@ -167,9 +167,10 @@ def library_pin_access(rows, out, pool):
 EXPLAIN = {
     ("block", "hold_slack_ns"):
         "The worst hold path runs from an input port into its input register through no logic cell, so its "
-        "slack is the clock latency that each placement gives that register, less its hold time. D of stave_dff_1 "
-        "enters the master through its transmission gate with no input inverter, so it needs a few picoseconds "
-        "of hold where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).",
+        "slack is the input delay and the driving buffer's delay, less the clock latency that each placement gives "
+        "that register and its hold time. D of stave_dff_1 enters the master through its transmission gate with "
+        "no input inverter, so it needs some 30 to 50 ps of hold at a 10 % push-out of clock to Q where "
+        "sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).",
     ("every", "stave_inv_2", "A"):
         "The kit's pad is 0.38 um wide against our 0.32 um, so more of the Metal2 track phases cross it far "
         "enough inside for a via; ours is 0.62 um tall against 0.33 um. The two differ by 1 % (listed miss "

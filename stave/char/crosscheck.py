@@ -32,8 +32,8 @@ CLOCK_Q_LOAD_PF = 0.001
 ENERGY_SLEW_NS = 0.0186
 ENERGY_LOAD_PF = 0.001
 # At a fast CLK the setup and hold of D rising and falling lie within 3 ps of each other; at a slow one 57 ps apart.
-CONSTRAINT_DATA_SLEW_NS = 0.0186
-CONSTRAINT_CLOCK_SLEW_NS = 0.51636
+CONSTRAINT_DATA_SLEW_NS = 0.0966
+CONSTRAINT_CLOCK_SLEW_NS = 0.0186
 PULSE_SLEW_NS = 0.0186
 
 FINE_STEP_NS = 0.0001
@@ -455,8 +455,9 @@ def ramps(name, vdd, first, edges, ramp):
 
 
 def flop_deck(flop, corner, title, clock, data, load_pf, stop, measures, step=FLOP_STEP_NS):
-    """clock and data are the lines of their PWL sources."""
+    """clock and data are the lines of their PWL sources. A measure that may fail reads -1."""
     names = " ".join(f"$&{line.split()[2]}" for line in measures)
+    measures = [line for measure in measures for line in (f"let {measure.split()[2]} = -1", measure)]
     lines = [
         f"* {title}",
         *corner.models(),
@@ -584,8 +585,10 @@ def energy_run(flop, corner, step, folder):
 
 # CONSTRAINTS
 # A trial is judged by the characteriser's own criterion, Q within deck.CAPTURED of VDD of the level expected a
-# fixed time after the edge, so that the two boundaries differ only by the steps of the searches.
-@dataclass
+# fixed time after the edge and, for a setup or hold, a clock to Q at most deck.PUSH_OUT longer than that of a
+# settled trial at the characteriser's settled offset, so that the two boundaries differ only by the steps of the
+# searches.
+@dataclass(frozen=True)
 class Trial:
     kind: str  # setup, hold or pulse
     edge: str  # the D edge of a setup or hold, or the pulse level, high or low
@@ -601,10 +604,14 @@ class Trial:
         low, high = deck.bracket(self.kind, *self.ramp_lengths())
         return (high - low) / 2 ** deck.STEPS
 
+    def settle_offset(self):
+        """The characteriser's offset of the settled trial at this point, in ns; None for a pulse."""
+        return deck.search(self.kind, *self.ramp_lengths())[2]
+
     def judged_after(self):
         """Time from the counted clock edge to the check of Q, as the characteriser sets it, in ns."""
-        low, high = deck.bracket(self.kind, *self.ramp_lengths())
-        edge, check, _, _ = deck.trial_times(self.kind, *self.ramp_lengths(), low, high)
+        low, high, settle = deck.search(self.kind, *self.ramp_lengths())
+        edge, check, _, _ = deck.trial_times(self.kind, *self.ramp_lengths(), low, high if settle is None else settle)
         return check - edge
 
 
@@ -631,8 +638,12 @@ def trial_deck(flop, corner, trial, value, data):
         before, expect = 1 - data, data
         clock = (0, [FIRST_EDGE_NS, counted, counted + value], clock_ramp)
         d = (1 - data, [FIRST_EDGE_NS + HIGH_NS / 2], data_ramp)
+    half = deck.DELAY * corner.vdd
+    since = counted - clock_ramp / 2
     measures = [f"meas tran before find v(q) at={counted - LOW_NS / 2}n",
-                f"meas tran after find v(q) at={check}n"]
+                f"meas tran after find v(q) at={check}n",
+                f"meas tran delay trig v(clk) val={half} rise=1 td={since}n targ v(q) val={half} "
+                f"{'rise' if expect else 'fall'}=1 td={since}n"]
     title = f"{flop.name} {trial.kind} {trial.edge} at {value * 1e3:.2f} ps, {corner.name}"
     text = flop_deck(flop, corner, title, ramps("clk", corner.vdd, *clock), ramps("d", corner.vdd, *d),
                      deck.QUIET_LOAD_PF, check, measures)
@@ -640,11 +651,14 @@ def trial_deck(flop, corner, trial, value, data):
 
 
 def parse_trial(log, where, vdd, before, expect):
-    """Whether Q took the level expected; CharError if it did not start at the level before."""
-    start, end = run.numbers(run.result_lines(log, 1, where)[0], 2, where)
+    """Clock to Q in ns when Q took the level expected, else None; CharError if it did not start at the level
+    before. A pulse trial's delay is not judged, so a capture without a crossing reads 0."""
+    start, end, delay = run.numbers(run.result_lines(log, 1, where)[0], 3, where)
     if not at_rail(start, before, vdd, deck.CAPTURED):
         raise CharError(*where, f"Q is at {start:.4g} V before the edge, not at {before * vdd:g} V")
-    return at_rail(end, expect, vdd, deck.CAPTURED)
+    if not at_rail(end, expect, vdd, deck.CAPTURED):
+        return None
+    return max(delay * 1e9, 0.0)
 
 
 def run_trial(flop, corner, trial, value, data, folder):
@@ -652,6 +666,14 @@ def run_trial(flop, corner, trial, value, data, folder):
     text, before, expect = trial_deck(flop, corner, trial, value, data)
     folder = run.prepare(flop, folder, text)
     return parse_trial(run.simulated(folder, where), where, corner.vdd, before, expect)
+
+
+def judge(delay, settled):
+    """Whether a trial that took clock to Q delay (None: no capture) works against the settled clock to Q, both in ns;
+    settled None judges by capture alone."""
+    if delay is None:
+        return False
+    return settled is None or 0 < delay <= (1 + deck.PUSH_OUT) * settled
 
 
 def bracket_row(row, step, works):
@@ -719,7 +741,9 @@ def flop_rows(data, clock_delays, energy_fine, energy_coarse, works):
         pair = trials[first:first + 2]
         step = max(trial.bisection_step() for trial in pair)
         tables_of = [constraint_table(data, trial) for trial in pair]
-        edges_apart(f"{data.name} {corner} {pair[0].kind}", *tables_of, 2 * step + FLOP_STEP_NS)
+        # Exchanged tables put one edge's figure on the other, and the trial above the table of the later edge then
+        # fails once the two lie more than one bisection step and one time step apart; twice that is asked.
+        edges_apart(f"{data.name} {corner} {pair[0].kind}", *tables_of, step + FLOP_STEP_NS)
         for trial, table in zip(pair, tables_of):
             row = Row(data.name, corner, f"{trial.kind}_{trial.edge}", "ns", table, 2 * step + FLOP_STEP_NS)
             if trial.kind == "pulse":
@@ -739,17 +763,70 @@ def check_flop(data, netlist, out):
     clock_delays = clock_q(flop, corner, out / "clock_q")
     fine = energy_run(flop, corner, FLOP_STEP_NS, out / "energy_fine")
     coarse = energy_run(flop, corner, deck.TRIAL_STEP_NS, out / "energy_coarse")
-    count = itertools.count()
+    return flop_rows(data, clock_delays, fine, coarse, trial_judge(flop, corner, out))
 
-    def works(trial, value, level):
+
+def trial_judge(flop, corner, out):
+    """works(trial, value, level): whether one trial works, after the settled trial of its point for a setup or hold."""
+    count = itertools.count()
+    settled = {}
+
+    def simulated(trial, value, level):
         folder = out / f"{trial.kind}_{trial.edge}" / f"{next(count):02d}"
         return run_trial(flop, corner, trial, value, level, folder)
 
-    return flop_rows(data, clock_delays, fine, coarse, works)
+    def works(trial, value, level):
+        if trial.kind == "pulse":
+            return judge(simulated(trial, value, level), None)
+        if trial not in settled:
+            delay = simulated(trial, trial.settle_offset(), level)
+            if not delay:
+                raise CharError(flop.name, corner.name, f"{trial.kind} {trial.edge}",
+                                f"the settled trial at {trial.settle_offset() * 1e3:.2f} ps did not take Q in time")
+            settled[trial] = delay
+        return judge(simulated(trial, value, level), settled[trial])
+
+    return works
+
+
+# OFF THE GRID
+# Setup and hold of our flip-flop at one point between the table's slews, where signoff's arcs check, run at the grid
+# points, cannot see the bilinear reading. A trial one bisection step and one time step above the reading must work.
+OFF_GRID_SLEW_NS = 0.04
+
+
+def off_grid_trials():
+    return [Trial(kind, edge, OFF_GRID_SLEW_NS, OFF_GRID_SLEW_NS) for kind in deck.CONSTRAINTS for edge in ("rise", "fall")]
+
+
+def off_grid_rows(data, works):
+    corner = data.corner["name"]
+    sequential = data.sequential
+    for slew in (OFF_GRID_SLEW_NS,):
+        if any(abs(slew - point) < 1e-9 for point in sequential.constraint_slews_ns):
+            raise ValueError(f"{data.name}: {slew} ns lies on the constraint axis")
+    rows = []
+    for trial in off_grid_trials():
+        step = trial.bisection_step()
+        table = constraint_table(data, trial)
+        row = Row(data.name, corner, f"{trial.kind}_{trial.edge}_off_grid", "ns", table, step + FLOP_STEP_NS)
+        row.taken = table + step + FLOP_STEP_NS
+        if not works(trial, row.taken, None):
+            row.failure = (f"{row.cell} {row.corner} {row.figure}: tables read {table * 1e3:.2f} ps at "
+                           f"{OFF_GRID_SLEW_NS * 1e3:g} ps D and CLK slew, and the flip-flop failed at "
+                           f"{row.taken * 1e3:.2f} ps")
+        rows.append(row)
+    return rows
+
+
+def check_off_grid(data, netlist, out):
+    corner = corner_of(data)
+    return off_grid_rows(data, trial_judge(flop_of(data, netlist), corner, Path(out)))
 
 
 # COMMAND LINE
-CELLS = (INVERTER, FLOP)
+OWN_FLOP = "stave_dff_1"
+CELLS = (INVERTER, FLOP, OWN_FLOP)
 
 
 def task(work):
@@ -760,7 +837,10 @@ def task(work):
         return [], f"no extracted netlist {netlist}"
     try:
         data = tables.load_cell(Path(char) / corner / name)
-        check = check_inverter if data.sequential is None else check_flop
+        if data.sequential is None:
+            check = check_inverter
+        else:
+            check = check_off_grid if not data.kit else check_flop
         return check(data, netlist, Path(out) / corner / name), None
     except (ValueError, KeyError, CharError) as error:
         return [], f"{type(error).__name__}: {error}"
@@ -769,7 +849,8 @@ def task(work):
 def shown(row):
     scale, unit = SHOWN[row.unit]
     if row.simulated is None:
-        simulated = f"missed {row.missed * scale:.2f}, took {row.taken * scale:.2f} {unit}"
+        missed = "" if row.missed is None else f"missed {row.missed * scale:.2f}, "
+        simulated = f"{missed}took {row.taken * scale:.2f} {unit}"
     else:
         simulated = f"{row.simulated * scale:.4g} {unit} ({row.difference * scale:+.3g}, ±{row.tolerance * scale:.3g})"
     return f"  {row.figure:<18} {row.table * scale:10.4g} {unit}  {simulated}"
@@ -787,7 +868,7 @@ def main():
     begin = time.monotonic()
     work = [(args.char, args.netlists, args.out, corner.name, name) for corner in corners() for name in args.cells]
     # The flip-flops take longest, so they start first.
-    started = sorted(work, key=lambda entry: entry[4] != FLOP)
+    started = sorted(work, key=lambda entry: entry[4] == INVERTER)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         finished = dict(zip(map(tuple, started), pool.map(task, started)))
     outcomes = [finished[tuple(entry)] for entry in work]

@@ -164,8 +164,9 @@ def leakage(cell, corner):
 
 
 # FLIP-FLOPS
-# Setup, hold and pulse width use the kit's 4x4 constraint axes.
-CONSTRAINT_SLEWS_NS = [0.0186, 0.51636, 1.263, 2.5074]
+# Setup and hold bend most below 0.5 ns, where the kit's 4x4 axes hold no point between 18.6 ps and 516 ps and a
+# bilinear reading at 40 ps came out 2 to 7 times short of a simulation there. The delay axes hold four points.
+CONSTRAINT_SLEWS_NS = SLEWS_NS
 
 # The flip-flop is put into a known state by a clock pulse with fast edges before each measured event.
 FAST_NS = 0.02
@@ -179,8 +180,11 @@ LEAD_NS = 0.3
 SETTLE_NS = 0.5
 
 # A trial captures when Q lies within CAPTURED x VDD of the new rail CAPTURE_NS after the last ramp has ended.
+# A setup or hold trial works when it captures with a clock to Q at most PUSH_OUT longer than the settled one,
+# which each point takes first with D far from the clock edge (search()).
 CAPTURED = 0.1
 CAPTURE_NS = 0.5
+PUSH_OUT = 0.1
 STEPS = 8
 
 # The quiescent state is reached by a long transient with gear integration, whose end point matches an
@@ -396,8 +400,8 @@ def bracket(kind, clock_ramp, data_ramp):
     return centre - spread, centre + spread
 
 
-BRACKET_NS = 0.3
-BRACKET_SHARE = 0.15
+BRACKET_NS = 0.4
+BRACKET_SHARE = 0.3
 DATA_SHARE = 0.1
 CLOCK_SHARE = 0.05
 PULSE_MARGIN_NS = 0.3
@@ -415,8 +419,23 @@ def constraint_points(kind, slews=CONSTRAINT_SLEWS_NS):
     return [{"clock_slew": clock, "data": level} for clock in slews for level in (1, 0)]
 
 
+def search(kind, clock_ramp, data_ramp):
+    """Bracket of a point and the offset of its settled trial (None for a pulse), in ns.
+
+    The settled trial keeps the whole D ramp SETTLE_NS clear of the whole clock ramp, and lies beyond the bracket.
+    """
+    low, high = bracket(kind, clock_ramp, data_ramp)
+    if kind == "pulse":
+        return low, high, None
+    return low, high, max(high, (clock_ramp + data_ramp) / 2) + SETTLE_NS
+
+
+def trials_per_point(kind, steps=STEPS):
+    return steps if kind == "pulse" else steps + 1
+
+
 def trial_times(kind, clock_ramp, data_ramp, low, high):
-    """Clock edge, check time, stop and largest step of one point's trials, in ns."""
+    """Clock edge, check time, stop and largest step of one point's trials, in ns; high is the farthest offset."""
     if kind == "pulse":
         edge = BEGIN_NS + FAST_NS + SETTLE_NS + clock_ramp / 2
         check = edge + high + clock_ramp / 2 + CAPTURE_NS
@@ -432,8 +451,9 @@ def trial_times(kind, clock_ramp, data_ramp, low, high):
 def constraint(cell, corner, kind, edge, slews=CONSTRAINT_SLEWS_NS, steps=STEPS):
     """One deck that bisects a setup or hold (edge: the data edge) or a pulse width (edge: high or low).
 
-    Each trial echoes its offset and Q before and after; the verdicts and the result are drawn in Python
-    from those lines, and the deck's own choice of the next offset is checked against them.
+    Each trial echoes its offset, Q before and after, and the time at which Q crossed half VDD towards the level
+    expected (-1 when it did not); the verdicts and the result are drawn in Python from those lines, and the deck's
+    own choice of the next offset is checked against them. A setup or hold point starts with its settled trial.
     """
     clock, data, output = cell.flop.clock.lower(), cell.flop.data.lower(), cell.output.lower()
     vdd = corner.vdd
@@ -449,13 +469,13 @@ def constraint(cell, corner, kind, edge, slews=CONSTRAINT_SLEWS_NS, steps=STEPS)
     ]
 
     # Per point: bracket, ramps, times, and the levels of Q before the trial and after a capture
-    columns = {name: [] for name in ("lows", "highs", "cramps", "dramps", "edges", "checks", "stops", "steps",
-                                     "befores", "expects", "olds", "news")}
+    columns = {name: [] for name in ("lows", "highs", "settles", "cramps", "dramps", "edges", "checks", "stops",
+                                     "steps", "befores", "expects", "olds", "news")}
     for entry in points:
         clock_ramp = ramp(entry["clock_slew"])
         data_ramp = ramp(entry["data_slew"]) if "data_slew" in entry else FAST_NS
-        low, high = bracket(kind, clock_ramp, data_ramp)
-        tc, check, stop, step = trial_times(kind, clock_ramp, data_ramp, low, high)
+        low, high, settle = search(kind, clock_ramp, data_ramp)
+        tc, check, stop, step = trial_times(kind, clock_ramp, data_ramp, low, high if settle is None else settle)
         if kind == "setup":
             old = 0 if edge == "rise" else 1
             before, expect = old, 1 - old
@@ -465,9 +485,10 @@ def constraint(cell, corner, kind, edge, slews=CONSTRAINT_SLEWS_NS, steps=STEPS)
         else:
             old = 1 - entry["data"]
             before, expect = old, entry["data"]
-        entry.update(low=low, high=high, before=before, expect=expect, edge_ns=tc, check_ns=check)
-        for name, value in (("lows", low), ("highs", high), ("cramps", clock_ramp), ("dramps", data_ramp),
-                            ("edges", tc), ("checks", check), ("stops", stop), ("steps", step)):
+        entry.update(low=low, high=high, settle=settle, before=before, expect=expect, edge_ns=tc, check_ns=check)
+        for name, value in (("lows", low), ("highs", high), ("settles", settle or 0.0), ("cramps", clock_ramp),
+                            ("dramps", data_ramp), ("edges", tc), ("checks", check), ("stops", stop),
+                            ("steps", step)):
             columns[name].append(value * 1e-9)
         for name, value in (("befores", before), ("expects", expect), ("olds", old), ("news", 1 - old)):
             columns[name].append(value * vdd)
@@ -506,6 +527,34 @@ def constraint(cell, corner, kind, edge, slews=CONSTRAINT_SLEWS_NS, steps=STEPS)
         data_wave = pwl([(0, "$&old"), ("$&b0", "$&old"), ("$&b1", "$&new"), ("$&stop", "$&new")])
 
     tolerance = CAPTURED * vdd
+    per_point = trials_per_point(kind, steps)
+    direction = "rise" if points[0]["expect"] else "fall"
+    if any(entry["expect"] != points[0]["expect"] for entry in points) and kind != "pulse":
+        raise ValueError(f"{cell.name} {kind} {edge}: Q moves both ways")
+
+    # The settled trial sets the clock to Q that later trials may exceed by PUSH_OUT; a pulse is judged by capture.
+    if kind == "pulse":
+        verdict = [f"if abs(finish - expect) <= {tolerance}", "let high = x", "else", "let low = x", "end"]
+    else:
+        verdict = [
+            "if n < 0",
+            "let settled = crossing - tc",
+            "else",
+            "let works = 0",
+            f"if abs(finish - expect) <= {tolerance}",
+            "if crossing > 0",
+            f"if crossing - tc <= {1 + PUSH_OUT} * settled",
+            "let works = 1",
+            "end",
+            "end",
+            "end",
+            "if works > 0",
+            "let high = x",
+            "else",
+            "let low = x",
+            "end",
+            "end",
+        ]
     lines += [
         "let k = 0",
         f"while k < {len(points)}",
@@ -516,26 +565,29 @@ def constraint(cell, corner, kind, edge, slews=CONSTRAINT_SLEWS_NS, steps=STEPS)
         f"let b1 = b0 + {FAST_NS}n",
         "let c0 = tc - cramp / 2",
         "let c1 = c0 + cramp",
-        "let n = 0",
+        f"let n = {steps - per_point}",
         f"while n < {steps}",
         "let x = (low + high) / 2",
+        "if n < 0",
+        "let x = settle",
+        "end",
         *times,
         f"alter @v{clock}[pwl] = {clock_wave}",
         f"alter @v{data}[pwl] = {data_wave}",
         "tran $&step $&stop 0 $&step",
         f"meas tran qs find v({output}) at=$&b0",
         f"meas tran qc find v({output}) at=$&check",
+        "let tq = -1",
+        f"meas tran tq when v({output})={vdd / 2} {direction}=1 from=$&c0",
         'set start = "$&qs"',
         'set end = "$&qc"',
+        'set crossed = "$&tq"',
         "destroy all",
-        f"let index = k * {steps} + n",
-        'echo "stave $&index $&x $start $end"',
+        f"let index = k * {per_point} + n + {per_point - steps}",
+        'echo "stave $&index $&x $start $end $crossed"',
         "let finish = $end",
-        f"if abs(finish - expect) <= {tolerance}",
-        "let high = x",
-        "else",
-        "let low = x",
-        "end",
+        "let crossing = $crossed",
+        *verdict,
         "let n = n + 1",
         "end",
         "let k = k + 1",

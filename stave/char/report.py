@@ -6,7 +6,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import crosscheck
+from . import crosscheck, kickback
 from .cells import MAPPED, PAIRS, kit_liberty
 from .deck import SLEWS_NS
 from .figures import (at, clock_edge_energy, fo4, from_liberty, from_liberty_flop, pin_capacitance, pulse_width,
@@ -241,8 +241,10 @@ def flop_section(cell, kit, ours, kit_ours, kit_own):
         f"### {cell} and {kit}",
         "",
         f"Clock to Q and the slew of Q are read at {SLEW_NS * 1e3:.0f} ps CLK slew and {LOAD_PF * 1e3:.0f} fF. Setup "
-        f"and hold are read at {SLEW_NS * 1e3:.0f} ps D and CLK slew by bilinear interpolation in the 4 by 4 tables, "
-        "as OpenSTA reads them, and each row gives the greater of D rising and D falling. The minimum pulse widths "
+        f"and hold are read at {SLEW_NS * 1e3:.0f} ps D and CLK slew by bilinear interpolation in the tables, as "
+        "OpenSTA reads them, and each row gives the greater of D rising and D falling. Our characteriser takes both "
+        "flip-flops' setup and hold at a clock to Q 10 % over its settled value (Cells, section Setup and hold), "
+        "and the kit's Liberty by its own criterion. The minimum pulse widths "
         f"are read at {SLEW_NS * 1e3:.0f} ps CLK slew. Energy per clock edge is the mean internal energy of the four "
         "CLK edges of two cycles in which Q switches once: a CLK rise that switches Q (the mean of Q rising and Q "
         f"falling at {LOAD_PF * 1e3:.0f} fF), a CLK rise that leaves Q as it is and two CLK falls. The last three "
@@ -294,13 +296,19 @@ FIGURES = {
 def figure_label(name):
     if name.startswith("leakage_"):
         return f"Leakage, {name[len('leakage_'):-1]} at {name[-1]}"
+    if name.endswith("_off_grid"):
+        return f"{FIGURES[name[:-len('_off_grid')]]}, {crosscheck.OFF_GRID_SLEW_NS * 1e3:g} ps D and CLK slew"
     return FIGURES[name]
 
 
 def second_row(row):
     scale, unit = crosscheck.SHOWN[row["unit"]]
     table = row["table"] * scale
-    if row["simulated"] is None:
+    if row["simulated"] is None and row["missed"] is None:
+        simulated = f"works at {row['taken'] * scale:.4g}"
+        difference = "not optimistic"
+        tolerance = f"+{(row['taken'] - row['table']) * scale:.3g}"
+    elif row["simulated"] is None:
         simulated = f"fails at {row['missed'] * scale:.4g}, works at {row['taken'] * scale:.4g}"
         difference = "within"
         tolerance = f"-{row['tolerance'] * scale:.3g} / +{(row['taken'] - row['table']) * scale:.3g}"
@@ -339,11 +347,17 @@ def second_simulations(rows):
         "relative tolerance of 1e-3. Leakage takes that relative tolerance and the absolute current tolerance of "
         "1 pA for each current of both runs. FO4 adds to the chain's step the characteriser's step at the grid "
         "points around the settled slew and load, and the bilinear reading's error estimated from the curvature of "
-        "the table. Setup, hold and pulse width are judged by two trials with the characteriser's own capture "
-        "criterion: the constraint must work one bisection step and one time step above the table, and fail two "
-        "bisection steps and one time step below it, because the characteriser keeps the last value that worked "
-        "and its 20 ps trial step moves a boundary by less than one more bisection step. At every point the rise "
-        "and fall of a figure given per edge lie more than twice the tolerance apart, so exchanged edges fail.",
+        "the table. Setup, hold and pulse width are judged by two trials with the characteriser's own criterion "
+        "(Cells, section Setup and hold): the constraint must work one bisection step and one time step above the "
+        "table, and fail two bisection steps and one time step below it, because the characteriser keeps the last "
+        "value that worked and its 20 ps trial step moves a boundary by less than one more bisection step. At every "
+        "point the rise and fall of a figure given per edge lie more than twice the tolerance apart, or for a "
+        "constraint more than twice one bisection step and one time step, so exchanged edges fail.",
+        "",
+        f"Our own {crosscheck.OWN_FLOP} is run again only between the grid points of its setup and hold tables, at "
+        f"{crosscheck.OFF_GRID_SLEW_NS * 1e3:g} ps D and CLK slew, which signoff's arcs check does not reach. There a "
+        "trial one bisection step and one time step above the bilinear reading must work, so that the reading is "
+        "never optimistic by more than the bisection step.",
         "",
         "| Cell | Corner | Figure | Tables | Second simulation | Difference | Tolerance |",
         "|---|---|---|---|---|---|---|",
@@ -351,9 +365,69 @@ def second_simulations(rows):
     return lines + [second_row(row) for row in rows] + [""]
 
 
-def write(char, out, crosscheck_rows):
+# D KICKBACK
+DRIVER_LABELS = {kickback.INVERTER: kickback.INVERTER, kickback.RESISTOR: "10 kOhm"}
+
+
+def kickback_section(data, corners):
+    """Lines of the D kickback section from a kickback.json that kickback.load() has checked."""
+    if [corner["name"] for corner in data["corners"]] != list(corners):
+        raise kickback.KickbackError(f"D kickback: run at {[corner['name'] for corner in data['corners']]}, "
+                                     f"the characterisation at {list(corners)}")
+    flops, target = data["flops"], data["target"]
+    runs = {(record["flop"], record["corner"], record["driver"]): record for record in data["runs"]}
+    lines = [
+        "## D kickback",
+        "",
+        "`python -m stave.char.kickback`, run by `make report` before this file is written, drives D of each "
+        f"flip-flop in two ways: from {kickback.INVERTER}, on its own extracted netlist, whose input is driven "
+        f"by a source with {data['slew_ns'] * 1e3:g} ps slews, and through {DRIVER_LABELS[kickback.RESISTOR]} "
+        f"from an ideal source with the same slews. CLK has {data['slew_ns'] * 1e3:g} ps slews (ramps of "
+        f"{data['ramp_ns'] * 1e3:.1f} ps from rail to rail), Q is loaded with {data['load_pf'] * 1e3:g} fF and "
+        "held pins are tied to a rail. One transient per flip-flop, corner and driver stores 0 with a fast clock "
+        f"pulse and then runs every event, each change of CLK or D followed by {data['quiet_ns']:g} ns without "
+        "any other change, so that in the events of a CLK fall after D changed, D changes in the high phase "
+        f"{data['quiet_ns']:g} ns before the fall. Each figure is the largest departure of V(D) from "
+        "the level it is driven to, in the window from the start of the clock ramp to the next change, signed "
+        "positive above that level. D must lie within "
+        f"{data['settled'] * 100:g} % of VDD of its level at both ends of every window, and Q must hold the "
+        f"stored value. The target is at most {target:g} of VDD with {kickback.INVERTER} driving D "
+        "(STAVE architecture).",
+        "",
+    ]
+    for corner in data["corners"]:
+        name, vdd = corner["name"], corner["vdd"]
+        lines += [
+            f"### {name}",
+            "",
+            "| Driver | Event | " + " | ".join(f"{flop} (mV)" for flop in flops) + " |",
+            "|---|---|" + "---|" * len(flops),
+        ]
+        for driver in data["drivers"]:
+            for event, label in kickback.EVENTS.items():
+                values = [runs[(flop, name, driver)]["events"][event]["deviation_v"] * 1e3 for flop in flops]
+                lines.append(f"| {DRIVER_LABELS[driver]} | {label} | "
+                             + " | ".join(f"{value:+.1f}" for value in values) + " |")
+        shares = []
+        for flop in flops:
+            share = runs[(flop, name, kickback.INVERTER)]["worst"]["excursion_v"] / vdd
+            verdict = "" if flop.startswith("sg13g2_") else (", met" if share <= target else ", missed")
+            shares.append(f"{share:.3f}{verdict}")
+        lines.append(f"| {kickback.INVERTER} | Worst, share of VDD (target {target:g} at most) | "
+                     + " | ".join(shares) + " |")
+        worst = []
+        for flop in flops:
+            record = runs[(flop, name, kickback.INVERTER)]["worst"]
+            worst.append(f"{flop} {record['excursion_v'] * 1e3:.1f} mV ({kickback.EVENTS[record['event']]})")
+        lines += ["", f"Worst with {kickback.INVERTER} driving D at {name} ({vdd:g} V): " + "; ".join(worst) + ".",
+                  ""]
+    return lines
+
+
+def write(char, out, crosscheck_rows, kickback_record):
     char = Path(char)
     run = read_json(char / "run.json", "characterisation run")
+    disturbances = kickback.load(kickback_record)
     lines = [
         "# Comparison with the kit",
         "",
@@ -389,6 +463,7 @@ def write(char, out, crosscheck_rows):
             else:
                 kit_own[name] = from_liberty(library, name, {"name": corner})
         lines += corner_section(corner, ours, kit_ours, kit_own, records)
+    lines += kickback_section(disturbances, run["corners"])
     lines += second_simulations(checked)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines).rstrip() + "\n")
@@ -398,10 +473,11 @@ def main():
     parser = argparse.ArgumentParser(prog="python -m stave.char.report")
     parser.add_argument("--char", default="build/char")
     parser.add_argument("--crosscheck", default="build/crosscheck/rows.json")
+    parser.add_argument("--kickback", default="build/kickback/kickback.json")
     parser.add_argument("--out", default="reports/kit_compare.md")
     args = parser.parse_args()
     try:
-        write(args.char, args.out, args.crosscheck)
+        write(args.char, args.out, args.crosscheck, args.kickback)
     except (ValueError, KeyError) as error:
         print(f"kit comparison: {error}", file=sys.stderr)
         return 1

@@ -162,41 +162,66 @@ def parse_quiet(log, where, vdd, slews=SLEWS_NS):
     return {"events": events, "window_ns": windows}
 
 
-def replay(trials, low, high, before, expect, vdd, where, label):
-    """The bisection of one point drawn again from its trials [(offset, Q before, Q at the check)] in s and V.
+# echo prints six digits, and the deck's brackets are written with seven
+ECHOED = 1e-5
 
-    A trial captures when Q at the check lies within deck.CAPTURED x VDD of the expected level. Returns the
-    offsets in ns at which the last trials captured and failed; CharError when Q started elsewhere, when the
-    deck stepped another way, or when the bracket held no boundary.
+
+def replay(trials, low, high, before, expect, vdd, where, label, settle=None, edge=None):
+    """The bisection of one point drawn again from its trials [(offset, Q before, Q at the check, Q's crossing of
+    half VDD or -1)] in s and V.
+
+    A trial captures when Q at the check lies within deck.CAPTURED x VDD of the expected level. With settle (the
+    offset of the settled trial, in ns, which comes first) and edge (the clock's half-swing time, in ns), a trial
+    works when it captures with a clock to Q at most deck.PUSH_OUT longer than the settled trial's. Returns the
+    offsets in ns at which the last trials worked and failed, and the settled clock to Q in ns (None without
+    settle); CharError when Q started elsewhere, when the deck stepped another way, or when the bracket held no
+    boundary.
     """
     limit = deck.CAPTURED * vdd
+    settled = None
+    if settle is not None:
+        (offset, start, end, crossing), trials = trials[0], trials[1:]
+        if abs(offset * 1e9 - settle) > ECHOED * max(abs(settle), 1.0):
+            raise CharError(*where, f"{label}: settled trial at {offset * 1e9:.6g} ns, not {settle:.6g} ns")
+        if abs(start - before * vdd) > limit:
+            raise CharError(*where, f"{label}: Q at {start:.4g} V before the settled trial, not {before}")
+        if abs(end - expect * vdd) > limit or crossing <= 0:
+            raise CharError(*where, f"{label}: Q did not take {expect} in the settled trial at {settle:.6g} ns")
+        settled = crossing * 1e9 - edge
     captured = disturbed = 0
-    for offset, start, end in trials:
+    for offset, start, end, crossing in trials:
         middle = (low + high) / 2
-        if abs(offset * 1e9 - middle) > 1e-6 * max(abs(middle), 1.0):
+        if abs(offset * 1e9 - middle) > ECHOED * max(abs(middle), 1.0):
             raise CharError(*where, f"{label}: trial at {offset * 1e9:.6g} ns, the bisection stood at {middle:.6g} ns")
         if abs(start - before * vdd) > limit:
             raise CharError(*where, f"{label}: Q at {start:.4g} V before the trial, not {before}")
-        if abs(end - expect * vdd) <= limit:
+        works = abs(end - expect * vdd) <= limit
+        if settled is not None:
+            works = works and crossing > 0 and crossing * 1e9 - edge <= (1 + deck.PUSH_OUT) * settled
+        if works:
             high, captured = middle, captured + 1
         else:
             low, disturbed = middle, disturbed + 1
     if not captured:
-        raise CharError(*where, f"{label}: Q never took {expect} up to {high:.6g} ns")
+        raise CharError(*where, f"{label}: Q never took {expect} in time up to {high:.6g} ns")
     if not disturbed:
-        raise CharError(*where, f"{label}: Q took {expect} down to {low:.6g} ns, the boundary lies below the bracket")
-    return high, low
+        raise CharError(*where, f"{label}: Q took {expect} in time down to {low:.6g} ns, the boundary lies below "
+                        "the bracket")
+    return high, low, settled
 
 
-def parse_bisection(log, where, vdd, points, steps=deck.STEPS):
-    """Per point, the offset in ns at which the flip-flop still works and the one at which it failed."""
-    rows = result_lines(log, len(points) * steps, where)
+def parse_bisection(log, where, vdd, points, kind, steps=deck.STEPS):
+    """Per point, the offset in ns at which the flip-flop still works, the one at which it failed, and for a setup
+    or hold the settled clock to Q in ns."""
+    per_point = deck.trials_per_point(kind, steps)
+    rows = result_lines(log, len(points) * per_point, where)
     found = []
     for number, entry in enumerate(points):
-        trials = [numbers(rows[number * steps + step], 3, where) for step in range(steps)]
+        trials = [numbers(rows[number * per_point + step], 4, where) for step in range(per_point)]
         label = ", ".join(f"{key} {entry[key]}" for key in ("data_slew", "clock_slew", "data") if key in entry)
-        works, fails = replay(trials, entry["low"], entry["high"], entry["before"], entry["expect"], vdd, where, label)
-        found.append({**entry, "value_ns": works, "failed_ns": fails})
+        works, fails, settled = replay(trials, entry["low"], entry["high"], entry["before"], entry["expect"], vdd,
+                                       where, label, entry["settle"], entry["edge_ns"])
+        found.append({**entry, "value_ns": works, "failed_ns": fails, "settled_clock_q_ns": settled})
     return found
 
 
@@ -287,7 +312,7 @@ def flop_job(kind, cell, corner, folder):
     constraint, edge = kind.split("_")
     text, points = deck.constraint(cell, corner, constraint, edge, constraint_slews)
     return text, where, lambda log: {"kind": constraint, "edge": edge,
-                                     "points": parse_bisection(log, where, corner.vdd, points)}
+                                     "points": parse_bisection(log, where, corner.vdd, points, constraint)}
 
 
 def job(task):

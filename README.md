@@ -91,12 +91,12 @@ block/central/ is the first routed block, a registered 4-bit ripple-carry adder 
 | Item | Value |
 |---|---|
 | Floorplan | a 60 um by 60.48 um core (16 rows) in a 100 um by 100.48 um die, which leaves room for the platform's power ring; at 50 um the platform's TopMetal1 straps do not fit (PDN-0185) |
-| Clock | 2.0 ns on clk, with 0.4 ns of input and output delay outside the block |
+| Clock | 2.0 ns on clk, with 0.4 ns of input and output delay outside the block, and every data input driven by an sg13g2_buf_1 (set_driving_cell) |
 | dont_touch | every instance of the netlist except the registers and the tie cells |
 | DONT_USE | every kit cell except sg13g2_buf_*, sg13g2_tiehi, sg13g2_tielo, fill and decap |
 | Other settings | DONT_BUFFER_PORTS, SKIP_GATE_CLONING and SKIP_PIN_SWAP; SYNTH_INSBUF = 0; detailed-routing seed 7; antenna repair as the platform sets it |
 
-Three traps of the flow shaped these settings. global_connect skips a dont_touch instance (ODB-0383), so block/central/dont_touch.tcl joins the supply pins before it marks the instances. Clock tree synthesis reconnects every register's CLK pin and stops on a dont_touch register (ODB-0370), so the registers stay free. No other STAVE cell has their function and DONT_USE covers the kit's, so the resizer cannot swap them. The tie cells stay free for repair_tie_fanout. kit_map.v wraps each kit register in a module of its own, so after flattening the kit variant assigns its output ports from the registers' Q nets, and yosys's insbuf would put a data buffer on each; SYNTH_INSBUF = 0 keeps those nets as assigns in both variants.
+Three traps of the flow shaped these settings. global_connect skips a dont_touch instance (ODB-0383), so block/central/dont_touch.tcl joins the supply pins before it marks the instances. Clock tree synthesis reconnects every register's CLK pin and stops on a dont_touch register (ODB-0370), so the registers stay free. No other STAVE cell has their function and DONT_USE covers the kit's, so the resizer cannot swap them. The tie cells stay free for repair_tie_fanout. The inputs first arrived as ideal edges at 0.4 ns. Once setup and hold were taken at a 10 % push-out of clock to Q, the input registers missed hold at the slow corner by 16.5 ps (hold 102 ps after a clock latency of 315 ps), so constraint.sdc now gives each data input the kit buffer as its driver, which adds its delay and slew to the arrival. kit_map.v wraps each kit register in a module of its own, so after flattening the kit variant assigns its output ports from the registers' Q nets, and yosys's insbuf would put a data buffer on each; SYNTH_INSBUF = 0 keeps those nets as assigns in both variants.
 
 `python -m stave.block check` fails when the final netlist has lost or re-mastered an instance of the source netlist, or holds a kit cell other than a clock buffer on the tree from clk, a tie, fill or decap cell. It fails when OpenROAD's check_antennas, run on the final odb, finds a net over an antenna ratio of the technology LEF, or when its report, its printed counts and the count it returns disagree. It fails when the detailed router's last pass left a violation, or when the router's wire length and vias disagree with our own sum over the routed DEF (vias exactly, length to the log's whole micrometre). It fails when OpenSTA, run once per corner on the routed netlist and the flow's SPEF with our Liberty and the kit's, finds negative setup or hold slack or any line in check_setup (an unconstrained endpoint, a missing clock or delay, a loop), and when a STAVE stage on the worst setup path differs by more than 3 % from our own bilinear interpolation of our Liberty at the stage's slew and load. Off the grid the interpolation carries on along the end segments, as OpenSTA does, because a stage driven by a lightly loaded inverter can see a slew below the first point of the table. The platform has a single RCX rule set, so both corners read the one SPEF.
 
@@ -139,8 +139,8 @@ A flip-flop has decks of its own. Each run first stores a known value with a fas
 |---|---|
 | Clock to Q | one deck over the 7 by 7 table of CLK slew and load, with a CLK rise that sets Q and one that clears it; D moves with fast edges well before each |
 | Capture | Q lies within 10 % of VDD of the new level 0.5 ns after the later of the clock ramp and the data ramp, and started at the other level |
-| Setup, hold | bisection in 8 steps over a bracket set by the two ramps, on the 4 by 4 grid of D slew by CLK slew (0.0186, 0.51636, 1.263 and 2.5074 ns), for D rising and falling; the value written is the last lead that captured, and the deck prints every trial, which Python replays to check the search |
-| Pulse width | the same bisection on the width of a CLK high and a CLK low pulse at each of the four CLK slews, storing 1 and storing 0, the greater kept |
+| Setup, hold | a settled trial, then bisection in 8 steps over a bracket set by the two ramps, on the 7 by 7 grid of D slew by CLK slew (the slews of the delay tables), for D rising and falling; a trial works when Q is captured with a clock to Q at most 10 % over the settled trial's (Cells, section Setup and hold), the value written is the last offset that worked, and the deck prints every trial, which Python replays to check the search |
+| Pulse width | the same bisection, judged by capture alone, on the width of a CLK high and a CLK low pulse at each of the seven CLK slews, storing 1 and storing 0, the greater kept |
 | Leakage | every state of CLK, D and Q, reached by a 100 us transient with gear integration, because an operating point cannot pick the stored state |
 | Energy | the internal energy of a CLK rise that switches Q, over the 7 by 7 table, and of CLK and D edges that leave Q as it is, over the slews |
 
@@ -148,11 +148,13 @@ The kit's sg13g2_dfrbpq_1 runs with RESET_B tied to VDD, as a tie cell holds it 
 
 `python -m stave.char.liberty` writes build/lib/stave_CORNER.lib from build/char alone. It refuses a table of the wrong shape, a value that is not finite, a transition of zero or less, a pin capacitance outside 0 to 0.1 pF, a leakage of zero or less and a missing arc, and it reads each file back with liberty-parser before keeping it. The committed lib/ files are copies of build/lib. `python cells/specify.py --liberty lib/stave_typ_1p20V_25C.lib` writes the specify block of every Verilog model from the typical Liberty at the second slew and the second load of the table (0.0966 ns, 0.0234 pF), and pytest checks that the committed models carry those delays.
 
+`python -m stave.char.kickback`, which `make report` runs before the report, measures how far each clock edge moves the net that drives D of either flip-flop, with D driven by stave_inv_1 on its extracted netlist and through 10 kOhm, at 40 ps slews at both corners, and reports/kit_compare.md gives every event in its section D kickback. The architecture holds the move with stave_inv_1 driving to at most 0.1 of VDD, which pytest checks on the committed report.
+
 The kit has no majority cell, so stave_maj3_1 is set beside the majority that yosys maps onto the kit's typical Liberty (stave/char/mapped.py, on the one-line RTL stave/char/maj3.v): two sg13g2_nand2_1 and one sg13g2_o21ai_1. `python -m stave.char --list` names the kit cells of that mapping, so `make extract` extracts them, and the characteriser runs them as one subcircuit of their extracted netlists, joined without wires. The mapping and the composite netlist are written beside the corner folders in build/char.
 
-The kit's cells are run only at the table points that the report and the second simulations read (stave/char/run.py): slews of 18.6 ps to 329 ps by loads of 1 fF to 39 fF for the combinational ones, which holds 40 ps and 10 fF and every FO4 point the report settles on, and 18.6 ps and 96.6 ps by 1 fF and 23.4 fF for the flip-flop, with its constraints at 18.6 ps and 516 ps. A reading outside those axes stops the report. Input capacitance, and the FO4 load made from it, is then taken for both cells of a pair over the kit cell's points, which moves our cells' figures by less than 1 % from their Liberty values. Our own cells keep every table. The CI run recorded in the section Sign-off characterised our seven cells, the six kit counterparts and the mapped majority at both corners, 128 ngspice runs, in 330 s on two cores.
+The kit's cells are run only at the table points that the report and the second simulations read (stave/char/run.py): slews of 18.6 ps to 329 ps by loads of 1 fF to 39 fF for the combinational ones, which holds 40 ps and 10 fF and every FO4 point the report settles on, and 18.6 ps and 96.6 ps by 1 fF and 23.4 fF for the flip-flop, with its constraints at 18.6 ps and 96.6 ps. A reading outside those axes stops the report. Input capacitance, and the FO4 load made from it, is then taken for both cells of a pair over the kit cell's points, which moves our cells' figures by less than 1 % from their Liberty values. Our own cells keep every table. The CI run recorded in the section Sign-off characterised our seven cells, the six kit counterparts and the mapped majority at both corners, 128 ngspice runs, in 330 s on two cores.
 
-reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our single-stage cells have the kit's area, 8 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 13 % shorter, rising delays within 5 %, and FO4 stage delays from 4 % shorter to 2 % longer. stave_maj3_1 takes 62 % of the mapped majority's area, and its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage. It misses the architecture's target of 100 ps for the cell (STAVE architecture, section Sizing and the row), which no two-stage static majority reaches at 10 fF. stave_dff_1 takes 78 % of the area of sg13g2_dfrbpq_1, run with RESET_B held high, and its clock to Q at 40 ps and 10 fF is 142.0 ps against 176.5 ps on the worst edges, 0.80 of the kit's (0.79 at the slow corner), within the target of 0.9. Most of the width saving comes from having no reset. Its setup is shorter (20 ps against 121 ps) and its hold longer (4 ps against -89 ps), D and CLK present 2.8 and 1.9 times the kit's capacitance, and each clock edge takes 1.39 times the kit's energy (Cells, section stave_dff_1). The miss stands on signoff/pending as library:target:maj3_delay, and the document Cells gives the reason and the sizing study behind it. signoff's arcs check simulates our own cells again, so `python -m stave.char.crosscheck` simulates only the kit's side of the report and FO4 again, in decks of its own, each kind once at a grid point of the kit cell's tables: delay, slew, input capacitance, switching energy, leakage (by a DC sweep) and FO4 (by a chain of the cell) on sg13g2_inv_1, and clock to Q, energy per clock edge, setup, hold and minimum pulse width on sg13g2_dfrbpq_1. The report is written only when each figure lies within its tolerance, and the report's section Second simulations gives the tolerances and the reason for each. Each tolerance comes from the two methods (time steps, the characteriser's bisection step, ngspice's current tolerances, the curvature of the table), and at each point the two edges of a figure lie more than twice the tolerance apart. The first run of these decks found the kit's flip-flop still settling from D at the slow corner, 0.3 ns before the clock, and its RESET_B's charge counted with no supply. Both were mended in the characteriser, which moved the kit's clock to Q at the slow corner by 2 % and its energy per clock edge there by 5.5 %.
+reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our single-stage cells have the kit's area, 8 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 13 % shorter, rising delays within 5 %, and FO4 stage delays from 4 % shorter to 2 % longer. stave_maj3_1 takes 62 % of the mapped majority's area, and its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage. It misses the architecture's target of 100 ps for the cell (STAVE architecture, section Sizing and the row), which no two-stage static majority reaches at 10 fF. stave_dff_1 takes 78 % of the area of sg13g2_dfrbpq_1, run with RESET_B held high, and its clock to Q at 40 ps and 10 fF is 142.0 ps against 176.5 ps on the worst edges, 0.80 of the kit's (0.79 at the slow corner), within the target of 0.9. Most of the width saving comes from having no reset. Its setup is shorter and its hold longer than the kit's, D and CLK present 2.8 and 1.9 times the kit's capacitance, and each clock edge takes 1.39 times the kit's energy (Cells, section stave_dff_1). The miss stands on signoff/pending as library:target:maj3_delay, and the document Cells gives the reason and the sizing study behind it. signoff's arcs check simulates our own cells again, so `python -m stave.char.crosscheck` simulates only the kit's side of the report and FO4 again, in decks of its own, each kind once at a grid point of the kit cell's tables: delay, slew, input capacitance, switching energy, leakage (by a DC sweep) and FO4 (by a chain of the cell) on sg13g2_inv_1, and clock to Q, energy per clock edge, setup, hold and minimum pulse width on sg13g2_dfrbpq_1. Our own stave_dff_1 is run again only at 40 ps D and CLK slew, between the grid points of its setup and hold tables, where signoff's arcs check does not reach: a trial one bisection step and one time step above the bilinear reading must work at both corners. The report is written only when each figure lies within its tolerance, and the report's section Second simulations gives the tolerances and the reason for each. Each tolerance comes from the two methods (time steps, the characteriser's bisection step, ngspice's current tolerances, the curvature of the table), and at each point the two edges of a figure lie more than twice the tolerance apart. The first run of these decks found the kit's flip-flop still settling from D at the slow corner, 0.3 ns before the clock, and its RESET_B's charge counted with no supply. Both were mended in the characteriser, which moved the kit's clock to Q at the slow corner by 2 % and its energy per clock edge there by 5.5 %.
 
 ## Voter bench and Monte Carlo
 
@@ -219,4 +221,4 @@ A single-strip cell is ceil((n.f + 1) x 0.51 / 0.48) sites wide, and its diffusi
 
 ## Tests
 
-pytest checks the widths against the sizing rule (INV for f = 1 to 8 and at f = 15, NAND2 for f = 1, 2, 4, 6 and 8, AOI21 at f = 1), every PCell parameter just past its limit and at it, the contact rows at every width on the grid, the library against build/gds by XOR, the schematics generated from parameters against the committed ones, the pin sizes of every row-cell variant, two places for a Via1 on each widened output in the committed LEF, the antenna areas of stave_inv_1 and stave_inv_2 against a hand calculation, the LEF writer on garbled inputs, the rule values in stave/tech.py against the kit's rule file, make itself, run in a copy of the project with one step made to fail, its check of the kit, the flow and the tools with FLOW_HOME unset, a PATH without ngspice, a PDK_ROOT without ihp-sg13g2 and a venv without the klayout module, the characteriser's parsing of ngspice output and its stops on a missing, short or non-numeric result (with a stand-in ngspice), the pick of the slowest side state in both orders, the energy and leakage accounting against hand calculations, the Liberty writer at each of its limits, the specify generator, the yosys mapping of the majority and its composite netlist, the Monte Carlo report and the threshold comparison at each of their limits and on missing or garbled inputs, and the fast input of stave_maj3_1 in the committed Liberty. For the flip-flop they check the parsing of each kind of its runs on committed log excerpts, the bisection's pick just past its limit in both directions, a run whose Q never captures, its Liberty writer and read-back, the kit's flip-flop read from an excerpt of the kit's Liberty, the report's interpolation of setup and hold against a hand calculation, its specify block with the timing checks, and its width and its clock to Q against the kit's in the committed LEF and report. The block's readers are tested on trimmed copies of real flow outputs and on hand-made cases: the router's log and our DEF sum at each edge of their tolerance, the DRC report, OpenSTA's reports with an unconstrained endpoint, a missing section or a garbled number, the stage check with a swapped edge and a doubled delay, the netlist audit with an added kit cell, a data buffer, a lost or re-mastered instance, pin access with a copy that is not unique, check_antennas on the clean block and on its report trimmed to one violation, with counts that disagree, are missing, printed twice or garbled, the share of a cell's width closed to vertical Metal2 against hand calculations (reaches that overlap, in both orders, and reaches just apart), and the comparison with a worse figure that has no explanation. The second simulations are tested on the kit cells' committed results: a copy of the tables with the edges of each kind exchanged, or with its value doubled, must fail, and each tolerance is tested just past its edge, a bracket of setup, hold or pulse width on both sides, and the point and FO4 tolerances against their steps. scripts/budget.py, which .ci/run calls after `make check` to print each stage's time beside its budget line, is tested on a CI log with a stage missing, garbled, timed twice or unknown, and with a line just over its budget. The delay target of stave_maj3_1 is kept as a strict xfail, a listed miss whose reason names its row library:target:maj3_delay. The via access points of the MAJ3 inputs, and of every pin that reports/route_compare.md shows below its kit side, are kept the same way under library:target:pin_access, whose row must name each such pin with both figures. The vertical Metal2 that stave_dff_1 closes is kept under library:target:dff_metal2. `python -m stave.pending`, which pytest runs on the project, fails when an xfail is not strict or does not give raises=AssertionError, names no row of signoff/pending or names one that is missing, when a library:target: row is named by no xfail, and when a test is skipped. A strict xfail without raises= would pass on a missing Liberty file or tool, and a test shows that such a listed miss fails pytest once it gives raises=AssertionError. Our own test inputs are in tests/cases/, and the planted faults in tests/faults/.
+pytest checks the widths against the sizing rule (INV for f = 1 to 8 and at f = 15, NAND2 for f = 1, 2, 4, 6 and 8, AOI21 at f = 1), every PCell parameter just past its limit and at it, the contact rows at every width on the grid, the library against build/gds by XOR, the schematics generated from parameters against the committed ones, the pin sizes of every row-cell variant, two places for a Via1 on each widened output in the committed LEF, the antenna areas of stave_inv_1 and stave_inv_2 against a hand calculation, the LEF writer on garbled inputs, the rule values in stave/tech.py against the kit's rule file, make itself, run in a copy of the project with one step made to fail, its check of the kit, the flow and the tools with FLOW_HOME unset, a PATH without ngspice, a PDK_ROOT without ihp-sg13g2 and a venv without the klayout module, the characteriser's parsing of ngspice output and its stops on a missing, short or non-numeric result (with a stand-in ngspice), the pick of the slowest side state in both orders, the push-out criterion of setup and hold just inside and just past 10 % and with a settled trial that fails or stands elsewhere, the settled trial of every point clear of both ramps, the energy and leakage accounting against hand calculations, the Liberty writer at each of its limits, the specify generator, the yosys mapping of the majority and its composite netlist, the Monte Carlo report and the threshold comparison at each of their limits and on missing or garbled inputs, and the fast input of stave_maj3_1 in the committed Liberty. For the flip-flop they check the parsing of each kind of its runs on committed log excerpts, the bisection's pick just past its limit in both directions, a run whose Q never captures, its Liberty writer and read-back, the kit's flip-flop read from an excerpt of the kit's Liberty, the report's interpolation of setup and hold against a hand calculation, its specify block with the timing checks, and its width and its clock to Q against the kit's in the committed LEF and report. The block's readers are tested on trimmed copies of real flow outputs and on hand-made cases: the router's log and our DEF sum at each edge of their tolerance, the DRC report, OpenSTA's reports with an unconstrained endpoint, a missing section or a garbled number, the stage check with a swapped edge and a doubled delay, the netlist audit with an added kit cell, a data buffer, a lost or re-mastered instance, pin access with a copy that is not unique, check_antennas on the clean block and on its report trimmed to one violation, with counts that disagree, are missing, printed twice or garbled, the share of a cell's width closed to vertical Metal2 against hand calculations (reaches that overlap, in both orders, and reaches just apart), and the comparison with a worse figure that has no explanation. The second simulations are tested on the kit cells' committed results: a copy of the tables with the edges of each kind exchanged, or with its value doubled, must fail, and each tolerance is tested just past its edge, a bracket of setup, hold or pulse width on both sides, and the point and FO4 tolerances against their steps. The off-grid check fails on a reading optimistic by just more than a bisection step and on a halved setup table, and passes a doubled one. The kickback measurement is tested on a real log excerpt, on missing, garbled or short logs and records, on each settling limit, on the worst pick in both orders, and on a capacitor between CLK and D whose move through 10 kOhm matches the RC step response by hand. scripts/budget.py, which .ci/run calls after `make check` to print each stage's time beside its budget line, is tested on a CI log with a stage missing, garbled, timed twice or unknown, and with a line just over its budget. The delay target of stave_maj3_1 is kept as a strict xfail, a listed miss whose reason names its row library:target:maj3_delay. The via access points of the MAJ3 inputs, and of every pin that reports/route_compare.md shows below its kit side, are kept the same way under library:target:pin_access, whose row must name each such pin with both figures. The vertical Metal2 that stave_dff_1 closes is kept under library:target:dff_metal2. `python -m stave.pending`, which pytest runs on the project, fails when an xfail is not strict or does not give raises=AssertionError, names no row of signoff/pending or names one that is missing, when a library:target: row is named by no xfail, and when a test is skipped. A strict xfail without raises= would pass on a missing Liberty file or tool, and a test shows that such a listed miss fails pytest once it gives raises=AssertionError. Our own test inputs are in tests/cases/, and the planted faults in tests/faults/.

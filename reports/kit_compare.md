@@ -88,7 +88,7 @@ Slowest input at the report's point: A2 of stave_aoi21_1, A2 of sg13g2_a21oi_1 (
 
 ### stave_dff_1 and sg13g2_dfrbpq_1
 
-Clock to Q and the slew of Q are read at 40 ps CLK slew and 10 fF. Setup and hold are read at 40 ps D and CLK slew by bilinear interpolation in the 4 by 4 tables, as OpenSTA reads them, and each row gives the greater of D rising and D falling. The minimum pulse widths are read at 40 ps CLK slew. Energy per clock edge is the mean internal energy of the four CLK edges of two cycles in which Q switches once: a CLK rise that switches Q (the mean of Q rising and Q falling at 10 fF), a CLK rise that leaves Q as it is and two CLK falls. The last three have D equal to Q and take the greater energy of Q low and Q high, as the characteriser keeps it. All four are read at 40 ps CLK slew, and the kit's Liberty column takes the same edges from its internal_power groups. A ratio is left out where either figure is not positive, as a hold time often is not.
+Clock to Q and the slew of Q are read at 40 ps CLK slew and 10 fF. Setup and hold are read at 40 ps D and CLK slew by bilinear interpolation in the tables, as OpenSTA reads them, and each row gives the greater of D rising and D falling. Our characteriser takes both flip-flops' setup and hold at a clock to Q 10 % over its settled value (Cells, section Setup and hold), and the kit's Liberty by its own criterion. The minimum pulse widths are read at 40 ps CLK slew. Energy per clock edge is the mean internal energy of the four CLK edges of two cycles in which Q switches once: a CLK rise that switches Q (the mean of Q rising and Q falling at 10 fF), a CLK rise that leaves Q as it is and two CLK falls. The last three have D equal to Q and take the greater energy of Q low and Q high, as the characteriser keeps it. All four are read at 40 ps CLK slew, and the kit's Liberty column takes the same edges from its internal_power groups. A ratio is left out where either figure is not positive, as a hold time often is not.
 
 | Figure | stave_dff_1 | sg13g2_dfrbpq_1, our characteriser | sg13g2_dfrbpq_1, kit Liberty | STAVE / kit, same characteriser |
 |---|---|---|---|---|
@@ -98,10 +98,10 @@ Clock to Q and the slew of Q are read at 40 ps CLK slew and 10 fF. Setup and hol
 | Clock to Q, worst edge (ps) | 142 | 176.5 | 192.9 | 0.80 |
 | Slew of Q, rising (ps) | 51.42 | 51.55 | 51.68 | 1.00 |
 | Slew of Q, falling (ps) | 50.64 | 40.27 | 40.34 | 1.26 |
-| Setup, worse D edge (ps) | 19.96 | 120.6 | 116.3 | 0.17 |
-| Hold, worse D edge (ps) | 4.142 | -89.23 | -36.56 | n/a |
-| Minimum CLK pulse, high (ps) | 78.19 | 87.83 | 125.3 | 0.89 |
-| Minimum CLK pulse, low (ps) | 90.95 | 138.8 | 162.1 | 0.66 |
+| Setup, worse D edge (ps) | 43.58 | 171 | 116.3 | 0.25 |
+| Hold, worse D edge (ps) | 32.74 | -25.38 | -36.56 | n/a |
+| Minimum CLK pulse, high (ps) | 82.23 | 90.78 | 125.3 | 0.91 |
+| Minimum CLK pulse, low (ps) | 93.59 | 135.7 | 162.1 | 0.69 |
 | CLK capacitance (fF) | 6.42 | 3.293 | 2.753 | 1.95 |
 | D capacitance (fF) | 5.662 | 2.035 | 1.42 | 2.78 |
 | Leakage, mean of states (pW) | 418.6 | 487.4 | 543.3 | 0.86 |
@@ -109,7 +109,7 @@ Clock to Q and the slew of Q are read at 40 ps CLK slew and 10 fF. Setup and hol
 
 The kit has no flip-flop without a reset. sg13g2_dfrbpq_1 is the one a user of the kit would take, and it was run with RESET_B held high. stave_dff_1 is 21 sites wide against 27 for sg13g2_dfrbpq_1, and most of that saving comes from having no reset devices.
 
-The worse setup comes from D falling in stave_dff_1 and D falling in sg13g2_dfrbpq_1 (D rising in the kit's Liberty), the worse hold from D rising and D falling (D falling).
+The worse setup comes from D falling in stave_dff_1 and D rising in sg13g2_dfrbpq_1 (D rising in the kit's Liberty), the worse hold from D rising and D rising (D falling).
 
 ### stave_maj3_1 and mapped_maj3
 
@@ -213,7 +213,7 @@ Slowest input at the report's point: A2 of stave_aoi21_1, A2 of sg13g2_a21oi_1 (
 
 ### stave_dff_1 and sg13g2_dfrbpq_1
 
-Clock to Q and the slew of Q are read at 40 ps CLK slew and 10 fF. Setup and hold are read at 40 ps D and CLK slew by bilinear interpolation in the 4 by 4 tables, as OpenSTA reads them, and each row gives the greater of D rising and D falling. The minimum pulse widths are read at 40 ps CLK slew. Energy per clock edge is the mean internal energy of the four CLK edges of two cycles in which Q switches once: a CLK rise that switches Q (the mean of Q rising and Q falling at 10 fF), a CLK rise that leaves Q as it is and two CLK falls. The last three have D equal to Q and take the greater energy of Q low and Q high, as the characteriser keeps it. All four are read at 40 ps CLK slew, and the kit's Liberty column takes the same edges from its internal_power groups. A ratio is left out where either figure is not positive, as a hold time often is not.
+Clock to Q and the slew of Q are read at 40 ps CLK slew and 10 fF. Setup and hold are read at 40 ps D and CLK slew by bilinear interpolation in the tables, as OpenSTA reads them, and each row gives the greater of D rising and D falling. Our characteriser takes both flip-flops' setup and hold at a clock to Q 10 % over its settled value (Cells, section Setup and hold), and the kit's Liberty by its own criterion. The minimum pulse widths are read at 40 ps CLK slew. Energy per clock edge is the mean internal energy of the four CLK edges of two cycles in which Q switches once: a CLK rise that switches Q (the mean of Q rising and Q falling at 10 fF), a CLK rise that leaves Q as it is and two CLK falls. The last three have D equal to Q and take the greater energy of Q low and Q high, as the characteriser keeps it. All four are read at 40 ps CLK slew, and the kit's Liberty column takes the same edges from its internal_power groups. A ratio is left out where either figure is not positive, as a hold time often is not.
 
 | Figure | stave_dff_1 | sg13g2_dfrbpq_1, our characteriser | sg13g2_dfrbpq_1, kit Liberty | STAVE / kit, same characteriser |
 |---|---|---|---|---|
@@ -223,10 +223,10 @@ Clock to Q and the slew of Q are read at 40 ps CLK slew and 10 fF. Setup and hol
 | Clock to Q, worst edge (ps) | 220.4 | 278.9 | 294.8 | 0.79 |
 | Slew of Q, rising (ps) | 80.06 | 80.04 | 79.9 | 1.00 |
 | Slew of Q, falling (ps) | 81.79 | 66.25 | 66.07 | 1.23 |
-| Setup, worse D edge (ps) | 35.39 | 199.5 | 195.2 | 0.18 |
-| Hold, worse D edge (ps) | 6.085 | -142.2 | -51.35 | n/a |
-| Minimum CLK pulse, high (ps) | 121.7 | 137.7 | 174.3 | 0.88 |
-| Minimum CLK pulse, low (ps) | 144.7 | 221.4 | 241.8 | 0.65 |
+| Setup, worse D edge (ps) | 70.5 | 288.1 | 195.2 | 0.24 |
+| Hold, worse D edge (ps) | 45.78 | -27.1 | -51.35 | n/a |
+| Minimum CLK pulse, high (ps) | 122.6 | 136.9 | 174.3 | 0.90 |
+| Minimum CLK pulse, low (ps) | 142.5 | 214 | 241.8 | 0.67 |
 | CLK capacitance (fF) | 6.162 | 3.173 | 2.57 | 1.94 |
 | D capacitance (fF) | 5.59 | 1.943 | 1.345 | 2.88 |
 | Leakage, mean of states (pW) | 2249 | 2479 | 2516 | 0.91 |
@@ -234,7 +234,7 @@ Clock to Q and the slew of Q are read at 40 ps CLK slew and 10 fF. Setup and hol
 
 The kit has no flip-flop without a reset. sg13g2_dfrbpq_1 is the one a user of the kit would take, and it was run with RESET_B held high. stave_dff_1 is 21 sites wide against 27 for sg13g2_dfrbpq_1, and most of that saving comes from having no reset devices.
 
-The worse setup comes from D falling in stave_dff_1 and D rising in sg13g2_dfrbpq_1 (D rising in the kit's Liberty), the worse hold from D rising and D falling (D falling).
+The worse setup comes from D falling in stave_dff_1 and D rising in sg13g2_dfrbpq_1 (D rising in the kit's Liberty), the worse hold from D rising and D rising (D falling).
 
 ### stave_maj3_1 and mapped_maj3
 
@@ -254,11 +254,57 @@ The kit has no cell for (A&B)|(B&C)|(A&C), so mapped_maj3 is the function of sta
 
 Slowest input at the report's point: A of stave_maj3_1, A of mapped_maj3 (A in the kit's Liberty).
 
+## D kickback
+
+`python -m stave.char.kickback`, run by `make report` before this file is written, drives D of each flip-flop in two ways: from stave_inv_1, on its own extracted netlist, whose input is driven by a source with 40 ps slews, and through 10 kOhm from an ideal source with the same slews. CLK has 40 ps slews (ramps of 66.7 ps from rail to rail), Q is loaded with 1 fF and held pins are tied to a rail. One transient per flip-flop, corner and driver stores 0 with a fast clock pulse and then runs every event, each change of CLK or D followed by 1 ns without any other change, so that in the events of a CLK fall after D changed, D changes in the high phase 1 ns before the fall. Each figure is the largest departure of V(D) from the level it is driven to, in the window from the start of the clock ramp to the next change, signed positive above that level. D must lie within 0.1 % of VDD of its level at both ends of every window, and Q must hold the stored value. The target is at most 0.1 of VDD with stave_inv_1 driving D (STAVE architecture).
+
+### typ_1p20V_25C
+
+| Driver | Event | stave_dff_1 (mV) | sg13g2_dfrbpq_1 (mV) |
+|---|---|---|---|
+| stave_inv_1 | CLK rise, D held at 0 | -16.9 | +1.6 |
+| stave_inv_1 | CLK rise, D held at 1 | -29.9 | +3.0 |
+| stave_inv_1 | CLK fall, D held at 0 | -19.8 | -1.1 |
+| stave_inv_1 | CLK fall, D held at 1 | -26.3 | -2.9 |
+| stave_inv_1 | CLK fall after D rose in the high phase | -103.3 | +4.2 |
+| stave_inv_1 | CLK fall after D fell in the high phase | +52.6 | -4.4 |
+| 10 kOhm | CLK rise, D held at 0 | +135.9 | +12.6 |
+| 10 kOhm | CLK rise, D held at 1 | +114.7 | +13.3 |
+| 10 kOhm | CLK fall, D held at 0 | -104.4 | -10.0 |
+| 10 kOhm | CLK fall, D held at 1 | -120.4 | -13.7 |
+| 10 kOhm | CLK fall after D rose in the high phase | -486.6 | +22.1 |
+| 10 kOhm | CLK fall after D fell in the high phase | +293.8 | -40.5 |
+| stave_inv_1 | Worst, share of VDD (target 0.1 at most) | 0.086, met | 0.004 |
+
+Worst with stave_inv_1 driving D at typ_1p20V_25C (1.2 V): stave_dff_1 103.3 mV (CLK fall after D rose in the high phase); sg13g2_dfrbpq_1 4.4 mV (CLK fall after D fell in the high phase).
+
+### slow_1p08V_125C
+
+| Driver | Event | stave_dff_1 (mV) | sg13g2_dfrbpq_1 (mV) |
+|---|---|---|---|
+| stave_inv_1 | CLK rise, D held at 0 | -16.4 | +1.3 |
+| stave_inv_1 | CLK rise, D held at 1 | -27.5 | -2.5 |
+| stave_inv_1 | CLK fall, D held at 0 | -16.9 | -0.9 |
+| stave_inv_1 | CLK fall, D held at 1 | -21.8 | -2.2 |
+| stave_inv_1 | CLK fall after D rose in the high phase | -81.1 | +3.3 |
+| stave_inv_1 | CLK fall after D fell in the high phase | +43.4 | -3.5 |
+| 10 kOhm | CLK rise, D held at 0 | +92.5 | +8.5 |
+| 10 kOhm | CLK rise, D held at 1 | -79.8 | -9.4 |
+| 10 kOhm | CLK fall, D held at 0 | -78.8 | -6.3 |
+| 10 kOhm | CLK fall, D held at 1 | -82.7 | -8.8 |
+| 10 kOhm | CLK fall after D rose in the high phase | -292.8 | +13.2 |
+| 10 kOhm | CLK fall after D fell in the high phase | +194.8 | -24.6 |
+| stave_inv_1 | Worst, share of VDD (target 0.1 at most) | 0.075, met | 0.003 |
+
+Worst with stave_inv_1 driving D at slow_1p08V_125C (1.08 V): stave_dff_1 81.1 mV (CLK fall after D rose in the high phase); sg13g2_dfrbpq_1 3.5 mV (CLK fall after D fell in the high phase).
+
 ## Second simulations
 
-signoff's arcs check runs our own cells again, so `python -m stave.char.crosscheck`, run by `make report` before this file is written, runs only the kit's side again in decks of its own: sg13g2_inv_1 for the combinational kinds and sg13g2_dfrbpq_1 for the flip-flop's. Each kind is taken at one grid point of the kit cell's tables, where no interpolation stands between tables and deck: delay, slew, input capacitance and switching energy at 18.6 ps and 23.4 fF, clock to Q at 18.6 ps CLK slew and 1 fF, energy per clock edge at 18.6 ps and 1 fF, setup and hold at 18.6 ps D slew and 516.36 ps CLK slew, and pulse width at 18.6 ps CLK slew. FO4 comes from a chain in which every stage drives four copies of the cell, and leakage from a DC sweep of the input. The report is not written unless each figure lies within its tolerance of the tables.
+signoff's arcs check runs our own cells again, so `python -m stave.char.crosscheck`, run by `make report` before this file is written, runs only the kit's side again in decks of its own: sg13g2_inv_1 for the combinational kinds and sg13g2_dfrbpq_1 for the flip-flop's. Each kind is taken at one grid point of the kit cell's tables, where no interpolation stands between tables and deck: delay, slew, input capacitance and switching energy at 18.6 ps and 23.4 fF, clock to Q at 18.6 ps CLK slew and 1 fF, energy per clock edge at 18.6 ps and 1 fF, setup and hold at 96.6 ps D slew and 18.6 ps CLK slew, and pulse width at 18.6 ps CLK slew. FO4 comes from a chain in which every stage drives four copies of the cell, and leakage from a DC sweep of the input. The report is not written unless each figure lies within its tolerance of the tables.
 
-Each tolerance follows from the two methods. A delay, slew or clock to Q is measured within one largest time step of each deck, and a slew has two such crossings. Input charge and supply energy are integrated by the same trapezoidal rule that conserves a capacitor's charge at any step, so the tolerance is the change of the second deck's figure from its own fine step to the characteriser's step, and twice ngspice's relative tolerance of 1e-3. Leakage takes that relative tolerance and the absolute current tolerance of 1 pA for each current of both runs. FO4 adds to the chain's step the characteriser's step at the grid points around the settled slew and load, and the bilinear reading's error estimated from the curvature of the table. Setup, hold and pulse width are judged by two trials with the characteriser's own capture criterion: the constraint must work one bisection step and one time step above the table, and fail two bisection steps and one time step below it, because the characteriser keeps the last value that worked and its 20 ps trial step moves a boundary by less than one more bisection step. At every point the rise and fall of a figure given per edge lie more than twice the tolerance apart, so exchanged edges fail.
+Each tolerance follows from the two methods. A delay, slew or clock to Q is measured within one largest time step of each deck, and a slew has two such crossings. Input charge and supply energy are integrated by the same trapezoidal rule that conserves a capacitor's charge at any step, so the tolerance is the change of the second deck's figure from its own fine step to the characteriser's step, and twice ngspice's relative tolerance of 1e-3. Leakage takes that relative tolerance and the absolute current tolerance of 1 pA for each current of both runs. FO4 adds to the chain's step the characteriser's step at the grid points around the settled slew and load, and the bilinear reading's error estimated from the curvature of the table. Setup, hold and pulse width are judged by two trials with the characteriser's own criterion (Cells, section Setup and hold): the constraint must work one bisection step and one time step above the table, and fail two bisection steps and one time step below it, because the characteriser keeps the last value that worked and its 20 ps trial step moves a boundary by less than one more bisection step. At every point the rise and fall of a figure given per edge lie more than twice the tolerance apart, or for a constraint more than twice one bisection step and one time step, so exchanged edges fail.
+
+Our own stave_dff_1 is run again only between the grid points of its setup and hold tables, at 40 ps D and CLK slew, which signoff's arcs check does not reach. There a trial one bisection step and one time step above the bilinear reading must work, so that the reading is never optimistic by more than the bisection step.
 
 | Cell | Corner | Figure | Tables | Second simulation | Difference | Tolerance |
 |---|---|---|---|---|---|---|
@@ -274,12 +320,16 @@ Each tolerance follows from the two methods. A delay, slew or clock to Q is meas
 | sg13g2_dfrbpq_1 | typ_1p20V_25C | Clock to Q, output rising (ps) | 134.6 | 134.6 | -0.002 | ±2.4 |
 | sg13g2_dfrbpq_1 | typ_1p20V_25C | Clock to Q, output falling (ps) | 145.8 | 145.8 | -0.028 | ±2.4 |
 | sg13g2_dfrbpq_1 | typ_1p20V_25C | Energy per clock edge (fJ) | 14.62 | 14.6 | -0.0202 | ±0.102 |
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | Setup, D rising (ps) | 51.56 | fails at 43.78, works at 55.95 | within | -7.78 / +4.39 |
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | Setup, D falling (ps) | -6.044 | fails at -13.82, works at -1.655 | within | -7.78 / +4.39 |
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | Hold, D rising (ps) | -27.84 | fails at -35.62, works at -23.45 | within | -7.78 / +4.39 |
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | Hold, D falling (ps) | 29.76 | fails at 21.99, works at 34.15 | within | -7.78 / +4.39 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Setup, D rising (ps) | 204 | fails at 195.9, works at 208.6 | within | -8.15 / +4.57 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Setup, D falling (ps) | 182.6 | fails at 174.4, works at 187.1 | within | -8.15 / +4.57 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Hold, D rising (ps) | -53.88 | fails at -62.03, works at -49.3 | within | -8.15 / +4.58 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Hold, D falling (ps) | -68.18 | fails at -76.33, works at -63.6 | within | -8.15 / +4.57 |
 | sg13g2_dfrbpq_1 | typ_1p20V_25C | Minimum CLK pulse, high (ps) | 80.16 | fails at 76.58, works at 82.46 | within | -3.59 / +2.29 |
 | sg13g2_dfrbpq_1 | typ_1p20V_25C | Minimum CLK pulse, low (ps) | 133.2 | fails at 129.6, works at 135.5 | within | -3.59 / +2.29 |
+| stave_dff_1 | typ_1p20V_25C | Setup, D rising, 40 ps D and CLK slew (ps) | 37.13 | works at 41.57 | not optimistic | +4.44 |
+| stave_dff_1 | typ_1p20V_25C | Setup, D falling, 40 ps D and CLK slew (ps) | 43.58 | works at 48.02 | not optimistic | +4.44 |
+| stave_dff_1 | typ_1p20V_25C | Hold, D rising, 40 ps D and CLK slew (ps) | 32.74 | works at 37.18 | not optimistic | +4.44 |
+| stave_dff_1 | typ_1p20V_25C | Hold, D falling, 40 ps D and CLK slew (ps) | 17.14 | works at 21.58 | not optimistic | +4.44 |
 | sg13g2_inv_1 | slow_1p08V_125C | Delay, output rising (ps) | 124.4 | 124.5 | +0.017 | ±1.65 |
 | sg13g2_inv_1 | slow_1p08V_125C | Delay, output falling (ps) | 107.8 | 107.8 | +0.017 | ±1.65 |
 | sg13g2_inv_1 | slow_1p08V_125C | Slew, output rising (ps) | 156.4 | 156.4 | -0.001 | ±3.3 |
@@ -292,9 +342,13 @@ Each tolerance follows from the two methods. A delay, slew or clock to Q is meas
 | sg13g2_dfrbpq_1 | slow_1p08V_125C | Clock to Q, output rising (ps) | 213.3 | 213.2 | -0.106 | ±2.4 |
 | sg13g2_dfrbpq_1 | slow_1p08V_125C | Clock to Q, output falling (ps) | 234 | 233.8 | -0.157 | ±2.4 |
 | sg13g2_dfrbpq_1 | slow_1p08V_125C | Energy per clock edge (fJ) | 11.79 | 11.8 | +0.0104 | ±0.0376 |
-| sg13g2_dfrbpq_1 | slow_1p08V_125C | Setup, D rising (ps) | 105.8 | fails at 98, works at 110.2 | within | -7.78 / +4.39 |
-| sg13g2_dfrbpq_1 | slow_1p08V_125C | Setup, D falling (ps) | 24.45 | fails at 16.68, works at 28.84 | within | -7.78 / +4.39 |
-| sg13g2_dfrbpq_1 | slow_1p08V_125C | Hold, D rising (ps) | -65.12 | fails at -72.89, works at -60.73 | within | -7.78 / +4.39 |
-| sg13g2_dfrbpq_1 | slow_1p08V_125C | Hold, D falling (ps) | 16.21 | fails at 8.433, works at 20.6 | within | -7.78 / +4.39 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Setup, D rising (ps) | 322 | fails at 313.8, works at 326.6 | within | -8.15 / +4.57 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Setup, D falling (ps) | 282.7 | fails at 274.5, works at 287.2 | within | -8.15 / +4.57 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Hold, D rising (ps) | -57.45 | fails at -65.6, works at -52.88 | within | -8.15 / +4.58 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Hold, D falling (ps) | -75.33 | fails at -83.48, works at -70.75 | within | -8.15 / +4.57 |
 | sg13g2_dfrbpq_1 | slow_1p08V_125C | Minimum CLK pulse, high (ps) | 128 | fails at 124.4, works at 130.3 | within | -3.59 / +2.29 |
 | sg13g2_dfrbpq_1 | slow_1p08V_125C | Minimum CLK pulse, low (ps) | 214.6 | fails at 211, works at 216.9 | within | -3.59 / +2.29 |
+| stave_dff_1 | slow_1p08V_125C | Setup, D rising, 40 ps D and CLK slew (ps) | 66.78 | works at 71.22 | not optimistic | +4.44 |
+| stave_dff_1 | slow_1p08V_125C | Setup, D falling, 40 ps D and CLK slew (ps) | 70.5 | works at 74.94 | not optimistic | +4.44 |
+| stave_dff_1 | slow_1p08V_125C | Hold, D rising, 40 ps D and CLK slew (ps) | 45.78 | works at 50.21 | not optimistic | +4.44 |
+| stave_dff_1 | slow_1p08V_125C | Hold, D falling, 40 ps D and CLK slew (ps) | 31.47 | works at 35.91 | not optimistic | +4.44 |
