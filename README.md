@@ -70,19 +70,19 @@ signoff's faults check plants four faults in a copy of the project. aoi21_swap_a
 
 The abutment check lays every pair of row cells in every flip with three kit cells. With N row cells there are 2N^2 + 13N junctions, 189 for the seven library cells today, so CI lays all of them. From 13 cells on the count passes 500, and CI then lays a fixed sample of 500 (signoff's seed 0) while a release run lays up to 5,000. The 29 row-cell variants give 2,059 junctions, of which CI lays a fixed sample of 500 (seed 0).
 
-.ci/run prints the time of every stage of `make check` beside its line of the budget (STAVE architecture, section Budgets), with scripts/budget.py. One CI run of .ci/run on a clean clone of 08fed08, limited to two cores with `taskset -c 0,1`, with an empty environment and HOME=/nonexistent, took 975 s:
+.ci/run prints the time of every stage of `make check` beside its line of the budget (STAVE architecture, section Budgets), with scripts/budget.py. One CI run of .ci/run on a clean clone of d8d0a33, limited to two cores with `taskset -c 0,1`, with an empty environment and HOME=/nonexistent, took 1372 s:
 
 | Budget line | Stages | Seconds | Budget (s) |
 |---|---|---|---|
-| installs, venv, pytest, variants, GDS, LEF and extraction | install 2, venv 13, GDS and LEF 1, pytest 104, `make variants` 35, `signoff extract` 3 | 158 | 300 |
-| characterisation | char 304, Liberty 1 | 305 | 960 |
-| second simulations and the kit report | crosscheck 47, report 2 | 49 | 120 |
-| both blocks and the block check | `make block` 39, block check 1, kit block 52 | 92 | 240 |
-| `signoff run`, whole | 260 | 260 | 1320 |
-| route comparison | 108 | 108 | 150 |
-| Monte Carlo report and threshold study | 1 | 1 | 30 |
+| installs, venv, pytest, variants, GDS, LEF and extraction | install 2, venv 15, GDS and LEF 2, pytest 113, `make variants` 30, `signoff extract` 3 | 165 | 300 |
+| characterisation | char 608, Liberty 1 | 609 | 960 |
+| second simulations, D kickback and the kit report | crosscheck 97, kickback 12, report 2 | 111 | 120 |
+| both blocks and the block check | `make block` 41, block check 2, kit block 52 | 95 | 240 |
+| `signoff run`, whole | 284 | 284 | 1320 |
+| route comparison | 105 | 105 | 150 |
+| Monte Carlo report and threshold study | 0 | 0 | 30 |
 
-Inside the sign-off the checks overlap: spec, with the 400 Monte Carlo runs of the voter, took 189 s, the four planted faults 70 s, arcs 67 s and routed 27 s. The run left the working tree unchanged. The same work runs at different speeds on this machine: characterisation took 304 s here against 330 s and 416 s in two earlier CI runs of the same decks, so it met its target of 360 s on two cores in two of the three.
+Inside the sign-off the checks overlap: spec, with the 400 Monte Carlo runs of the voter, took 199 s, the four planted faults 84 s and arcs 68 s. The run left the working tree unchanged. Characterisation grew from 304 s in the CI run of 08fed08 to 608 s, because setup and hold of stave_dff_1 now take a settled trial and 8 bisection steps at each of 49 points of each table instead of 16 (Cells, section Setup and hold). It is now over the target of 360 s on two cores that the repair making room for step 6 set, and the whole CI over its 1300 s, both listed as library:target:ci_time, while every stage stays within its budget line. The second simulations took 97 s against 47 s, for the settled trials of the kit's flip-flop and the off-grid trials of our own.
 
 ## Routed block
 
