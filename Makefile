@@ -57,6 +57,7 @@ report: tools
 	rm -rf build/crosscheck
 	$(call timed,crosscheck,$(PYTHON) -m stave.char.crosscheck --char build/char --netlists build/extracted --out build/crosscheck --jobs $(JOBS))
 	$(call timed,kickback,rm -rf build/kickback && $(PYTHON) -m stave.char.kickback --netlists build/extracted --out build/kickback --jobs $(JOBS))
+	$(call timed,setup_hold,rm -rf build/setup_hold && $(PYTHON) -m stave.char.setup_hold --netlists build/extracted --liberty build/lib --out build/setup_hold --report reports/setup_hold.md --jobs $(JOBS))
 	$(call timed,report,$(PYTHON) -m stave.char.report --char build/char --crosscheck build/crosscheck/rows.json --out reports/kit_compare.md)
 
 # The central block through OpenROAD-flow-scripts, each variant in its own run folder.

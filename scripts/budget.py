@@ -9,7 +9,7 @@ BUDGET = [
     ("installs, venv, pytest, variants, GDS, LEF and extraction", 5.0,
      ["install", "venv", "gds", "lef", "pytest", "variants", "extract"]),
     ("characterisation of our cells and of the kit's comparison cells", 16.0, ["char", "lib"]),
-    ("second simulations of the kit's figures and FO4, and the kit report", 2.0, ["crosscheck", "kickback", "report"]),
+    ("second simulations of the kit's figures and FO4, and the kit report", 2.0, ["crosscheck", "kickback", "setup_hold", "report"]),
     ("both blocks through ORFS, and the block check", 4.0, ["block", "block_check", "block_kit"]),
     ("signoff run, whole", 22.0, ["signoff"]),
     ("route comparison", 2.5, ["route_compare"]),

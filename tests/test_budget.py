@@ -13,7 +13,8 @@ budget = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(budget)
 
 LOG = ROOT / "tests/cases/budget/ci.log"
-TEXT = LOG.read_text()
+# The log predates the setup_hold stage of make report, so the stage is timed in here, with the time of a local run.
+TEXT = LOG.read_text().replace("=== report: 2 s\n", "=== setup_hold: 132 s\n=== report: 2 s\n")
 
 
 def rows(text=TEXT):

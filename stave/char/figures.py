@@ -286,6 +286,20 @@ def state_greatest(pin, held, wanted, where):
     return found
 
 
+def setup_hold_tables(library, pin, clock, where):
+    """({"setup": {edge: table}, "hold": {...}}, [the slew axis of each table]) of a data pin's rising-edge checks."""
+    constraints, axes = {}, []
+    for kind in ("setup", "hold"):
+        timing = one_timing(pin, clock, f"{kind}_rising", f"{where} {kind}")
+        constraints[kind] = {}
+        for edge_name in ("rise", "fall"):
+            named = f"{where} {kind} {edge_name}_constraint"
+            axes.append(constraint_axis(library, only(timing, f"{edge_name}_constraint"), named))
+            constraints[kind][edge_name] = shaped(numbers(timing, f"{edge_name}_constraint", named), len(axes[-1]),
+                                                  len(axes[-1]), named)
+    return constraints, axes
+
+
 def from_liberty_flop(library, name, corner, held):
     """CellData of a kit flip-flop from a Liberty already parsed by liberty-parser, with the held pins left out.
 
@@ -346,15 +360,7 @@ def from_liberty_flop(library, name, corner, held):
     arc = Arc(clock, unquoted(edge["timing_sense"]), **found)
 
     # Setup, hold and pulse width
-    constraints, axes = {}, []
-    for kind in ("setup", "hold"):
-        where = f"{name} {kind} of {data}"
-        timing = one_timing(pins[data], clock, f"{kind}_rising", where)
-        constraints[kind] = {}
-        for edge_name in ("rise", "fall"):
-            axes.append(constraint_axis(library, only(timing, f"{edge_name}_constraint"), where))
-            constraints[kind][edge_name] = shaped(numbers(timing, f"{edge_name}_constraint", where), len(axes[-1]),
-                                                  len(axes[-1]), f"{where} {edge_name}_constraint")
+    constraints, axes = setup_hold_tables(library, pins[data], clock, f"{name} {data}")
     where = f"{name} pulse width of {clock}"
     timing = one_timing(pins[clock], clock, "min_pulse_width", where)
     widths = {}
