@@ -124,7 +124,7 @@ Each row holds six diffusion strips, broken where the device width changes. The 
 
 The cell takes 21 sites (38.1 um2), against 27 sites (49.0 um2) for sg13g2_dfrbpq_1. The kit has no flip-flop without a reset, so reports/kit_compare.md sets the cell beside sg13g2_dfrbpq_1 with RESET_B held high, both characterised by our decks, and most of the width saving comes from having no reset devices. At the typical corner, 40 ps CLK slew and 10 fF, clock to Q is 142.0 ps rising and 139.5 ps falling, against 169.5 ps and 176.5 ps for the kit's cell, so the worst edge takes 0.80 of the kit's (0.79 at the slow corner), within the architecture's target of 0.9. The same design costs elsewhere:
 
-* Setup is 43.6 ps against 171.0 ps and hold 32.7 ps against -25.4 ps at 40 ps slews at the typical corner, the worse D edge of each, both flip-flops by the criterion of section Setup and hold (reports/kit_compare.md, from the characterisation of the CI run in STAVE, section Sign-off). With no input inverter, D reaches the master node one stage sooner, and it must stay until both halves of the master gate have closed, one and two clock inverter delays after the edge. The routed block's worst hold slack at the slow corner is therefore smaller than on kit registers (STAVE, section Routed block).
+* Setup is 42.3 ps against 169.3 ps and hold 32.4 ps against -27.8 ps at 40 ps slews at the typical corner, the worse D edge of each, both flip-flops by the criterion of section Setup and hold (reports/kit_compare.md, from the characterisation of the CI run in STAVE, section Sign-off). With no input inverter, D reaches the master node one stage sooner, and it must stay until both halves of the master gate have closed, one and two clock inverter delays after the edge. The routed block's worst hold slack at the slow corner is therefore smaller than on kit registers (STAVE, section Routed block).
 * D drives the master node through the open gate, so each clock edge moves the net that drives D. With stave_inv_1 driving D, the worst move is a CLK fall after D changed in the high phase, 0.086 of VDD at the typical corner and 0.075 at the slow one, within the architecture's 0.1 of VDD, against 0.004 for the kit's cell, whose D enters through an inverter (reports/kit_compare.md, section D kickback).
 * D presents 5.7 fF against 2.0 fF, because its source charges the master node through the open gate. CLK presents 6.4 fF against 3.3 fF, because both clock inverters have two fingers.
 * The energy per clock edge is 1.39 of the kit's, from the same clock inverters. Leakage is 0.86 of the kit's.
@@ -134,7 +134,7 @@ f sets the fingers of the output inverter, 1 (21 sites) or 2 (22 sites). The clo
 Setup and hold
 ~~~~~~~~~~~~~~
 
-Setup and hold of every flip-flop, ours and the kit's in the comparison, are the offsets of D from the clock edge at which clock to Q has grown by 10 % over its settled value, with Q at the new value (setup) or the old one (hold). Both offsets and clock to Q are taken at half swing, with Q loaded by 1 fF. At each point of the table the deck first runs a settled trial, with the whole D ramp 0.5 ns clear of the whole clock ramp, and then bisects the offset in 8 steps. A trial works when Q ends within 0.1 of VDD of the value expected and crossed half swing no later than 1.1 times the settled clock to Q after the clock's half swing. A trial judged by capture alone would pass where Q arrives late, and a path timed with such a setup is shorter than it is. Minimum pulse width is still judged by capture. The tables run over the seven slews of the delay tables, four of them below 0.5 ns, where the figures bend most, so that a bilinear reading between points stays close to a simulation there (reports/kit_compare.md, section Second simulations).
+Setup and hold of every flip-flop, ours and the kit's in the comparison, are the offsets of D from the clock edge at which clock to Q has grown by 10 % over its settled value, with Q at the new value (setup) or the old one (hold). Both offsets and clock to Q are taken at half swing, with Q loaded by 1 fF. At each point of the table the deck first runs a settled trial, with the whole D ramp 0.5 ns clear of the whole clock ramp, and then bisects the offset until its bracket is 1 ps wide or less. Neither the clock ramp nor the D ramp under test starts until 0.5 ns after the storing pulse, or in a hold trial until D has stood 2 ns at the level that the hold keeps, which the kit's flip-flop needs at the slow corner, and each trial judges Q 0.5 ns after the later of its two ramps. Near the 10 % line clock to Q moves only about 0.2 ps per ps of offset, so ngspice runs these trials with a truncation-error tolerance (trtol) of 0.005 under a largest step of 20 ps, which shrinks the step wherever the cell switches. A trial works when Q ends within 0.1 of VDD of the value expected and crossed half swing no later than 1.1 times the settled clock to Q after the clock's half swing. A trial judged by capture alone would pass where Q arrives late, and a path timed with such a setup is shorter than it is. Minimum pulse width is still judged by capture. The tables run over the seven slews of the delay tables, four of them below 0.5 ns, where the figures bend most, so that a bilinear reading between points stays close to a simulation there (reports/kit_compare.md, section Second simulations). reports/setup_hold.md searches eight points of stave_dff_1 again by the same criterion in decks of its own, at a fixed step of 2 ps checked at 1 ps, and pytest holds the committed Liberty within 5 % or 2 ps of it.
 
 Planned cells
 -------------

@@ -145,20 +145,35 @@ def test_setup_log_gives_a_boundary_and_a_settled_clock_to_q_per_point():
     assert len(found) == 49
     for entry in found:
         assert entry["low"] < entry["failed_ns"] < entry["value_ns"] < entry["high"] < entry["settle"]
-        assert entry["value_ns"] - entry["failed_ns"] == pytest.approx((entry["high"] - entry["low"]) / 2 ** deck.STEPS)
+        assert entry["value_ns"] - entry["failed_ns"] == pytest.approx((entry["high"] - entry["low"]) / 2 ** entry["steps"])
+        assert entry["value_ns"] - entry["failed_ns"] <= deck.RESOLUTION_NS
         assert 0.05 < entry["settled_clock_q_ns"] < 0.5
+
+
+def test_every_setup_and_hold_bracket_closes_to_the_resolution_in_the_fewest_steps():
+    for kind in deck.CONSTRAINTS:
+        for data in deck.CONSTRAINT_SLEWS_NS:
+            for clock in deck.CONSTRAINT_SLEWS_NS:
+                ramps = deck.ramp(clock), deck.ramp(data)
+                low, high = deck.bracket(kind, *ramps)
+                steps = deck.bisections(kind, *ramps)
+                assert (high - low) / 2 ** steps <= deck.RESOLUTION_NS < (high - low) / 2 ** (steps - 1)
+    assert deck.bisections("pulse", 0.05, deck.FAST_NS) == deck.STEPS
 
 
 def test_setup_log_garbled_missing_or_short_fails():
     points = bisection_points()
     lines = log_lines("setup_rise.log")
-    assert len(lines) == 49 * (deck.STEPS + 1)
+    assert len(lines) == sum(entry["steps"] + 1 for entry in points)
     with pytest.raises(run.CharError, match="is not a number"):
         run.parse_bisection(log(damaged(lines, 9, lambda line: line + "x")), WHERE, 1.2, points, "setup")
     with pytest.raises(run.CharError, match="no result for point 30"):
         run.parse_bisection(log(lines[:30] + lines[31:]), WHERE, 1.2, points, "setup")
-    with pytest.raises(run.CharError, match="expected 4 figures, read 3"):
+    with pytest.raises(run.CharError, match="expected 5 figures, read 4"):
         run.parse_bisection(log(damaged(lines, 40, lambda line: line.rsplit(" ", 1)[0])), WHERE, 1.2, points, "setup")
+    with pytest.raises(run.CharError, match="clock edge at"):
+        run.parse_bisection(log(damaged(lines, 40, lambda line: line.rsplit(" ", 1)[0] + " 9.9E-09")), WHERE, 1.2,
+                            points, "setup")
 
 
 def test_a_setup_log_read_as_a_pulse_log_fails():
@@ -181,12 +196,21 @@ def test_leakage_log_reads_every_state_and_its_q():
 
 # BISECTION
 
+EDGE_NS = 1.0
+
+
+def at_edge(offset):
+    """Clock edge of a stand-in trial, in ns: 1 ns whatever the offset."""
+    return EDGE_NS
+
+
 def trials(verdicts, low=-0.4, high=0.4, expect=1.2, miss=0.0, crossing=1.1e-9):
     """Trials that follow the bisection, Q at the check being expect when captured and miss otherwise."""
     found = []
     for captured in verdicts:
         middle = (low + high) / 2
-        found.append((middle * 1e-9, 1.2 - expect, expect if captured else miss, crossing if captured else -1))
+        found.append((middle * 1e-9, 1.2 - expect, expect if captured else miss, crossing if captured else -1,
+                      EDGE_NS * 1e-9))
         low, high = (low, middle) if captured else (middle, high)
     return found
 
@@ -205,8 +229,8 @@ def test_bisection_keeps_the_last_capture_and_the_last_failure():
 ])
 def test_capture_just_inside_and_just_past_the_limit(expect, level, captured):
     # the first trial decides; the second goes the other way so that the bracket holds a boundary
-    first = (0.0, 1.2 - expect, level, 1e-9)
-    second = ((-0.2 if captured else 0.2) * 1e-9, 1.2 - expect, (1.2 - expect) if captured else expect, 1e-9)
+    first = (0.0, 1.2 - expect, level, 1e-9, 1e-9)
+    second = ((-0.2 if captured else 0.2) * 1e-9, 1.2 - expect, (1.2 - expect) if captured else expect, 1e-9, 1e-9)
     works, fails, settled = run.replay([first, second], -0.4, 0.4, round(1 - expect / 1.2), round(expect / 1.2), 1.2,
                                        WHERE, "p")
     assert (works, fails, settled) == ((0.0, -0.2, None) if captured else (0.2, 0.0, None))
@@ -217,35 +241,59 @@ def test_capture_just_inside_and_just_past_the_limit(expect, level, captured):
 
 def pushed(first_delay_ps):
     """The settled trial, then a first trial at 0 ns whose clock to Q is first_delay_ps."""
-    return [(0.9e-9, 0.0, 1.2, 1.1e-9), (0.0, 0.0, 1.2, (1.0 + first_delay_ps * 1e-3) * 1e-9)]
+    return [(0.9e-9, 0.0, 1.2, 1.1e-9, 1e-9), (0.0, 0.0, 1.2, (1.0 + first_delay_ps * 1e-3) * 1e-9, 1e-9)]
 
 
 @pytest.mark.parametrize("delay_ps, works", [(109.999, True), (110.001, False)])
 def test_a_trial_works_up_to_a_tenth_more_clock_to_q_than_the_settled_one(delay_ps, works):
     settled, first = pushed(delay_ps)[:2]
     # the second trial goes the other way, so that the bracket holds a boundary
-    second = (-0.2e-9, 0.0, 0.0, -1.0) if works else (0.2e-9, 0.0, 1.2, 1.1e-9)
-    found = run.replay([settled, first, second], -0.4, 0.4, 0, 1, 1.2, WHERE, "p", settle=0.9, edge=1.0)
+    second = (-0.2e-9, 0.0, 0.0, -1.0, 1e-9) if works else (0.2e-9, 0.0, 1.2, 1.1e-9, 1e-9)
+    found = run.replay([settled, first, second], -0.4, 0.4, 0, 1, 1.2, WHERE, "p", settle=0.9, edge=at_edge)
     assert found[:2] == ((0.0, -0.2) if works else (0.2, 0.0))
     assert found[2] == pytest.approx(0.1)
 
 
+def test_clock_to_q_is_taken_from_each_trial_s_own_clock_edge():
+    # the settled trial's edge at 2 ns with Q at 2.1 ns, the first trial's at 1 ns with Q at 1.105 ns: 105 ps works
+    def edge(offset):
+        return 2.0 if offset > 0.5 else 1.0
+    settled = (0.9e-9, 0.0, 1.2, 2.1e-9, 2e-9)
+    first = (0.0, 0.0, 1.2, 1.105e-9, 1e-9)
+    second = (-0.2e-9, 0.0, 0.0, -1.0, 1e-9)
+    assert run.replay([settled, first, second], -0.4, 0.4, 0, 1, 1.2, WHERE, "p", settle=0.9, edge=edge) == \
+        pytest.approx((0.0, -0.2, 0.1))
+    with pytest.raises(run.CharError, match="clock edge at 1 ns in the trial at 0.9 ns, not 2 ns"):
+        run.replay([(0.9e-9, 0.0, 1.2, 2.1e-9, 1e-9), first, second], -0.4, 0.4, 0, 1, 1.2, WHERE, "p", settle=0.9,
+                   edge=edge)
+
+
+@pytest.mark.parametrize("over, works", [(0.9, True), (1.1, False)])
+def test_a_clock_to_q_over_the_line_by_less_than_a_tie_works(over, works):
+    # ngspice reads echoed figures a few last bits away from Python, so both judge with deck.TIE_S of slack
+    settled = (0.9e-9, 0.0, 1.2, 1.1e-9, 1e-9)
+    first = (0.0, 0.0, 1.2, 1e-9 + 1.1 * 0.1e-9 + over * deck.TIE_S, 1e-9)
+    second = (-0.2e-9, 0.0, 0.0, -1.0, 1e-9) if works else (0.2e-9, 0.0, 1.2, 1.1e-9, 1e-9)
+    found = run.replay([settled, first, second], -0.4, 0.4, 0, 1, 1.2, WHERE, "p", settle=0.9, edge=at_edge)
+    assert found[:2] == ((0.0, -0.2) if works else (0.2, 0.0))
+
+
 def test_a_capture_without_a_crossing_does_not_work():
     found = pushed(100)
-    found[1] = (*found[1][:3], -1.0)
+    found[1] = (*found[1][:3], -1.0, 1e-9)
     with pytest.raises(run.CharError, match="never took 1 in time"):
-        run.replay(found[:2], -0.4, 0.4, 0, 1, 1.2, WHERE, "p", settle=0.9, edge=1.0)
+        run.replay(found[:2], -0.4, 0.4, 0, 1, 1.2, WHERE, "p", settle=0.9, edge=at_edge)
 
 
 def test_a_settled_trial_that_does_not_capture_or_stands_elsewhere_fails():
     found = pushed(100)
-    found[0] = (0.9e-9, 0.0, 0.0, -1.0)
+    found[0] = (0.9e-9, 0.0, 0.0, -1.0, 1e-9)
     with pytest.raises(run.CharError, match="did not take 1 in the settled trial"):
-        run.replay(found, -0.4, 0.4, 0, 1, 1.2, WHERE, "p", settle=0.9, edge=1.0)
+        run.replay(found, -0.4, 0.4, 0, 1, 1.2, WHERE, "p", settle=0.9, edge=at_edge)
     found = pushed(100)
     found[0] = (0.8e-9, *found[0][1:])
     with pytest.raises(run.CharError, match="settled trial at 0.8 ns, not 0.9 ns"):
-        run.replay(found, -0.4, 0.4, 0, 1, 1.2, WHERE, "p", settle=0.9, edge=1.0)
+        run.replay(found, -0.4, 0.4, 0, 1, 1.2, WHERE, "p", settle=0.9, edge=at_edge)
 
 
 def test_every_setup_and_hold_point_settles_clear_of_both_ramps_and_beyond_its_bracket():
@@ -257,6 +305,27 @@ def test_every_setup_and_hold_point_settles_clear_of_both_ramps_and_beyond_its_b
                 assert settle - (clock_ramp + data_ramp) / 2 >= deck.SETTLE_NS - 1e-12
                 assert settle > high > low
     assert deck.search("pulse", 0.05, deck.FAST_NS)[2] is None
+
+
+@pytest.mark.parametrize("kind", deck.CONSTRAINTS)
+@pytest.mark.parametrize("data, clock", [(0.0186, 0.0186), (2.5074, 0.0186), (0.0186, 2.5074), (2.5074, 2.5074)])
+def test_every_trial_meets_a_settled_cell_and_checks_q_after_both_ramps(kind, data, clock):
+    clock_ramp, data_ramp = deck.ramp(clock), deck.ramp(data)
+    low, high, settle = deck.search(kind, clock_ramp, data_ramp)
+    pulse_end = deck.INIT_RISE_NS + 2 * deck.FAST_NS + deck.INIT_HIGH_NS
+    kept = deck.BEGIN_NS + deck.FAST_NS  # the end of the hold's step of D to the level that it keeps
+    ready = max(pulse_end, kept) + deck.SETTLE_NS if kind == "setup" else kept + deck.KEPT_NS
+    data_ready = ready
+    for offset in (low, (low + high) / 2, high, settle):
+        edge, check, stop, step = deck.trial_times(kind, clock_ramp, data_ramp, offset)
+        clock_start, clock_end = edge - clock_ramp / 2, edge + clock_ramp / 2
+        middle = edge - offset if kind == "setup" else edge + offset
+        data_start, data_end = middle - data_ramp / 2, middle + data_ramp / 2
+        assert clock_start >= ready - 1e-12 and data_start >= data_ready - 1e-12
+        # no later than the rules ask: one of the two ramps starts as soon as it may
+        assert min(clock_start - ready, data_start - data_ready) == pytest.approx(0.0, abs=1e-12)
+        assert check == pytest.approx(max(clock_end, data_end) + deck.CAPTURE_NS)
+        assert (step, stop) == pytest.approx((deck.CONSTRAINT_STEP_NS, check + 10 * deck.CONSTRAINT_STEP_NS))
 
 
 def test_bracket_without_a_boundary_fails():

@@ -393,7 +393,7 @@ def test_a_setup_or_hold_trial_moves_d_by_its_value_from_the_counted_edge(flop, 
     assert levels[-1] == pytest.approx(1.2 * (expect if kind == "setup" else 1 - expect))
     assert times[-1] - times[-2] == pytest.approx(ramp, abs=0.001)
     assert (before, expected) == ((1 - expect, expect) if kind == "setup" else (1 - expect, expect))
-    check = f"at={counted + trial.judged_after()}n"
+    check = f"at={counted + trial.judged_after(0.05)}n"
     assert any(line.startswith("meas tran after find v(q)") and line.endswith(check) for line in lines)
 
 

@@ -315,9 +315,6 @@ def test_halving_the_time_step_moves_no_point_by_more_than_a_tenth_of_its_allowa
         assert row[8] == "within a tenth", row
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss (library:target:dff_constraints): the committed Liberty of stave_dff_1 misses "
-                          "5 % or 2 ps at points of reports/setup_hold.md")
 def test_the_committed_liberty_lies_within_its_allowance_of_the_simulation_at_every_point():
     # the middle of the last bracket may lie a sixteenth of the allowance from the trial that decided
     missed = [row for row in report_rows() if row[9] != "held" or abs(row[7] - row[5]) > row[6] * (1 + 1 / 16)]

@@ -602,16 +602,20 @@ class Trial:
     def bisection_step(self):
         """The characteriser's last bisection step at this point, in ns."""
         low, high = deck.bracket(self.kind, *self.ramp_lengths())
-        return (high - low) / 2 ** deck.STEPS
+        return (high - low) / 2 ** deck.bisections(self.kind, *self.ramp_lengths())
 
     def settle_offset(self):
         """The characteriser's offset of the settled trial at this point, in ns; None for a pulse."""
         return deck.search(self.kind, *self.ramp_lengths())[2]
 
-    def judged_after(self):
-        """Time from the counted clock edge to the check of Q, as the characteriser sets it, in ns."""
-        low, high, settle = deck.search(self.kind, *self.ramp_lengths())
-        edge, check, _, _ = deck.trial_times(self.kind, *self.ramp_lengths(), low, high if settle is None else settle)
+    def judged_after(self, value):
+        """Time from the counted clock edge to the check of Q in a trial at value ns, as the characteriser sets it,
+        in ns."""
+        if self.kind == "pulse":
+            high = deck.search(self.kind, *self.ramp_lengths())[1]
+            edge, check, _, _ = deck.pulse_times(self.ramp_lengths()[0], high)
+        else:
+            edge, check, _, _ = deck.trial_times(self.kind, *self.ramp_lengths(), value)
         return check - edge
 
 
@@ -619,7 +623,7 @@ def trial_deck(flop, corner, trial, value, data):
     """One trial at lead, lag or width value ns; data is the level that a pulse trial stores."""
     clock_ramp, data_ramp = trial.ramp_lengths()
     counted = FIRST_EDGE_NS + HIGH_NS + LOW_NS
-    check = counted + trial.judged_after()
+    check = counted + trial.judged_after(value)
     if trial.kind == "setup":
         old = 0 if trial.edge == "rise" else 1
         before, expect = old, 1 - old
@@ -681,7 +685,7 @@ def bracket_row(row, step, works):
     fail two bisection steps and one time step below it.
 
     The characteriser keeps the last value that worked, so its boundary lies within one bisection step below the
-    table, and its 20 ps trial step moved boundaries by less than one more such step against finer steps. works(value)
+    table, and its time step moved boundaries by less than one more such step against a fixed 2 ps step. works(value)
     runs a trial.
     """
     row.taken = row.table + step + FLOP_STEP_NS

@@ -1,4 +1,6 @@
 """ngspice decks for one arc or for the leakage of one cell at one corner."""
+import math
+
 from .logic import states
 
 # The kit's own table axes
@@ -186,6 +188,9 @@ CAPTURED = 0.1
 CAPTURE_NS = 0.5
 PUSH_OUT = 0.1
 STEPS = 8
+# Clock to Q on the PUSH_OUT line to echo's six digits works: ngspice reads the echoed figures into numbers that
+# differ from Python's in the last bits, so a tie went one way in the deck and the other in the replay.
+TIE_S = 1e-16
 
 # The quiescent state is reached by a long transient with gear integration, whose end point matches an
 # operating point to the last digit; trapezoidal steps ring at the pA level and a plain op cannot pick a state.
@@ -407,9 +412,23 @@ CLOCK_SHARE = 0.05
 PULSE_MARGIN_NS = 0.3
 
 
-# Largest step of a trial. The edges are PWL corners, which ngspice steps onto, so a finer step moved no
-# boundary by more than one bisection step in a comparison down to 5 ps.
+# Largest step of a pulse trial and of the quiet deck
 TRIAL_STEP_NS = 0.02
+
+# Largest step, truncation-error tolerance and bisection width of a setup or hold trial. Near the 10 % line clock
+# to Q moves only about 0.2 ps per ps of offset, so a boundary hangs on clock to Q to a fraction of a picosecond.
+# At ngspice's default trtol of 7 the 20 ps largest step set the accuracy (trtol 1 left the settled clock to Q where
+# it was), and boundaries of stave_dff_1 moved by up to 107 ps against a fixed 2 ps step. At trtol 0.005 the steps
+# shrink wherever the cell switches; a 50 ps largest step left a hold with a slow clock 2.6 ps short.
+CONSTRAINT_STEP_NS = 0.02
+TRUNCATION = 0.005
+RESOLUTION_NS = 0.001
+
+# Neither ramp of a setup trial starts before READY_NS, SETTLE_NS after the storing pulse. Neither ramp of a hold
+# trial starts before D has stood KEPT_NS at the level that the hold keeps: after 0.5 ns the kit's flip-flop at the
+# slow corner held 1.8 ps less hold than after 1.5 ns and 2.7 ps less than after 3 ns.
+READY_NS = BEGIN_NS + FAST_NS + SETTLE_NS
+KEPT_NS = 2.0
 
 
 def constraint_points(kind, slews=CONSTRAINT_SLEWS_NS):
@@ -430,35 +449,62 @@ def search(kind, clock_ramp, data_ramp):
     return low, high, max(high, (clock_ramp + data_ramp) / 2) + SETTLE_NS
 
 
-def trials_per_point(kind, steps=STEPS):
+def bisections(kind, clock_ramp, data_ramp):
+    """Bisection steps of a point: STEPS for a pulse, and for a setup or hold as many as close its bracket to
+    RESOLUTION_NS."""
+    if kind == "pulse":
+        return STEPS
+    low, high = bracket(kind, clock_ramp, data_ramp)
+    return math.ceil(math.log2((high - low) / RESOLUTION_NS))
+
+
+def trials_per_point(kind, steps):
     return steps if kind == "pulse" else steps + 1
 
 
-def trial_times(kind, clock_ramp, data_ramp, low, high):
-    """Clock edge, check time, stop and largest step of one point's trials, in ns; high is the farthest offset."""
-    if kind == "pulse":
-        edge = BEGIN_NS + FAST_NS + SETTLE_NS + clock_ramp / 2
-        check = edge + high + clock_ramp / 2 + CAPTURE_NS
-        step = TRIAL_STEP_NS
+def pulse_times(clock_ramp, high):
+    """Clock edge, check time, stop and largest step of a pulse point's trials, in ns; high is the widest pulse."""
+    edge = BEGIN_NS + FAST_NS + SETTLE_NS + clock_ramp / 2
+    check = edge + high + clock_ramp / 2 + CAPTURE_NS
+    return edge, check, check + 10 * TRIAL_STEP_NS, TRIAL_STEP_NS
+
+
+def trial_times(kind, clock_ramp, data_ramp, offset):
+    """Clock edge, check time, stop and largest step of one setup or hold trial at offset, in ns.
+
+    Neither the clock ramp nor the D ramp under test starts before READY_NS, or for a hold before KEPT_NS after D
+    has stepped to the level that it keeps, and Q is checked CAPTURE_NS after the later of the two ramps.
+    """
+    if kind == "setup":
+        edge = READY_NS + max(clock_ramp / 2, offset + data_ramp / 2)
+        check = edge + max(clock_ramp / 2, data_ramp / 2 - offset) + CAPTURE_NS
+    elif kind == "hold":
+        edge = BEGIN_NS + FAST_NS + KEPT_NS + max(clock_ramp / 2, data_ramp / 2 - offset)
+        check = edge + max(clock_ramp / 2, offset + data_ramp / 2) + CAPTURE_NS
     else:
-        reach = max(high, -low) + data_ramp / 2
-        edge = BEGIN_NS + FAST_NS + LEAD_NS + max(reach, clock_ramp / 2)
-        check = edge + max(clock_ramp / 2, reach) + CAPTURE_NS
-        step = TRIAL_STEP_NS
-    return edge, check, check + 10 * step, step
+        raise ValueError(f"{kind} is not setup or hold")
+    return edge, check, check + 10 * CONSTRAINT_STEP_NS, CONSTRAINT_STEP_NS
 
 
-def constraint(cell, corner, kind, edge, slews=CONSTRAINT_SLEWS_NS, steps=STEPS):
+def greater(first, second):
+    """max() in the control language, which has abs but no max."""
+    return f"(({first}) + ({second}) + abs(({first}) - ({second}))) / 2"
+
+
+def constraint(cell, corner, kind, edge, slews=CONSTRAINT_SLEWS_NS):
     """One deck that bisects a setup or hold (edge: the data edge) or a pulse width (edge: high or low).
 
-    Each trial echoes its offset, Q before and after, and the time at which Q crossed half VDD towards the level
-    expected (-1 when it did not); the verdicts and the result are drawn in Python from those lines, and the deck's
-    own choice of the next offset is checked against them. A setup or hold point starts with its settled trial.
+    Each trial echoes its offset, Q before and after, the time at which Q crossed half VDD towards the level
+    expected (-1 when it did not) and the clock edge's half swing; the verdicts and the result are drawn in Python
+    from those lines, and the deck's own choice of the next offset is checked against them. A setup or hold point
+    starts with its settled trial, and each of its trials takes its own times (trial_times()).
     """
     clock, data, output = cell.flop.clock.lower(), cell.flop.data.lower(), cell.output.lower()
     vdd = corner.vdd
     points = constraint_points(kind, slews)
     lines = flop_header(cell, corner, f"{cell.name} {kind} {edge} at {corner.name}")
+    if kind in CONSTRAINTS:
+        lines.append(f".option trtol={TRUNCATION}")
     lines += [
         f"v{clock} {clock} 0 pwl(0 0 1n 0)",
         f"v{data} {data} 0 pwl(0 0 1n 0)",
@@ -468,14 +514,19 @@ def constraint(cell, corner, kind, edge, slews=CONSTRAINT_SLEWS_NS, steps=STEPS)
         "set numdgt=10",
     ]
 
-    # Per point: bracket, ramps, times, and the levels of Q before the trial and after a capture
+    # Per point: bracket, ramps, trials, and the levels of Q before the trial and after a capture
     columns = {name: [] for name in ("lows", "highs", "settles", "cramps", "dramps", "edges", "checks", "stops",
-                                     "steps", "befores", "expects", "olds", "news")}
+                                     "steps", "counts", "firsts", "befores", "expects", "olds", "news")}
+    first = 0
     for entry in points:
         clock_ramp = ramp(entry["clock_slew"])
         data_ramp = ramp(entry["data_slew"]) if "data_slew" in entry else FAST_NS
         low, high, settle = search(kind, clock_ramp, data_ramp)
-        tc, check, stop, step = trial_times(kind, clock_ramp, data_ramp, low, high if settle is None else settle)
+        count = bisections(kind, clock_ramp, data_ramp)
+        if kind == "pulse":
+            tc, check, stop, step = pulse_times(clock_ramp, high)
+        else:
+            tc, check, stop, step = 0.0, 0.0, 0.0, CONSTRAINT_STEP_NS
         if kind == "setup":
             old = 0 if edge == "rise" else 1
             before, expect = old, 1 - old
@@ -485,22 +536,30 @@ def constraint(cell, corner, kind, edge, slews=CONSTRAINT_SLEWS_NS, steps=STEPS)
         else:
             old = 1 - entry["data"]
             before, expect = old, entry["data"]
-        entry.update(low=low, high=high, settle=settle, before=before, expect=expect, edge_ns=tc, check_ns=check)
+        entry.update(low=low, high=high, settle=settle, before=before, expect=expect, steps=count, first=first,
+                     clock_ramp=clock_ramp, data_ramp=data_ramp)
         for name, value in (("lows", low), ("highs", high), ("settles", settle or 0.0), ("cramps", clock_ramp),
                             ("dramps", data_ramp), ("edges", tc), ("checks", check), ("stops", stop),
                             ("steps", step)):
             columns[name].append(value * 1e-9)
+        columns["counts"].append(count)
+        columns["firsts"].append(first)
+        first += trials_per_point(kind, count)
         for name, value in (("befores", before), ("expects", expect), ("olds", old), ("news", 1 - old)):
             columns[name].append(value * vdd)
     lines += [numbers(name, values) for name, values in columns.items()]
 
     if kind == "setup":
-        times = ["let d0 = tc - x - dramp / 2", "let d1 = d0 + dramp"]
+        times = [f"let tc = {READY_NS}n + {greater('cramp / 2', 'x + dramp / 2')}",
+                 f"let check = tc + {greater('cramp / 2', 'dramp / 2 - x')} + {CAPTURE_NS}n",
+                 "let d0 = tc - x - dramp / 2", "let d1 = d0 + dramp"]
         clock_wave = pwl([(0, 0), ("$&a0", 0), ("$&a1", vdd), ("$&a2", vdd), ("$&a3", 0), ("$&c0", 0),
                           ("$&c1", vdd), ("$&stop", vdd)])
         data_wave = pwl([(0, "$&old"), ("$&d0", "$&old"), ("$&d1", "$&new"), ("$&stop", "$&new")])
     elif kind == "hold":
-        times = ["let d0 = tc + x - dramp / 2", "let d1 = d0 + dramp"]
+        times = [f"let tc = {BEGIN_NS + FAST_NS + KEPT_NS}n + {greater('cramp / 2', 'dramp / 2 - x')}",
+                 f"let check = tc + {greater('cramp / 2', 'x + dramp / 2')} + {CAPTURE_NS}n",
+                 "let d0 = tc + x - dramp / 2", "let d1 = d0 + dramp"]
         clock_wave = pwl([(0, 0), ("$&a0", 0), ("$&a1", vdd), ("$&a2", vdd), ("$&a3", 0), ("$&c0", 0),
                           ("$&c1", vdd), ("$&stop", vdd)])
         data_wave = pwl([(0, "$&new"), ("$&b0", "$&new"), ("$&b1", "$&old"), ("$&d0", "$&old"),
@@ -509,6 +568,8 @@ def constraint(cell, corner, kind, edge, slews=CONSTRAINT_SLEWS_NS, steps=STEPS)
         # A pulse narrower than its ramps is a clipped triangle with the same slopes, so that its width at
         # half the swing is still x; min and max are written with abs, which the control language has.
         times = [
+            "let tc = edgee",
+            "let check = checke",
             "let half = (x + cramp) / 2",
             "let rising = (cramp + half - abs(cramp - half)) / 2",
             "let flat = (x - cramp + abs(x - cramp)) / 2",
@@ -525,9 +586,15 @@ def constraint(cell, corner, kind, edge, slews=CONSTRAINT_SLEWS_NS, steps=STEPS)
             clock_wave = pwl([(0, 0), ("$&a0", 0), ("$&a1", vdd), ("$&c0", vdd), ("$&c1", "$&bottom"),
                               ("$&c2", "$&bottom"), ("$&c3", vdd), ("$&stop", vdd)])
         data_wave = pwl([(0, "$&old"), ("$&b0", "$&old"), ("$&b1", "$&new"), ("$&stop", "$&new")])
+    if kind == "pulse":
+        clock_times = ["let c0 = tc - cramp / 2", "let stop = stope"]
+        times = times[:2] + clock_times + times[2:]
+    else:
+        # tc is taken as echo prints it, so that the deck judges clock to Q from the figures that Python replays
+        times[1:1] = ['set edgeat = "$&tc"', "let tc = $edgeat"]
+        times += ["let c0 = tc - cramp / 2", "let c1 = c0 + cramp", "let stop = check + 10 * step"]
 
     tolerance = CAPTURED * vdd
-    per_point = trials_per_point(kind, steps)
     direction = "rise" if points[0]["expect"] else "fall"
     if any(entry["expect"] != points[0]["expect"] for entry in points) and kind != "pulse":
         raise ValueError(f"{cell.name} {kind} {edge}: Q moves both ways")
@@ -543,7 +610,7 @@ def constraint(cell, corner, kind, edge, slews=CONSTRAINT_SLEWS_NS, steps=STEPS)
             "let works = 0",
             f"if abs(finish - expect) <= {tolerance}",
             "if crossing > 0",
-            f"if crossing - tc <= {1 + PUSH_OUT} * settled",
+            f"if crossing - tc <= {1 + PUSH_OUT} * settled + {TIE_S}",
             "let works = 1",
             "end",
             "end",
@@ -555,18 +622,17 @@ def constraint(cell, corner, kind, edge, slews=CONSTRAINT_SLEWS_NS, steps=STEPS)
             "end",
             "end",
         ]
+    singular = {"edges": "edgee", "checks": "checke", "stops": "stope"}
+    settled_first = 0 if kind == "pulse" else 1
     lines += [
         "let k = 0",
         f"while k < {len(points)}",
-        *[f"let {name[:-1]} = {name}[k]" for name in columns],
-        "let tc = edge",
+        *[f"let {singular.get(name, name[:-1])} = {name}[k]" for name in columns],
         *init_times(),
         f"let b0 = {BEGIN_NS}n",
         f"let b1 = b0 + {FAST_NS}n",
-        "let c0 = tc - cramp / 2",
-        "let c1 = c0 + cramp",
-        f"let n = {steps - per_point}",
-        f"while n < {steps}",
+        f"let n = {-settled_first}",
+        "while n < count",
         "let x = (low + high) / 2",
         "if n < 0",
         "let x = settle",
@@ -583,8 +649,8 @@ def constraint(cell, corner, kind, edge, slews=CONSTRAINT_SLEWS_NS, steps=STEPS)
         'set end = "$&qc"',
         'set crossed = "$&tq"',
         "destroy all",
-        f"let index = k * {per_point} + n + {per_point - steps}",
-        'echo "stave $&index $&x $start $end $crossed"',
+        f"let index = first + n + {settled_first}",
+        'echo "stave $&index $&x $start $end $crossed $&tc"',
         "let finish = $end",
         "let crossing = $crossed",
         *verdict,

@@ -350,14 +350,17 @@ def second_simulations(rows):
         "the table. Setup, hold and pulse width are judged by two trials with the characteriser's own criterion "
         "(Cells, section Setup and hold): the constraint must work one bisection step and one time step above the "
         "table, and fail two bisection steps and one time step below it, because the characteriser keeps the last "
-        "value that worked and its 20 ps trial step moves a boundary by less than one more bisection step. At every "
+        "value that worked and its time step moved the boundaries of stave_dff_1 by less than one more bisection "
+        "step against a fixed 2 ps step (a truncation-error tolerance of 0.005 under a 20 ps step for setup and "
+        "hold, a 20 ps step for pulse width). At every "
         "point the rise and fall of a figure given per edge lie more than twice the tolerance apart, or for a "
         "constraint more than twice one bisection step and one time step, so exchanged edges fail.",
         "",
-        f"Our own {crosscheck.OWN_FLOP} is run again only between the grid points of its setup and hold tables, at "
-        f"{crosscheck.OFF_GRID_SLEW_NS * 1e3:g} ps D and CLK slew, which signoff's arcs check does not reach. There a "
-        "trial one bisection step and one time step above the bilinear reading must work, so that the reading is "
-        "never optimistic by more than the bisection step.",
+        f"Our own {crosscheck.OWN_FLOP} is run again here only between the grid points of its setup and hold "
+        f"tables, at {crosscheck.OFF_GRID_SLEW_NS * 1e3:g} ps D and CLK slew, which signoff's arcs check does not "
+        "reach. There a trial one bisection step and one time step above the bilinear reading must work, so that "
+        "the reading is never optimistic by more than the bisection step. Its setup and hold at grid points are "
+        "searched again in reports/setup_hold.md.",
         "",
         "| Cell | Corner | Figure | Tables | Second simulation | Difference | Tolerance |",
         "|---|---|---|---|---|---|---|",

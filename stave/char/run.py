@@ -166,38 +166,51 @@ def parse_quiet(log, where, vdd, slews=SLEWS_NS):
 ECHOED = 1e-5
 
 
+def close(echoed, expected):
+    return abs(echoed - expected) <= ECHOED * max(abs(expected), 1.0)
+
+
 def replay(trials, low, high, before, expect, vdd, where, label, settle=None, edge=None):
     """The bisection of one point drawn again from its trials [(offset, Q before, Q at the check, Q's crossing of
-    half VDD or -1)] in s and V.
+    half VDD or -1, the clock edge's half swing)] in s and V.
 
     A trial captures when Q at the check lies within deck.CAPTURED x VDD of the expected level. With settle (the
-    offset of the settled trial, in ns, which comes first) and edge (the clock's half-swing time, in ns), a trial
-    works when it captures with a clock to Q at most deck.PUSH_OUT longer than the settled trial's. Returns the
-    offsets in ns at which the last trials worked and failed, and the settled clock to Q in ns (None without
-    settle); CharError when Q started elsewhere, when the deck stepped another way, or when the bracket held no
-    boundary.
+    offset of the settled trial, in ns, which comes first) and edge (the clock edge in ns of a trial at a given
+    offset in ns), a trial works when it captures with a clock to Q at most deck.PUSH_OUT longer than the settled
+    trial's. Returns the offsets in ns at which the last trials worked and failed, and the settled clock to Q in ns
+    (None without settle); CharError when Q started elsewhere, when the deck stepped another way or put its clock
+    edge elsewhere, or when the bracket held no boundary.
     """
     limit = deck.CAPTURED * vdd
+
+    def delay(offset, crossing, tc):
+        """Clock to Q in s, from the figures as the deck judged them."""
+        if not close(tc * 1e9, edge(offset * 1e9)):
+            raise CharError(*where, f"{label}: clock edge at {tc * 1e9:.6g} ns in the trial at {offset * 1e9:.6g} ns, "
+                                    f"not {edge(offset * 1e9):.6g} ns")
+        return crossing - tc
+
     settled = None
     if settle is not None:
-        (offset, start, end, crossing), trials = trials[0], trials[1:]
-        if abs(offset * 1e9 - settle) > ECHOED * max(abs(settle), 1.0):
+        (offset, start, end, crossing, tc), trials = trials[0], trials[1:]
+        if not close(offset * 1e9, settle):
             raise CharError(*where, f"{label}: settled trial at {offset * 1e9:.6g} ns, not {settle:.6g} ns")
         if abs(start - before * vdd) > limit:
             raise CharError(*where, f"{label}: Q at {start:.4g} V before the settled trial, not {before}")
         if abs(end - expect * vdd) > limit or crossing <= 0:
             raise CharError(*where, f"{label}: Q did not take {expect} in the settled trial at {settle:.6g} ns")
-        settled = crossing * 1e9 - edge
+        settled = delay(offset, crossing, tc)
     captured = disturbed = 0
-    for offset, start, end, crossing in trials:
+    for offset, start, end, crossing, tc in trials:
         middle = (low + high) / 2
-        if abs(offset * 1e9 - middle) > ECHOED * max(abs(middle), 1.0):
+        if not close(offset * 1e9, middle):
             raise CharError(*where, f"{label}: trial at {offset * 1e9:.6g} ns, the bisection stood at {middle:.6g} ns")
         if abs(start - before * vdd) > limit:
             raise CharError(*where, f"{label}: Q at {start:.4g} V before the trial, not {before}")
         works = abs(end - expect * vdd) <= limit
         if settled is not None:
-            works = works and crossing > 0 and crossing * 1e9 - edge <= (1 + deck.PUSH_OUT) * settled
+            limit_s = (1 + deck.PUSH_OUT) * settled + deck.TIE_S
+            works = works and crossing > 0 and delay(offset, crossing, tc) <= limit_s
         if works:
             high, captured = middle, captured + 1
         else:
@@ -207,20 +220,24 @@ def replay(trials, low, high, before, expect, vdd, where, label, settle=None, ed
     if not disturbed:
         raise CharError(*where, f"{label}: Q took {expect} in time down to {low:.6g} ns, the boundary lies below "
                         "the bracket")
-    return high, low, settled
+    return high, low, None if settled is None else settled * 1e9
 
 
-def parse_bisection(log, where, vdd, points, kind, steps=deck.STEPS):
+def parse_bisection(log, where, vdd, points, kind):
     """Per point, the offset in ns at which the flip-flop still works, the one at which it failed, and for a setup
     or hold the settled clock to Q in ns."""
-    per_point = deck.trials_per_point(kind, steps)
-    rows = result_lines(log, len(points) * per_point, where)
+    counts = [deck.trials_per_point(kind, entry["steps"]) for entry in points]
+    rows = result_lines(log, sum(counts), where)
     found = []
-    for number, entry in enumerate(points):
-        trials = [numbers(rows[number * per_point + step], 4, where) for step in range(per_point)]
+    for entry, count in zip(points, counts):
+        trials = [numbers(rows[entry["first"] + number], 5, where) for number in range(count)]
         label = ", ".join(f"{key} {entry[key]}" for key in ("data_slew", "clock_slew", "data") if key in entry)
+        edge = None
+        if entry["settle"] is not None:
+            def edge(offset, entry=entry):
+                return deck.trial_times(kind, entry["clock_ramp"], entry["data_ramp"], offset)[0]
         works, fails, settled = replay(trials, entry["low"], entry["high"], entry["before"], entry["expect"], vdd,
-                                       where, label, entry["settle"], entry["edge_ns"])
+                                       where, label, entry["settle"], edge)
         found.append({**entry, "value_ns": works, "failed_ns": fails, "settled_clock_q_ns": settled})
     return found
 

@@ -51,7 +51,7 @@ stave_dff_1 must stay free of dont_touch in a user's own flow, because OpenROAD'
 | `make extract` | `signoff extract` of our cells and their kit counterparts into build/extracted |
 | `make char` | the ngspice runs of every cell at both corners, into build/char |
 | `make lib` | the Liberty files build/lib/stave_CORNER.lib, from build/char alone |
-| `make report` | the second simulations (build/crosscheck) and reports/kit_compare.md |
+| `make report` | the second simulations (build/crosscheck, build/kickback, build/setup_hold), reports/kit_compare.md and reports/setup_hold.md |
 | `make variants` | writes the variants of every PCell to build/variants and runs the drawn checks of `signoff run signoff/variants.toml` on them |
 | `make studies` | after a sign-off run, reports/monte_carlo.md from its samples and reports/voter_threshold.md from a second simulation of the voter's thresholds |
 | `make block` | routes block/central/ on STAVE cells with OpenROAD-flow-scripts in build/block/stave/ and checks its cells, routing and timing (section Routed block) |
@@ -139,12 +139,12 @@ A flip-flop has decks of its own. Each run first stores a known value with a fas
 |---|---|
 | Clock to Q | one deck over the 7 by 7 table of CLK slew and load, with a CLK rise that sets Q and one that clears it; D moves with fast edges well before each |
 | Capture | Q lies within 10 % of VDD of the new level 0.5 ns after the later of the clock ramp and the data ramp, and started at the other level |
-| Setup, hold | a settled trial, then bisection in 8 steps over a bracket set by the two ramps, on the 7 by 7 grid of D slew by CLK slew (the slews of the delay tables), for D rising and falling; a trial works when Q is captured with a clock to Q at most 10 % over the settled trial's (Cells, section Setup and hold), the value written is the last offset that worked, and the deck prints every trial, which Python replays to check the search |
-| Pulse width | the same bisection, judged by capture alone, on the width of a CLK high and a CLK low pulse at each of the seven CLK slews, storing 1 and storing 0, the greater kept |
+| Setup, hold | a settled trial, then bisection over a bracket set by the two ramps until it is 1 ps wide or less (10 to 13 steps), on the 7 by 7 grid of D slew by CLK slew (the slews of the delay tables), for D rising and falling; a trial works when Q is captured with a clock to Q at most 10 % over the settled trial's (Cells, section Setup and hold), the value written is the last offset that worked, and the deck prints every trial, which Python replays to check the search |
+| Pulse width | bisection in 8 steps, judged by capture alone, on the width of a CLK high and a CLK low pulse at each of the seven CLK slews, storing 1 and storing 0, the greater kept |
 | Leakage | every state of CLK, D and Q, reached by a 100 us transient with gear integration, because an operating point cannot pick the stored state |
 | Energy | the internal energy of a CLK rise that switches Q, over the 7 by 7 table, and of CLK and D edges that leave Q as it is, over the slews |
 
-The kit's sg13g2_dfrbpq_1 runs with RESET_B tied to VDD, as a tie cell holds it in a block. Every deck of a flip-flop leaves 0.5 ns between a D edge or a storing pulse and a clock edge whose delay, width or energy is measured, so that the edge meets a settled cell. The Liberty gives the flip-flop an `ff` group, a `rising_edge` arc from CLK to Q, `setup_rising` and `hold_rising` tables on D and `min_pulse_width` on CLK, as the kit's Liberty writes them, and `python cells/specify.py` writes the clock path, `$setuphold` and `$width` into its Verilog model, the timing checks at the sharpest edges of their tables.
+The kit's sg13g2_dfrbpq_1 runs with RESET_B tied to VDD, as a tie cell holds it in a block. Every deck of a flip-flop leaves 0.5 ns between a D edge or a storing pulse and a clock edge whose delay, width or energy is measured, and a hold trial 2 ns between D's step to the level that it keeps and the ramps under test, so that the edge meets a settled cell. The Liberty gives the flip-flop an `ff` group, a `rising_edge` arc from CLK to Q, `setup_rising` and `hold_rising` tables on D and `min_pulse_width` on CLK, as the kit's Liberty writes them, and `python cells/specify.py` writes the clock path, `$setuphold` and `$width` into its Verilog model, the timing checks at the sharpest edges of their tables.
 
 `python -m stave.char.liberty` writes build/lib/stave_CORNER.lib from build/char alone. It refuses a table of the wrong shape, a value that is not finite, a transition of zero or less, a pin capacitance outside 0 to 0.1 pF, a leakage of zero or less and a missing arc, and it reads each file back with liberty-parser before keeping it. The committed lib/ files are copies of build/lib. `python cells/specify.py --liberty lib/stave_typ_1p20V_25C.lib` writes the specify block of every Verilog model from the typical Liberty at the second slew and the second load of the table (0.0966 ns, 0.0234 pF), and pytest checks that the committed models carry those delays.
 
@@ -152,9 +152,9 @@ The kit's sg13g2_dfrbpq_1 runs with RESET_B tied to VDD, as a tie cell holds it 
 
 The kit has no majority cell, so stave_maj3_1 is set beside the majority that yosys maps onto the kit's typical Liberty (stave/char/mapped.py, on the one-line RTL stave/char/maj3.v): two sg13g2_nand2_1 and one sg13g2_o21ai_1. `python -m stave.char --list` names the kit cells of that mapping, so `make extract` extracts them, and the characteriser runs them as one subcircuit of their extracted netlists, joined without wires. The mapping and the composite netlist are written beside the corner folders in build/char.
 
-The kit's cells are run only at the table points that the report and the second simulations read (stave/char/run.py): slews of 18.6 ps to 329 ps by loads of 1 fF to 39 fF for the combinational ones, which holds 40 ps and 10 fF and every FO4 point the report settles on, and 18.6 ps and 96.6 ps by 1 fF and 23.4 fF for the flip-flop, with its constraints at 18.6 ps and 96.6 ps. A reading outside those axes stops the report. Input capacitance, and the FO4 load made from it, is then taken for both cells of a pair over the kit cell's points, which moves our cells' figures by less than 1 % from their Liberty values. Our own cells keep every table. The CI run recorded in the section Sign-off characterised our seven cells, the six kit counterparts and the mapped majority at both corners, 128 ngspice runs, in 330 s on two cores.
+The kit's cells are run only at the table points that the report and the second simulations read (stave/char/run.py): slews of 18.6 ps to 329 ps by loads of 1 fF to 39 fF for the combinational ones, which holds 40 ps and 10 fF and every FO4 point the report settles on, and 18.6 ps and 96.6 ps by 1 fF and 23.4 fF for the flip-flop, with its constraints at 18.6 ps and 96.6 ps. A reading outside those axes stops the report. Input capacitance, and the FO4 load made from it, is then taken for both cells of a pair over the kit cell's points, which moves our cells' figures by less than 1 % from their Liberty values. Our own cells keep every table. The CI run recorded in the section Sign-off characterised our seven cells, the six kit counterparts and the mapped majority at both corners in 128 ngspice runs, in the time that its table gives.
 
-reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our single-stage cells have the kit's area, 8 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 13 % shorter, rising delays within 5 %, and FO4 stage delays from 4 % shorter to 2 % longer. stave_maj3_1 takes 62 % of the mapped majority's area, and its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage. It misses the architecture's target of 100 ps for the cell (STAVE architecture, section Sizing and the row), which no two-stage static majority reaches at 10 fF. stave_dff_1 takes 78 % of the area of sg13g2_dfrbpq_1, run with RESET_B held high, and its clock to Q at 40 ps and 10 fF is 142.0 ps against 176.5 ps on the worst edges, 0.80 of the kit's (0.79 at the slow corner), within the target of 0.9. Most of the width saving comes from having no reset. Its setup is shorter and its hold longer than the kit's, D and CLK present 2.8 and 1.9 times the kit's capacitance, and each clock edge takes 1.39 times the kit's energy (Cells, section stave_dff_1). The miss stands on signoff/pending as library:target:maj3_delay, and the document Cells gives the reason and the sizing study behind it. signoff's arcs check simulates our own cells again, so `python -m stave.char.crosscheck` simulates only the kit's side of the report and FO4 again, in decks of its own, each kind once at a grid point of the kit cell's tables: delay, slew, input capacitance, switching energy, leakage (by a DC sweep) and FO4 (by a chain of the cell) on sg13g2_inv_1, and clock to Q, energy per clock edge, setup, hold and minimum pulse width on sg13g2_dfrbpq_1. Our own stave_dff_1 is run again only at 40 ps D and CLK slew, between the grid points of its setup and hold tables, where signoff's arcs check does not reach: a trial one bisection step and one time step above the bilinear reading must work at both corners. The report is written only when each figure lies within its tolerance, and the report's section Second simulations gives the tolerances and the reason for each. Each tolerance comes from the two methods (time steps, the characteriser's bisection step, ngspice's current tolerances, the curvature of the table), and at each point the two edges of a figure lie more than twice the tolerance apart. The first run of these decks found the kit's flip-flop still settling from D at the slow corner, 0.3 ns before the clock, and its RESET_B's charge counted with no supply. Both were mended in the characteriser, which moved the kit's clock to Q at the slow corner by 2 % and its energy per clock edge there by 5.5 %.
+reports/kit_compare.md is written by `make report` from the same characterisation run. It sets each cell beside its kit counterpart, both characterised by our decks, with the kit's own Liberty figures in a further column. In the run recorded there, at the typical corner, our single-stage cells have the kit's area, 8 % to 18 % more input capacitance and 10 % to 18 % more leakage, falling delays at 40 ps and 10 fF 9 % to 13 % shorter, rising delays within 5 %, and FO4 stage delays from 4 % shorter to 2 % longer. stave_maj3_1 takes 62 % of the mapped majority's area, and its worst delay at 40 ps and 10 fF is 140 ps against 165 ps, with 37 % less leakage. It misses the architecture's target of 100 ps for the cell (STAVE architecture, section Sizing and the row), which no two-stage static majority reaches at 10 fF. stave_dff_1 takes 78 % of the area of sg13g2_dfrbpq_1, run with RESET_B held high, and its clock to Q at 40 ps and 10 fF is 142.0 ps against 176.5 ps on the worst edges, 0.80 of the kit's (0.79 at the slow corner), within the target of 0.9. Most of the width saving comes from having no reset. Its setup is shorter and its hold longer than the kit's, D and CLK present 2.8 and 1.9 times the kit's capacitance, and each clock edge takes 1.39 times the kit's energy (Cells, section stave_dff_1). The miss stands on signoff/pending as library:target:maj3_delay, and the document Cells gives the reason and the sizing study behind it. signoff's arcs check simulates our own cells again, so `python -m stave.char.crosscheck` simulates only the kit's side of the report and FO4 again, in decks of its own, each kind once at a grid point of the kit cell's tables: delay, slew, input capacitance, switching energy, leakage (by a DC sweep) and FO4 (by a chain of the cell) on sg13g2_inv_1, and clock to Q, energy per clock edge, setup, hold and minimum pulse width on sg13g2_dfrbpq_1. Our own stave_dff_1 is run again at 40 ps D and CLK slew, between the grid points of its setup and hold tables, where signoff's arcs check does not reach: a trial one bisection step and one time step above the bilinear reading must work at both corners. `python -m stave.char.setup_hold` searches its setup and hold again at eight grid points, in one-trial decks of its own at a fixed 2 ps step, checks that halving the step moves no boundary by a tenth of the allowance, and writes reports/setup_hold.md, which pytest holds to the committed Liberty within 5 % or 2 ps. The report is written only when each figure lies within its tolerance, and the report's section Second simulations gives the tolerances and the reason for each. Each tolerance comes from the two methods (time steps, the characteriser's bisection step, ngspice's current tolerances, the curvature of the table), and at each point the two edges of a figure lie more than twice the tolerance apart. The first run of these decks found the kit's flip-flop still settling from D at the slow corner, 0.3 ns before the clock, and its RESET_B's charge counted with no supply. Both were mended in the characteriser, which moved the kit's clock to Q at the slow corner by 2 % and its energy per clock edge there by 5.5 %.
 
 ## Voter bench and Monte Carlo
 

@@ -98,8 +98,8 @@ Clock to Q and the slew of Q are read at 40 ps CLK slew and 10 fF. Setup and hol
 | Clock to Q, worst edge (ps) | 142 | 176.5 | 192.9 | 0.80 |
 | Slew of Q, rising (ps) | 51.42 | 51.55 | 51.68 | 1.00 |
 | Slew of Q, falling (ps) | 50.64 | 40.27 | 40.34 | 1.26 |
-| Setup, worse D edge (ps) | 43.58 | 171 | 116.3 | 0.25 |
-| Hold, worse D edge (ps) | 32.74 | -25.38 | -36.56 | n/a |
+| Setup, worse D edge (ps) | 42.29 | 169.3 | 116.3 | 0.25 |
+| Hold, worse D edge (ps) | 32.39 | -27.75 | -36.56 | n/a |
 | Minimum CLK pulse, high (ps) | 82.23 | 90.78 | 125.3 | 0.91 |
 | Minimum CLK pulse, low (ps) | 93.59 | 135.7 | 162.1 | 0.69 |
 | CLK capacitance (fF) | 6.42 | 3.293 | 2.753 | 1.95 |
@@ -223,8 +223,8 @@ Clock to Q and the slew of Q are read at 40 ps CLK slew and 10 fF. Setup and hol
 | Clock to Q, worst edge (ps) | 220.4 | 278.9 | 294.8 | 0.79 |
 | Slew of Q, rising (ps) | 80.06 | 80.04 | 79.9 | 1.00 |
 | Slew of Q, falling (ps) | 81.79 | 66.25 | 66.07 | 1.23 |
-| Setup, worse D edge (ps) | 70.5 | 288.1 | 195.2 | 0.24 |
-| Hold, worse D edge (ps) | 45.78 | -27.1 | -51.35 | n/a |
+| Setup, worse D edge (ps) | 68.5 | 286.8 | 195.2 | 0.24 |
+| Hold, worse D edge (ps) | 45.75 | -29.76 | -51.35 | n/a |
 | Minimum CLK pulse, high (ps) | 122.6 | 136.9 | 174.3 | 0.90 |
 | Minimum CLK pulse, low (ps) | 142.5 | 214 | 241.8 | 0.67 |
 | CLK capacitance (fF) | 6.162 | 3.173 | 2.57 | 1.94 |
@@ -304,7 +304,7 @@ signoff's arcs check runs our own cells again, so `python -m stave.char.crossche
 
 Each tolerance follows from the two methods. A delay, slew or clock to Q is measured within one largest time step of each deck, and a slew has two such crossings. Input charge and supply energy are integrated by the same trapezoidal rule that conserves a capacitor's charge at any step, so the tolerance is the change of the second deck's figure from its own fine step to the characteriser's step, and twice ngspice's relative tolerance of 1e-3. Leakage takes that relative tolerance and the absolute current tolerance of 1 pA for each current of both runs. FO4 adds to the chain's step the characteriser's step at the grid points around the settled slew and load, and the bilinear reading's error estimated from the curvature of the table. Setup, hold and pulse width are judged by two trials with the characteriser's own criterion (Cells, section Setup and hold): the constraint must work one bisection step and one time step above the table, and fail two bisection steps and one time step below it, because the characteriser keeps the last value that worked and its 20 ps trial step moves a boundary by less than one more bisection step. At every point the rise and fall of a figure given per edge lie more than twice the tolerance apart, or for a constraint more than twice one bisection step and one time step, so exchanged edges fail.
 
-Our own stave_dff_1 is run again only between the grid points of its setup and hold tables, at 40 ps D and CLK slew, which signoff's arcs check does not reach. There a trial one bisection step and one time step above the bilinear reading must work, so that the reading is never optimistic by more than the bisection step.
+Our own stave_dff_1 is run again here only between the grid points of its setup and hold tables, at 40 ps D and CLK slew, which signoff's arcs check does not reach. There a trial one bisection step and one time step above the bilinear reading must work, so that the reading is never optimistic by more than the bisection step. Its setup and hold at grid points are searched again in reports/setup_hold.md.
 
 | Cell | Corner | Figure | Tables | Second simulation | Difference | Tolerance |
 |---|---|---|---|---|---|---|
@@ -320,16 +320,16 @@ Our own stave_dff_1 is run again only between the grid points of its setup and h
 | sg13g2_dfrbpq_1 | typ_1p20V_25C | Clock to Q, output rising (ps) | 134.6 | 134.6 | -0.002 | ±2.4 |
 | sg13g2_dfrbpq_1 | typ_1p20V_25C | Clock to Q, output falling (ps) | 145.8 | 145.8 | -0.028 | ±2.4 |
 | sg13g2_dfrbpq_1 | typ_1p20V_25C | Energy per clock edge (fJ) | 14.62 | 14.6 | -0.0202 | ±0.102 |
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | Setup, D rising (ps) | 204 | fails at 195.9, works at 208.6 | within | -8.15 / +4.57 |
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | Setup, D falling (ps) | 182.6 | fails at 174.4, works at 187.1 | within | -8.15 / +4.57 |
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | Hold, D rising (ps) | -53.88 | fails at -62.03, works at -49.3 | within | -8.15 / +4.58 |
-| sg13g2_dfrbpq_1 | typ_1p20V_25C | Hold, D falling (ps) | -68.18 | fails at -76.33, works at -63.6 | within | -8.15 / +4.57 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Setup, D rising (ps) | 200.5 | fails at 197.7, works at 202.3 | within | -2.79 / +1.89 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Setup, D falling (ps) | 181.7 | fails at 178.9, works at 183.6 | within | -2.79 / +1.89 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Hold, D rising (ps) | -51.19 | fails at -53.98, works at -49.3 | within | -2.79 / +1.89 |
+| sg13g2_dfrbpq_1 | typ_1p20V_25C | Hold, D falling (ps) | -66.39 | fails at -69.18, works at -64.49 | within | -2.79 / +1.89 |
 | sg13g2_dfrbpq_1 | typ_1p20V_25C | Minimum CLK pulse, high (ps) | 80.16 | fails at 76.58, works at 82.46 | within | -3.59 / +2.29 |
 | sg13g2_dfrbpq_1 | typ_1p20V_25C | Minimum CLK pulse, low (ps) | 133.2 | fails at 129.6, works at 135.5 | within | -3.59 / +2.29 |
-| stave_dff_1 | typ_1p20V_25C | Setup, D rising, 40 ps D and CLK slew (ps) | 37.13 | works at 41.57 | not optimistic | +4.44 |
-| stave_dff_1 | typ_1p20V_25C | Setup, D falling, 40 ps D and CLK slew (ps) | 43.58 | works at 48.02 | not optimistic | +4.44 |
-| stave_dff_1 | typ_1p20V_25C | Hold, D rising, 40 ps D and CLK slew (ps) | 32.74 | works at 37.18 | not optimistic | +4.44 |
-| stave_dff_1 | typ_1p20V_25C | Hold, D falling, 40 ps D and CLK slew (ps) | 17.14 | works at 21.58 | not optimistic | +4.44 |
+| stave_dff_1 | typ_1p20V_25C | Setup, D rising, 40 ps D and CLK slew (ps) | 37.38 | works at 39.24 | not optimistic | +1.86 |
+| stave_dff_1 | typ_1p20V_25C | Setup, D falling, 40 ps D and CLK slew (ps) | 42.29 | works at 44.15 | not optimistic | +1.86 |
+| stave_dff_1 | typ_1p20V_25C | Hold, D rising, 40 ps D and CLK slew (ps) | 32.39 | works at 34.24 | not optimistic | +1.86 |
+| stave_dff_1 | typ_1p20V_25C | Hold, D falling, 40 ps D and CLK slew (ps) | 17.47 | works at 19.33 | not optimistic | +1.86 |
 | sg13g2_inv_1 | slow_1p08V_125C | Delay, output rising (ps) | 124.4 | 124.5 | +0.017 | ±1.65 |
 | sg13g2_inv_1 | slow_1p08V_125C | Delay, output falling (ps) | 107.8 | 107.8 | +0.017 | ±1.65 |
 | sg13g2_inv_1 | slow_1p08V_125C | Slew, output rising (ps) | 156.4 | 156.4 | -0.001 | ±3.3 |
@@ -342,13 +342,13 @@ Our own stave_dff_1 is run again only between the grid points of its setup and h
 | sg13g2_dfrbpq_1 | slow_1p08V_125C | Clock to Q, output rising (ps) | 213.3 | 213.2 | -0.106 | ±2.4 |
 | sg13g2_dfrbpq_1 | slow_1p08V_125C | Clock to Q, output falling (ps) | 234 | 233.8 | -0.157 | ±2.4 |
 | sg13g2_dfrbpq_1 | slow_1p08V_125C | Energy per clock edge (fJ) | 11.79 | 11.8 | +0.0104 | ±0.0376 |
-| sg13g2_dfrbpq_1 | slow_1p08V_125C | Setup, D rising (ps) | 322 | fails at 313.8, works at 326.6 | within | -8.15 / +4.57 |
-| sg13g2_dfrbpq_1 | slow_1p08V_125C | Setup, D falling (ps) | 282.7 | fails at 274.5, works at 287.2 | within | -8.15 / +4.57 |
-| sg13g2_dfrbpq_1 | slow_1p08V_125C | Hold, D rising (ps) | -57.45 | fails at -65.6, works at -52.88 | within | -8.15 / +4.58 |
-| sg13g2_dfrbpq_1 | slow_1p08V_125C | Hold, D falling (ps) | -75.33 | fails at -83.48, works at -70.75 | within | -8.15 / +4.57 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Setup, D rising (ps) | 319.3 | fails at 316.5, works at 321.2 | within | -2.79 / +1.89 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Setup, D falling (ps) | 280 | fails at 277.2, works at 281.9 | within | -2.79 / +1.89 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Hold, D rising (ps) | -57.45 | fails at -60.24, works at -55.56 | within | -2.79 / +1.89 |
+| sg13g2_dfrbpq_1 | slow_1p08V_125C | Hold, D falling (ps) | -80.69 | fails at -83.48, works at -78.79 | within | -2.79 / +1.89 |
 | sg13g2_dfrbpq_1 | slow_1p08V_125C | Minimum CLK pulse, high (ps) | 128 | fails at 124.4, works at 130.3 | within | -3.59 / +2.29 |
 | sg13g2_dfrbpq_1 | slow_1p08V_125C | Minimum CLK pulse, low (ps) | 214.6 | fails at 211, works at 216.9 | within | -3.59 / +2.29 |
-| stave_dff_1 | slow_1p08V_125C | Setup, D rising, 40 ps D and CLK slew (ps) | 66.78 | works at 71.22 | not optimistic | +4.44 |
-| stave_dff_1 | slow_1p08V_125C | Setup, D falling, 40 ps D and CLK slew (ps) | 70.5 | works at 74.94 | not optimistic | +4.44 |
-| stave_dff_1 | slow_1p08V_125C | Hold, D rising, 40 ps D and CLK slew (ps) | 45.78 | works at 50.21 | not optimistic | +4.44 |
-| stave_dff_1 | slow_1p08V_125C | Hold, D falling, 40 ps D and CLK slew (ps) | 31.47 | works at 35.91 | not optimistic | +4.44 |
+| stave_dff_1 | slow_1p08V_125C | Setup, D rising, 40 ps D and CLK slew (ps) | 65.24 | works at 67.1 | not optimistic | +1.86 |
+| stave_dff_1 | slow_1p08V_125C | Setup, D falling, 40 ps D and CLK slew (ps) | 68.5 | works at 70.36 | not optimistic | +1.86 |
+| stave_dff_1 | slow_1p08V_125C | Hold, D rising, 40 ps D and CLK slew (ps) | 45.75 | works at 47.61 | not optimistic | +1.86 |
+| stave_dff_1 | slow_1p08V_125C | Hold, D falling, 40 ps D and CLK slew (ps) | 27.5 | works at 29.36 | not optimistic | +1.86 |
