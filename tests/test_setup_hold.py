@@ -107,8 +107,8 @@ def test_each_trial_meets_a_settled_cell_and_checks_q_after_the_later_ramp(kind,
     assert all(start >= pulse_end + deck.SETTLE_NS - 1e-12 for start, _ in times.data[:1])
     if kind == "hold":
         kept_end = times.data[0][0] + times.data[0][1]
-        assert counted[0] - kept_end >= deck.SETTLE_NS - 1e-12
-        assert times.data[1][0] > kept_end
+        assert counted[0] - kept_end >= deck.KEPT_NS - 1e-12
+        assert times.data[1][0] - kept_end >= deck.KEPT_NS - 1e-12
     assert (times.before, times.expect) == ((0, 1) if kind == "setup" else (1, 0))
 
 

@@ -685,8 +685,7 @@ def bracket_row(row, step, works):
     fail two bisection steps and one time step below it.
 
     The characteriser keeps the last value that worked, so its boundary lies within one bisection step below the
-    table, and its time step moved boundaries by less than one more such step against a fixed 2 ps step. works(value)
-    runs a trial.
+    table; one more such step is left for the time steps of the two decks. works(value) runs a trial.
     """
     row.taken = row.table + step + FLOP_STEP_NS
     row.missed = row.table - 2 * step - FLOP_STEP_NS

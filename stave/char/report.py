@@ -349,10 +349,9 @@ def second_simulations(rows):
         "points around the settled slew and load, and the bilinear reading's error estimated from the curvature of "
         "the table. Setup, hold and pulse width are judged by two trials with the characteriser's own criterion "
         "(Cells, section Setup and hold): the constraint must work one bisection step and one time step above the "
-        "table, and fail two bisection steps and one time step below it, because the characteriser keeps the last "
-        "value that worked and its time step moved the boundaries of stave_dff_1 by less than one more bisection "
-        "step against a fixed 2 ps step (a truncation-error tolerance of 0.005 under a 20 ps step for setup and "
-        "hold, a 20 ps step for pulse width). At every "
+        "table, and fail two bisection steps and one time step below it. The characteriser keeps the last value "
+        "that worked, which takes one bisection step, and the second leaves room for the two decks' time steps, so a "
+        "time step that moves a boundary further fails the check. At every "
         "point the rise and fall of a figure given per edge lie more than twice the tolerance apart, or for a "
         "constraint more than twice one bisection step and one time step, so exchanged edges fail.",
         "",

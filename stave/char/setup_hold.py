@@ -2,7 +2,8 @@
 beside the Liberty (Cells, section Setup and hold).
 
 Each trial is one ngspice run. The flip-flop stores its first value by a fast clock pulse, D and the counted clock
-edge follow with the point's ramps, and Q is judged 0.5 ns after the later of the two ramps. A point first runs its
+edge follow with the point's ramps, 0.5 ns after the pulse or for a hold 2 ns after D took the level that it keeps,
+and Q is judged 0.5 ns after the later of the two ramps. A point first runs its
 settled trial, with the whole D ramp 0.5 ns clear of the whole clock ramp, and a trial works when Q ends within
 0.1 VDD of the value expected and crossed half VDD no later than 1.1 times the settled clock to Q. The search starts
 with the two trials at the Liberty value plus and minus its allowance, 5 % of it or 2 ps, the greater.
@@ -129,8 +130,8 @@ def timing(point, offset):
         first, before, expect = old, old, 1 - old
         last = max(edge + clock_ramp / 2, edge - offset + data_ramp / 2)
     elif point.kind == "hold":
-        # D takes the value to keep a quiet time before the clock ramp and leaves it offset ns after the edge
-        edge = free + data_ramp + quiet + max(clock_ramp / 2, data_ramp / 2 - offset)
+        # D takes the value to keep deck.KEPT_NS before either ramp under test and leaves it offset ns after the edge
+        edge = free + data_ramp + deck.KEPT_NS + max(clock_ramp / 2, data_ramp / 2 - offset)
         data = [(free, data_ramp), (edge + offset - data_ramp / 2, data_ramp)]
         first, before, expect = 1 - old, 1 - old, old
         last = max(edge + clock_ramp / 2, edge + offset + data_ramp / 2)

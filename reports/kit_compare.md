@@ -302,7 +302,7 @@ Worst with stave_inv_1 driving D at slow_1p08V_125C (1.08 V): stave_dff_1 81.1 m
 
 signoff's arcs check runs our own cells again, so `python -m stave.char.crosscheck`, run by `make report` before this file is written, runs only the kit's side again in decks of its own: sg13g2_inv_1 for the combinational kinds and sg13g2_dfrbpq_1 for the flip-flop's. Each kind is taken at one grid point of the kit cell's tables, where no interpolation stands between tables and deck: delay, slew, input capacitance and switching energy at 18.6 ps and 23.4 fF, clock to Q at 18.6 ps CLK slew and 1 fF, energy per clock edge at 18.6 ps and 1 fF, setup and hold at 96.6 ps D slew and 18.6 ps CLK slew, and pulse width at 18.6 ps CLK slew. FO4 comes from a chain in which every stage drives four copies of the cell, and leakage from a DC sweep of the input. The report is not written unless each figure lies within its tolerance of the tables.
 
-Each tolerance follows from the two methods. A delay, slew or clock to Q is measured within one largest time step of each deck, and a slew has two such crossings. Input charge and supply energy are integrated by the same trapezoidal rule that conserves a capacitor's charge at any step, so the tolerance is the change of the second deck's figure from its own fine step to the characteriser's step, and twice ngspice's relative tolerance of 1e-3. Leakage takes that relative tolerance and the absolute current tolerance of 1 pA for each current of both runs. FO4 adds to the chain's step the characteriser's step at the grid points around the settled slew and load, and the bilinear reading's error estimated from the curvature of the table. Setup, hold and pulse width are judged by two trials with the characteriser's own criterion (Cells, section Setup and hold): the constraint must work one bisection step and one time step above the table, and fail two bisection steps and one time step below it, because the characteriser keeps the last value that worked and its 20 ps trial step moves a boundary by less than one more bisection step. At every point the rise and fall of a figure given per edge lie more than twice the tolerance apart, or for a constraint more than twice one bisection step and one time step, so exchanged edges fail.
+Each tolerance follows from the two methods. A delay, slew or clock to Q is measured within one largest time step of each deck, and a slew has two such crossings. Input charge and supply energy are integrated by the same trapezoidal rule that conserves a capacitor's charge at any step, so the tolerance is the change of the second deck's figure from its own fine step to the characteriser's step, and twice ngspice's relative tolerance of 1e-3. Leakage takes that relative tolerance and the absolute current tolerance of 1 pA for each current of both runs. FO4 adds to the chain's step the characteriser's step at the grid points around the settled slew and load, and the bilinear reading's error estimated from the curvature of the table. Setup, hold and pulse width are judged by two trials with the characteriser's own criterion (Cells, section Setup and hold): the constraint must work one bisection step and one time step above the table, and fail two bisection steps and one time step below it. The characteriser keeps the last value that worked, which takes one bisection step, and the second leaves room for the two decks' time steps, so a time step that moves a boundary further fails the check. At every point the rise and fall of a figure given per edge lie more than twice the tolerance apart, or for a constraint more than twice one bisection step and one time step, so exchanged edges fail.
 
 Our own stave_dff_1 is run again here only between the grid points of its setup and hold tables, at 40 ps D and CLK slew, which signoff's arcs check does not reach. There a trial one bisection step and one time step above the bilinear reading must work, so that the reading is never optimistic by more than the bisection step. Its setup and hold at grid points are searched again in reports/setup_hold.md.
 
