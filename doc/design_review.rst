@@ -192,5 +192,5 @@ The fourth review read the step-6 plan and the budget, and worked its cases on t
    * - U3
      - the last budget line was over before the work it holds, with the route comparison at 428 s of a 1844 s CI
      - the Budgets table item by item, the kit's cells characterised at the report's points only, the route comparison cut to what its report needs
-     - scripts/budget.py prints each stage of ``make check`` beside its line, tested by pytest ``test_every_stage_is_summed_into_its_line``, ``test_a_line_just_past_its_budget_is_over``, ``test_a_missing_or_garbled_stage_fails`` and ``test_every_timed_stage_of_the_makefile_has_a_budget_line``; the CI run of d8d0a33 on two cores (STAVE, section Sign-off): characterisation 608 s against 960 s (304 s in the run of 08fed08, before the setup and hold tables of stave_dff_1 grew to 49 points with a settled trial each, so the 360 s target of the repair is missed, pending row library:target:ci_time), second simulations, D kickback and report 111 s against 120 s, route comparison 105 s against 150 s, the whole CI 1372 s against 3360 s (1300 s targeted by the repair), all against 532 s, 256 s, 428 s and 1844 s in the CI of the DFF landing
+     - scripts/budget.py prints each stage of ``make check`` beside its line, tested by pytest ``test_every_stage_is_summed_into_its_line``, ``test_a_line_just_past_its_budget_is_over``, ``test_a_missing_or_garbled_stage_fails`` and ``test_every_timed_stage_of_the_makefile_has_a_budget_line``; the CI run of f78c45b on two cores (STAVE, section Sign-off), on a host that took 260 s for pytest against 113 s before: characterisation 1548 s against 960 s (608 s in the run of d8d0a33, before the trials of stave_dff_1 ran at a truncation-error tolerance of 0.005 bisected to 1 ps), second simulations with the setup and hold bench 269 s against 120 s, route comparison 252 s against 150 s, the whole CI 3032 s against 3360 s (1300 s targeted by the repair), each over target listed as library:target:ci_time, all against 532 s, 256 s, 428 s and 1844 s in the CI of the DFF landing
 

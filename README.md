@@ -70,19 +70,19 @@ signoff's faults check plants four faults in a copy of the project. aoi21_swap_a
 
 The abutment check lays every pair of row cells in every flip with three kit cells. With N row cells there are 2N^2 + 13N junctions, 189 for the seven library cells today, so CI lays all of them. From 13 cells on the count passes 500, and CI then lays a fixed sample of 500 (signoff's seed 0) while a release run lays up to 5,000. The 29 row-cell variants give 2,059 junctions, of which CI lays a fixed sample of 500 (seed 0).
 
-.ci/run prints the time of every stage of `make check` beside its line of the budget (STAVE architecture, section Budgets), with scripts/budget.py. One CI run of .ci/run on a clean clone of d8d0a33, limited to two cores with `taskset -c 0,1`, with an empty environment and HOME=/nonexistent, took 1372 s:
+.ci/run prints the time of every stage of `make check` beside its line of the budget (STAVE architecture, section Budgets), with scripts/budget.py. One CI run of .ci/run on a clean clone of f78c45b, limited to two cores with `taskset -c 0,1`, with an empty environment and HOME=/nonexistent, took 3032 s:
 
 | Budget line | Stages | Seconds | Budget (s) |
 |---|---|---|---|
-| installs, venv, pytest, variants, GDS, LEF and extraction | install 2, venv 15, GDS and LEF 2, pytest 113, `make variants` 30, `signoff extract` 3 | 165 | 300 |
-| characterisation | char 608, Liberty 1 | 609 | 960 |
-| second simulations, D kickback and the kit report | crosscheck 97, kickback 12, report 2 | 111 | 120 |
-| both blocks and the block check | `make block` 41, block check 2, kit block 52 | 95 | 240 |
-| `signoff run`, whole | 284 | 284 | 1320 |
-| route comparison | 105 | 105 | 150 |
-| Monte Carlo report and threshold study | 0 | 0 | 30 |
+| installs, venv, pytest, variants, GDS, LEF and extraction | install 5, venv 30, GDS and LEF 1, pytest 260, `make variants` 65, `signoff extract` 7 | 368 | 300 |
+| characterisation | char 1548, Liberty 1 | 1549 | 960 |
+| second simulations, D kickback, setup and hold again, and the kit report | crosscheck 136, kickback 22, setup_hold 108, report 3 | 269 | 120 |
+| both blocks and the block check | `make block` 75, block check 2, kit block 81 | 158 | 240 |
+| `signoff run`, whole | 431 | 431 | 1320 |
+| route comparison | 252 | 252 | 150 |
+| Monte Carlo report and threshold study | 1 | 1 | 30 |
 
-Inside the sign-off the checks overlap: spec, with the 400 Monte Carlo runs of the voter, took 199 s, the four planted faults 84 s and arcs 68 s. The run left the working tree unchanged. Characterisation grew from 304 s in the CI run of 08fed08 to 608 s, because setup and hold of stave_dff_1 now take a settled trial and 8 bisection steps at each of 49 points of each table instead of 16 (Cells, section Setup and hold). It is now over the target of 360 s on two cores that the repair making room for step 6 set, and the whole CI over its 1300 s, both listed as library:target:ci_time, while every stage stays within its budget line. The second simulations took 97 s against 47 s, for the settled trials of the kit's flip-flop and the off-grid trials of our own.
+Inside the sign-off, spec took 302 s, the four planted faults 128 s and arcs 110 s. The run left the working tree unchanged except reports/route_compare.md, whose slacks moved by the new setup and hold tables and were committed from it. The host was slower than that of the run of d8d0a33 (1372 s in all): stages whose work did not change took longer, pytest 260 s against 113 s and the route comparison 252 s against 105 s. Characterisation grew from 608 s to 1548 s, most of it in setup and hold of stave_dff_1, whose trials now run at a truncation-error tolerance of 0.005 and bisect to 1 ps (Cells, section Setup and hold), and the second simulations grew by the 108 s of reports/setup_hold.md. Four lines are over their budget and the whole CI over the 1300 s that the repair making room for step 6 set, all listed as library:target:ci_time; the total stays within the architecture's 56 minutes.
 
 ## Routed block
 

@@ -14,10 +14,10 @@ The central block (block/central/) is a registered 4-bit ripple-carry adder. It 
 | wire length (um) | 1134 | 1154 |
 | vias | 284 | 344 |
 | nets over an antenna ratio (check_antennas) | 0 | 0 |
-| worst setup slack at typ_1p20V_25C (ns) | 1.1842 | 1.0124 |
-| worst hold slack at typ_1p20V_25C (ns) | 0.1697 | 0.2657 |
-| worst setup slack at slow_1p08V_125C (ns) | 0.6861 | 0.4287 |
-| worst hold slack at slow_1p08V_125C (ns) | 0.0389 | 0.1842 |
+| worst setup slack at typ_1p20V_25C (ns) | 1.1840 | 1.0124 |
+| worst hold slack at typ_1p20V_25C (ns) | 0.1708 | 0.2657 |
+| worst setup slack at slow_1p08V_125C (ns) | 0.6870 | 0.4287 |
+| worst hold slack at slow_1p08V_125C (ns) | 0.0404 | 0.1842 |
 | kit cells added by the flow | 3 sg13g2_buf_2 | 3 sg13g2_buf_2, 14 sg13g2_tiehi |
 | cells of the netlist | 54 | 62 |
 
@@ -82,8 +82,8 @@ The share of each cell's width over which a vertical Metal2 wire of the least wi
 
 ## Where the STAVE block is worse
 
-- worst hold slack at typ_1p20V_25C (ns): 0.1697 against 0.2657. The worst hold path runs from an input port into its input register through no logic cell, so its slack is the input delay and the driving buffer's delay, less the clock latency that each placement gives that register and its hold time. D of stave_dff_1 enters the master through its transmission gate with no input inverter, so it needs some 30 to 50 ps of hold at a 10 % push-out of clock to Q where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).
-- worst hold slack at slow_1p08V_125C (ns): 0.0389 against 0.1842. The worst hold path runs from an input port into its input register through no logic cell, so its slack is the input delay and the driving buffer's delay, less the clock latency that each placement gives that register and its hold time. D of stave_dff_1 enters the master through its transmission gate with no input inverter, so it needs some 30 to 50 ps of hold at a 10 % push-out of clock to Q where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).
+- worst hold slack at typ_1p20V_25C (ns): 0.1708 against 0.2657. The worst hold path runs from an input port into its input register through no logic cell, so its slack is the input delay and the driving buffer's delay, less the clock latency that each placement gives that register and its hold time. D of stave_dff_1 enters the master through its transmission gate with no input inverter, so it needs some 30 to 50 ps of hold at a 10 % push-out of clock to Q where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).
+- worst hold slack at slow_1p08V_125C (ns): 0.0404 against 0.1842. The worst hold path runs from an input port into its input register through no logic cell, so its slack is the input delay and the driving buffer's delay, less the clock latency that each placement gives that register and its hold time. D of stave_dff_1 enters the master through its transmission gate with no input inverter, so it needs some 30 to 50 ps of hold at a 10 % push-out of clock to Q where sg13g2_dfrbpq_1 needs a negative hold (reports/kit_compare.md).
 - stave_inv_2 A: 32.93 against 33.29 via access points per copy. The kit's pad is 0.38 um wide against our 0.32 um, so more of the Metal2 track phases cross it far enough inside for a via; ours is 0.62 um tall against 0.33 um. The two differ by 1 % (listed miss library:target:pin_access).
 - stave_maj3_1 C: 5.29 against 16.11 via access points per copy. Input C is a bar 0.21 um tall between the Metal1 of inputs A and B, so only a few via positions keep their spacing to both (listed miss library:target:pin_access).
 - stave_dff_1 closes 77.2 % of its width to vertical Metal2 against 0.0 % for sg13g2_dfrbpq_1. Its two clock phases run in Metal2 under OBS across the master and slave, where sg13g2_dfrbpq_1 wires its clocks in Metal1 (listed miss library:target:dff_metal2).
