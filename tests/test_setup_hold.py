@@ -7,7 +7,8 @@ import pytest
 
 from stave.char import cells, deck, setup_hold
 from stave.char.run import CharError
-from stave.char.setup_hold import Point, allowance, search, works
+from stave.char.crosscheck import judge
+from stave.char.setup_hold import Point, allowance, search
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/setup_hold"
@@ -29,7 +30,7 @@ def test_the_allowance_is_the_greater_of_five_percent_and_2_ps(table, expected):
 @pytest.mark.parametrize("delay, settled, expected", [
     (0.10999, 0.1, True), (0.11001, 0.1, False), (None, 0.1, False), (0.0, 0.1, False), (0.05, 0.1, True)])
 def test_a_trial_works_up_to_a_tenth_more_clock_to_q_than_the_settled_trial(delay, settled, expected):
-    assert works(delay, settled) is expected
+    assert judge(delay, settled) is expected
 
 
 # SEARCH

@@ -570,6 +570,8 @@ def constraint(cell, corner, kind, edge, slews=CONSTRAINT_SLEWS_NS):
         times = [
             "let tc = edgee",
             "let check = checke",
+            "let c0 = tc - cramp / 2",
+            "let stop = stope",
             "let half = (x + cramp) / 2",
             "let rising = (cramp + half - abs(cramp - half)) / 2",
             "let flat = (x - cramp + abs(x - cramp)) / 2",
@@ -586,10 +588,7 @@ def constraint(cell, corner, kind, edge, slews=CONSTRAINT_SLEWS_NS):
             clock_wave = pwl([(0, 0), ("$&a0", 0), ("$&a1", vdd), ("$&c0", vdd), ("$&c1", "$&bottom"),
                               ("$&c2", "$&bottom"), ("$&c3", vdd), ("$&stop", vdd)])
         data_wave = pwl([(0, "$&old"), ("$&b0", "$&old"), ("$&b1", "$&new"), ("$&stop", "$&new")])
-    if kind == "pulse":
-        clock_times = ["let c0 = tc - cramp / 2", "let stop = stope"]
-        times = times[:2] + clock_times + times[2:]
-    else:
+    if kind != "pulse":
         # tc is taken as echo prints it, so that the deck judges clock to Q from the figures that Python replays
         times[1:1] = ['set edgeat = "$&tc"', "let tc = $edgeat"]
         times += ["let c0 = tc - cramp / 2", "let c1 = c0 + cramp", "let stop = check + 10 * step"]

@@ -21,6 +21,7 @@ from liberty.parser import parse_liberty
 
 from . import deck, figures, run
 from .cells import corners, only, subckt_ports, unquoted
+from .crosscheck import Flop, judge
 from .kickback import ngspice_version
 from .run import CharError
 
@@ -141,13 +142,6 @@ def timing(point, offset):
     return Timing(clock, data, first, before, expect, edge, last + deck.CAPTURE_NS)
 
 
-@dataclass
-class Flop:
-    name: str
-    netlist: Path
-    nodes: list  # deck node of each subcircuit port, in port order
-
-
 def flop_of(netlist, name=CELL):
     """The flip-flop on its extracted netlist; its ports must be CLK, D, Q and the supplies."""
     netlist = Path(netlist)
@@ -208,11 +202,6 @@ def parse_trial(log, where, vdd, times):
     return crossing * 1e9 - times.edge_ns
 
 
-def works(delay, settled):
-    """Whether a trial with clock to Q delay (None: Q not taken) works against the settled clock to Q, in ns."""
-    return delay is not None and 0 < delay <= (1 + deck.PUSH_OUT) * settled
-
-
 # SEARCH
 def search(clock_q, table, settle):
     """The boundary near table by trials clock_q(offset) -> clock to Q in ns or None.
@@ -234,7 +223,7 @@ def search(clock_q, table, settle):
     def good(offset):
         if offset >= settle:
             raise ValueError(f"the search reached the settled offset {settle * 1e3:.2f} ps")
-        return works(trial(offset), settled)
+        return judge(trial(offset), settled)
 
     margin = allowance(table)
     low, high = table - margin, table + margin
@@ -276,7 +265,7 @@ def halved(clock_q, table, settle, works_ns, fails_ns):
     if settled is None or settled <= 0:
         raise ValueError(f"the settled trial at {settle * 1e3:.2f} ps did not take Q")
     up, down = clock_q(above), clock_q(below)
-    return settled, above, below, works(up, settled), works(down, settled), [(settle, settled), (above, up),
+    return settled, above, below, judge(up, settled), judge(down, settled), [(settle, settled), (above, up),
                                                                              (below, down)]
 
 
